@@ -1,0 +1,61 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+BUILD := build
+SKY := $(BUILD)/sky130
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+TOOLHOME := $(abspath $(BUILD)/home)
+CONFIGS := signoff/nic_osc_sky130.toml
+
+export PDK_ROOT PDK
+
+.PHONY: all netlist layout test unit signoff ss_cold attempts pending clean
+
+all: netlist layout
+
+netlist: $(SKY)/nic_osc.spice
+
+$(SKY)/nic_osc.spice: schematic/sky130/nic_osc.sch schematic/sky130/nic_osc.sym
+	mkdir -p $(SKY) $(TOOLHOME)/.xschem
+	HOME=$(TOOLHOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
+	    -o $(SKY) --netlist_filename nic_osc.spice schematic/sky130/nic_osc.sch
+	test -s $@
+
+layout: $(SKY)/nic_osc.gds
+
+$(SKY)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl layout/sky130/sizing.tcl
+	mkdir -p $(SKY)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl < /dev/null
+	test -s $@
+
+test: unit signoff
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+signoff: netlist layout
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+ss_cold: netlist
+	mkdir -p $(BUILD)/ss_cold
+	signoff sim signoff/nic_osc_sky130.toml osc --corner ss_cold --schematic --out $(BUILD)/ss_cold/osc | tee $(BUILD)/ss_cold/osc.txt
+	signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --at vdd=1.5 --out $(BUILD)/ss_cold/startup | tee $(BUILD)/ss_cold/startup.txt
+
+ATTEMPTS := baseline isolated reference density lvt
+
+attempts:
+	@for attempt in $(ATTEMPTS); do \
+	    folder=$(BUILD)/attempts/$$attempt; mkdir -p $$folder; \
+	    tclsh schematic/sky130/attempts/netlist.tcl layout/sky130/sizing.tcl schematic/sky130/attempts/$$attempt.tcl > $$folder/nic_osc.spice || exit 1; \
+	    signoff sim signoff/nic_osc_sky130.toml osc --corner ss_cold --schematic -D netlist=$$folder/nic_osc.spice \
+	        --out $$folder/osc > $$folder/osc.txt 2>&1; \
+	    signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --at vdd=1.5 -D netlist=$$folder/nic_osc.spice \
+	        --out $$folder/startup > $$folder/startup.txt 2>&1; \
+	    echo "== $$attempt"; grep -h " = " $$folder/osc.txt $$folder/startup.txt || true; \
+	done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

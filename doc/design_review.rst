@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan of ``nic_osc`` was read by reviewers who had only the specification and the plan, and who worked
+concrete failing cases by hand. Rows 1 to 8 come from the first round, rows 9 to 13 from the review of the
+revised plan (Design review of the NIC oscillator plan, both tables), and rows 14 to 16 from the cases of a
+second reading of the plan that held. Where the covering test is not built yet, the row says so and
+``signoff/pending`` holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 1
+     - At ss_cold two p source-gate voltages and two saturation voltages need about 1.65 V at 10 nA/um
+       against 1.62 V for the rate row and 1.5 V for start-up, and weak inversion slows the gate slew.
+     - high
+     - Both windows and the two saturation inequalities are worked at every corner in the sizing
+       document. Rows out of reach got three recorded attempts and stay pending with their best figure.
+     - ``make ss_cold`` and ``make attempts`` (schematic runs recorded in the sizing document). rodnic's
+       refusal tests are not built (``rodnic:sizing``).
+   * - 2
+     - Body effect was left out, and a well shared by M2 and M4 and tied to Y forward-biases the source
+       junction of M4 when X and Y part during a jump.
+     - high
+     - M2 and M4 each sit in their own n-well tied to their own source.
+     - LVS with body pins in ``signoff run``. rodnic's table test at two source-to-body voltages is not
+       built (``rodnic:sizing``).
+   * - 3
+     - On a fast ramp a good cell reaches full swing before the supply settles and reads a negative
+       count, and windows sized from the tt rate void good runs at slow corners.
+     - high
+     - The ramp lasts 10 predicted cycles, the count starts at the ramp's end, a running cell reads 0,
+       and the last five cycles must agree within 2 %.
+     - startup bench tests in ``tests/test_benches.py``, including one waveform counted by hand.
+   * - 4
+     - Halving one Z mirror keeps the slope between -R/2 and -R, so the planted mirror fault is not
+       caught.
+     - high
+     - The fault ratio is to be derived from rodnic's figures so that the rest point leaves the negative
+       region at every corner.
+     - Not built (``rodnic:mirror_fault``).
+   * - 5
+     - The locked rows need about 90 runs per configuration, which at 60 s a run does not fit CI.
+     - high
+     - Runs are budgeted from the locked rows, and nic_dc and vdd_sweep are kept out of the sign-off
+       configurations.
+     - Run times of osc and startup on the extracted netlist and the time of ``make test``, recorded in
+       the sizing document.
+   * - 6
+     - A MIM plate sized at the typical corner holds less than 200 fF at the low capacitance corner.
+     - high
+     - C is sized at the low capacitance corner with 5 % margin (11 um by 11 um, 217.5 fF there).
+     - ``timing_cap`` row at ff_cold and ff_hot in ``signoff run``; cap bench test against a hand
+       calculation. rodnic's test at cap low is not built (``rodnic:sizing``).
+   * - 7
+     - A cell whose rate is set by R and C alone is flat over the input decade.
+     - medium
+     - The cell runs in the bias-limited regime, so its rate follows iin.
+     - ``rate_span`` row (iin_sweep) at every corner. The accuracy study is not built
+       (``rodnic:accuracy_study``).
+   * - 8
+     - Minimum Z-mirror units give about 8 % rate sigma/mean.
+     - low
+     - Target set at 3 %, with the Z mirrors to be sized from the mismatch slopes by rodnic.
+     - ``rate_sigma`` row (30 samples). rodnic's predicted sigma is not built (``rodnic:sizing``).
+   * - 9
+     - When the bias stack gives way at low supply, the shortfall lands on M3, which latches in triode.
+     - high
+     - Vgs(M1) must stay above Vsg(p diode) + Vdsat and Vsg(M2) above Vgs(n diode) + Vdsat. Both margins
+       are tabled at every corner in the sizing document.
+     - ``startup`` and ``startup_low_vdd`` rows, and ``make ss_cold``. rodnic's tests of both
+       inequalities are not built (``rodnic:sizing``).
+   * - 10
+     - A refusing rodnic stops ``make`` when every sizing fails a corner, and the rival has no top cell
+       that the locked area row can read.
+     - high
+     - Exit 1 only at the tt target, ``--best`` with shortfall.txt, and the rival's top cell also named
+       nic_osc.
+     - Not built (``rodnic:sizing``, ``nic_osc_lvt_sky130:cell``).
+   * - 11
+     - Windows counted in floor cycles void runs that meet their rows at slow corners and at iin/3.
+     - high
+     - Every deck measures its settled period and extends its window up to 16 times the first one.
+     - bench tests with a slow cell (extended), a dead cell and one past the cap (both void).
+   * - 12
+     - Most runs are at tt, where the windows hold the most edges, and the rival adds a configuration.
+     - medium
+     - Run times are taken at tt with mismatch and at ff, against a 45 minute CI target on 2 cores.
+     - Run times recorded in the sizing document.
+   * - 13
+     - gm falls with temperature in weak inversion, so the cell may stop at iin/3 at ss_hot.
+     - medium
+     - gm R is checked at every corner and sized at the hot corners.
+     - ``rate_span`` row at ss_hot (iin_sweep runs iin/3 there). The project test of osc at iin/3 at
+       ss_hot is not built (``rodnic:ss_hot_low_input``).
+   * - 14
+     - A cell that rests after the ramp and then jumps to full swing showed no earlier cycle at X, so
+       it read 0 or 1 however long it rested.
+     - high
+     - startup.cycles is the time from the ramp's end to the start of the first full-swing cycle over
+       the settled period, rounded up, and 0 only for a cell already running.
+     - startup bench test with a stand-in cell that rests 1 us after the ramp.
+   * - 15
+     - No figure was tied to ``out``, so a cell whose X still moved while ``out`` stayed at one rail
+       could pass.
+     - high
+     - osc and startup are measured at ``out`` with a 10 fF load, counting only cycles that cross both
+       10 % and 90 % of vdd, and void without one.
+     - bench tests with a stand-in whose output stays inside the 10 % to 90 % band.
+   * - 16
+     - A signed prediction error passes a lone maximum however low the prediction is.
+     - medium
+     - rate_error_pct and idd_error_pct are 100 |predicted - simulated| / simulated.
+     - osc post-script tests just beyond 25 % on each side. The rows run once rodnic writes its
+       prediction (``nic_osc_sky130:spec:model_rate``, ``model_idd``).

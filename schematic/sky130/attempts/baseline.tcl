@@ -1,0 +1,1 @@
+# the cell as drawn
