@@ -9,7 +9,7 @@ CONFIGS := signoff/nic_osc_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout test unit signoff ss_cold attempts pending clean
+.PHONY: all netlist layout test unit signoff headroom ss_cold attempts pending clean
 
 all: netlist layout
 
@@ -35,6 +35,17 @@ unit:
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+TYPED := $(BUILD)/attempts/baseline/nic_osc.spice
+
+$(TYPED): layout/sky130/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/baseline.tcl
+	mkdir -p $(dir $@)
+	tclsh schematic/sky130/attempts/netlist.tcl layout/sky130/sizing.tcl schematic/sky130/attempts/baseline.tcl > $@
+
+headroom: $(TYPED)
+	mkdir -p $(BUILD)/headroom
+	python3 benches/headroom.py $(TYPED) --iin 12u | tee $(BUILD)/headroom/iin.txt
+	python3 benches/headroom.py $(TYPED) --iin 4u | tee $(BUILD)/headroom/iin_third.txt
 
 ss_cold: netlist
 	mkdir -p $(BUILD)/ss_cold

@@ -1,0 +1,75 @@
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import headroom  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "headroom")
+
+
+def fixture():
+    with open(os.path.join(CASES, "op_tt.txt")) as handle:
+        return handle.read()
+
+
+class Windows(unittest.TestCase):
+    def test_tt_against_hand_calculation(self):
+        # y_low = (0.91756 - 0.22714) + 0.06660, x_high = 1.15409 - 0.05204,
+        # m3 rule = (1.66537 - 0.91756) - (1.8 - 1.15409) - 0.05204
+        row = headroom.windows(headroom.parse(fixture()), 1.8)
+        self.assertAlmostEqual(row["y_low"], 0.75702, places=4)
+        self.assertAlmostEqual(row["y_high"], 0.96596, places=4)
+        self.assertAlmostEqual(row["x_low"], 0.66473, places=4)
+        self.assertAlmostEqual(row["x_high"], 1.10205, places=4)
+        self.assertAlmostEqual(row["m3_rule"], 0.04986, places=4)
+        self.assertAlmostEqual(row["m4_rule"], 0.02569, places=4)
+        self.assertAlmostEqual(row["i_m1_unit_ua"], 5.3254, places=3)
+        self.assertAlmostEqual(row["gm_m3_unit_us"], 59.07, places=1)
+        self.assertAlmostEqual(row["gm_m4_unit_us"], 19.76, places=1)
+
+    def test_triode_reads_negative(self):
+        text = fixture().replace("v(xdut.nd3) = 1.154094e+00", "v(xdut.nd3) = 9.436456e-01")
+        row = headroom.windows(headroom.parse(text), 1.8)
+        self.assertAlmostEqual(row["m3"], 0.03 - 0.05204, places=4)
+        self.assertLess(row["m3"], 0)
+
+    def test_just_saturated_reads_positive(self):
+        text = fixture().replace("v(xdut.nd3) = 1.154094e+00", "v(xdut.nd3) = 9.666456e-01")
+        row = headroom.windows(headroom.parse(text), 1.8)
+        self.assertGreater(row["m3"], 0)
+
+    def test_missing_value_fails(self):
+        text = "\n".join(line for line in fixture().splitlines() if not line.startswith("v(x)"))
+        with self.assertRaises(headroom.HeadroomError):
+            headroom.parse(text)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(headroom.HeadroomError):
+            headroom.parse(fixture().replace("v(x) = 9.136456e-01", "v(x) = 9.13e-0x1"))
+
+    def test_nan_fails(self):
+        with self.assertRaises(headroom.HeadroomError):
+            headroom.parse(fixture().replace("v(x) = 9.136456e-01", "v(x) = nan"))
+
+    def test_empty_output_fails(self):
+        with self.assertRaises(headroom.HeadroomError):
+            headroom.parse("")
+
+    def test_limits_without_corners_fail(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as handle:
+            handle.write('kind = "analog"\n')
+        try:
+            with self.assertRaises(headroom.HeadroomError):
+                headroom.corners(handle.name)
+        finally:
+            os.unlink(handle.name)
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(headroom.HeadroomError):
+            headroom.main(["tests/cases/headroom/none.spice"])
+
+
+if __name__ == "__main__":
+    unittest.main()
