@@ -1,0 +1,68 @@
+nic_osc start-up after a supply ramp
+.include operating.spice
+
+.param ramp={10/rate_pred}
+.csparam vsupply={vdd}
+.csparam ramp={ramp}
+.csparam first={42/rate_pred}
+.csparam step={0.01/rate_pred}
+
+* the control current comes up with the supply, as a reference fed from it would
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
+vgnd vss 0 0
+iin vdd iin pwl(0 0 {ramp} {iin_nom})
+cl out vss {cload}
+Xdut vdd vss iin x out nic_osc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let need = 32
+let cap = 16*first
+
+* run until the window holds the cycles needed after the ramp, at most to the cap
+stop when time > $&first
+tran $&step $&cap 0 $&step
+let busy = 1
+dowhile busy > 0
+  let n = length(time)
+  let now = time[n-1]
+  let late = time[1,n-1] gt ramp
+  let high = v(out) gt 0.9*vsupply
+  let low = v(out) lt 0.1*vsupply
+  let rises = late*((high[1,n-1] - high[0,n-2]) gt 0)
+  let falls = late*((low[1,n-1] - low[0,n-2]) gt 0)
+  let have = mean(rises)*(n-1)
+  let fall_count = mean(falls)*(n-1)
+  if fall_count < have
+    let have = fall_count
+  end
+  if have >= need
+    let busy = 0
+  end
+  if now >= cap
+    let busy = 0
+  end
+  if busy > 0
+    let later = 4*now
+    if have >= 3
+      let edges = time[1,n-1]*rises
+      let last = vecmax(edges)
+      let edges = edges*(edges lt last)
+      let period = last - vecmax(edges)
+      let later = now + (need - have + 2)*period
+    end
+    if later > cap
+      let later = cap
+    end
+    delete all
+    stop when time > $&later
+    resume
+  end
+end
+
+wrdata startup.txt v(out) i(vsup)
+echo startup vdd $&vsupply first $&first stop $&now ramp $&ramp > window.txt
+.endc
+.end

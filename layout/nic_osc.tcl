@@ -1,0 +1,433 @@
+set fh [open layout/sky130/sizing.tcl]
+set sizing [eval [read $fh]]
+close $fh
+set kitname [dict get $sizing kit]
+source layout/$kitname.tcl
+
+set floorplan {
+    {left {bias_n} right {bias_p resistors}}
+    {left {pair_n zmirror_n} right {pair_p2 pair_p4}}
+    {left {capacitor buffer_n} right {buffer_p zmirror_p}}
+}
+
+drc off
+snap internal
+load [dict get $sizing cell] -silent
+
+proc r {name} {kit::rule $name}
+
+# unit order
+
+# Units of every device are split in two halves, dealt out in alternating
+# direction and mirrored, so each device's centroid lies at the row centre.
+proc unit_order {devices} {
+    set names [dict keys $devices]
+    set even 1
+    dict for {name device} $devices {
+        if {[dict get $device units] % 2} {set even 0}
+    }
+    set order {}
+    if {!$even} {
+        dict for {name device} $devices {
+            lappend order {*}[lrepeat [dict get $device units] $name]
+        }
+        return $order
+    }
+    set left [dict create]
+    foreach name $names {
+        dict set left $name [expr {[dict get $devices $name units] / 2}]
+    }
+    set total [tcl::mathop::+ {*}[dict values $left]]
+    set half {}
+    set pass 0
+    while {[llength $half] < $total} {
+        set sweep [expr {$pass % 2 ? [lreverse $names] : $names}]
+        foreach name $sweep {
+            if {[dict get $left $name] > 0} {
+                lappend half $name
+                dict incr left $name -1
+            }
+        }
+        incr pass
+    }
+    return [concat $half [lreverse $half]]
+}
+
+# transistor group block
+
+# Returns the block's size and its pins ({net side x y}); draws it with
+# its lower left corner at x0 y0 when draw is set.
+proc fet_block {name group x0 y0 draw} {
+    set model [dict get $group model]
+    set w [dict get $group w]
+    set l [dict get $group l]
+    set devices [dict get $group devices]
+    set geometry [kit::fet_geometry $model $w $l]
+    dict with geometry {}
+    set tap [r tap_half]
+    set space [r ring_space]
+    if {$kind eq "p"} {
+        set outer [expr {$tap + [r well_margin]}]
+        set ring_kind n
+    } else {
+        set outer [expr {$tap + [r implant_margin]}]
+        set ring_kind p
+    }
+
+    set order [unit_order $devices]
+    if {[dict exists $group dummy]} {
+        set order [list dummy {*}$order dummy]
+        set dummy_net [dict get $group dummy]
+    }
+    set count [llength $order]
+
+    set ring_left [expr {$x0 + $outer}]
+    set first [expr {$ring_left + $tap + $space + $half_width}]
+    set last [expr {$first + ($count - 1) * $pitch}]
+    set ring_right [expr {$last + $half_width + $space + $tap}]
+    set ring_bottom [expr {$y0 + $outer}]
+    set origin_y [expr {$ring_bottom + $tap + $space - $bottom}]
+    set ring_top [expr {$origin_y + $poly_top + $space + $tap}]
+    set width [expr {$ring_right + $outer - $x0}]
+    set height [expr {$ring_top + $outer - $y0}]
+
+    set body [expr {$kind eq "p" ? [dict get $group well] : "vss"}]
+    set pins [list [list $body bottom $ring_left $ring_bottom]]
+
+    if {$draw} {
+        set cell [kit::fet_cell $model $w $l]
+        kit::ring $ring_kind $ring_left $ring_bottom $ring_right $ring_top
+        kit::mcon $ring_left $ring_bottom
+        if {$kind eq "p"} {
+            kit::well $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]
+        }
+    }
+
+    set x $first
+    foreach unit $order {
+        set drain_x [expr {$x - $strip}]
+        set source_x [expr {$x + $strip}]
+        if {$draw} {
+            kit::place $cell $x $origin_y
+        }
+        if {$unit eq "dummy"} {
+            if {$draw} {
+                set half [r strip_half]
+                foreach sx [list $drain_x $source_x] {
+                    kit::paint m1 [expr {$sx - $half}] $ring_bottom [expr {$sx + $half}] [expr {$origin_y + $bottom}]
+                    kit::mcon $sx $ring_bottom
+                }
+                kit::paint m1 [expr {$x - $half}] [expr {$origin_y + $pad_low}] [expr {$x + $half}] $ring_top
+                kit::mcon $x $ring_top
+            }
+        } else {
+            set device [dict get $devices $unit]
+            lappend pins [list [dict get $device d] bottom $drain_x [expr {$origin_y + $bottom}]]
+            lappend pins [list [dict get $device s] bottom $source_x [expr {$origin_y + $bottom}]]
+            lappend pins [list [dict get $device g] top $x [expr {$origin_y + $pad_low}]]
+        }
+        set x [expr {$x + $pitch}]
+    }
+    return [dict create width $width height $height pins $pins kind $kind]
+}
+
+# resistor block
+
+# All segments come from one generator array. Each string is wired as a
+# serpentine with metal1 links at alternate ends.
+proc resistors_block {resistors x0 y0 draw} {
+    set w [dict get $resistors w]
+    set l [dict get $resistors l]
+    set strings [dict get $resistors strings]
+    set units 0
+    dict for {name string} $strings {
+        incr units [dict get $string units]
+    }
+    set geometry [kit::res_geometry $w $l $units]
+    dict with geometry {}
+    set tap [r tap_half]
+    set space [r res_ring_space]
+    set outer [expr {$tap + [r implant_margin]}]
+
+    set ring_left [expr {$x0 + $outer}]
+    set ring_bottom [expr {$y0 + $outer}]
+    set origin_x [expr {$ring_left + $tap + $space + $body_width / 2.0}]
+    set origin_y [expr {$ring_bottom + $tap + $space + $body_half}]
+    set ring_right [expr {$origin_x + $body_width / 2.0 + $space + $tap}]
+    set ring_top [expr {$origin_y + $body_half + $space + $tap}]
+    set width [expr {$ring_right + $outer - $x0}]
+    set height [expr {$ring_top + $outer - $y0}]
+
+    set body [dict get $resistors body]
+    set pins [list [list $body bottom $ring_left $ring_bottom]]
+    if {$draw} {
+        kit::place [kit::res_cell $w $l $units] $origin_x $origin_y
+        kit::ring p $ring_left $ring_bottom $ring_right $ring_top
+        kit::mcon $ring_left $ring_bottom
+    }
+
+    set index 0
+    dict for {name string} $strings {
+        set count [dict get $string units]
+        set xs {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend xs [expr {$origin_x + ($index + $k - ($units - 1) / 2.0) * $pitch}]
+        }
+        lappend pins [list [dict get $string from] bottom [lindex $xs 0] [expr {$origin_y - $pad_outer}]]
+        set end_side [expr {$count % 2 ? "top" : "bottom"}]
+        set end_y [expr {$end_side eq "top" ? $origin_y + $pad_outer : $origin_y - $pad_outer}]
+        lappend pins [list [dict get $string to] $end_side [lindex $xs end] $end_y]
+        if {$draw} {
+            for {set k 0} {$k < $count - 1} {incr k} {
+                set xa [expr {[lindex $xs $k] - $pad_half}]
+                set xb [expr {[lindex $xs $k+1] + $pad_half}]
+                if {$k % 2 == 0} {
+                    kit::paint m1 $xa [expr {$origin_y + $pad_outer - 0.4}] $xb [expr {$origin_y + $pad_outer}]
+                } else {
+                    kit::paint m1 $xa [expr {$origin_y - $pad_outer}] $xb [expr {$origin_y - $pad_outer + 0.4}]
+                }
+            }
+        }
+        incr index $count
+    }
+    return [dict create width $width height $height pins $pins kind n]
+}
+
+# capacitor block
+
+# The top plate is brought below the bottom plate on metal4 and dropped to
+# metal3 there, so both plates reach their tracks on metal3.
+proc capacitor_block {capacitor x0 y0 draw} {
+    set w [dict get $capacitor w]
+    set l [dict get $capacitor l]
+    set geometry [kit::cap_geometry $w $l]
+    lassign [dict get $geometry bottom] bx0 by0 bx1 by1
+    lassign [dict get $geometry top] tx0 ty0 tx1 ty1
+    set margin [r cap_margin]
+    set origin_x [expr {$x0 + $margin - $bx0}]
+    set origin_y [expr {$y0 + $margin + [r cap_stub] - $by0}]
+    set width [expr {$bx1 - $bx0 + 2 * $margin}]
+    set height [expr {$by1 - $by0 + 2 * $margin + [r cap_stub]}]
+
+    set stub_x [expr {$origin_x + $tx0 + 0.5}]
+    set stub_y [expr {$origin_y + $by0 - [r cap_stub] + 0.3}]
+    set plate_x [expr {$origin_x + $tx1 - 0.5}]
+    set plate_y [expr {$origin_y + $by0}]
+    if {$draw} {
+        kit::place [kit::cap_cell $w $l] $origin_x $origin_y
+        kit::paint m4 [expr {$stub_x - 0.3}] [expr {$stub_y - 0.3}] [expr {$stub_x + 0.3}] [expr {$origin_y + $ty0 + 0.5}]
+        kit::via3 $stub_x $stub_y
+    }
+    set pins [list \
+        [list [dict get $capacitor top] bottom $stub_x $stub_y m3] \
+        [list [dict get $capacitor bottom] bottom $plate_x [expr {$plate_y + 0.3}] m3]]
+    return [dict create width $width height $height pins $pins kind c]
+}
+
+proc block {name x0 y0 draw} {
+    global sizing
+    if {$name in {resistors capacitor}} {
+        return [${name}_block [dict get $sizing $name] $x0 $y0 $draw]
+    }
+    return [fet_block $name [dict get $sizing groups $name] $x0 $y0 $draw]
+}
+
+# block sizes and nets
+
+set blocks [dict create]
+foreach row $floorplan {
+    foreach name [concat [dict get $row left] [dict get $row right]] {
+        dict set blocks $name [block $name 0 0 0]
+    }
+}
+
+set tracks_of [dict create]
+set row_index 0
+foreach row $floorplan {
+    foreach name [concat [dict get $row left] [dict get $row right]] {
+        foreach pin [dict get $blocks $name pins] {
+            lassign $pin net side
+            dict set tracks_of $net [list $row_index $side] 1
+        }
+    }
+    incr row_index
+}
+
+# spines, one for each net with more than one track and for each port
+set ports [dict get $sizing ports]
+set spined {}
+dict for {net tracks} $tracks_of {
+    if {[dict size $tracks] > 1 || $net in $ports} {
+        lappend spined $net
+    }
+}
+foreach net $ports {
+    if {$net ni $spined} {lappend spined $net}
+}
+
+set channel_x0 0.0
+set spine_x [dict create]
+set k 0
+foreach net $spined {
+    dict set spine_x $net [expr {$channel_x0 + [r block_gap] + [r spine_width] / 2.0 + $k * [r spine_pitch]}]
+    incr k
+}
+set channel_x1 [expr {[dict get $spine_x [lindex $spined end]] + [r spine_width] / 2.0 + [r block_gap]}]
+
+proc gap_between {a b} {
+    global blocks
+    if {$a eq "" || $b eq ""} {return [r block_gap]}
+    if {"p" in [list [dict get $blocks $a kind] [dict get $blocks $b kind]]} {
+        return [r well_gap]
+    }
+    return [r block_gap]
+}
+
+# rows
+
+set spine_span [dict create]
+proc extend_spine {net y} {
+    global spine_span
+    if {[dict exists $spine_span $net]} {
+        lassign [dict get $spine_span $net] low high
+        dict set spine_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set spine_span $net [list $y $y]
+    }
+}
+
+proc draw_track {net y xs} {
+    global spine_x
+    if {[dict exists $spine_x $net]} {
+        set sx [dict get $spine_x $net]
+        lappend xs $sx
+        kit::via2 $sx $y
+        extend_spine $net $y
+    }
+    set xs [lsort -real $xs]
+    set half [expr {[r track_width] / 2.0}]
+    kit::paint m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.2}] [expr {$y + $half}]
+}
+
+set base 0.0
+set core_left $channel_x0
+set core_right $channel_x1
+foreach row $floorplan {
+    set names [concat [dict get $row left] [dict get $row right]]
+    set bottom_nets {}
+    set top_nets {}
+    set tallest 0.0
+    foreach name $names {
+        foreach pin [dict get $blocks $name pins] {
+            lassign $pin net side
+            if {$side eq "bottom" && $net ni $bottom_nets} {lappend bottom_nets $net}
+            if {$side eq "top" && $net ni $top_nets} {lappend top_nets $net}
+        }
+        set tallest [expr {max($tallest, [dict get $blocks $name height])}]
+    }
+    set pitch [r track_pitch]
+    set track_y [dict create]
+    set y [expr {$base + $pitch / 2.0}]
+    foreach net $bottom_nets {
+        dict set track_y bottom $net $y
+        set y [expr {$y + $pitch}]
+    }
+    set block_y [expr {$base + [llength $bottom_nets] * $pitch + [r row_gap]}]
+    set y [expr {$block_y + $tallest + [r row_gap] + $pitch / 2.0}]
+    foreach net $top_nets {
+        dict set track_y top $net $y
+        set y [expr {$y + $pitch}]
+    }
+    set row_top [expr {$y - $pitch / 2.0}]
+
+    # place and draw, left side packed against the channel
+    set placed {}
+    set x $channel_x0
+    set previous ""
+    foreach name [lreverse [dict get $row left]] {
+        set x [expr {$x - [gap_between $name $previous] - [dict get $blocks $name width]}]
+        lappend placed [block $name $x $block_y 1]
+        set core_left [expr {min($core_left, $x)}]
+        set previous $name
+    }
+    set x $channel_x1
+    set previous ""
+    foreach name [dict get $row right] {
+        set x [expr {$x + [gap_between $previous $name]}]
+        lappend placed [block $name $x $block_y 1]
+        set x [expr {$x + [dict get $blocks $name width]}]
+        set core_right [expr {max($core_right, $x)}]
+        set previous $name
+    }
+
+    # pins to tracks
+    set track_xs [dict create]
+    set half [r strip_half]
+    foreach result $placed {
+        foreach pin [dict get $result pins] {
+            lassign $pin net side px py layer
+            set ty [dict get $track_y $side $net]
+            if {$layer eq "m3"} {
+                kit::paint m3 [expr {$px - 0.2}] [expr {$ty - 0.2}] [expr {$px + 0.2}] $py
+                kit::via2 $px $ty
+            } elseif {$side eq "bottom"} {
+                kit::paint m1 [expr {$px - $half}] [expr {$ty - 0.18}] [expr {$px + $half}] $py
+                kit::via1 $px $ty
+            } else {
+                kit::paint m1 [expr {$px - $half}] $py [expr {$px + $half}] [expr {$ty + 0.18}]
+                kit::via1 $px $ty
+            }
+            dict lappend track_xs "$side $net" $px
+        }
+    }
+    dict for {key xs} $track_xs {
+        lassign $key side net
+        draw_track $net [dict get $track_y $side $net] $xs
+    }
+    set base [expr {$row_top + [r row_gap]}]
+}
+set core_bottom 0.0
+set core_top [expr {$base - [r row_gap]}]
+
+# core rings, p inside n
+
+set margin [r core_margin]
+set step [r core_ring_pitch]
+set inner [list [expr {$core_left - $margin}] [expr {$core_bottom - $margin}] \
+               [expr {$core_right + $margin}] [expr {$core_top + $margin}]]
+set outer [list [expr {[lindex $inner 0] - $step}] [expr {[lindex $inner 1] - $step}] \
+               [expr {[lindex $inner 2] + $step}] [expr {[lindex $inner 3] + $step}]]
+kit::ring p {*}$inner
+kit::ring n {*}$outer
+set reach [r core_well_reach]
+lassign $outer ox0 oy0 ox1 oy1
+kit::well [expr {$ox0 - $reach}] [expr {$oy0 - $reach}] [expr {$ox1 + $reach}] [expr {$oy0 + $reach}]
+kit::well [expr {$ox0 - $reach}] [expr {$oy1 - $reach}] [expr {$ox1 + $reach}] [expr {$oy1 + $reach}]
+kit::well [expr {$ox0 - $reach}] [expr {$oy0 - $reach}] [expr {$ox0 + $reach}] [expr {$oy1 + $reach}]
+kit::well [expr {$ox1 - $reach}] [expr {$oy0 - $reach}] [expr {$ox1 + $reach}] [expr {$oy1 + $reach}]
+
+kit::tap_stack [dict get $spine_x vss] [lindex $inner 1] m3
+extend_spine vss [lindex $inner 1]
+kit::tap_stack [dict get $spine_x vdd] $oy0 m3
+extend_spine vdd $oy0
+
+# spines and port labels
+
+set half [expr {[r spine_width] / 2.0}]
+dict for {net span} $spine_span {
+    lassign $span low high
+    set low [expr {min($low, $high - [r spine_length])}]
+    set sx [dict get $spine_x $net]
+    kit::paint m3 [expr {$sx - $half}] [expr {$low - 0.2}] [expr {$sx + $half}] [expr {$high + 0.2}]
+}
+foreach net $ports {
+    set sx [dict get $spine_x $net]
+    set high [lindex [dict get $spine_span $net] 1]
+    kit::label $net m3 [expr {$sx - $half}] [expr {$high - 0.2}] [expr {$sx + $half}] [expr {$high + 0.2}]
+}
+
+select top cell
+puts "nic_osc: [join [lrange [box values] 0 3] { }] (internal units)"
+file mkdir build/$kitname
+kit::write_gds build/$kitname/nic_osc.gds
+quit -noprompt
