@@ -17,7 +17,7 @@ netlist: $(SKY)/nic_osc.spice
 
 $(SKY)/nic_osc.spice: schematic/sky130/nic_osc.sch schematic/sky130/nic_osc.sym
 	mkdir -p $(SKY) $(TOOLHOME)/.xschem
-	HOME=$(TOOLHOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
+	HOME=$(TOOLHOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 	    -o $(SKY) --netlist_filename nic_osc.spice schematic/sky130/nic_osc.sch
 	test -s $@
 

@@ -39,6 +39,7 @@ foreach point low mid high
   stop when time > $&first
   tran $&step $&cap 0 $&step
   let busy = 1
+  let passes = 0
   dowhile busy > 0
     let n = length(time)
     let now = time[n-1]
@@ -54,7 +55,11 @@ foreach point low mid high
     if have >= need
       let busy = 0
     end
-    if now >= cap
+    let passes = passes + 1
+    if now >= 0.999*cap
+      let busy = 0
+    end
+    if passes >= 12
       let busy = 0
     end
     if busy > 0

@@ -22,6 +22,7 @@ let cap = 16*first
 stop when time > $&first
 tran $&step $&cap 0 $&step
 let busy = 1
+let passes = 0
 dowhile busy > 0
   let n = length(time)
   let now = time[n-1]
@@ -37,7 +38,11 @@ dowhile busy > 0
   if have >= need
     let busy = 0
   end
-  if now >= cap
+  let passes = passes + 1
+  if now >= 0.999*cap
+    let busy = 0
+  end
+  if passes >= 12
     let busy = 0
   end
   if busy > 0
