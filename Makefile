@@ -49,8 +49,8 @@ headroom: $(TYPED)
 
 ss_cold: netlist
 	mkdir -p $(BUILD)/ss_cold
-	signoff sim signoff/nic_osc_sky130.toml osc --corner ss_cold --schematic --out $(BUILD)/ss_cold/osc | tee $(BUILD)/ss_cold/osc.txt
-	signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --at vdd=1.5 --out $(BUILD)/ss_cold/startup | tee $(BUILD)/ss_cold/startup.txt
+	signoff sim signoff/nic_osc_sky130.toml osc --corner ss_cold --schematic --samples 0 --out $(BUILD)/ss_cold/osc | tee $(BUILD)/ss_cold/osc.txt
+	signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --samples 0 --at vdd=1.5 --out $(BUILD)/ss_cold/startup | tee $(BUILD)/ss_cold/startup.txt
 
 ATTEMPTS := baseline isolated reference density lvt
 
@@ -58,9 +58,9 @@ attempts:
 	@for attempt in $(ATTEMPTS); do \
 	    folder=$(BUILD)/attempts/$$attempt; mkdir -p $$folder; \
 	    tclsh schematic/sky130/attempts/netlist.tcl layout/sky130/sizing.tcl schematic/sky130/attempts/$$attempt.tcl > $$folder/nic_osc.spice || exit 1; \
-	    signoff sim signoff/nic_osc_sky130.toml osc --corner ss_cold --schematic -D netlist=$$folder/nic_osc.spice \
+	    signoff sim signoff/nic_osc_sky130.toml osc --corner ss_cold --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
 	        --out $$folder/osc > $$folder/osc.txt 2>&1; \
-	    signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --at vdd=1.5 -D netlist=$$folder/nic_osc.spice \
+	    signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --samples 0 --at vdd=1.5 -D netlist=$$folder/nic_osc.spice \
 	        --out $$folder/startup > $$folder/startup.txt 2>&1; \
 	    echo "== $$attempt"; grep -h " = " $$folder/osc.txt $$folder/startup.txt || true; \
 	done

@@ -15,7 +15,12 @@ card .subckt [dict get $sizing cell] {*}[dict get $sizing ports]
 
 dict for {group spec} [dict get $sizing groups] {
     set model sky130_fd_pr__[dict get $spec model]
-    set size "L=[dict get $spec l] W=[dict get $spec w] nf=1"
+    set w [dict get $spec w]
+    set size "L=[dict get $spec l] W=$w nf=1"
+    # diffusion areas as the kit's xschem symbol writes them for nf=1
+    append size [format " ad=%.6g as=%.6g pd=%.6g ps=%.6g nrd=%.6g nrs=%.6g" \
+        [expr {$w * 0.29}] [expr {$w * 0.29}] [expr {2 * ($w + 0.29)}] [expr {2 * ($w + 0.29)}] \
+        [expr {0.29 / $w}] [expr {0.29 / $w}]]
     dict for {name device} [dict get $spec devices] {
         for {set unit 0} {$unit < [dict get $device units]} {incr unit} {
             card x${name}_$unit [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] $model $size
