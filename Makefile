@@ -62,7 +62,7 @@ attempts:
 	        --out $$folder/osc > $$folder/osc.txt 2>&1; \
 	    signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --samples 0 --at vdd=1.5 -D netlist=$$folder/nic_osc.spice \
 	        --out $$folder/startup > $$folder/startup.txt 2>&1; \
-	    echo "== $$attempt"; grep -h " = " $$folder/osc.txt $$folder/startup.txt || true; \
+	    echo "== $$attempt"; grep -h "^osc\|^startup" $$folder/osc.txt $$folder/startup.txt || true; \
 	done
 
 pending:

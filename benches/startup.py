@@ -9,15 +9,16 @@ SPREAD = 0.02
 FULL_SWING = 0.9
 
 
-def count(trace):
+def timing(trace, needed=NEEDED):
+    """Ramp end, start of the first full cycle, settled period and settled swing."""
     ramp = trace.window.get("ramp")
     if ramp is None:
         raise waveform.Void("window record lacks the ramp's end")
     cycles = trace.cycles(after=ramp)
     if not cycles:
         raise waveform.Void(f"{trace.name}: out never passes both 10 % and 90 % of vdd after the ramp")
-    if len(cycles) < NEEDED:
-        raise waveform.Void(f"{trace.name}: {len(cycles)} full cycles after the ramp, {NEEDED} needed "
+    if len(cycles) < needed:
+        raise waveform.Void(f"{trace.name}: {len(cycles)} full cycles after the ramp, {needed} needed "
                             f"within {waveform.CAP_WINDOWS} first windows")
 
     last = cycles[-SETTLED:]
@@ -31,9 +32,14 @@ def count(trace):
     period = sum(periods) / SETTLED
 
     first_full = next(cycle for cycle in cycles if cycle.swing >= FULL_SWING * swing)
-    if first_full.start <= ramp:
+    return ramp, first_full.start, period, swing
+
+
+def count(trace, needed=NEEDED):
+    ramp, start, period, _ = timing(trace, needed)
+    if start <= ramp:
         return 0
-    return math.ceil((first_full.start - ramp) / period)
+    return math.ceil((start - ramp) / period)
 
 
 def measure(folder):

@@ -10,6 +10,9 @@ set floorplan {
     {left {capacitor buffer_n} right {buffer_p zmirror_p}}
 }
 
+# M4's block is the mirror image of M2's, so the two wells are mirror-symmetric
+set mirrored {pair_p4}
+
 drc off
 snap internal
 load [dict get $sizing cell] -silent
@@ -58,6 +61,7 @@ proc unit_order {devices} {
 # Returns the block's size and its pins ({net side x y}); draws it with
 # its lower left corner at x0 y0 when draw is set.
 proc fet_block {name group x0 y0 draw} {
+    global mirrored
     set model [dict get $group model]
     set w [dict get $group w]
     set l [dict get $group l]
@@ -91,13 +95,15 @@ proc fet_block {name group x0 y0 draw} {
     set width [expr {$ring_right + $outer - $x0}]
     set height [expr {$ring_top + $outer - $y0}]
 
+    set flip [expr {$name in $mirrored}]
     set body [expr {$kind eq "p" ? [dict get $group well] : "vss"}]
-    set pins [list [list $body bottom $ring_left $ring_bottom]]
+    set tie_x [expr {$flip ? $ring_right : $ring_left}]
+    set pins [list [list $body bottom $tie_x $ring_bottom]]
 
     if {$draw} {
         set cell [kit::fet_cell $model $w $l]
         kit::ring $ring_kind $ring_left $ring_bottom $ring_right $ring_top
-        kit::mcon $ring_left $ring_bottom
+        kit::mcon $tie_x $ring_bottom
         if {$kind eq "p"} {
             kit::well $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]
         }
@@ -105,12 +111,17 @@ proc fet_block {name group x0 y0 draw} {
 
     set x $first
     foreach unit $order {
-        set drain_x [expr {$x - $strip}]
-        set source_x [expr {$x + $strip}]
+        set drain_x [expr {$flip ? $x + $strip : $x - $strip}]
+        set source_x [expr {$flip ? $x - $strip : $x + $strip}]
         if {$draw} {
             kit::place $cell $x $origin_y
         }
-        if {$unit eq "dummy"} {
+        if {$unit eq "dummy" && $dummy_net ne $body} {
+            # a dummy off the body net is routed like a device
+            lappend pins [list $dummy_net bottom $drain_x [expr {$origin_y + $bottom}]]
+            lappend pins [list $dummy_net bottom $source_x [expr {$origin_y + $bottom}]]
+            lappend pins [list $dummy_net top $x [expr {$origin_y + $pad_low}]]
+        } elseif {$unit eq "dummy"} {
             if {$draw} {
                 set half [r strip_half]
                 foreach sx [list $drain_x $source_x] {
