@@ -22,7 +22,7 @@ dict create \
             model nfet_01v8 w 5 l 0.15 dummy vss
             devices {
                 m1 {d g1 g g1 s y b vss units 2}
-                m3 {d nd3 g g1 s x b vss units 2}
+                m3 {d nd3 g g1 s x b vss units 4}
             }
         }
         pair_p2 {
@@ -34,14 +34,14 @@ dict create \
         pair_p4 {
             model pfet_01v8 w 5 l 0.15 dummy x well x
             devices {
-                m4 {d nd4 g g2 s x b x units 4}
+                m4 {d nd4 g g2 s x b x units 8}
             }
         }
         zmirror_p {
             model pfet_01v8 w 5 l 0.15 dummy vdd well vdd
             devices {
                 mzp0 {d nd3 g nd3 s vdd b vdd units 4}
-                mzp1 {d y g nd3 s vdd b vdd units 4}
+                mzp1 {d y g nd3 s vdd b vdd units 8}
                 mzp2 {d z2 g nd3 s vdd b vdd units 4}
             }
         }
@@ -49,7 +49,7 @@ dict create \
             model nfet_01v8 w 5 l 0.15 dummy vss
             devices {
                 mzn0 {d nd4 g nd4 s vss b vss units 2}
-                mzn1 {d y g nd4 s vss b vss units 2}
+                mzn1 {d y g nd4 s vss b vss units 4}
                 mzn2 {d z2 g nd4 s vss b vss units 2}
             }
         }
