@@ -9,7 +9,7 @@ CONFIGS := signoff/nic_osc_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout test unit signoff headroom ss_cold attempts pending clean
+.PHONY: all netlist layout test unit signoff headroom ss_cold attempts margin pending clean
 
 all: netlist layout
 
@@ -44,8 +44,8 @@ $(TYPED): layout/sky130/sizing.tcl schematic/sky130/attempts/netlist.tcl schemat
 
 headroom: $(TYPED)
 	mkdir -p $(BUILD)/headroom
-	python3 benches/headroom.py $(TYPED) --iin 12u | tee $(BUILD)/headroom/iin.txt
-	python3 benches/headroom.py $(TYPED) --iin 4u | tee $(BUILD)/headroom/iin_third.txt
+	python3 benches/headroom.py $(TYPED) --iin 14u | tee $(BUILD)/headroom/iin.txt
+	python3 benches/headroom.py $(TYPED) --iin 4.667u | tee $(BUILD)/headroom/iin_third.txt
 
 ss_cold: netlist
 	mkdir -p $(BUILD)/ss_cold
@@ -63,6 +63,20 @@ attempts:
 	    signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --samples 0 --at vdd=1.5 -D netlist=$$folder/nic_osc.spice \
 	        --out $$folder/startup > $$folder/startup.txt 2>&1; \
 	    echo "== $$attempt"; grep -h "^osc\|^startup" $$folder/osc.txt $$folder/startup.txt || true; \
+	done
+
+# extracted cell with added capacitance on y, g1 and g2
+MARGIN_FF := 10 20 40
+
+margin: layout
+	signoff extract signoff/nic_osc_sky130.toml
+	@for added in $(MARGIN_FF); do \
+	    folder=$(BUILD)/margin/c$$added; mkdir -p $$folder; \
+	    awk -v c=$$added '/^\.ends/ { for (i = 1; i <= 3; i++) print "Cmargin" i " " (i == 1 ? "y" : "g" (i - 1)) " vss " c "f" } { print }' \
+	        $(BUILD)/extracted/nic_osc.spice > $$folder/nic_osc.spice; \
+	    signoff sim signoff/nic_osc_sky130.toml osc --corner tt --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
+	        --out $$folder/osc > $$folder/osc.txt 2>&1; \
+	    echo "== $$added fF on y, g1 and g2"; grep -h "^osc" $$folder/osc.txt || true; \
 	done
 
 pending:

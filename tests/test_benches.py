@@ -260,6 +260,12 @@ class StartupTest(Folder):
                     ramp=2e-9)
         self.assertEqual(self.figures(startup)["cycles"], 1)
 
+    def test_rest_after_ramp(self):
+        # rests 1 us after a 133 ns ramp, then runs at 13.3 ns; (1133 - 133) / 13.3 = 75.2, so 76
+        time, out = pulses(train(36, period=13.3e-9), start=1.133e-6)
+        write_run(self.folder, "startup", time, out, first=560e-9, extra=" ramp 1.330000e-07")
+        self.assertEqual(self.figures(startup)["cycles"], 76)
+
     def spread_cycles(self, odd, position, kind):
         cycles = train(36)
         period, duty, low, high = cycles[0]

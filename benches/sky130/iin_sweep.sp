@@ -20,14 +20,14 @@ let need = 32
 echo > window.txt
 
 * the window of each point scales with the current ratio
+let index = 0
 foreach point low mid high
-  if $point eq low
-    let ratio = 1/3
-  end
-  if $point eq mid
+  let index = index + 1
+  let ratio = 1/3
+  if index = 2
     let ratio = 1
   end
-  if $point eq high
+  if index = 3
     let ratio = 10/3
   end
   let current = iin_nom*ratio
@@ -81,7 +81,7 @@ foreach point low mid high
   end
   delete all
 
-  wrdata $point v(out) i(vsup)
+  wrdata {$point}.txt v(out) i(vsup)
   echo $point vdd $&vsupply first $&first stop $&now current $&current >> window.txt
 end
 .endc
