@@ -3,8 +3,8 @@ Design review
 
 The plan of ``nic_osc`` was read by reviewers who had only the specification and the plan, and who worked
 concrete failing cases by hand. Rows 1 to 8 come from the first round, rows 9 to 13 from the review of the
-revised plan (Design review of the NIC oscillator plan, both tables), and rows 14 to 16 from the cases of a
-second reading of the plan that held. Where the covering test is not built yet, the row says so and
+revised plan (Design review of the NIC oscillator plan, both tables), rows 14 to 16 from the cases of a
+second reading of the plan that held, and row 17 from the first extracted layout. Where the covering test is not built yet, the row says so and
 ``signoff/pending`` holds it.
 
 .. list-table::
@@ -119,3 +119,11 @@ second reading of the plan that held. Where the covering test is not built yet, 
      - rate_error_pct and idd_error_pct are 100 |predicted - simulated| / simulated.
      - osc post-script tests just beyond 25 % on each side. The rows run once rodnic writes its
        prediction (``nic_osc_sky130:spec:model_rate``, ``model_idd``).
+   * - 17
+     - With A = k = 1 the gain around Y at the jump time scale was near 1, and the extracted layout
+       rested at X = 0.914 V at tt: extraction adds about 40 fF on y and 25 fF on each of g1 and g2,
+       and 40 fF on y or g1 alone stopped the schematic.
+     - high
+     - M3 and M4 twice M1 and M2, Z mirror gain 2 into Y, bias 14 uA.
+     - rate, idd and startup rows on the extracted netlist in ``signoff run``; ``make margin`` (20 fF
+       added on each of y, g1 and g2 still runs at tt, 40 fF stops the cell).

@@ -6,12 +6,12 @@ source layout/$kitname.tcl
 
 set floorplan {
     {left {bias_n} right {bias_p resistors}}
-    {left {pair_n zmirror_n} right {pair_p2 pair_p4}}
-    {left {capacitor buffer_n} right {buffer_p zmirror_p}}
+    {left {pair_n zmirror_n} right {pair_p4a pair_p2 pair_p4b}}
+    {left {capacitor inverter_n buffer_n} right {inverter_p buffer_p zmirror_p}}
 }
 
-# M4's block is the mirror image of M2's, so the two wells are mirror-symmetric
-set mirrored {pair_p4}
+# M4 is split into two wells of M2's size on either side of M2's well
+set mirrored {pair_p4b}
 
 drc off
 snap internal

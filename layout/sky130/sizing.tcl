@@ -31,10 +31,16 @@ dict create \
                 m2 {d g2 g g2 s y b y units 4}
             }
         }
-        pair_p4 {
+        pair_p4a {
             model pfet_01v8 w 5 l 0.15 dummy x well x
             devices {
-                m4 {d nd4 g g2 s x b x units 8}
+                m4a {d nd4 g g2 s x b x units 4}
+            }
+        }
+        pair_p4b {
+            model pfet_01v8 w 5 l 0.15 dummy x well x
+            devices {
+                m4b {d nd4 g g2 s x b x units 4}
             }
         }
         zmirror_p {
@@ -53,17 +59,27 @@ dict create \
                 mzn2 {d z2 g nd4 s vss b vss units 2}
             }
         }
+        inverter_p {
+            model pfet_01v8 w 1 l 0.15 well vdd
+            devices {
+                mi1p {d ob g z2 s vdd b vdd units 1}
+            }
+        }
+        inverter_n {
+            model nfet_01v8 w 0.5 l 0.15
+            devices {
+                mi1n {d ob g z2 s vss b vss units 1}
+            }
+        }
         buffer_p {
             model pfet_01v8 w 2 l 0.15 well vdd
             devices {
-                mi1p {d ob g z2 s vdd b vdd units 1}
                 mi2p {d out g ob s vdd b vdd units 1}
             }
         }
         buffer_n {
             model nfet_01v8 w 1 l 0.15
             devices {
-                mi1n {d ob g z2 s vss b vss units 1}
                 mi2n {d out g ob s vss b vss units 1}
             }
         }

@@ -524,7 +524,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=mi1p
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -538,7 +538,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=mi1n
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -12,7 +12,7 @@ doc/nic_osc.rst, and its design review in doc/design_review.rst.
 |---|---|
 | vdd | supply, 1.8 V |
 | vss | ground and substrate |
-| iin | control current, 12 uA nominal, 4 uA to 40 uA |
+| iin | control current, 14 uA nominal, 4.67 uA to 46.7 uA |
 | x | timing node |
 | out | full-swing rate output |
 
@@ -23,7 +23,8 @@ doc/nic_osc.rst, and its design review in doc/design_review.rst.
 
 `.ci/run` installs what is missing, prints signoff/pending and calls `make test`. Other targets are
 `make headroom` (the headroom table of the sizing document), `make ss_cold` and `make attempts` (the
-schematic runs at ss_cold) and `make pending`. Built files go to build/.
+schematic runs at ss_cold), `make margin` (the extracted cell with capacitance added on y, g1 and g2)
+and `make pending`. Built files go to build/.
 
 ## Tools
 
