@@ -44,8 +44,8 @@ $(TYPED): layout/sky130/sizing.tcl schematic/sky130/attempts/netlist.tcl schemat
 
 headroom: $(TYPED)
 	mkdir -p $(BUILD)/headroom
-	python3 benches/headroom.py $(TYPED) --iin 14u | tee $(BUILD)/headroom/iin.txt
-	python3 benches/headroom.py $(TYPED) --iin 4.667u | tee $(BUILD)/headroom/iin_third.txt
+	python3 benches/headroom.py $(TYPED) --iin 15u | tee $(BUILD)/headroom/iin.txt
+	python3 benches/headroom.py $(TYPED) --iin 5u | tee $(BUILD)/headroom/iin_third.txt
 
 ss_cold: netlist
 	mkdir -p $(BUILD)/ss_cold
@@ -66,7 +66,8 @@ attempts:
 	done
 
 # extracted cell with added capacitance on y, g1 and g2
-MARGIN_FF := 10 20 40
+MARGIN_FF := 20 40 80
+MARGIN_CORNERS := tt ss_hot ff_hot
 
 margin: layout
 	signoff extract signoff/nic_osc_sky130.toml
@@ -74,9 +75,11 @@ margin: layout
 	    folder=$(BUILD)/margin/c$$added; mkdir -p $$folder; \
 	    awk -v c=$$added '/^\.ends/ { for (i = 1; i <= 3; i++) print "Cmargin" i " " (i == 1 ? "y" : "g" (i - 1)) " vss " c "f" } { print }' \
 	        $(BUILD)/extracted/nic_osc.spice > $$folder/nic_osc.spice; \
-	    signoff sim signoff/nic_osc_sky130.toml osc --corner tt --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
-	        --out $$folder/osc > $$folder/osc.txt 2>&1; \
-	    echo "== $$added fF on y, g1 and g2"; grep -h "^osc" $$folder/osc.txt || true; \
+	    for corner in $(MARGIN_CORNERS); do \
+	        signoff sim signoff/nic_osc_sky130.toml osc --corner $$corner --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
+	            --out $$folder/$$corner > $$folder/$$corner.txt 2>&1; \
+	        echo "$$added fF on y, g1 and g2: $$(grep -h "^osc" $$folder/$$corner.txt | sed 's/; see.*//')"; \
+	    done; \
 	done
 
 pending:

@@ -143,7 +143,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
     parser.add_argument("--limits", default="signoff/nic_osc_sky130.limits.toml")
-    parser.add_argument("--iin", default="14u")
+    parser.add_argument("--iin", default="15u")
     parser.add_argument("--low-vdd", type=float, default=1.5)
     args = parser.parse_args(argv)
     if not os.path.isfile(args.netlist):

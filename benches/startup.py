@@ -44,7 +44,14 @@ def count(trace, needed=NEEDED):
 
 def measure(folder):
     windows = waveform.read_windows(folder)
-    return [("cycles", count(waveform.read_trace(folder, "startup", windows)))]
+    trace = waveform.read_trace(folder, "startup", windows)
+    ramp, start, period, _ = timing(trace)
+    # analog figures beside the count, so that mismatch shows between samples
+    return [
+        ("cycles", count(trace)),
+        ("delay_ns", max(start - ramp, 0.0) * 1e9),
+        ("period_ns", period * 1e9),
+    ]
 
 
 if __name__ == "__main__":

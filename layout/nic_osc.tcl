@@ -5,10 +5,13 @@ set kitname [dict get $sizing kit]
 source layout/$kitname.tcl
 
 set floorplan {
-    {left {bias_n} right {bias_p resistors}}
-    {left {pair_n zmirror_n} right {pair_p4a pair_p2 pair_p4b}}
-    {left {capacitor inverter_n buffer_n} right {inverter_p buffer_p zmirror_p}}
+    {left {bias_n} right {bias_p}}
+    {left {zmirror_n pair_n} right {pair_p4a pair_p2 pair_p4b}}
+    {left {capacitor buffer_p inverter_p inverter_n buffer_n} right {zmirror_p resistors}}
 }
+
+# nets whose parasitics set the rest point's margin, most sensitive first
+set quiet {y g1 g2 nd3 nd4}
 
 # M4 is split into two wells of M2's size on either side of M2's well
 set mirrored {pair_p4b}
@@ -109,10 +112,16 @@ proc fet_block {name group x0 y0 draw} {
         }
     }
 
+    # alternate the units drain left and drain right, so that neighbours face
+    # drain to drain and source to source: a drain strip beside the source
+    # strip of the next unit couples about 1 fF to it
     set x $first
+    set index 0
     foreach unit $order {
-        set drain_x [expr {$flip ? $x + $strip : $x - $strip}]
-        set source_x [expr {$flip ? $x - $strip : $x + $strip}]
+        set turn [expr {$flip ? 1 - ($count - 1 - $index) % 2 : $index % 2}]
+        set drain_x [expr {$turn ? $x + $strip : $x - $strip}]
+        set source_x [expr {$turn ? $x - $strip : $x + $strip}]
+        incr index
         if {$draw} {
             kit::place $cell $x $origin_y
         }
@@ -276,14 +285,38 @@ foreach net $ports {
     if {$net ni $spined} {lappend spined $net}
 }
 
+# slots for tracks and spines: quiet nets at the block or channel edge, with
+# an empty slot on either side of each
+proc spread {nets quiet_first} {
+    global quiet
+    set loud {}
+    foreach net $nets {
+        if {$net ni $quiet} {lappend loud $net}
+    }
+    set calm {}
+    foreach net [lreverse $quiet] {
+        if {$net in $nets} {lappend calm $net}
+    }
+    set order [expr {$quiet_first ? [concat $calm $loud] : [concat $loud $calm]}]
+    set slots [dict create]
+    set slot 0
+    set previous ""
+    foreach net $order {
+        if {$previous ne "" && ($net in $quiet || $previous in $quiet)} {incr slot}
+        dict set slots $net $slot
+        incr slot
+        set previous $net
+    }
+    return [list $slots $slot]
+}
+
 set channel_x0 0.0
 set spine_x [dict create]
-set k 0
-foreach net $spined {
-    dict set spine_x $net [expr {$channel_x0 + [r block_gap] + [r spine_width] / 2.0 + $k * [r spine_pitch]}]
-    incr k
+lassign [spread $spined 0] slots count
+dict for {net slot} $slots {
+    dict set spine_x $net [expr {$channel_x0 + [r block_gap] + [r spine_width] / 2.0 + $slot * [r spine_pitch]}]
 }
-set channel_x1 [expr {[dict get $spine_x [lindex $spined end]] + [r spine_width] / 2.0 + [r block_gap]}]
+set channel_x1 [expr {$channel_x0 + 2 * [r block_gap] + [r spine_width] + ($count - 1) * [r spine_pitch]}]
 
 proc gap_between {a b} {
     global blocks
@@ -338,18 +371,17 @@ foreach row $floorplan {
     }
     set pitch [r track_pitch]
     set track_y [dict create]
-    set y [expr {$base + $pitch / 2.0}]
-    foreach net $bottom_nets {
-        dict set track_y bottom $net $y
-        set y [expr {$y + $pitch}]
+    lassign [spread $bottom_nets 0] slots count
+    dict for {net slot} $slots {
+        dict set track_y bottom $net [expr {$base + ($slot + 0.5) * $pitch}]
     }
-    set block_y [expr {$base + [llength $bottom_nets] * $pitch + [r row_gap]}]
-    set y [expr {$block_y + $tallest + [r row_gap] + $pitch / 2.0}]
-    foreach net $top_nets {
-        dict set track_y top $net $y
-        set y [expr {$y + $pitch}]
+    set block_y [expr {$base + $count * $pitch + [r row_gap]}]
+    set top_base [expr {$block_y + $tallest + [r row_gap]}]
+    lassign [spread $top_nets 1] slots count
+    dict for {net slot} $slots {
+        dict set track_y top $net [expr {$top_base + ($slot + 0.5) * $pitch}]
     }
-    set row_top [expr {$y - $pitch / 2.0}]
+    set row_top [expr {$top_base + $count * $pitch}]
 
     # place and draw, left side packed against the channel
     set placed {}

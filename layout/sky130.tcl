@@ -2,11 +2,11 @@ namespace eval kit {
     variable rules [dict create \
         grid 0.005 \
         fet_gap 0.32 \
-        ring_space 0.4 \
+        ring_space 0.3 \
         res_ring_space 0.6 \
         tap_half 0.085 \
         implant_margin 0.13 \
-        well_margin 0.27 \
+        well_margin 0.18 \
         block_gap 0.5 \
         well_gap 1.4 \
         strip_half 0.115 \

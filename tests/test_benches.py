@@ -246,7 +246,9 @@ class StartupTest(Folder):
     def test_full_at_ramp_end(self):
         # the ramp ends inside the third cycle, which already swings fully
         self.ramped(train(36), ramp=25e-9)
-        self.assertEqual(self.figures(startup)["cycles"], 0)
+        figures = self.figures(startup)
+        self.assertEqual(figures["cycles"], 0)
+        self.assertEqual(figures["delay_ns"], 0.0)
 
     def test_two_cycles(self):
         # four cycles at 0.15 V to 1.65 V (1.5 V, under 90 % of 1.8 V), then full swing from 41.05 ns;
@@ -264,7 +266,10 @@ class StartupTest(Folder):
         # rests 1 us after a 133 ns ramp, then runs at 13.3 ns; (1133 - 133) / 13.3 = 75.2, so 76
         time, out = pulses(train(36, period=13.3e-9), start=1.133e-6)
         write_run(self.folder, "startup", time, out, first=560e-9, extra=" ramp 1.330000e-07")
-        self.assertEqual(self.figures(startup)["cycles"], 76)
+        figures = self.figures(startup)
+        self.assertEqual(figures["cycles"], 76)
+        self.assertAlmostEqual(figures["delay_ns"], 1000.0, delta=0.1)
+        self.assertAlmostEqual(figures["period_ns"], 13.3, delta=0.01)
 
     def spread_cycles(self, odd, position, kind):
         cycles = train(36)

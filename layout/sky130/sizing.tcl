@@ -47,7 +47,7 @@ dict create \
             model pfet_01v8 w 5 l 0.15 dummy vdd well vdd
             devices {
                 mzp0 {d nd3 g nd3 s vdd b vdd units 4}
-                mzp1 {d y g nd3 s vdd b vdd units 8}
+                mzp1 {d y g nd3 s vdd b vdd units 12}
                 mzp2 {d z2 g nd3 s vdd b vdd units 4}
             }
         }
@@ -55,7 +55,7 @@ dict create \
             model nfet_01v8 w 5 l 0.15 dummy vss
             devices {
                 mzn0 {d nd4 g nd4 s vss b vss units 2}
-                mzn1 {d y g nd4 s vss b vss units 4}
+                mzn1 {d y g nd4 s vss b vss units 6}
                 mzn2 {d z2 g nd4 s vss b vss units 2}
             }
         }

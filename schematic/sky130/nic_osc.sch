@@ -284,7 +284,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 960 500 0 0 {name=mzn1[3:0]
+C {sky130_fd_pr/nfet_01v8.sym} 960 500 0 0 {name=mzn1[5:0]
 L=0.15
 W=5
 nf=1
@@ -382,7 +382,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 860 -500 0 0 {name=mzp1[7:0]
+C {sky130_fd_pr/pfet_01v8.sym} 860 -500 0 0 {name=mzp1[11:0]
 L=0.15
 W=5
 nf=1
