@@ -37,8 +37,13 @@ class HeadroomError(Exception):
     pass
 
 
+# M4 is drawn in two wells, and its first unit is in the first one
+INSTANCES = {"m4": "m4a"}
+
+
 def probe(device, quantity):
-    return f"@m.xdut.x{device}_0.msky130_fd_pr__{DEVICES[device]}[{quantity}]"
+    instance = INSTANCES.get(device, device)
+    return f"@m.xdut.x{instance}_0.msky130_fd_pr__{DEVICES[device]}[{quantity}]"
 
 
 def corners(limits_file):

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan of ``nic_osc`` was read by reviewers who had only the specification and the plan, and who worked
-concrete failing cases by hand. Rows 1 to 8 come from the first round, rows 9 to 13 from the review of the
-revised plan (Design review of the NIC oscillator plan, both tables), rows 14 to 16 from the cases of a
-second reading of the plan that held, and row 17 from the first extracted layout. Where the covering test is not built yet, the row says so and
-``signoff/pending`` holds it.
+concrete failing cases. Rows 1 to 8 come from the first round, rows 9 to 13 from the review of the
+revised plan (Design review of the NIC oscillator plan, both tables), and rows 14 to 16 from the cases
+of a second reading of the plan that held. Row 17 comes from the first extracted layout, and rows 18
+to 25 from a review of the loop-gain change, whose cases were simulated on the extracted netlist of
+A = k = 2 except rows 24 and 25, which were reasoned. Where the covering test is not built yet, the row
+says so and ``signoff/pending`` holds it.
 
 .. list-table::
    :header-rows: 1
@@ -121,9 +123,63 @@ second reading of the plan that held, and row 17 from the first extracted layout
        prediction (``nic_osc_sky130:spec:model_rate``, ``model_idd``).
    * - 17
      - With A = k = 1 the gain around Y at the jump time scale was near 1, and the extracted layout
-       rested at X = 0.914 V at tt: extraction adds about 40 fF on y and 25 fF on each of g1 and g2,
+       rested at X = 0.914 V at tt. Extraction adds about 40 fF on y and 25 fF on each of g1 and g2,
        and 40 fF on y or g1 alone stopped the schematic.
      - high
-     - M3 and M4 twice M1 and M2, Z mirror gain 2 into Y, bias 14 uA.
-     - rate, idd and startup rows on the extracted netlist in ``signoff run``; ``make margin`` (20 fF
-       added on each of y, g1 and g2 still runs at tt, 40 fF stops the cell).
+     - M3 and M4 twice M1 and M2, Z mirror gain 3 into Y, bias 15 uA, quiet routing of y, g1, g2, nd3
+       and nd4.
+     - rate, idd and startup rows on the extracted netlist in ``signoff run``. ``make margin`` (40 fF
+       added on each of y, g1 and g2 still runs at tt, ss_hot and ff_hot).
+   * - 18
+     - At ss_cold Vgs(M1) is 0.784 V against 0.791 V for the p Z diode, so M3 sits in triode with
+       16 mV across it and the bias source and sink in triode too. The cell rests at every input
+       current, on the schematic as well.
+     - high
+     - None with pfet_01v8. Lower p density and the other attempts are recorded in the sizing
+       document and all rest. The low-threshold rival is the planned answer.
+     - ``make ss_cold`` and ``make attempts``. The rows stay on ``signoff/pending``
+       (``rate``, ``idd``, ``startup``).
+   * - 19
+     - With A = k = 2 the extracted cell stopped above about 36 uA at tt and was dead at 10 iin/3 at
+       tt, ss_hot and ff_hot, so the rate ratio was void at four corners.
+     - high
+     - Z mirror gain 3 into Y and the quiet routing. The cell now runs at 10 iin/3 at tt, ff_cold and
+       ff_hot, and still stops there at ss_hot.
+     - ``rate_span`` row (iin_sweep). The miss at ss_hot stands on ``signoff/pending``, and rodnic's
+       check at 10 iin/3 is not built (``rodnic:sizing``).
+   * - 20
+     - With A = k = 2, 20 fF added on each of y, g1 and g2 stopped the cell at ff_hot, and 10 fF
+       stopped one mismatch sample at ss_hot.
+     - high
+     - As row 17. The margin target is to become a rodnic check at every corner.
+     - ``make margin`` at tt, ss_hot and ff_hot. The check with mismatch is not built
+       (``rodnic:sizing``).
+   * - 21
+     - With A = k = 2 two of six mismatch samples at ss_hot did not leave the rest point in about
+       57 cycles, and with a ramp one took 11 cycles. startup_mc runs at tt only.
+     - medium
+     - Z mirror gain 3 into Y.
+     - ``startup_mc_hot``, a stretch row of the project at ss_hot and ff_hot with 30 samples each.
+   * - 22
+     - The supply current at ff_hot was 273 uA, and mean plus three sigma over six mismatch samples
+       reached 301 uA.
+     - medium
+     - First inverter halved and quiet routing. Longer Z mirror and M3, M4 channels were tried and
+       stopped the cell at tt.
+     - ``idd`` row at ff_hot and ``idd_mc_hot``, a stretch row of the project with 30 samples.
+   * - 23
+     - The cell does not start at 1.5 V at tt, ss_hot, ff_cold or ff_hot.
+     - high
+     - None yet. It now starts at ss_hot. At the other corners the bias source is out of saturation.
+     - ``startup_low_vdd`` row, on ``signoff/pending``.
+   * - 24
+     - With M4 twice M2 the two p-pair wells differ in outline, so well-edge and stress shifts no
+       longer cancel and the well on y carries a different capacitance.
+     - medium
+     - M4 is drawn in two wells of M2's outline on either side of M2's well.
+     - LVS and DRC in ``signoff run``.
+   * - 25
+     - The planned mirror fault and rodnic's model assume k = A = 1.
+     - low
+     - The fault ratio and rodnic's gain check take k and A as sized quantities.
+     - Not built (``rodnic:mirror_fault``, ``rodnic:sizing``).

@@ -9,8 +9,8 @@ pair M2 (diode, source at Y) and M4 (source at X) on gate node g2. A pfet source
 sink drains g2, both mirrored from the ``iin`` diode, so X follows Y. The drain currents of M3 and M4 are
 copied to Y by a simple pfet and a simple nfet mirror, and R runs from Y to the reference node ``ref``.
 X therefore sees a negative resistance, and with the grounded timing capacitor C it relaxes between the
-two turning points of its characteristic. A second output of both Z mirrors drives its own node ``z2``, which feeds
-the two-inverter buffer at ``out``.
+two turning points of its characteristic. A second output of both Z mirrors drives its own node
+``z2``, which feeds the two-inverter buffer at ``out``.
 
 The schematic is ``schematic/sky130/nic_osc.sch`` (hand-drawn), netlisted by xschem in ``make netlist``.
 The layout is drawn by ``layout/nic_osc.tcl`` with the sky130 adapter ``layout/sky130.tcl`` from the
@@ -33,7 +33,7 @@ Ports
      - ground and substrate
    * - iin
      - input
-     - control current into the bias diode, 14 uA nominal, 4.67 uA to 46.7 uA over the decade
+     - control current into the bias diode, 15 uA nominal, 5 uA to 50 uA over the decade
    * - x
      - analog
      - timing node, top plate of C
@@ -81,29 +81,35 @@ and the body on the group's well or on vss.
      - m2 4
      - translinear p diode
      - own well on y
-   * - pair_p4
+   * - pair_p4a, pair_p4b
      - pfet_01v8
      - 5 / 0.15
-     - m4 8
-     - translinear p output
-     - own well on x
+     - m4 4 in each
+     - translinear p output, in two wells of M2's size on either side of M2's well
+     - own wells on x
    * - zmirror_p
      - pfet_01v8
      - 5 / 0.15
-     - mzp0 4, mzp1 8, mzp2 4
+     - mzp0 4, mzp1 12, mzp2 4
      - diode on M3's drain, outputs to y and z2
      - well on vdd
    * - zmirror_n
      - nfet_01v8
      - 5 / 0.15
-     - mzn0 2, mzn1 4, mzn2 2
+     - mzn0 2, mzn1 6, mzn2 2
      - diode on M4's drain, outputs to y and z2
      - vss
-   * - buffer
+   * - inverter_p, inverter_n
+     - pfet_01v8, nfet_01v8
+     - 1 / 0.15, 0.5 / 0.15
+     - mi1p 1, mi1n 1
+     - first inverter, z2 to ob
+     - vdd, vss
+   * - buffer_p, buffer_n
      - pfet_01v8, nfet_01v8
      - 2 / 0.15, 1 / 0.15
-     - one each per inverter
-     - z2 to ob to out
+     - mi2p 1, mi2n 1
+     - second inverter, ob to out
      - vdd, vss
    * - R, reference
      - res_high_po
@@ -133,9 +139,10 @@ Timing capacitor
 
 Bias
    The iin diode mb0 and the two bias paths are 1:1 mirrors of equal units, so the translinear bias
-   is Ib = iin = 14 uA. L = 0.5 um keeps the mirror error at the different drain voltages of mb0, mb1
-   and mb4 small. W = 16 um per nfet device (4 units of 4 um) keeps the nfets below 3 uA/um at the
-   top of the decade (46.7 uA).
+   is Ib = iin = 15 uA. L = 0.5 um keeps the mirror error at the different drain voltages of mb0, mb1
+   and mb4 small. W = 16 um per nfet device (4 units of 4 um) keeps the nfets near 3 uA/um at the
+   top of the decade (50 uA). Wider bias devices were tried and stopped the cell, because their
+   drains load g1 and g2.
 
 Translinear cell
    M3 is twice M1 (4 against 2 units of 5/0.15) and M4 twice M2 (8 against 4 units), with the p
@@ -143,7 +150,7 @@ Translinear cell
    Vgs(M1) + Vsg(M2) = Vgs(M3) + Vsg(M4) would give I3 = I4 = 2 Ib at equal drain voltages. The drains
    of M3 and M4 sit one Z diode from the rails, far below the Vds of the diodes M1 and M2, so
    drain-induced barrier lowering at L = 0.15 um takes about half of that current. M1 carries
-   6.07 uA per unit at tt (headroom table run), 12.1 uA of the 14 uA bias.
+   6.43 uA per unit at tt (headroom table run), 12.9 uA of the 15 uA bias.
 
 Loop gain at Y
    During a jump g1 and g2 are held by their own capacitance, so Y is loaded by the sources of the
@@ -151,23 +158,28 @@ Loop gain at Y
    mirrors and back into Y is then about k A gm3 / gm1 per half, with A the width ratio of M3 to M1
    (and M4 to M2) and k the gain of the Z mirrors into Y. The first sizing had A = k = 1, and with the
    current lost to drain-induced barrier lowering that gain sat near 1. Its schematic ran at
-   79 MHz at tt, but the extracted layout rested at X = 0.914 V, because extraction adds about 40 fF
-   on y and 25 fF on each of g1 and g2. On that schematic 40 fF added on y alone, or on g1 alone,
-   stopped the cell. The cell therefore uses A = 2 and k = 2 (mzp1 8 units on a 4-unit diode, mzn1
-   4 units on a 2-unit diode), while the z2 outputs stay at 1:1. On the extracted layout at tt,
-   20 fF added on each of y, g1 and g2 still leaves it running at 63.4 MHz and 40 fF stops it
-   (``make margin``, run of 2026-12-24 on the layout of commit 9ea427f).
+   79 MHz at tt, but its extracted layout rested at X = 0.914 V, because extraction adds about 40 fF
+   on y and 25 fF on each of g1 and g2. On that schematic 40 fF added on g1 alone stopped the cell,
+   and 40 fF on y alone left it barely running. With A = k = 2 the extracted cell ran at every corner
+   but ss_cold, but it stopped at the top of the input decade, in one of its layouts one Monte Carlo
+   sample in 30 at tt rested, and in another some samples started only after 8 to 11 cycles. The
+   cell therefore uses A = 2 and k = 3 (mzp1 12 units on a 4-unit diode, mzn1 6 units on a 2-unit
+   diode), while the z2 outputs stay at 1:1. The layout keeps y, g1, g2, nd3 and nd4 short and away
+   from other tracks (56 fF on y and 27 fF on each of g1 and g2).
+   With 40 fF added on each of y, g1 and g2 the extracted cell still runs at tt (60.0 MHz), ss_hot
+   (55.5 MHz) and ff_hot (106.6 MHz), and with 80 fF it stops at ss_hot and ff_hot (``make margin``,
+   run of 2026-12-24 on the layout of commit 64e82fd).
 
 Rate
-   The cell is bias-limited. X swings about 0.28 V, and the rate follows iin (rate_span in the
-   results) while R changes it little: on the first sizing, R four times larger lowered the rate at tt
-   by 10 %. The benches size their first window from rate_pred = 70 MHz, the tt figure of the
-   extracted layout, until rodnic predicts the rate.
+   The cell is bias-limited. The rate follows iin (rate_span in the results) while R changes it
+   little: on the first sizing, whose X swung 0.24 V at tt, R four times larger lowered the rate by
+   7 %. The benches size their first window from rate_pred = 70 MHz, close to the tt figure of
+   the extracted layout, until rodnic predicts the rate.
 
 Saturation inequalities
    M3 stays saturated while Vgs(M1) >= Vsg(p diode) + Vdsat(M3), and M4 while Vsg(M2) >= Vgs(n diode)
-   + Vdsat(M4). Both margins are in the headroom table. At tt the first is 12 mV and the second -1 mV,
-   so M4 stays saturated only through the Vds of the bias sink there.
+   + Vdsat(M4). Both margins are in the headroom table. At tt the first is 11 mV and the second 0 mV,
+   so M4 stays saturated there only through the Vds of the bias sink.
 
 Resistor and reference
    R = 2 units of 10 kOhm from y to ``ref``. ``ref`` is the tap of two 4-unit strings (40 kOhm each)
@@ -175,17 +187,33 @@ Resistor and reference
    R_eff = 40 kOhm at tt. The divider draws vdd / 80 kOhm = 22.5 uA at tt.
 
 Negative resistance
-   The Z mirrors return k = 2 times the current of X into Y, so X sees about -k R_eff = -80 kOhm
+   The Z mirrors return k = 3 times the current of X into Y, so X sees about -k R_eff = -120 kOhm
    where the DC loop gain k G R_eff exceeds 1. G = 4 gm(M3 unit) + 8 gm(M4 unit) is the
    transconductance from X to the current of the n and p halves. From the rest points of the headroom
-   table (tt, 1.8 V, 14 uA) G = 4 x 62.3 + 8 x 20.9 = 416 uS and k G R_eff = 33. At the bottom of the
-   decade (4.67 uA) at ss_hot G = 4 x 27.4 + 8 x 9.9 = 189 uS and k G R_eff = 15 with R_eff at its
-   tt value. At ss_cold (1.62 V, 14 uA) G = 4 x 4.5 + 8 x 1.5 = 30 uS and k G R_eff = 2.4, but there
-   M3 is in triode and the bias source and sink are out of saturation, and the cell does not run.
+   table (tt, 1.8 V, 15 uA) G = 4 x 65.5 + 8 x 22.1 = 439 uS and k G R_eff = 53. At the bottom of the
+   decade (5 uA) at ss_hot G = 4 x 28.6 + 8 x 10.3 = 197 uS and k G R_eff = 24 with R_eff at its tt
+   value. At ss_cold (1.62 V, 15 uA) G = 4 x 4.5 + 8 x 1.5 = 30 uS and k G R_eff = 3.6, but there M3
+   is in triode and the bias source and sink are out of saturation, and the cell does not run.
 
 Buffer
-   The first inverter (2/0.15 over 1/0.15) loads z2 with about 5 fF and switches near vdd/2, inside the
-   swing of z2. The second has the same size and drives the 10 fF load.
+   z2 swings about 0.5 V to 1.3 V at tt and rests near mid-supply before start, where the first
+   inverter conducts from vdd to vss. The first inverter (1/0.15 over 0.5/0.15) is therefore half the
+   size of the second, which cut the ff_hot supply current by 21 uA. A longer channel there was tried
+   and distorted the duty cycle at ``out``. The second inverter (2/0.15 over 1/0.15) drives the 10 fF
+   load.
+
+Layout
+------
+
+``layout/nic_osc.tcl`` draws the cell in three rows of blocks on either side of a routing channel.
+Each block holds the units of one group, interdigitated in common-centroid order with a dummy at each
+end and neighbours facing drain to drain. Every p group sits in its own n-well with an n-contact ring,
+and every n group has a p-contact ring. M2's well on y lies between the two wells of M4 on x, all
+three of one outline, so the pair is mirror-symmetric. A double n and p ring surrounds the core, and
+the MIM capacitor sits beside it with its top plate on x. The nets y, g1, g2, nd3 and nd4 take the
+tracks next to their blocks with an empty track on either side, which keeps their extracted
+capacitance at 56 fF on y and 27 fF on each of g1 and g2. Every port is labelled on metal in the top
+cell.
 
 Headroom windows
 ----------------
@@ -195,34 +223,34 @@ branch needs X between Vgs(n diode) + Vdsat(M4) and vdd - Vsg(p diode) - Vdsat(M
 windows at the rest point, with every body effect as drawn, at each corner of the specification and at
 the start-up supply of 1.5 V. The margins are Vds - Vdsat of the bias source, the bias sink, M3 and M4,
 and the two saturation inequalities; a negative figure is a device out of saturation. Made by
-``make headroom`` (``benches/headroom.py`` on the netlist typed from the sizing dict), run of 2026-12-24 at
-commit 9ea427f.
+``make headroom`` (``benches/headroom.py`` on the netlist typed from the sizing dict), run of 2026-12-24 on
+the sizing of commit 64e82fd.
 
-All voltages are in volts, at the design input current of 14 uA.
+All voltages are in volts, at the design input current of 15 uA.
 
 =======  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
 corner   vdd (V)  Y      X      Y window        X window        M3 rule  M4 rule  source  sink    M3      M4
 =======  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
-tt       1.80     0.928  0.922  0.769 to 0.955  0.700 to 1.057  +0.012   -0.001   +0.027  +0.159  +0.135  +0.222
-tt       1.50     0.733  0.729  0.751 to 0.691  0.666 to 0.794  +0.014   +0.016   -0.042  -0.018  +0.065  +0.063
-ss_cold  1.62     0.832  0.818  0.883 to 0.763  0.654 to 0.791  -0.050   +0.174   -0.069  -0.052  -0.027  +0.164
-ss_cold  1.50     0.762  0.754  0.817 to 0.688  0.613 to 0.729  -0.035   +0.148   -0.074  -0.055  -0.025  +0.141
-ss_hot   1.62     0.828  0.816  0.653 to 0.782  0.716 to 0.985  +0.092   -0.157   -0.046  +0.175  +0.169  +0.100
-ss_hot   1.50     0.738  0.727  0.651 to 0.680  0.704 to 0.879  +0.088   -0.147   -0.058  +0.087  +0.152  +0.023
-ff_cold  1.98     1.042  1.035  0.819 to 1.161  0.674 to 1.197  -0.039   +0.092   +0.119  +0.224  +0.162  +0.361
-ff_cold  1.50     0.758  0.753  0.786 to 0.722  0.624 to 0.777  -0.018   +0.109   -0.035  -0.029  +0.024  +0.129
-ff_hot   1.98     1.155  1.129  0.505 to 1.210  0.685 to 1.444  +0.126   -0.271   +0.055  +0.650  +0.315  +0.444
-ff_hot   1.50     0.821  0.798  0.500 to 0.778  0.639 to 1.011  +0.128   -0.229   -0.043  +0.321  +0.213  +0.159
+tt       1.80     0.932  0.925  0.775 to 0.950  0.704 to 1.054  +0.011   +0.000   +0.018  +0.157  +0.129  +0.222
+tt       1.50     0.735  0.730  0.756 to 0.688  0.668 to 0.792  +0.013   +0.017   -0.047  -0.021  +0.062  +0.062
+ss_cold  1.62     0.831  0.818  0.884 to 0.760  0.654 to 0.791  -0.049   +0.173   -0.071  -0.053  -0.027  +0.164
+ss_cold  1.50     0.761  0.754  0.817 to 0.685  0.613 to 0.729  -0.035   +0.148   -0.076  -0.056  -0.025  +0.141
+ss_hot   1.62     0.837  0.821  0.660 to 0.780  0.719 to 0.982  +0.089   -0.154   -0.057  +0.176  +0.161  +0.103
+ss_hot   1.50     0.747  0.732  0.658 to 0.680  0.705 to 0.877  +0.084   -0.143   -0.067  +0.089  +0.145  +0.026
+ff_cold  1.98     1.047  1.039  0.823 to 1.157  0.676 to 1.195  -0.040   +0.093   +0.110  +0.224  +0.156  +0.363
+ff_cold  1.50     0.757  0.753  0.788 to 0.719  0.625 to 0.776  -0.017   +0.109   -0.038  -0.031  +0.023  +0.128
+ff_hot   1.98     1.162  1.135  0.512 to 1.204  0.690 to 1.439  +0.125   -0.270   +0.042  +0.650  +0.304  +0.446
+ff_hot   1.50     0.830  0.803  0.507 to 0.777  0.641 to 1.009  +0.124   -0.225   -0.054  +0.323  +0.205  +0.162
 =======  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
 
 The Y window is open at tt 1.8 V, at ss_hot at both supplies, at ff_cold 1.98 V and at ff_hot at both
 supplies. It is closed at tt 1.5 V, at ss_cold at both supplies and at ff_cold 1.5 V. At ss_cold the p
 source-gate voltages at -40 C push the lower Y edge 0.12 V above the upper one at 1.62 V. The bias
-source and sink leave saturation, M1 carries 1.08 uA per unit and M3 falls into triode, which is the
+source and sink leave saturation, M1 carries 1.13 uA per unit and M3 falls into triode, which is the
 latch of the architecture's quick runs. At ss_hot and ff_hot Y rests above its window, so the bias
 source is out of saturation, and the M4 inequality is negative, so M4 stays saturated only through the
-Vds of the bias sink. At 1.5 V the bias source is out of saturation at every corner, and the cell
-rests there (``startup_low_vdd`` in the results).
+Vds of the bias sink. At 1.5 V the bias source is out of saturation at every corner. The cell still
+starts there at ss_hot and rests at the other four corners (``startup_low_vdd`` in the results).
 
 Runs at ss_cold
 ---------------
@@ -230,8 +258,8 @@ Runs at ss_cold
 The schematic was run at ss_cold before the layout, the osc bench at 1.62 V and the startup bench at
 1.5 V, with ``make ss_cold`` (schematic netlist) and ``make attempts`` (netlists typed from the sizing
 dict with one stated change each by ``schematic/sky130/attempts/netlist.tcl``). The typed baseline
-gives the same figures as the schematic at tt. The runs below are of 2026-12-24 with the sizing of
-commit 9ea427f. A void run names the level where ``out`` stayed and the supply current at the end of
+gives the same figures as the schematic. The runs below are of 2026-12-24 with the sizing of
+commit 64e82fd. A void run names the level where ``out`` stayed and the supply current at the end of
 its window, which ran to 16 first windows.
 
 .. list-table::
@@ -243,23 +271,23 @@ its window, which ran to 16 first windows.
      - startup, ss_cold, 1.5 V
    * - schematic and baseline
      - none
-     - void, out at 1.607 V, 54.2 uA
-     - void, out at 1.494 V, 46.9 uA
+     - void, out at 0.000 V, 56.6 uA
+     - void, out at 0.000 V, 49.0 uA
    * - attempt 1 (isolated)
      - n pair in isolated p-wells, each body on its own source
-     - void, out at 1.599 V, 58.2 uA
-     - void, out at 1.469 V, 48.8 uA
+     - void, out at 0.000 V, 60.6 uA
+     - void, out at 0.000 V, 50.9 uA
    * - attempt 2 (reference)
      - ``ref`` moved to 4/9 of vdd (rtop 5 units), where the windows overlap at ss_cold
-     - void, out at 1.594 V, 56.5 uA
-     - void, out at 1.464 V, 47.4 uA
+     - void, out at 0.000 V, 58.9 uA
+     - void, out at 0.000 V, 49.5 uA
    * - attempt 3 (density)
      - attempt 2 with the p pair and the p Z mirror units doubled (half the p density)
-     - void, out at 1.620 V, 61.1 uA
-     - void, out at 1.500 V, 49.3 uA
+     - void, out at 0.018 V, 65.8 uA
+     - void, out at 0.003 V, 52.0 uA
    * - further run (lvt)
      - attempt 1 with every pfet changed to pfet_01v8_lvt, L at least 0.35 um
-     - 67.2 MHz, 85.8 uA, duty 0.36
+     - 60.2 MHz, 91.8 uA, duty 0.39
      - 1 cycle
 
 No attempt with the named devices changes the verdict, and each costs area or a deep n-well, so the
@@ -269,9 +297,103 @@ low-threshold run meets both rows at ss_cold. Its variant is built as a rival in
 Sign-off results
 ----------------
 
-SIGNOFF_RESULTS
+The figures below are from ``signoff run signoff/nic_osc_sky130.toml`` on a clean clone of commit
+64e82fd (2026-12-24), on the extracted layout. Its verdict was SIGNOFF OPEN: DRC, LVS, extraction and
+both layout faults pass, and every row that misses stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - at
+     - verdict
+   * - rate
+     - at least 50 MHz
+     - void (no oscillation); 57.5 MHz least of the other corners
+     - ss_cold; ss_hot
+     - pending
+   * - idd
+     - at most 300 uA
+     - void; 259.8 uA greatest of the other corners
+     - ss_cold; ff_hot
+     - pending
+   * - timing_cap
+     - at least 200 fF
+     - 217.5 fF
+     - ff_cold, ff_hot
+     - met
+   * - startup
+     - at most 20 cycles
+     - void; 2 cycles greatest of the other corners
+     - ss_cold; ff_hot
+     - pending
+   * - startup_mc
+     - at most 20 cycles, 30 samples
+     - 2 cycles
+     - tt
+     - met
+   * - startup_low_vdd
+     - at most 20 cycles at 1.5 V
+     - void at tt, ss_cold, ff_cold and ff_hot; 1 cycle at ss_hot
+     - 1.5 V
+     - pending
+   * - area
+     - at most 10000 um^2
+     - 5248.1 um^2
+     - layout
+     - met
+   * - model_rate, model_idd
+     - at most 25 %
+     - not measured, no prediction yet
+     - tt
+     - pending
+   * - rate_span (stretch)
+     - at least 3
+     - void at ss_cold and ss_hot (the cell stops at 10 iin/3 at ss_hot); 4.75 least of the others
+     - ss_cold, ss_hot; ff_cold
+     - pending
+   * - rate_sigma (stretch)
+     - at most 0.03
+     - 0.0403
+     - tt, 30 samples
+     - pending
+   * - startup_mc_hot (project, stretch)
+     - at most 20 cycles, 30 samples
+     - 3 cycles
+     - ff_hot
+     - met
+   * - idd_mc_hot (project, stretch)
+     - at most 300 uA, 30 samples
+     - 279.0 uA
+     - ff_hot
+     - met
+
+The other corners give rate 68.8 MHz and idd 130.5 uA at tt, 86.9 MHz and 161.3 uA at ff_cold and
+98.5 MHz at ff_hot, and rate_span 6.35 at tt and 4.99 at ff_hot.
 
 Run times
 ---------
 
-RUN_TIMES
+One run on one core, timed with ``/usr/bin/time`` on the run folders of that sign-off run, against
+the budget of 10 s for osc and 15 s for startup:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt with mismatch (sample 1)
+     - ff_hot
+     - ff_cold
+   * - osc
+     - 2.2 s
+     - 2.8 s
+     - 2.2 s
+   * - startup
+     - 2.4 s
+     - 4.0 s
+     - 2.8 s
+
+The whole sign-off run took 1 min 56 s on this machine with 8 cores, and ``make test`` took
+MAKE_TEST_TWO when held to 2 cores, against 60 minutes for CI.

@@ -12,7 +12,7 @@ doc/nic_osc.rst, and its design review in doc/design_review.rst.
 |---|---|
 | vdd | supply, 1.8 V |
 | vss | ground and substrate |
-| iin | control current, 14 uA nominal, 4.67 uA to 46.7 uA |
+| iin | control current, 15 uA nominal, 5 uA to 50 uA |
 | x | timing node |
 | out | full-swing rate output |
 
@@ -36,4 +36,22 @@ fault of the specification that is not built or not met, with its reason and bes
 
 ## Results
 
-RESULTS_TABLE
+Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout, from a clean clone
+of commit 64e82fd (2026-12-24). Verdict: SIGNOFF OPEN, with DRC, LVS, extraction and both layout
+faults passing and every miss on signoff/pending.
+
+| row | limit | worst figure | corner |
+|---|---|---|---|
+| rate | at least 50 MHz | void; 57.5 MHz elsewhere | ss_cold; ss_hot |
+| idd | at most 300 uA | void; 259.8 uA elsewhere | ss_cold; ff_hot |
+| timing_cap | at least 200 fF | 217.5 fF | ff_cold |
+| startup | at most 20 cycles | void; 2 cycles elsewhere | ss_cold; ff_hot |
+| startup_mc | at most 20 cycles, 30 samples | 2 cycles | tt |
+| startup_low_vdd | at most 20 cycles at 1.5 V | void at four corners; 1 cycle | ss_hot |
+| area | at most 10000 um^2 | 5248.1 um^2 | |
+| model_rate, model_idd | at most 25 % | not measured, rodnic not built | tt |
+| rate_span (stretch) | at least 3 | void; 4.75 elsewhere | ss_cold, ss_hot; ff_cold |
+| rate_sigma (stretch) | at most 0.03 | 0.0403 | tt |
+
+The cell runs at 68.8 MHz and 130.5 uA at tt. It does not oscillate at ss_cold (1.62 V, -40 C)
+with pfet_01v8, which three recorded attempts did not change.
