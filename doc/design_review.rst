@@ -6,7 +6,9 @@ concrete failing cases. Rows 1 to 8 come from the first round, rows 9 to 13 from
 revised plan (Design review of the NIC oscillator plan, both tables), and rows 14 to 16 from the cases
 of a second reading of the plan that held. Row 17 comes from the first extracted layout, and rows 18
 to 25 from a review of the loop-gain change, whose cases were simulated on the extracted netlist of
-A = k = 2 except rows 24 and 25, which were reasoned. Where the covering test is not built yet, the row
+A = k = 2 except rows 24 and 25, which were reasoned. Rows 26 to 30 come from a second review of the
+final sizing on its extracted netlist, of which row 30 was reasoned and the others simulated. Cases
+of that review that repeat earlier rows are entered there. Where the covering test is not built yet, the row
 says so and ``signoff/pending`` holds it.
 
 .. list-table::
@@ -144,7 +146,7 @@ says so and ``signoff/pending`` holds it.
        tt, ss_hot and ff_hot, so the rate ratio was void at four corners.
      - high
      - Z mirror gain 3 into Y and the quiet routing. The cell now runs at 10 iin/3 at tt, ff_cold and
-       ff_hot, and still stops there at ss_hot.
+       ff_hot. At ss_hot it runs at 35 uA and stops from 42 uA, with M4 in triode.
      - ``rate_span`` row (iin_sweep). The miss at ss_hot stands on ``signoff/pending``, and rodnic's
        check at 10 iin/3 is not built (``rodnic:sizing``).
    * - 20
@@ -165,12 +167,15 @@ says so and ``signoff/pending`` holds it.
        reached 301 uA.
      - medium
      - First inverter halved and quiet routing. Longer Z mirror and M3, M4 channels were tried and
-       stopped the cell at tt.
+       stopped the cell at tt. The divider takes 23.7 uA at ff_hot, and doubling its strings gave
+       240 uA but lowered the ss_hot rate from 57.5 MHz to 54.1 MHz, so it was not taken.
      - ``idd`` row at ff_hot and ``idd_mc_hot``, a stretch row of the project with 30 samples.
    * - 23
      - The cell does not start at 1.5 V at tt, ss_hot, ff_cold or ff_hot.
      - high
      - None yet. It now starts at ss_hot. At the other corners the bias source is out of saturation.
+       The second review found the negative resistance down to -3.35 kOhm at tt and gone at ff_cold
+       at 1.5 V, and isolated p-wells for the n pair rescue only ff_hot.
      - ``startup_low_vdd`` row, on ``signoff/pending``.
    * - 24
      - With M4 twice M2 the two p-pair wells differ in outline, so well-edge and stress shifts no
@@ -183,3 +188,33 @@ says so and ``signoff/pending`` holds it.
      - low
      - The fault ratio and rodnic's gain check take k and A as sized quantities.
      - Not built (``rodnic:mirror_fault``, ``rodnic:sizing``).
+   * - 26
+     - The margin against added capacitance holds only at the design current: 40 fF on each of y, g1
+       and g2 stops the cell at tt with 50 uA and at ss_hot at 1.5 V, and at ff_hot it then takes
+       9 cycles to start.
+     - medium
+     - None yet. The margin is to become a rodnic check over the decade and at the start-up supply.
+     - ``make margin`` covers the design current only. Not built (``rodnic:sizing``).
+   * - 27
+     - At 1.5 V and ss_hot one of nine mismatch samples does not start and three need more than
+       5 cycles.
+     - medium
+     - None yet. It shares the cause of row 23.
+     - Not covered by a row of its own. ``startup_low_vdd`` stands on ``signoff/pending``.
+   * - 28
+     - Drain voltage moves the currents of the L = 0.15 um devices so much that the drawn A = 2 and
+       k = 3 act as about 0.9 and 4, which puts the 25 % prediction rows at risk.
+     - medium
+     - rodnic's kit tables carry the drain voltage, so the prediction uses the acting ratios.
+     - ``model_rate`` and ``model_idd`` rows, not measured until rodnic exists (``rodnic:sizing``).
+   * - 29
+     - The duty at ``out`` is 0.68 at ff_hot and 0.32 to 0.67 over mismatch at the top of the decade.
+     - low
+     - None. No row of the specification limits the duty, and osc prints it.
+     - osc prints ``duty`` in every run.
+   * - 30
+     - The startup bench counts full cycles at ``out``, while the architecture counts cycles at X.
+     - low
+     - None. The count moved to ``out`` on purpose (row 15), so that a cell whose output stays at a
+       rail fails.
+     - startup bench tests in ``tests/test_benches.py``.

@@ -395,5 +395,5 @@ the budget of 10 s for osc and 15 s for startup:
      - 4.0 s
      - 2.8 s
 
-The whole sign-off run took 1 min 56 s on this machine with 8 cores, and ``make test`` took
-MAKE_TEST_TWO when held to 2 cores, against 60 minutes for CI.
+The whole sign-off run took 1 min 56 s on this machine with 8 cores. ``.ci/run`` on a clean clone
+of commit 8714c91 with an empty HOME, held to 2 cores, took 6 min 35 s, against 60 minutes for CI.
