@@ -35,11 +35,15 @@ def timing(trace, needed=NEEDED):
     return ramp, first_full.start, period, swing
 
 
-def count(trace, needed=NEEDED):
-    ramp, start, period, _ = timing(trace, needed)
+def cycles_before(ramp, start, period):
     if start <= ramp:
         return 0
     return math.ceil((start - ramp) / period)
+
+
+def count(trace, needed=NEEDED):
+    ramp, start, period, _ = timing(trace, needed)
+    return cycles_before(ramp, start, period)
 
 
 def measure(folder):
@@ -48,7 +52,7 @@ def measure(folder):
     ramp, start, period, _ = timing(trace)
     # analog figures beside the count, so that mismatch shows between samples
     return [
-        ("cycles", count(trace)),
+        ("cycles", cycles_before(ramp, start, period)),
         ("delay_ns", max(start - ramp, 0.0) * 1e9),
         ("period_ns", period * 1e9),
     ]
