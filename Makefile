@@ -9,7 +9,7 @@ CONFIGS := signoff/nic_osc_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout test unit signoff headroom ss_cold attempts margin pending clean
+.PHONY: all netlist layout test unit signoff headroom ss_cold attempts margin candidates low_vdd pending clean
 
 all: netlist layout
 
@@ -66,20 +66,57 @@ attempts:
 	done
 
 # extracted cell with added capacitance on y, g1 and g2
-MARGIN_FF := 20 40 80
-MARGIN_CORNERS := tt ss_hot ff_hot
+MARGIN_JOBS ?= 4
 
-margin: layout
-	signoff extract signoff/nic_osc_sky130.toml
-	@for added in $(MARGIN_FF); do \
-	    folder=$(BUILD)/margin/c$$added; mkdir -p $$folder; \
-	    awk -v c=$$added '/^\.ends/ { for (i = 1; i <= 3; i++) print "Cmargin" i " " (i == 1 ? "y" : "g" (i - 1)) " vss " c "f" } { print }' \
-	        $(BUILD)/extracted/nic_osc.spice > $$folder/nic_osc.spice; \
-	    for corner in $(MARGIN_CORNERS); do \
-	        signoff sim signoff/nic_osc_sky130.toml osc --corner $$corner --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
-	            --out $$folder/$$corner > $$folder/$$corner.txt 2>&1; \
-	        echo "$$added fF on y, g1 and g2: $$(grep -h "^osc" $$folder/$$corner.txt | sed 's/; see.*//')"; \
-	    done; \
+margin: netlist layout
+	mkdir -p $(BUILD)/margin
+	signoff extract signoff/nic_osc_sky130.toml --out $(BUILD)/margin/extract --to $(BUILD)/margin
+	python3 benches/margin.py $(BUILD)/margin/nic_osc.spice --config signoff/nic_osc_sky130.toml \
+	    --out $(BUILD)/margin -j $(MARGIN_JOBS) | tee $(BUILD)/margin/table.txt
+
+# attempts drawn and extracted: candidates of the crossing repair and the start-up attempts at 1.5 V
+ATTEMPT_DIR := schematic/sky130/attempts
+CANDIDATES := baseline repair_previous repair_cap repair_zmirror repair_small_cap
+LOW_VDD_ATTEMPTS := tenth isolated wide_isolated
+LOW_VDD_CORNERS := tt,ss_cold,ff_cold,ff_hot
+
+$(BUILD)/drawn/%/nic_osc.spice: layout/sky130/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
+	mkdir -p $(dir $@)
+	tclsh $(ATTEMPT_DIR)/sizing.tcl layout/sky130/sizing.tcl $(ATTEMPT_DIR)/$*.tcl > $(dir $@)sizing.tcl
+	tclsh $(ATTEMPT_DIR)/netlist.tcl $(dir $@)sizing.tcl $(ATTEMPT_DIR)/baseline.tcl > $(dir $@)typed.spice
+	NIC_SIZING=$(dir $@)sizing.tcl NIC_BUILD=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl \
+	    < /dev/null > $(dir $@)magic.txt
+	signoff extract signoff/nic_osc_sky130.toml -D netlist=$(dir $@)typed.spice -D layout=$(dir $@)nic_osc.gds \
+	    --out $(dir $@)extract --to $(dir $@)
+
+# the generator draws no deep n-well, so an isolated n pair ties the bodies of the g1 nfets to their sources in
+# the extracted netlist and adds 15 fF of estimated p-well junction on each of y and x
+$(BUILD)/drawn/%_isolated/nic_osc.spice: $(BUILD)/drawn/%/nic_osc.spice
+	mkdir -p $(dir $@)
+	tclsh $(ATTEMPT_DIR)/sizing.tcl $(dir $<)sizing.tcl $(ATTEMPT_DIR)/isolated.tcl > $(dir $@)sizing.tcl
+	tclsh $(ATTEMPT_DIR)/netlist.tcl $(dir $@)sizing.tcl $(ATTEMPT_DIR)/baseline.tcl > $(dir $@)typed.spice
+	awk '$$1 ~ /^X/ && $$6 ~ /nfet_01v8$$/ && $$3 == "g1" { $$5 = $$4 } \
+	    /^\.ends/ { print "Cwell_y y vss 15f"; print "Cwell_x x vss 15f" } { print }' $< > $@
+
+$(BUILD)/drawn/isolated/nic_osc.spice: $(BUILD)/drawn/baseline_isolated/nic_osc.spice
+	mkdir -p $(dir $@)
+	cp $(dir $<)* $(dir $@)
+
+candidates: $(foreach name,$(CANDIDATES),$(BUILD)/drawn/$(name)/nic_osc.spice)
+	@for name in $(CANDIDATES); do \
+	    folder=$(BUILD)/drawn/$$name; \
+	    python3 benches/margin.py $$folder/nic_osc.spice --ladder 0,40 --out $$folder/margin -j $(MARGIN_JOBS) \
+	        > $$folder/margin.txt || exit 1; \
+	    echo "== $$name"; cat $$folder/margin.txt; \
+	done
+
+low_vdd: $(foreach name,$(LOW_VDD_ATTEMPTS),$(BUILD)/drawn/$(name)/nic_osc.spice)
+	@for name in $(LOW_VDD_ATTEMPTS); do \
+	    folder=$(BUILD)/drawn/$$name; \
+	    signoff sim signoff/nic_osc_sky130.toml osc startup --corner $(LOW_VDD_CORNERS) --schematic --samples 0 \
+	        -D netlist=$$folder/nic_osc.spice -j $(MARGIN_JOBS) --out $$folder/low_vdd > $$folder/low_vdd.txt 2>&1; \
+	    python3 benches/headroom.py $$folder/typed.spice --iin 15u > $$folder/headroom.txt || exit 1; \
+	    echo "== $$name"; grep -h "^osc\|^startup" $$folder/low_vdd.txt | sed 's/; see .*//'; cat $$folder/headroom.txt; \
 	done
 
 pending:

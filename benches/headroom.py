@@ -46,12 +46,13 @@ def probe(device, quantity):
     return f"@m.xdut.x{instance}_0.msky130_fd_pr__{DEVICES[device]}[{quantity}]"
 
 
-def corners(limits_file):
-    with open(limits_file, "rb") as handle:
-        table = tomllib.load(handle)
-    found = table.get("corner", [])
+def corners(*files):
+    found = []
+    for path in files:
+        with open(path, "rb") as handle:
+            found += tomllib.load(handle).get("corner", [])
     if not found:
-        raise HeadroomError(f"{limits_file}: no [[corner]] entries")
+        raise HeadroomError(f"{' '.join(files)}: no [[corner]] entries")
     return found
 
 
@@ -137,6 +138,17 @@ def simulate(netlist, corner, vdd, iin, folder):
     return parse(run.stdout)
 
 
+def points(found, low_vdd):
+    """Each corner at its own supply and at low_vdd, without repeating a corner that differs only in supply."""
+    seen = set()
+    for corner in found:
+        for vdd in (corner["vdd"], low_vdd):
+            key = tuple(corner.get(name) for name in ("process", "temp", "res", "cap")) + (vdd,)
+            if key not in seen:
+                seen.add(key)
+                yield corner, vdd
+
+
 def table(rows):
     lines = [" ".join(name for name, _ in COLUMNS)]
     for row in rows:
@@ -148,6 +160,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
     parser.add_argument("--limits", default="signoff/nic_osc_sky130.limits.toml")
+    parser.add_argument("--config", help="configuration whose own [[corner]] entries are added")
     parser.add_argument("--iin", default="15u")
     parser.add_argument("--low-vdd", type=float, default=1.5)
     args = parser.parse_args(argv)
@@ -155,11 +168,11 @@ def main(argv=None):
         raise HeadroomError(f"no netlist {args.netlist}")
     rows = []
     with tempfile.TemporaryDirectory() as folder:
-        for corner in corners(args.limits):
-            for vdd in (corner["vdd"], args.low_vdd):
-                row = windows(simulate(args.netlist, corner, vdd, args.iin, folder), vdd)
-                row.update(corner=corner["name"], vdd=vdd)
-                rows.append(row)
+        files = [args.limits] + ([args.config] if args.config else [])
+        for corner, vdd in points(corners(*files), args.low_vdd):
+            row = windows(simulate(args.netlist, corner, vdd, args.iin, folder), vdd)
+            row.update(corner=corner["name"], vdd=vdd)
+            rows.append(row)
     print(table(rows))
     return 0
 

@@ -1,7 +1,12 @@
-set fh [open layout/sky130/sizing.tcl]
+# NIC_SIZING and NIC_BUILD select another sizing dict and build folder
+set sizing_file layout/sky130/sizing.tcl
+if {[info exists ::env(NIC_SIZING)]} {set sizing_file $::env(NIC_SIZING)}
+set fh [open $sizing_file]
 set sizing [eval [read $fh]]
 close $fh
 set kitname [dict get $sizing kit]
+set build_dir build/$kitname
+if {[info exists ::env(NIC_BUILD)]} {set build_dir $::env(NIC_BUILD)}
 source layout/$kitname.tcl
 
 set floorplan {
@@ -471,6 +476,6 @@ foreach net $ports {
 
 select top cell
 puts "nic_osc: [join [lrange [box values] 0 3] { }] (internal units)"
-file mkdir build/$kitname
-kit::write_gds build/$kitname/nic_osc.gds
+file mkdir $build_dir
+kit::write_gds $build_dir/nic_osc.gds
 quit -noprompt

@@ -66,6 +66,19 @@ class Windows(unittest.TestCase):
         finally:
             os.unlink(handle.name)
 
+    def test_corner_differing_in_supply_alone_gives_one_low_row(self):
+        ff_hot = {"name": "ff_hot", "process": "ff", "vdd": 1.98, "temp": 125, "res": "low", "cap": "low"}
+        ff_hot_low = dict(ff_hot, name="ff_hot_low", vdd=1.62)
+        for order in ([ff_hot, ff_hot_low], [ff_hot_low, ff_hot]):
+            found = [(corner["name"], vdd) for corner, vdd in headroom.points(order, 1.5)]
+            self.assertEqual(len(found), 3)
+            self.assertEqual(sorted(vdd for _, vdd in found), [1.5, 1.62, 1.98])
+
+    def test_corner_differing_in_temperature_keeps_its_low_row(self):
+        ff_hot = {"name": "ff_hot", "process": "ff", "vdd": 1.98, "temp": 125, "res": "low", "cap": "low"}
+        ff_cold = dict(ff_hot, name="ff_cold", temp=-40)
+        self.assertEqual(len(list(headroom.points([ff_hot, ff_cold], 1.5))), 4)
+
     def test_missing_netlist_fails(self):
         with self.assertRaises(headroom.HeadroomError):
             headroom.main(["tests/cases/headroom/none.spice"])

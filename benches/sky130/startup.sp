@@ -4,7 +4,7 @@ nic_osc start-up after a supply ramp
 .param ramp={10/rate_pred}
 .csparam vsupply={vdd}
 .csparam ramp={ramp}
-.csparam first={42/rate_pred}
+.csparam first={ramp + 32/rate_pred}
 .csparam step={0.01/rate_pred}
 
 * the control current comes up with the supply, as a reference fed from it would

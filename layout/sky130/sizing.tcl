@@ -21,42 +21,42 @@ dict create \
         pair_n {
             model nfet_01v8 w 5 l 0.15 dummy vss
             devices {
-                m1 {d g1 g g1 s y b vss units 2}
-                m3 {d nd3 g g1 s x b vss units 4}
+                m1 {d g1 g g1 s y b vss units 1}
+                m3 {d nd3 g g1 s x b vss units 2}
             }
         }
         pair_p2 {
             model pfet_01v8 w 5 l 0.15 dummy y well y
             devices {
-                m2 {d g2 g g2 s y b y units 4}
+                m2 {d g2 g g2 s y b y units 2}
             }
         }
         pair_p4a {
             model pfet_01v8 w 5 l 0.15 dummy x well x
             devices {
-                m4a {d nd4 g g2 s x b x units 4}
+                m4a {d nd4 g g2 s x b x units 2}
             }
         }
         pair_p4b {
             model pfet_01v8 w 5 l 0.15 dummy x well x
             devices {
-                m4b {d nd4 g g2 s x b x units 4}
+                m4b {d nd4 g g2 s x b x units 2}
             }
         }
         zmirror_p {
             model pfet_01v8 w 5 l 0.15 dummy vdd well vdd
             devices {
-                mzp0 {d nd3 g nd3 s vdd b vdd units 4}
-                mzp1 {d y g nd3 s vdd b vdd units 12}
-                mzp2 {d z2 g nd3 s vdd b vdd units 4}
+                mzp0 {d nd3 g nd3 s vdd b vdd units 2}
+                mzp1 {d y g nd3 s vdd b vdd units 6}
+                mzp2 {d z2 g nd3 s vdd b vdd units 2}
             }
         }
         zmirror_n {
             model nfet_01v8 w 5 l 0.15 dummy vss
             devices {
-                mzn0 {d nd4 g nd4 s vss b vss units 2}
-                mzn1 {d y g nd4 s vss b vss units 6}
-                mzn2 {d z2 g nd4 s vss b vss units 2}
+                mzn0 {d nd4 g nd4 s vss b vss units 1}
+                mzn1 {d y g nd4 s vss b vss units 3}
+                mzn2 {d z2 g nd4 s vss b vss units 1}
             }
         }
         inverter_p {
@@ -93,5 +93,5 @@ dict create \
         }
     } \
     capacitor {
-        model cap_mim_m3_1 w 11 l 11 top x bottom vss
+        model cap_mim_m3_1 w 12 l 12 top x bottom vss
     }

@@ -270,7 +270,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=mzn0[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=mzn0
 L=0.15
 W=5
 nf=1
@@ -284,7 +284,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 960 500 0 0 {name=mzn1[5:0]
+C {sky130_fd_pr/nfet_01v8.sym} 960 500 0 0 {name=mzn1[2:0]
 L=0.15
 W=5
 nf=1
@@ -298,7 +298,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=mzn2[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=mzn2
 L=0.15
 W=5
 nf=1
@@ -368,7 +368,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=mzp0[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=mzp0[1:0]
 L=0.15
 W=5
 nf=1
@@ -382,7 +382,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 860 -500 0 0 {name=mzp1[11:0]
+C {sky130_fd_pr/pfet_01v8.sym} 860 -500 0 0 {name=mzp1[5:0]
 L=0.15
 W=5
 nf=1
@@ -396,7 +396,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -500 0 0 {name=mzp2[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -500 0 0 {name=mzp2[1:0]
 L=0.15
 W=5
 nf=1
@@ -438,7 +438,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 700 -150 0 0 {name=m2[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 700 -150 0 0 {name=m2[1:0]
 L=0.15
 W=5
 nf=1
@@ -452,7 +452,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 860 -150 0 0 {name=m4[7:0]
+C {sky130_fd_pr/pfet_01v8.sym} 860 -150 0 0 {name=m4[3:0]
 L=0.15
 W=5
 nf=1
@@ -480,7 +480,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=m1[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=m1
 L=0.15
 W=5
 nf=1
@@ -494,7 +494,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 860 150 0 0 {name=m3[3:0]
+C {sky130_fd_pr/nfet_01v8.sym} 860 150 0 0 {name=m3[1:0]
 L=0.15
 W=5
 nf=1
@@ -588,7 +588,7 @@ C {sky130_fd_pr/res_high_po.sym} 2000 280 0 0 {name=rbot2 W=0.35 L=9.1 model=res
 C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=rbot3 W=0.35 L=9.1 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2250 -200 0 0 {name=r0 W=0.35 L=9.1 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2250 -80 0 0 {name=r1 W=0.35 L=9.1 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 200 0 0 {name=c model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 200 0 0 {name=c model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 430 0 0 {name=l1 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 280 450 0 1 {name=l2 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 440 450 0 1 {name=l3 sig_type=std_logic lab=bp}
