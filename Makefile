@@ -9,7 +9,7 @@ CONFIGS := signoff/nic_osc_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout test unit signoff headroom ss_cold attempts margin candidates low_vdd pending clean
+.PHONY: all netlist layout test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean
 
 all: netlist layout
 
@@ -44,15 +44,15 @@ $(TYPED): layout/sky130/sizing.tcl schematic/sky130/attempts/netlist.tcl schemat
 
 headroom: $(TYPED)
 	mkdir -p $(BUILD)/headroom
-	python3 benches/headroom.py $(TYPED) --iin 15u | tee $(BUILD)/headroom/iin.txt
-	python3 benches/headroom.py $(TYPED) --iin 5u | tee $(BUILD)/headroom/iin_third.txt
+	python3 benches/headroom.py $(TYPED) --config signoff/nic_osc_sky130.toml --iin 15u | tee $(BUILD)/headroom/iin.txt
+	python3 benches/headroom.py $(TYPED) --config signoff/nic_osc_sky130.toml --iin 5u | tee $(BUILD)/headroom/iin_third.txt
 
 ss_cold: netlist
 	mkdir -p $(BUILD)/ss_cold
 	signoff sim signoff/nic_osc_sky130.toml osc --corner ss_cold --schematic --samples 0 --out $(BUILD)/ss_cold/osc | tee $(BUILD)/ss_cold/osc.txt
 	signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --samples 0 --at vdd=1.5 --out $(BUILD)/ss_cold/startup | tee $(BUILD)/ss_cold/startup.txt
 
-ATTEMPTS := baseline isolated reference density lvt
+ATTEMPTS := baseline isolated reference density tenth lvt
 
 attempts:
 	@for attempt in $(ATTEMPTS); do \
@@ -76,9 +76,11 @@ margin: netlist layout
 
 # attempts drawn and extracted: candidates of the crossing repair and the start-up attempts at 1.5 V
 ATTEMPT_DIR := schematic/sky130/attempts
-CANDIDATES := baseline repair_previous repair_cap repair_zmirror repair_small_cap
+CANDIDATES := baseline repair_previous repair_cap repair_zmirror repair_small_cap repair_nz
 LOW_VDD_ATTEMPTS := tenth isolated wide_isolated
 LOW_VDD_CORNERS := tt,ss_cold,ff_cold,ff_hot
+
+.SECONDARY:
 
 $(BUILD)/drawn/%/nic_osc.spice: layout/sky130/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
 	mkdir -p $(dir $@)
@@ -118,6 +120,27 @@ low_vdd: $(foreach name,$(LOW_VDD_ATTEMPTS),$(BUILD)/drawn/$(name)/nic_osc.spice
 	    python3 benches/headroom.py $$folder/typed.spice --iin 15u > $$folder/headroom.txt || exit 1; \
 	    echo "== $$name"; grep -h "^osc\|^startup" $$folder/low_vdd.txt | sed 's/; see .*//'; cat $$folder/headroom.txt; \
 	done
+
+# crossing study and wire resistance, outside CI
+CROSSING := benches/crossing_sky130.toml
+CROSSING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_hot_low,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ss_cold_rlow,ff_cold_low
+RC_CORNERS := tt,ss_hot,ss_hot_rlow,ff_hot_low
+
+crossing: netlist layout
+	mkdir -p $(BUILD)/crossing
+	signoff extract $(CROSSING) --out $(BUILD)/crossing/extract_c --to $(BUILD)/crossing/c
+	signoff sim $(CROSSING) osc --schematic --samples 0 -D netlist=$(BUILD)/crossing/c/nic_osc.spice \
+	    --corner $(CROSSING_CORNERS) -j $(MARGIN_JOBS) --out $(BUILD)/crossing/osc_c | tee $(BUILD)/crossing/osc_c.txt
+	signoff sim $(CROSSING) startup --schematic --samples 0 -D netlist=$(BUILD)/crossing/c/nic_osc.spice \
+	    --corner $(CROSSING_CORNERS) -j $(MARGIN_JOBS) --out $(BUILD)/crossing/ramp_default | tee $(BUILD)/crossing/ramp_default.txt
+	@for ramp in 1e-6 1e-5; do \
+	    signoff sim $(CROSSING) startup --schematic --samples 0 -D netlist=$(BUILD)/crossing/c/nic_osc.spice \
+	        --corner $(CROSSING_CORNERS) --at ramp=$$ramp -j $(MARGIN_JOBS) --out $(BUILD)/crossing/ramp_$$ramp \
+	        | tee $(BUILD)/crossing/ramp_$$ramp.txt; \
+	done
+	signoff extract $(CROSSING) -D parasitics=rc --out $(BUILD)/crossing/extract_rc --to $(BUILD)/crossing/rc
+	signoff sim $(CROSSING) osc startup --schematic --samples 0 -D netlist=$(BUILD)/crossing/rc/nic_osc.spice \
+	    --corner $(RC_CORNERS) -j $(MARGIN_JOBS) --out $(BUILD)/crossing/rc_runs | tee $(BUILD)/crossing/rc_runs.txt
 
 pending:
 	@cat signoff/pending

@@ -8,7 +8,10 @@ of a second reading of the plan that held. Row 17 comes from the first extracted
 to 25 from a review of the loop-gain change, whose cases were simulated on the extracted netlist of
 A = k = 2 except rows 24 and 25, which were reasoned. Rows 26 to 30 come from a second review of the
 final sizing on its extracted netlist, of which row 30 was reasoned and the others simulated. Cases
-of that review that repeat earlier rows are entered there. Where the covering test is not built yet, the row
+of that review that repeat earlier rows are entered there. Rows 31 to 33 come from runs of the extracted
+cell of 11005eb at crossing corners (Design review of the NIC oscillator plan, rows 31 to 33). Rows 34
+to 39 come from a review of the repair sizing by a reviewer who had no part in it, simulated on its
+extracted netlist and typed schematic, and row 40 from the crossing study. Where the covering test is not built yet, the row
 says so and ``signoff/pending`` holds it.
 
 .. list-table::
@@ -120,7 +123,7 @@ says so and ``signoff/pending`` holds it.
    * - 16
      - A signed prediction error passes a lone maximum however low the prediction is.
      - medium
-     - rate_error_pct and idd_error_pct are 100 |predicted - simulated| / simulated.
+     - rate_error_pct and idd_error_pct are 100 abs(predicted - simulated) / simulated.
      - osc post-script tests just beyond 25 % on each side. The rows run once rodnic writes its
        prediction (``nic_osc_sky130:spec:model_rate``, ``model_idd``).
    * - 17
@@ -218,3 +221,86 @@ says so and ``signoff/pending`` holds it.
      - None. The count moved to ``out`` on purpose (row 15), so that a cell whose output stays at a
        rail fails.
      - startup bench tests in ``tests/test_benches.py``.
+   * - 31
+     - ff at 1.62 V and 125 C with low R and C: the extracted cell of 11005eb neither oscillates nor
+       starts, while its schematic runs at 109.7 MHz. ss at 125 C with low R and C: the extracted cell
+       stays at its DC operating point in osc.
+     - high
+     - The four crossing corners are corners of the configuration. The translinear pair and both Z
+       mirrors are halved and C grows to 12 um (nic_osc on sky130, Loop gain at Y). The extracted cell
+       runs at both, 83.9 MHz and 74.8 MHz, and holds 40 fF on y, g1 and g2 there at 5 and 15 uA.
+     - every row at the added corners in ``signoff run``. ``make margin`` and ``make candidates``.
+   * - 32
+     - At ss_hot with low R and C the ramped start-up runs while osc, started from the DC operating
+       point, rests, so a slowly rising supply leaves the cell silent.
+     - high
+     - The rest point is unstable at every corner and crossing at 1.62 V to 1.98 V but ss_cold,
+       ss_cold_rlow and ff_cold_low, where the cell does not run at all (row 40).
+     - osc at every corner in ``signoff run``. 1 us and 10 us ramps in ``make crossing`` (nic_osc on
+       sky130, Crossing study).
+   * - 33
+     - startup_low_vdd fails at tt, ss_cold, ff_cold and ff_hot, and only the ss_cold rows had recorded
+       attempts, none with a lower n density.
+     - medium
+     - Three drawn and extracted attempts, one with the pair at a tenth of the density, are recorded
+       with their headroom tables. The cell now starts at ff_hot in 2 cycles. The row stays on
+       ``signoff/pending`` as out of reach with pfet_01v8. The out_of_reach key belongs to the locked
+       limits and is not set by the project.
+     - ``make low_vdd`` and ``make attempts`` (nic_osc on sky130, Start-up at 1.5 V and Runs at
+       ss_cold).
+   * - 34
+     - The extracted cell stops above 30 uA at ss_hot and above 25 uA at ss_hot_rlow, inside the 5 to 50
+       uA decade. At 50 uA and ss_hot the bias source and sink are deep in triode (g1 at 1.570 V with
+       vdd at 1.62 V, g2 at 0.076 V) and M4 has 64 mV across it. The sizing of 11005eb reached 30 uA at
+       ss_hot_rlow on its schematic.
+     - high
+     - None found. No candidate of the repair runs at 50 uA at ss_hot, and repair_nz, which lowers the n
+       Z diode density as the reviewer proposed, stops at tt and 50 uA instead. rate_span stays on
+       ``signoff/pending``.
+     - ``iin_sweep`` in ``signoff run`` (rate_span). The 50 uA column of ``make margin``.
+   * - 35
+     - With every unit halved the n Z diode runs at four times the density of M2, so M4 leaves
+       saturation at ss_hot and 1.5 V (-0.035 V against +0.026 V before), and the cell stops 6 cycles
+       after the ramp at ss_hot and 1.5 V, where the sizing of 11005eb started in 1 cycle.
+     - high
+     - repair_nz (n Z mirror at 2, 6 and 2) starts there in 1 cycle but rests at tt and 50 uA, so it was
+       not taken. startup_low_vdd stays on ``signoff/pending`` with the ss_hot run named.
+     - ``startup_low_vdd`` in ``signoff run``. The M4 column of ``make headroom``. ``make candidates``.
+   * - 36
+     - The rate spread of 0.033 over 30 samples at tt comes from one seed. Seeds 2 and 3 give 0.044 and
+       0.045 on the same extracted netlist.
+     - medium
+     - None yet. The Z mirrors and the pair ratio are to be sized from the kit mismatch slopes by
+       rodnic. The pending row quotes the seed-1 figure and the spread of the other seeds.
+     - ``rate_sigma`` (stretch) in ``signoff run``, seed 1. Not built for other seeds
+       (``rodnic:rate_sigma``).
+   * - 37
+     - At tt and 1.8 V the bias source has 3 mV and the two saturation inequalities 1 mV and 2 mV of
+       margin. Vsg(M2) >= Vgs(n diode) + Vdsat fails at every hot corner (-0.154 V at ss_hot, -0.268 V
+       at ff_hot) and Vgs(M1) >= Vsg(p diode) + Vdsat at the cold corners (-0.045 V). The sizing of
+       11005eb failed both by nearly the same amounts.
+     - medium
+     - None in this repair. A lower n Z diode density (repair_nz) was run and rejected (row 35). The
+       inequalities are to become rodnic checks with recorded shortfalls.
+     - ``make headroom`` (nic_osc on sky130, Headroom windows). rodnic shortfalls not built
+       (``rodnic:sizing``).
+   * - 38
+     - The extracted cell holds about 40 fF added on each of g1 and g2 at the hot crossings (dead with
+       60 fF at ff_hot_low and 80 fF at ss_hot_rlow), about twice the extracted wiring, and with 60 fF
+       the rate at ff_hot_rhigh falls to 50.9 MHz.
+     - medium
+     - None for the repair. A later change to the pair or the bias must add no more than about 20 fF to
+       g1 or g2.
+     - ``make margin`` (nic_osc on sky130, Margin against parasitics).
+   * - 39
+     - The duty at ``out`` runs from 0.366 to 0.659 over 30 mismatch samples at ss_hot_rlow.
+     - low
+     - None. No row limits the duty. It is printed by osc and belongs in the datasheet.
+     - osc prints ``duty`` in every run. Datasheet not built (``rodnic:datasheet``).
+   * - 40
+     - ff at 1.62 V and -40 C with low R and C, and ss at -40 C with low R and C, rest in osc and
+       startup at every ramp. These crossings of the specification are not corners of the configuration.
+     - high
+     - None with pfet_01v8. They share the cause of the ss_cold rows, the p source-gate voltage at -40
+       C. The low-threshold variant is the answer of the project. Listed on ``signoff/pending``.
+     - ``make crossing`` (nic_osc on sky130, Crossing study).

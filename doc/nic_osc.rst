@@ -72,31 +72,31 @@ and the body on the group's well or on vss.
    * - pair_n
      - nfet_01v8
      - 5 / 0.15
-     - m1 2, m3 4
+     - m1 1, m3 2
      - translinear n pair
      - vss
    * - pair_p2
      - pfet_01v8
      - 5 / 0.15
-     - m2 4
+     - m2 2
      - translinear p diode
      - own well on y
    * - pair_p4a, pair_p4b
      - pfet_01v8
      - 5 / 0.15
-     - m4 4 in each
+     - m4 2 in each
      - translinear p output, in two wells of M2's size on either side of M2's well
      - own wells on x
    * - zmirror_p
      - pfet_01v8
      - 5 / 0.15
-     - mzp0 4, mzp1 12, mzp2 4
+     - mzp0 2, mzp1 6, mzp2 2
      - diode on M3's drain, outputs to y and z2
      - well on vdd
    * - zmirror_n
      - nfet_01v8
      - 5 / 0.15
-     - mzn0 2, mzn1 6, mzn2 2
+     - mzn0 1, mzn1 3, mzn2 1
      - diode on M4's drain, outputs to y and z2
      - vss
    * - inverter_p, inverter_n
@@ -119,7 +119,7 @@ and the body on the group's well or on vss.
      - vss
    * - C
      - cap_mim_m3_1
-     - 11 / 11
+     - 12 / 12
      - 1
      - top plate x, bottom vss
      - none
@@ -134,8 +134,9 @@ figures are the simulated ones of the results section.
 Timing capacitor
    The kit models the MIM capacitance as C = Ca (W + dW)(L + dW), with Ca = 1.78 fF/um^2 and dW = 0.055 um
    at the low capacitance corner, 2.00 fF/um^2 and 0.15 um typical, and 2.23 fF/um^2 and 0.245 um at the
-   high corner. C must hold 1.05 x 200 fF = 210 fF at the low corner. An 11 um square gives 217.5 fF
-   there, 248.6 fF typical and 282.0 fF at the high corner.
+   high corner. C must hold 1.05 x 200 fF = 210 fF at the low corner. A 12 um square gives 258.7 fF
+   there, 295.2 fF typical and 334.4 fF at the high corner. The square is one size above the 11 um that
+   the floor needs, because a larger C slows the tracking of X against the latch at Y (Loop gain at Y).
 
 Bias
    The iin diode mb0 and the two bias paths are 1:1 mirrors of equal units, so the translinear bias
@@ -145,30 +146,85 @@ Bias
    drains load g1 and g2.
 
 Translinear cell
-   M3 is twice M1 (4 against 2 units of 5/0.15) and M4 twice M2 (8 against 4 units), with the p
+   M3 is twice M1 (2 against 1 unit of 5/0.15) and M4 twice M2 (4 against 2 units), with the p
    devices twice as wide as the n devices for the lower hole mobility. With X at Y the loop
    Vgs(M1) + Vsg(M2) = Vgs(M3) + Vsg(M4) would give I3 = I4 = 2 Ib at equal drain voltages. The drains
    of M3 and M4 sit one Z diode from the rails, far below the Vds of the diodes M1 and M2, so
-   drain-induced barrier lowering at L = 0.15 um takes about half of that current. M1 carries
-   6.43 uA per unit at tt (headroom table run), 12.9 uA of the 15 uA bias.
+   drain-induced barrier lowering at L = 0.15 um takes part of that current. M1 carries
+   12.5 uA of the 15 uA bias at tt (headroom table run), the pair runs at twice the current density of the
+   first sizing.
 
 Loop gain at Y
    During a jump g1 and g2 are held by their own capacitance, so Y is loaded by the sources of the
    diodes M1 and M2, 1/(gm1 + gm2), and much less by R. The gain from Y through M3 and M4, the Z
    mirrors and back into Y is then about k A gm3 / gm1 per half, with A the width ratio of M3 to M1
    (and M4 to M2) and k the gain of the Z mirrors into Y. The first sizing had A = k = 1, and with the
-   current lost to drain-induced barrier lowering that gain sat near 1. Its schematic ran at
-   79 MHz at tt, but its extracted layout rested at X = 0.914 V, because extraction adds about 40 fF
-   on y and 25 fF on each of g1 and g2. On that schematic 40 fF added on g1 alone stopped the cell,
-   and 40 fF on y alone left it barely running. With A = k = 2 the extracted cell ran at every corner
-   but ss_cold, but it stopped at the top of the input decade, in one of its layouts one Monte Carlo
-   sample in 30 at tt rested, and in another some samples started only after 8 to 11 cycles. The
-   cell therefore uses A = 2 and k = 3 (mzp1 12 units on a 4-unit diode, mzn1 6 units on a 2-unit
-   diode), while the z2 outputs stay at 1:1. The layout keeps y, g1, g2, nd3 and nd4 short and away
-   from other tracks (56 fF on y and 27 fF on each of g1 and g2).
-   With 40 fF added on each of y, g1 and g2 the extracted cell still runs at tt (60.0 MHz), ss_hot
-   (55.5 MHz) and ff_hot (106.6 MHz), and with 80 fF it stops at ss_hot and ff_hot (``make margin``,
-   run of 2026-12-24 on the layout of commit 64e82fd).
+   current lost to drain-induced barrier lowering that gain sat near 1. Its extracted layout rested
+   at tt. A = 2 and k = 3 (mzp1 on mzp0 and mzn1 on mzn0 at 3:1, the z2 outputs at 1:1) made the
+   extracted cell run at the five corners of the specification but ss_cold.
+
+   The rest point must be unstable, so the latch at Y must outrun the tracking of X. X follows Y
+   at a rate of about G / C, with G the transconductance of M3 and M4, while Y regenerates at a rate
+   set by the gain above and the capacitance of y, g1 and g2. At ff with 1.62 V and 125 C and at ss
+   with 125 C and low R and C, the extracted cell of 11005eb stayed at its DC operating point while
+   its schematic ran. The repair halves the translinear pair (M1 1, M3 2, M2 2, M4 2 + 2 units) and
+   both Z mirrors (mzp 2, 6, 2 and mzn 1, 3, 1), keeping A = 2 and k = 3, so the gate load on g1 and
+   g2 and the junctions on y, nd3 and nd4 halve while the currents stay. C grows from 11 to 12 um,
+   which slows X. The extracted wiring and junction capacitance is now 34.0 fF on y, 23.2 fF on g1
+   and 21.9 fF on g2 (sum of the extracted capacitors on each net), and each pair unit adds 3.1 fF
+   (n) or 4.0 fF (p) of gate capacitance at the tt rest point (ngspice cgg).
+
+   The candidates were drawn by the generator, extracted and run at every corner with 0 and 40 fF
+   added on each of y, g1 and g2 (``make candidates``, run of 2026-12-25, 12 min 10 s with 4 jobs, and repair_nz alone with
+   ``make candidates CANDIDATES=repair_nz``). Each is a file of
+   ``schematic/sky130/attempts`` applied to the sizing dict.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - candidate
+        - change from the cell
+        - least rate at 15 uA
+        - 15 uA with 40 fF added
+        - 50 uA
+      * - repair_previous
+        - pair, Z mirrors and C of 11005eb
+        - 57.5 MHz at ss_hot
+        - rests at ff_hot_low and ss_hot_rlow even without added capacitance
+        - rests at ss_hot, ff_hot_low and ss_hot_rlow, and at tt and ff_hot with 40 fF
+      * - repair_cap
+        - as repair_previous with C 13 um
+        - 45.2 MHz at ss_hot, under the rate row
+        - runs at every corner but ss_cold
+        - rests at ss_hot and ss_hot_rlow, and at ff_hot_low with 40 fF
+      * - repair_zmirror
+        - as repair_previous with the Z mirrors halved and C 12 um
+        - 51.2 MHz at ss_hot
+        - runs at every corner but ss_cold
+        - rests at ss_hot and ss_hot_rlow, and at ff_hot_low with 40 fF
+      * - repair_small_cap
+        - the cell with C 11 um
+        - 66.4 MHz at ss_hot
+        - rests at ff_hot_low and ss_hot_rlow
+        - rests at tt, ss_hot, ff_hot_low and ss_hot_rlow
+      * - repair_nz
+        - the cell with the n Z mirror at 2, 6 and 2 units (half the density of its diode)
+        - 57.4 MHz at ss_hot
+        - runs at every corner but ss_cold
+        - rests at tt, ss_hot and ss_hot_rlow, and at ff_hot_low with 40 fF
+      * - baseline (the cell)
+        - none
+        - 58.5 MHz at ss_hot
+        - runs at every corner but ss_cold
+        - rests at ss_hot and ss_hot_rlow, and at tt and ff_hot_low with 40 fF
+
+   The cell is the only candidate that runs with 40 fF at every corner but ss_cold and keeps 8 MHz
+   above the rate row at ss_hot. Halving the pair as well as the Z mirrors is what buys that rate, because
+   the pair then adds less capacitance to g1, g2 and y for the same bias. The top of the decade at the
+   slow hot corners is lost in every candidate, because the bias source, the bias sink and M4 leave
+   saturation at 50 uA and 1.62 V. repair_nz came from the review of the repair (design review,
+   row 37). It starts at ss_hot and 1.5 V in 1 cycle, where the cell stops after 6, but it rests at tt
+   and 50 uA, which would lose the rate span at tt, so the cell keeps the halved n Z mirror.
 
 Rate
    The cell is bias-limited. The rate follows iin (rate_span in the results) while R changes it
@@ -188,11 +244,11 @@ Resistor and reference
 
 Negative resistance
    The Z mirrors return k = 3 times the current of X into Y, so X sees about -k R_eff = -120 kOhm
-   where the DC loop gain k G R_eff exceeds 1. G = 4 gm(M3 unit) + 8 gm(M4 unit) is the
+   where the DC loop gain k G R_eff exceeds 1. G = 2 gm(M3 unit) + 4 gm(M4 unit) is the
    transconductance from X to the current of the n and p halves. From the rest points of the headroom
-   table (tt, 1.8 V, 15 uA) G = 4 x 65.5 + 8 x 22.1 = 439 uS and k G R_eff = 53. At the bottom of the
-   decade (5 uA) at ss_hot G = 4 x 28.6 + 8 x 10.3 = 197 uS and k G R_eff = 24 with R_eff at its tt
-   value. At ss_cold (1.62 V, 15 uA) G = 4 x 4.5 + 8 x 1.5 = 30 uS and k G R_eff = 3.6, but there M3
+   table (tt, 1.8 V, 15 uA) G = 2 x 111.5 + 4 x 39.1 = 379 uS and k G R_eff = 46. At the bottom of the
+   decade (5 uA) at ss_hot G = 2 x 48.4 + 4 x 17.7 = 168 uS and k G R_eff = 20 with R_eff at its tt
+   value. At ss_cold (1.62 V, 15 uA) G = 2 x 4.6 + 4 x 1.6 = 16 uS and k G R_eff = 1.9, but there M3
    is in triode and the bias source and sink are out of saturation, and the cell does not run.
 
 Buffer
@@ -212,8 +268,8 @@ and every n group has a p-contact ring. M2's well on y lies between the two well
 three of one outline, so the pair is mirror-symmetric. A double n and p ring surrounds the core, and
 the MIM capacitor sits beside it with its top plate on x. The nets y, g1, g2, nd3 and nd4 take the
 tracks next to their blocks with an empty track on either side, which keeps their extracted
-capacitance at 56 fF on y and 27 fF on each of g1 and g2. Every port is labelled on metal in the top
-cell.
+capacitance at 34.0 fF on y, 23.2 fF on g1 and 21.9 fF on g2. Every port is labelled on metal in the
+top cell. The cell measures 73.5 um by 63.2 um (4647.4 um^2).
 
 Headroom windows
 ----------------
@@ -223,44 +279,81 @@ branch needs X between Vgs(n diode) + Vdsat(M4) and vdd - Vsg(p diode) - Vdsat(M
 windows at the rest point, with every body effect as drawn, at each corner of the specification and at
 the start-up supply of 1.5 V. The margins are Vds - Vdsat of the bias source, the bias sink, M3 and M4,
 and the two saturation inequalities; a negative figure is a device out of saturation. Made by
-``make headroom`` (``benches/headroom.py`` on the netlist typed from the sizing dict), run of 2026-12-24 on
-the sizing of commit 64e82fd.
+``make headroom`` (``benches/headroom.py`` on the netlist typed from the sizing dict), run of 2026-12-25 on
+the sizing of this repair. A corner that differs from another in its supply alone has no second 1.5 V row.
 
 All voltages are in volts, at the design input current of 15 uA.
 
-=======  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
-corner   vdd (V)  Y      X      Y window        X window        M3 rule  M4 rule  source  sink    M3      M4
-=======  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
-tt       1.80     0.932  0.925  0.775 to 0.950  0.704 to 1.054  +0.011   +0.000   +0.018  +0.157  +0.129  +0.222
-tt       1.50     0.735  0.730  0.756 to 0.688  0.668 to 0.792  +0.013   +0.017   -0.047  -0.021  +0.062  +0.062
-ss_cold  1.62     0.831  0.818  0.884 to 0.760  0.654 to 0.791  -0.049   +0.173   -0.071  -0.053  -0.027  +0.164
-ss_cold  1.50     0.761  0.754  0.817 to 0.685  0.613 to 0.729  -0.035   +0.148   -0.076  -0.056  -0.025  +0.141
-ss_hot   1.62     0.837  0.821  0.660 to 0.780  0.719 to 0.982  +0.089   -0.154   -0.057  +0.176  +0.161  +0.103
-ss_hot   1.50     0.747  0.732  0.658 to 0.680  0.705 to 0.877  +0.084   -0.143   -0.067  +0.089  +0.145  +0.026
-ff_cold  1.98     1.047  1.039  0.823 to 1.157  0.676 to 1.195  -0.040   +0.093   +0.110  +0.224  +0.156  +0.363
-ff_cold  1.50     0.757  0.753  0.788 to 0.719  0.625 to 0.776  -0.017   +0.109   -0.038  -0.031  +0.023  +0.128
-ff_hot   1.98     1.162  1.135  0.512 to 1.204  0.690 to 1.439  +0.125   -0.270   +0.042  +0.650  +0.304  +0.446
-ff_hot   1.50     0.830  0.803  0.507 to 0.777  0.641 to 1.009  +0.124   -0.225   -0.054  +0.323  +0.205  +0.162
-=======  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
+=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
+corner         vdd (V)  Y      X      Y window        X window        M3 rule  M4 rule  source  sink    M3      M4
+=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
+tt             1.80     0.918  0.913  0.816 to 0.920  0.743 to 1.014  +0.001   +0.002   +0.003  +0.102  +0.101  +0.170
+tt             1.50     0.735  0.730  0.776 to 0.672  0.685 to 0.774  +0.010   +0.021   -0.062  -0.042  +0.044  +0.045
+ss_cold        1.62     0.829  0.818  0.884 to 0.754  0.655 to 0.789  -0.045   +0.172   -0.075  -0.055  -0.029  +0.163
+ss_cold        1.50     0.758  0.754  0.815 to 0.681  0.613 to 0.729  -0.031   +0.145   -0.078  -0.056  -0.025  +0.141
+ss_hot         1.62     0.810  0.796  0.712 to 0.747  0.770 to 0.933  +0.073   -0.154   -0.063  +0.098  +0.137  +0.027
+ss_hot         1.50     0.721  0.714  0.706 to 0.649  0.748 to 0.841  +0.079   -0.138   -0.073  +0.015  +0.127  -0.035
+ff_cold        1.98     1.034  1.029  0.857 to 1.133  0.704 to 1.165  -0.045   +0.099   +0.099  +0.177  +0.137  +0.325
+ff_cold        1.50     0.760  0.756  0.801 to 0.708  0.633 to 0.766  -0.017   +0.114   -0.052  -0.041  +0.009  +0.123
+ff_hot         1.98     1.138  1.114  0.568 to 1.167  0.744 to 1.386  +0.110   -0.268   +0.029  +0.570  +0.272  +0.371
+ff_hot         1.50     0.805  0.780  0.563 to 0.745  0.686 to 0.963  +0.110   -0.215   -0.060  +0.242  +0.183  +0.094
+ff_hot_low     1.62     0.892  0.868  0.564 to 0.846  0.702 to 1.066  +0.112   -0.230   -0.045  +0.327  +0.199  +0.166
+ss_hot_rlow    1.62     0.810  0.796  0.712 to 0.747  0.770 to 0.933  +0.073   -0.154   -0.063  +0.098  +0.137  +0.027
+ss_hot_rlow    1.50     0.722  0.714  0.706 to 0.649  0.748 to 0.841  +0.079   -0.138   -0.073  +0.016  +0.127  -0.034
+ff_cold_rhigh  1.98     1.036  1.030  0.857 to 1.133  0.704 to 1.165  -0.045   +0.099   +0.097  +0.179  +0.135  +0.326
+ff_cold_rhigh  1.50     0.761  0.756  0.801 to 0.708  0.633 to 0.766  -0.017   +0.114   -0.052  -0.041  +0.009  +0.123
+ff_hot_rhigh   1.98     1.141  1.117  0.568 to 1.167  0.744 to 1.386  +0.110   -0.268   +0.026  +0.573  +0.269  +0.374
+ff_hot_rhigh   1.50     0.806  0.780  0.563 to 0.746  0.686 to 0.963  +0.110   -0.215   -0.061  +0.244  +0.183  +0.095
+=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
 
-The Y window is open at tt 1.8 V, at ss_hot at both supplies, at ff_cold 1.98 V and at ff_hot at both
-supplies. It is closed at tt 1.5 V, at ss_cold at both supplies and at ff_cold 1.5 V. At ss_cold the p
-source-gate voltages at -40 C push the lower Y edge 0.12 V above the upper one at 1.62 V. The bias
-source and sink leave saturation, M1 carries 1.13 uA per unit and M3 falls into triode, which is the
-latch of the architecture's quick runs. At ss_hot and ff_hot Y rests above its window, so the bias
-source is out of saturation, and the M4 inequality is negative, so M4 stays saturated only through the
-Vds of the bias sink. At 1.5 V the bias source is out of saturation at every corner. The cell still
-starts there at ss_hot and rests at the other four corners (``startup_low_vdd`` in the results).
+At tt and 1.8 V every margin is positive, the two inequalities by 1 mV and 2 mV. The Y window is
+closed at 1.5 V at tt, ss_cold, ss_hot, ss_hot_rlow and ff_cold, and at ss_cold 1.62 V. At ss_cold the p source-gate voltages at -40 C push the lower Y edge 0.13 V above the
+upper one at 1.62 V, the bias source and sink leave saturation and M3 falls into triode, which is the
+latch of the architecture's quick runs. At the hot corners Y rests above its window, so the bias source
+is out of saturation, and the M4 inequality is negative, so M4 stays saturated only through the Vds of
+the bias sink. At 1.5 V the bias source is out of saturation at every corner, and at ss_hot M4 is in
+triode too.
+
+Margin against parasitics
+-------------------------
+
+``make margin`` extracts the layout, adds the same capacitance from each of y, g1 and g2 to vss inside the
+cell and runs the osc bench, which starts from the DC operating point, at every corner of the
+configuration. It steps through 0, 10, 20, 40, 80 and 160 fF at 5, 15 and 50 uA at the corner's supply
+and at 15 uA and 1.5 V (``benches/margin.py``). The table gives the largest step up to which every step
+ran, with the rate at 0 fF in MHz. "none" means the extracted cell itself rests there. Run of 2026-12-25
+on the layout of commit 37e5837, 10 min 19 s with 3 jobs.
+
+=============  ===================  ===================  ===================  ===================
+corner         5 uA                 15 uA                50 uA                15 uA, 1.5 V
+=============  ===================  ===================  ===================  ===================
+tt             160 or more (34.5)   80 fF (70.5)         10 fF (215.7)        none
+ss_cold        none                 none                 none                 none
+ss_hot         80 fF (26.7)         80 fF (58.5)         none                 none
+ff_cold        80 fF (45.6)         80 fF (89.7)         80 fF (209.1)        none
+ff_hot         80 fF (43.4)         80 fF (90.1)         80 fF (197.8)        20 fF (86.3)
+ff_hot_low     40 fF (41.2)         40 fF (83.9)         10 fF (237.9)        20 fF (86.3)
+ss_hot_rlow    80 fF (33.6)         40 fF (74.8)         none                 none
+ff_cold_rhigh  160 or more (38.8)   160 or more (76.0)   160 or more (178.4)  none
+ff_hot_rhigh   160 or more (37.4)   160 or more (76.9)   80 fF (166.4)        40 fF (68.6)
+=============  ===================  ===================  ===================  ===================
+
+The aim is 40 fF at every point. It is met at 5 and 15 uA at every corner but ss_cold. At 50 uA it is
+missed at tt and ff_hot_low (10 fF) and at ss_hot and ss_hot_rlow, where the cell rests without added
+capacitance because the bias source, the sink and M4 leave saturation at the top of the decade. At
+1.5 V the cell rests at tt, ss_cold, ss_hot, ss_hot_rlow, ff_cold and ff_cold_rhigh (Start-up at 1.5 V),
+and holds 20 fF at ff_hot and 40 fF at ff_hot_rhigh. The 0 fF rates equal those of the sign-off run
+(70.465 MHz at tt in both).
 
 Runs at ss_cold
 ---------------
 
-The schematic was run at ss_cold before the layout, the osc bench at 1.62 V and the startup bench at
-1.5 V, with ``make ss_cold`` (schematic netlist) and ``make attempts`` (netlists typed from the sizing
-dict with one stated change each by ``schematic/sky130/attempts/netlist.tcl``). The typed baseline
-gives the same figures as the schematic. The runs below are of 2026-12-24 with the sizing of
-commit 64e82fd. A void run names the level where ``out`` stayed and the supply current at the end of
-its window, which ran to 16 first windows.
+The schematic was run at ss_cold, the osc bench at 1.62 V and the startup bench at 1.5 V, with
+``make ss_cold`` (schematic netlist) and ``make attempts`` (netlists typed from the sizing dict with one
+stated change each by ``schematic/sky130/attempts/netlist.tcl``). The typed baseline gives the same
+figures as the schematic. The runs below are of 2026-12-25 with the sizing of this repair. A void run
+names the level where ``out`` stayed and the supply current at the end of its window, which ran to 16
+first windows.
 
 .. list-table::
    :header-rows: 1
@@ -271,35 +364,247 @@ its window, which ran to 16 first windows.
      - startup, ss_cold, 1.5 V
    * - schematic and baseline
      - none
-     - void, out at 0.000 V, 56.6 uA
-     - void, out at 0.000 V, 49.0 uA
+     - void, out at 0.000 V, 52.9 uA
+     - void, out at 0.000 V, 47.9 uA
    * - attempt 1 (isolated)
      - n pair in isolated p-wells, each body on its own source
-     - void, out at 0.000 V, 60.6 uA
-     - void, out at 0.000 V, 50.9 uA
+     - void, out at 0.000 V, 55.7 uA
+     - void, out at 0.000 V, 49.1 uA
    * - attempt 2 (reference)
-     - ``ref`` moved to 4/9 of vdd (rtop 5 units), where the windows overlap at ss_cold
-     - void, out at 0.000 V, 58.9 uA
-     - void, out at 0.000 V, 49.5 uA
+     - attempt 1 with ``ref`` moved to 4/9 of vdd (rtop 5 units)
+     - void, out at 0.000 V, 54.1 uA
+     - void, out at 0.000 V, 47.7 uA
    * - attempt 3 (density)
      - attempt 2 with the p pair and the p Z mirror units doubled (half the p density)
-     - void, out at 0.018 V, 65.8 uA
-     - void, out at 0.003 V, 52.0 uA
+     - void, out at 0.010 V, 58.4 uA
+     - void, out at 0.003 V, 49.0 uA
+   * - attempt 4 (tenth)
+     - the n and p pair at one tenth of the density of 11005eb (m1 20, m3 40, m2 40, m4 40 + 40 units)
+     - void, out at 0.000 V, 67.9 uA
+     - void, out at 0.000 V, 54.5 uA
    * - further run (lvt)
      - attempt 1 with every pfet changed to pfet_01v8_lvt, L at least 0.35 um
-     - 60.2 MHz, 91.8 uA, duty 0.39
+     - 64.2 MHz, 84.3 uA, duty 0.38
      - 1 cycle
 
-No attempt with the named devices changes the verdict, and each costs area or a deep n-well, so the
-cell keeps the baseline and the ss_cold rows stay on ``signoff/pending`` with no figure. The
-low-threshold run meets both rows at ss_cold. Its variant is built as a rival in a later issue.
+The drawn and extracted tenth (Start-up at 1.5 V) also rests in the startup bench at ss_cold and 1.62 V.
+No attempt with the named devices changes the verdict at ss_cold. The p source-gate voltage at -40 C
+closes the Y window whatever the n density, so the rate, idd and startup rows at ss_cold stay on
+``signoff/pending`` with no figure. The low-threshold run meets both rows at ss_cold. Its variant is
+built as a rival in a later issue.
+
+Start-up at 1.5 V
+-----------------
+
+At 1.5 V the cell rests at tt, ss_cold and ff_cold (and ss_hot_rlow and ff_cold_rhigh), and starts at
+ff_hot within 2 cycles. At ss_hot the ramp starts it, but it stops at its rest point 6 cycles after the
+ramp, so the bench voids the run. The first sizing started there in 1 cycle. Three attempts were drawn by the generator and extracted
+(``make low_vdd``, run of 2026-12-25, 7 min 32 s with 3 jobs), each run with osc and startup at tt,
+ss_cold, ff_cold and ff_hot and with the headroom table of its typed netlist. The generator draws no
+deep n-well, so an isolated n pair is applied to the extracted netlist. The bodies of the g1 nfets are
+tied to their sources and 15 fF of estimated p-well junction is added on each of y and x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change from the cell
+     - area
+     - osc at 1.62 V to 1.98 V
+     - startup at 1.5 V
+   * - tenth
+     - pair at one tenth of the density of 11005eb, m1 20, m3 40, m2 40, m4 40 + 40 units
+     - 14774 um^2
+     - void at tt, ss_cold, ff_cold and ff_hot
+     - void at all four
+   * - isolated
+     - n pair in isolated p-wells, bodies on their sources
+     - 4647 um^2 and the deep n-well
+     - 73.3 MHz tt, 93.4 MHz ff_cold, 120.5 MHz and 262.3 uA ff_hot, void ss_cold
+     - void at tt, ss_cold, ff_cold; 1 cycle at ff_hot
+   * - wide, isolated
+     - pair at the units of 11005eb, every bias device at twice its units, isolated n pair
+     - 5334 um^2 and the deep n-well
+     - 48.1 MHz tt, 60.9 MHz ff_cold, 98.3 MHz and 269.8 uA ff_hot, void ss_cold
+     - 1 cycle at tt and ff_hot, void at ss_cold and ff_cold
+
+The tenth opens every window at tt and 1.5 V (source +0.032 V, sink +0.095 V, M3 +0.014 V, M4
++0.016 V). Its 60 units on g1 and 120 on g2 add 147 fF and 379 fF of gate capacitance (2.4 fF and 3.1 fF
+a unit, ngspice cgg at the tt rest point), and its longer routing puts 102 fF on g1, 129 fF on g2 and
+162 fF on y. The latch at Y is then slower than the tracking of X, so the rest point is stable at every
+corner and supply, and the cell also breaks the area limit. The isolated pair lowers Vgs(M1) by the body
+effect, but at tt and 1.5 V the Y window stays closed by 0.054 V, with the bias source and sink 25 mV
+and 28 mV out of saturation, and at ff_cold it is closed by 0.055 V. The wide, isolated attempt starts at
+tt and 1.5 V, but its rate at tt falls to 48.1 MHz, under the 50 MHz of the rate row, and at ff_cold and
+1.5 V the sink and M3 stay 15 mV and 26 mV out of saturation. At ss_cold no attempt opens the Y window
+(lower edge 0.097 V to 0.127 V above the upper one at 1.5 V).
+
+The row therefore stands on ``signoff/pending`` as out of reach with pfet_01v8, best figure 2 cycles at
+ff_hot and void at tt, ss_cold and ff_cold. The stack of the bias branch, Vdsat(source) + Vgs(M1) +
+Vsg(M2) + Vdsat(sink), needs more than 1.5 V at those corners unless the pair runs at a density whose
+capacitance stops the cell.
+
+Crossing study
+--------------
+
+The crossing study runs the startup bench on the extracted layout at the corners of the specification,
+the four crossing corners of the configuration, and two more crossings of the specification's ranges,
+ss_cold_rlow (ss, 1.62 V, -40 C, low R and C) and ff_cold_low (ff, 1.62 V, -40 C, low R and C). Each
+point runs with the bench's ramp of 10 / rate_pred (143 ns), a 1 us ramp and a 10 us ramp, at the
+corner's supply and at 1.5 V. ``benches/crossing_sky130.toml`` holds the corners, and ``make crossing``
+holds the commands. The figures are of 2026-12-25, from those commands run one at a time with 3 jobs on
+the layout of commit 37e5837. The figure is the cycle count of the startup bench. A void run names the
+level where ``out`` rests over the last fifth of its window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vdd (V)
+     - 143 ns ramp
+     - 1 us ramp
+     - 10 us ramp
+   * - tt
+     - 1.80
+     - 1
+     - 0
+     - 0
+   * - ss_hot
+     - 1.62
+     - 1
+     - 1
+     - 0
+   * - ff_cold
+     - 1.98
+     - 1
+     - 0
+     - 0
+   * - ff_hot
+     - 1.98
+     - 0
+     - 0
+     - 0
+   * - ff_hot_low
+     - 1.62
+     - 1
+     - 3
+     - 0
+   * - ff_hot and ff_hot_low
+     - 1.50
+     - 2
+     - 3
+     - 0
+   * - ss_hot_rlow
+     - 1.62
+     - 1
+     - 2
+     - 0
+   * - ff_cold_rhigh
+     - 1.98
+     - 1
+     - 0
+     - 0
+   * - ff_hot_rhigh
+     - 1.98
+     - 0
+     - 0
+     - 0
+   * - ff_hot_rhigh
+     - 1.50
+     - 1
+     - 2
+     - 0
+   * - tt
+     - 1.50
+     - void, out at 0.739 V
+     - void, 0.739 V
+     - void, 0.739 V
+   * - ss_hot and ss_hot_rlow
+     - 1.50
+     - void, ss_hot after 6 cycles, out at 1.069 V
+     - void, 1.069 V
+     - void, 1.069 V
+   * - ff_cold and ff_cold_rhigh
+     - 1.50
+     - void, out at 1.487 V
+     - void, 1.487 V
+     - void, 1.487 V
+   * - ss_cold and ss_cold_rlow
+     - 1.62 and 1.50
+     - void, out at 0 V
+     - void, 0 V
+     - void, 0 V
+   * - ff_cold_low
+     - 1.62
+     - void, out at 1.620 V
+     - void, 1.620 V
+     - void, 1.620 V
+   * - ff_cold_low
+     - 1.50
+     - void, out at 1.487 V
+     - void, 1.487 V
+     - void, 1.487 V
+
+The slow ramps add no failure of their own. Every point that is void with a slow ramp is void with the
+bench's ramp too, a 1 us ramp adds at most 2 cycles, and every start with a 10 us ramp reads 0, because
+the cell runs before the supply settles. The osc bench, which starts from the DC operating point, rests
+at ss_cold, ss_cold_rlow and ff_cold_low as well, so those failures are not caused by the ramp. At -40 C
+and 1.62 V the p source-gate voltages close the Y window with ff devices too. ff_cold_low is not a corner
+of the configuration, and its failure stands on ``signoff/pending`` with the ss_cold rows, which share
+its cause. The settled period at the corner supplies moves by less than 0.01 ns between ramps.
+
+Wire resistance
+---------------
+
+``signoff extract`` with ``parasitics = "rc"`` adds 5451 resistors and 342 capacitors to the same 75
+devices. The table compares it with the capacitance-only extraction at tt and at the slow and fast hot
+corners of least margin (``make crossing``, same run). Start-up is with the bench's ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rate C / rc (MHz)
+     - idd C / rc (uA)
+     - start-up C / rc
+     - start-up at 1.5 V, C / rc
+     - osc run time C / rc
+   * - tt
+     - 70.465 / 69.131
+     - 112.79 / 111.92
+     - 1 / 1
+     - void / void
+     - 1.5 s / 32.7 s
+   * - ss_hot
+     - 58.464 / 57.923
+     - 102.32 / 102.12
+     - 1 / 1
+     - void after 6 / after 3 cycles
+     - 1.5 s / 36.1 s
+   * - ss_hot_rlow
+     - 74.789 / 74.294
+     - 116.21 / 116.45
+     - 1 / 1
+     - void / void
+     - 1.4 s / 28.4 s
+   * - ff_hot_low
+     - 83.945 / 82.108
+     - 144.82 / 143.63
+     - 1 / 1
+     - 2 / 2
+     - 1.4 s / 25.7 s
+
+Wire resistance lowers the rate by 0.7 % to 2.2 % and moves idd by less than 1 %. It changes no cycle
+count and turns no point from running to void. An rc run takes about 20 times as long (the runs shared
+the machine with others, so the times are a guide), so sign-off keeps the capacitance-only extraction.
 
 Sign-off results
 ----------------
 
-The figures below are from ``signoff run signoff/nic_osc_sky130.toml`` on a clean clone of commit
-64e82fd (2026-12-24), on the extracted layout. Its verdict was SIGNOFF OPEN: DRC, LVS, extraction and
-both layout faults pass, and every row that misses stands on ``signoff/pending``.
+The figures below are from ``signoff run signoff/nic_osc_sky130.toml`` on the layout of this repair
+(2026-12-25), on the extracted layout, at the five corners of the specification and the four crossing
+corners. Its verdict was SIGNOFF OPEN: DRC, LVS, extraction and both layout faults pass, and every row
+that misses stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -311,37 +616,37 @@ both layout faults pass, and every row that misses stands on ``signoff/pending``
      - verdict
    * - rate
      - at least 50 MHz
-     - void (no oscillation); 57.5 MHz least of the other corners
+     - void (no oscillation); 58.5 MHz least of the other corners
      - ss_cold; ss_hot
      - pending
    * - idd
      - at most 300 uA
-     - void; 259.8 uA greatest of the other corners
+     - void; 201.4 uA greatest of the other corners
      - ss_cold; ff_hot
      - pending
    * - timing_cap
      - at least 200 fF
-     - 217.5 fF
-     - ff_cold, ff_hot
+     - 258.7 fF
+     - ff_cold (low capacitance)
      - met
    * - startup
      - at most 20 cycles
-     - void; 2 cycles greatest of the other corners
-     - ss_cold; ff_hot
+     - void; 1 cycle greatest of the other corners
+     - ss_cold; tt and others
      - pending
    * - startup_mc
      - at most 20 cycles, 30 samples
-     - 2 cycles
+     - 1 cycle
      - tt
      - met
    * - startup_low_vdd
      - at most 20 cycles at 1.5 V
-     - void at tt, ss_cold, ff_cold and ff_hot; 1 cycle at ss_hot
+     - void at tt, ss_cold, ss_hot, ff_cold, ss_hot_rlow and ff_cold_rhigh; 2 cycles at ff_hot
      - 1.5 V
      - pending
    * - area
      - at most 10000 um^2
-     - 5248.1 um^2
+     - 4647.4 um^2
      - layout
      - met
    * - model_rate, model_idd
@@ -351,27 +656,45 @@ both layout faults pass, and every row that misses stands on ``signoff/pending``
      - pending
    * - rate_span (stretch)
      - at least 3
-     - void at ss_cold and ss_hot (the cell stops at 10 iin/3 at ss_hot); 4.75 least of the others
-     - ss_cold, ss_hot; ff_cold
+     - void at ss_cold, ss_hot and ss_hot_rlow (the cell stops at 10 iin/3 at the hot ones); 4.45 least
+       of the others
+     - ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh
      - pending
    * - rate_sigma (stretch)
      - at most 0.03
-     - 0.0403
+     - 0.0332 (seed 1)
      - tt, 30 samples
      - pending
    * - startup_mc_hot (project, stretch)
      - at most 20 cycles, 30 samples
-     - 3 cycles
-     - ff_hot
+     - 1 cycle
+     - ss_hot
      - met
    * - idd_mc_hot (project, stretch)
      - at most 300 uA, 30 samples
-     - 279.0 uA
+     - 210.3 uA
      - ff_hot
      - met
 
-The other corners give rate 68.8 MHz and idd 130.5 uA at tt, 86.9 MHz and 161.3 uA at ff_cold and
-98.5 MHz at ff_hot, and rate_span 6.35 at tt and 4.99 at ff_hot.
+Rate and current at each corner where the cell runs, and start-up at the corner supply:
+
+===============  ==========  =========  ==========
+corner           rate (MHz)  idd (uA)   start-up
+===============  ==========  =========  ==========
+tt               70.5        112.8      1
+ss_hot           58.5        102.3      1
+ff_cold          89.7        139.7      1
+ff_hot           90.1        201.4      0
+ff_hot_low       83.9        144.8      1
+ss_hot_rlow      74.8        116.2      1
+ff_cold_rhigh    76.0        129.3      1
+ff_hot_rhigh     76.9        188.7      0
+===============  ==========  =========  ==========
+
+rate_span is 6.27 at tt, 4.58 at ff_cold, 4.56 at ff_hot, 5.80 at ff_hot_low, 4.59 at ff_cold_rhigh
+and 4.45 at ff_hot_rhigh. Against the cell of 64e82fd the rate at ss_hot rose from 57.5 MHz to
+58.5 MHz and the greatest idd fell from 259.8 uA to 201.4 uA. The cell no longer starts at ss_hot and
+1.5 V (design review, row 35), and rate_span at ss_hot stays void.
 
 Run times
 ---------
@@ -387,13 +710,14 @@ the budget of 10 s for osc and 15 s for startup:
      - ff_hot
      - ff_cold
    * - osc
-     - 2.2 s
-     - 2.8 s
-     - 2.2 s
+     - 1.4 s
+     - 1.3 s
+     - 1.4 s
    * - startup
-     - 2.4 s
-     - 4.0 s
-     - 2.8 s
+     - 1.7 s
+     - 1.7 s
+     - 1.6 s
 
-The whole sign-off run took 1 min 56 s on this machine with 8 cores. ``.ci/run`` on a clean clone
-of commit 8714c91 with an empty HOME, held to 2 cores, took 6 min 35 s, against 60 minutes for CI.
+The longest run is a void start-up, 6.0 s at ss_hot and 1.5 V. The whole sign-off run took 1 min 6 s
+on this machine with 8 cores. ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores, took
+6 min 35 s at commit 8714c91, against 60 minutes for CI.

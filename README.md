@@ -21,10 +21,20 @@ doc/nic_osc.rst, and its design review in doc/design_review.rst.
     make        # netlist the schematic with xschem, draw the layout with Magic
     make test   # unit tests, then `signoff run` on every configuration
 
-`.ci/run` installs what is missing, prints signoff/pending and calls `make test`. Other targets are
-`make headroom` (the headroom table of the sizing document), `make ss_cold` and `make attempts` (the
-schematic runs at ss_cold), `make margin` (the extracted cell with capacitance added on y, g1 and g2)
-and `make pending`. Built files go to build/.
+`.ci/run` installs what is missing, prints signoff/pending and calls `make test`. The other targets
+run outside CI and feed the sizing document:
+
+| target | runs |
+|---|---|
+| `make headroom` | headroom table at every corner and at 1.5 V |
+| `make ss_cold`, `make attempts` | schematic runs at ss_cold, with the attempts typed from the sizing dict |
+| `make margin` | extracted cell with capacitance added on y, g1 and g2, over the decade and at 1.5 V |
+| `make candidates` | candidate sizings of the crossing repair, drawn, extracted and run with 0 and 40 fF |
+| `make low_vdd` | the drawn attempts at 1.5 V |
+| `make crossing` | crossing study with slow ramps, and the extraction with wire resistance |
+| `make pending` | prints signoff/pending |
+
+Built files go to build/.
 
 ## Tools
 
@@ -36,22 +46,23 @@ fault of the specification that is not built or not met, with its reason and bes
 
 ## Results
 
-Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout, from a clean clone
-of commit 64e82fd (2026-12-24). Verdict: SIGNOFF OPEN, with DRC, LVS, extraction and both layout
-faults passing and every miss on signoff/pending.
+Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout of 2026-12-25 (the
+repair of the crossing corners), at the five corners of the specification and four crossing corners.
+Verdict: SIGNOFF OPEN, with DRC, LVS, extraction and both layout faults passing and every miss on
+signoff/pending.
 
 | row | limit | worst figure | corner |
 |---|---|---|---|
-| rate | at least 50 MHz | void; 57.5 MHz elsewhere | ss_cold; ss_hot |
-| idd | at most 300 uA | void; 259.8 uA elsewhere | ss_cold; ff_hot |
-| timing_cap | at least 200 fF | 217.5 fF | ff_cold |
-| startup | at most 20 cycles | void; 2 cycles elsewhere | ss_cold; ff_hot |
-| startup_mc | at most 20 cycles, 30 samples | 2 cycles | tt |
-| startup_low_vdd | at most 20 cycles at 1.5 V | void at four corners; 1 cycle | ss_hot |
-| area | at most 10000 um^2 | 5248.1 um^2 | |
+| rate | at least 50 MHz | void; 58.5 MHz elsewhere | ss_cold; ss_hot |
+| idd | at most 300 uA | void; 201.4 uA elsewhere | ss_cold; ff_hot |
+| timing_cap | at least 200 fF | 258.7 fF | ff_cold |
+| startup | at most 20 cycles | void; 1 cycle elsewhere | ss_cold; tt |
+| startup_mc | at most 20 cycles, 30 samples | 1 cycle | tt |
+| startup_low_vdd | at most 20 cycles at 1.5 V | void at six corners; 2 cycles | ff_hot |
+| area | at most 10000 um^2 | 4647.4 um^2 | |
 | model_rate, model_idd | at most 25 % | not measured, rodnic not built | tt |
-| rate_span (stretch) | at least 3 | void; 4.75 elsewhere | ss_cold, ss_hot; ff_cold |
-| rate_sigma (stretch) | at most 0.03 | 0.0403 | tt |
+| rate_span (stretch) | at least 3 | void; 4.45 elsewhere | ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh |
+| rate_sigma (stretch) | at most 0.03 | 0.0332 | tt |
 
-The cell runs at 68.8 MHz and 130.5 uA at tt. It does not oscillate at ss_cold (1.62 V, -40 C)
-with pfet_01v8, which three recorded attempts did not change.
+The cell runs at 70.5 MHz and 112.8 uA at tt. It does not oscillate at ss_cold (1.62 V, -40 C)
+with pfet_01v8, which four recorded attempts did not change.
