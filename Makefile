@@ -2,16 +2,17 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 BUILD := build
 SKY := $(BUILD)/sky130
+LVT := $(BUILD)/sky130_lvt
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOLHOME := $(abspath $(BUILD)/home)
-CONFIGS := signoff/nic_osc_sky130.toml
+CONFIGS := signoff/nic_osc_sky130.toml signoff/nic_osc_lvt_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean
+.PHONY: all netlist layout netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean
 
-all: netlist layout
+all: netlist layout netlist_lvt layout_lvt
 
 netlist: $(SKY)/nic_osc.spice
 
@@ -28,12 +29,26 @@ $(SKY)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl layout/sky130/sizing.tc
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl < /dev/null
 	test -s $@
 
+# low-threshold variant: netlist typed from its own sizing dict, layout by the same generator
+netlist_lvt: $(LVT)/nic_osc.spice
+
+$(LVT)/nic_osc.spice: layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/baseline.tcl
+	mkdir -p $(LVT)
+	tclsh schematic/sky130/attempts/netlist.tcl layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/baseline.tcl > $@
+
+layout_lvt: $(LVT)/nic_osc.gds
+
+$(LVT)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl layout/sky130_lvt/sizing.tcl
+	mkdir -p $(LVT)
+	NIC_SIZING=layout/sky130_lvt/sizing.tcl NIC_BUILD=$(LVT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl < /dev/null
+	test -s $@
+
 test: unit signoff
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-signoff: netlist layout
+signoff: netlist layout netlist_lvt layout_lvt
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 TYPED := $(BUILD)/attempts/baseline/nic_osc.spice
@@ -74,6 +89,35 @@ margin: netlist layout
 	python3 benches/margin.py $(BUILD)/margin/nic_osc.spice --config signoff/nic_osc_sky130.toml \
 	    --out $(BUILD)/margin -j $(MARGIN_JOBS) | tee $(BUILD)/margin/table.txt
 
+headroom_lvt: netlist_lvt
+	mkdir -p $(BUILD)/headroom
+	python3 benches/headroom.py $(LVT)/nic_osc.spice --pfet lvt --limits signoff/nic_osc_lvt_sky130.limits.toml \
+	    --config signoff/nic_osc_lvt_sky130.toml --iin 15u | tee $(BUILD)/headroom/lvt.txt
+
+margin_lvt: netlist_lvt layout_lvt
+	mkdir -p $(BUILD)/margin_lvt
+	signoff extract signoff/nic_osc_lvt_sky130.toml --out $(BUILD)/margin_lvt/extract --to $(BUILD)/margin_lvt
+	python3 benches/margin.py $(BUILD)/margin_lvt/nic_osc.spice --config signoff/nic_osc_lvt_sky130.toml \
+	    --out $(BUILD)/margin_lvt -j $(MARGIN_JOBS) | tee $(BUILD)/margin_lvt/table.txt
+
+# the variant's n pair on vss and in isolated p-wells, typed netlists at every corner
+lvt_isolation:
+	@for attempt in baseline isolated; do \
+	    folder=$(BUILD)/lvt_isolation/$$attempt; mkdir -p $$folder; \
+	    tclsh schematic/sky130/attempts/netlist.tcl layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/$$attempt.tcl \
+	        > $$folder/nic_osc.spice || exit 1; \
+	    signoff sim signoff/nic_osc_lvt_sky130.toml osc startup --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
+	        -j $(MARGIN_JOBS) --out $$folder/runs > $$folder/runs.txt 2>&1; \
+	    echo "== $$attempt"; grep -h "^osc\|^startup" $$folder/runs.txt | sed 's/; see .*//'; \
+	done
+	mkdir -p $(BUILD)/lvt_isolation/extracted
+	awk '$$1 ~ /^X/ && $$6 ~ /nfet_01v8$$/ && $$3 == "g1" { $$5 = $$4 } \
+	    /^\.ends/ { print "Cwell_y y vss 15f"; print "Cwell_x x vss 15f" } { print }' \
+	    $(BUILD)/margin_lvt/nic_osc.spice > $(BUILD)/lvt_isolation/extracted/nic_osc.spice
+	signoff sim signoff/nic_osc_lvt_sky130.toml osc startup --schematic --samples 0 \
+	    -D netlist=$(BUILD)/lvt_isolation/extracted/nic_osc.spice -j $(MARGIN_JOBS) --out $(BUILD)/lvt_isolation/extracted/runs \
+	    | grep "^osc\|^startup" | sed 's/; see .*//'
+
 # attempts drawn and extracted: candidates of the crossing repair and the start-up attempts at 1.5 V
 ATTEMPT_DIR := schematic/sky130/attempts
 CANDIDATES := baseline repair_previous repair_cap repair_zmirror repair_small_cap repair_nz
@@ -103,6 +147,28 @@ $(BUILD)/drawn/%_isolated/nic_osc.spice: $(BUILD)/drawn/%/nic_osc.spice
 $(BUILD)/drawn/isolated/nic_osc.spice: $(BUILD)/drawn/baseline_isolated/nic_osc.spice
 	mkdir -p $(dir $@)
 	cp $(dir $<)* $(dir $@)
+
+# attempts on the low-threshold variant, drawn from its own dict
+LVT_ATTEMPTS := lvt_bias lvt_cap lvt_ppair lvt_zgain
+
+$(BUILD)/drawn_lvt/%/nic_osc.spice: layout/sky130_lvt/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
+	mkdir -p $(dir $@)
+	tclsh $(ATTEMPT_DIR)/sizing.tcl layout/sky130_lvt/sizing.tcl $(ATTEMPT_DIR)/$*.tcl > $(dir $@)sizing.tcl
+	tclsh $(ATTEMPT_DIR)/netlist.tcl $(dir $@)sizing.tcl $(ATTEMPT_DIR)/baseline.tcl > $(dir $@)typed.spice
+	NIC_SIZING=$(dir $@)sizing.tcl NIC_BUILD=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl \
+	    < /dev/null > $(dir $@)magic.txt
+	signoff extract signoff/nic_osc_lvt_sky130.toml -D netlist=$(dir $@)typed.spice -D layout=$(dir $@)nic_osc.gds \
+	    --out $(dir $@)extract --to $(dir $@)
+
+lvt_attempts: $(foreach name,$(LVT_ATTEMPTS),$(BUILD)/drawn_lvt/$(name)/nic_osc.spice)
+	@for name in $(LVT_ATTEMPTS); do \
+	    folder=$(BUILD)/drawn_lvt/$$name; \
+	    python3 benches/margin.py $$folder/nic_osc.spice --config signoff/nic_osc_lvt_sky130.toml --ladder 0,40 \
+	        --out $$folder/margin -j $(MARGIN_JOBS) > $$folder/margin.txt || exit 1; \
+	    signoff sim signoff/nic_osc_lvt_sky130.toml startup --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
+	        -j $(MARGIN_JOBS) --out $$folder/startup > $$folder/startup.txt 2>&1; \
+	    echo "== $$name"; cat $$folder/margin.txt; grep -h "^startup" $$folder/startup.txt | sed 's/; see .*//'; \
+	done
 
 candidates: $(foreach name,$(CANDIDATES),$(BUILD)/drawn/$(name)/nic_osc.spice)
 	@for name in $(CANDIDATES); do \

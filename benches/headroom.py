@@ -41,9 +41,15 @@ class HeadroomError(Exception):
 INSTANCES = {"m4": "m4a"}
 
 
+# pfet model of the variant, set by --pfet
+PFET = {"std": "pfet_01v8", "lvt": "pfet_01v8_lvt"}
+pfet = PFET["std"]
+
+
 def probe(device, quantity):
     instance = INSTANCES.get(device, device)
-    return f"@m.xdut.x{instance}_0.msky130_fd_pr__{DEVICES[device]}[{quantity}]"
+    model = pfet if DEVICES[device] == "pfet_01v8" else DEVICES[device]
+    return f"@m.xdut.x{instance}_0.msky130_fd_pr__{model}[{quantity}]"
 
 
 def corners(*files):
@@ -163,7 +169,10 @@ def main(argv=None):
     parser.add_argument("--config", help="configuration whose own [[corner]] entries are added")
     parser.add_argument("--iin", default="15u")
     parser.add_argument("--low-vdd", type=float, default=1.5)
+    parser.add_argument("--pfet", choices=sorted(PFET), default="std")
     args = parser.parse_args(argv)
+    global pfet
+    pfet = PFET[args.pfet]
     if not os.path.isfile(args.netlist):
         raise HeadroomError(f"no netlist {args.netlist}")
     rows = []

@@ -598,6 +598,209 @@ Wire resistance lowers the rate by 0.7 % to 2.2 % and moves idd by less than 1 %
 count and turns no point from running to void. An rc run takes about 20 times as long (the runs shared
 the machine with others, so the times are a guide), so sign-off keeps the capacitance-only extraction.
 
+Low-threshold variant
+---------------------
+
+``nic_osc`` in ``build/sky130_lvt/`` is the rival of the cell for the slow corners. Its sizing dict is
+``layout/sky130_lvt/sizing.tcl`` and its LVS netlist is typed from that dict by
+``schematic/sky130/attempts/netlist.tcl`` (``make netlist_lvt``). The same generator draws it
+(``make layout_lvt``), and ``signoff/nic_osc_lvt_sky130.toml`` signs it off against the same rows, the
+four crossing corners and both layout faults. The changes from the pfet_01v8 cell are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - pfet_01v8 cell
+     - variant
+   * - pair_p2, pair_p4a, pair_p4b, zmirror_p
+     - pfet_01v8, 5 / 0.15
+     - pfet_01v8_lvt, 5 / 0.35
+   * - inverter_p, buffer_p
+     - pfet_01v8, 1 / 0.15 and 2 / 0.15
+     - pfet_01v8_lvt, 1 / 0.35 and 2 / 0.35
+   * - bias_p
+     - pfet_01v8, 8 / 0.5
+     - pfet_01v8_lvt, 8 / 0.5
+
+0.35 um is the shortest length of pfet_01v8_lvt. Units, nfets, R, the reference and C are unchanged.
+The cell measures 76.3 um by 63.2 um (4824.4 um^2).
+
+Isolated n pair
+   With the low-threshold pfets the n devices are the taller ones, so the n pair in isolated p-wells
+   was run as the other choice (``make lvt_isolation``, run of 2026-12-25). On the typed netlists the
+   pair on vss misses only start-up at ss_cold and 1.5 V, where it stops after 1 cycle, and the
+   isolated pair meets every row, with rates 8 % to 14 % higher. On the extracted netlist, with the
+   bodies of the g1 nfets tied to their sources and 15 fF of estimated p-well junction on each of y
+   and x, the isolated pair still rests at ss_cold and 1.5 V, and it raises the supply current at
+   ff_hot to 315.4 uA, over the 300 uA of the idd row. The deep n-well therefore buys no row and
+   costs one, and the n pair stays on vss.
+
+Headroom
+   ``make headroom_lvt`` (run of 2026-12-25) gives the windows with the variant's devices at 15 uA.
+   The Y window is open at every corner and supply but ss_cold at 1.5 V, and at ss_cold and 1.62 V
+   it is open by 0.020 V, where the pfet_01v8 cell was closed by 0.130 V. The M4 inequality,
+   Vsg(M2) >= Vgs(n diode) + Vdsat, is now negative at every corner (-0.384 V at tt), because the n Z
+   diode is taller than the low-threshold M2. M4 stays saturated through the Vds of the bias sink at
+   tt and the ff corners, and is in triode by up to 0.096 V at ss_cold and the ss_hot corners at both
+   supplies and at tt and ff_cold at 1.5 V. The bias source is out of saturation at every point but
+   ff_cold, ff_cold_rhigh and ff_hot at 1.98 V, by 0.021 V at tt.
+
+=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
+corner         vdd (V)  Y      X      Y window        X window        M3 rule  M4 rule  source  sink    M3      M4
+=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
+tt             1.80     0.944  0.923  0.509 to 0.923  0.821 to 1.288  +0.261   -0.384   -0.021  +0.435  +0.364  +0.102
+tt             1.50     0.733  0.720  0.505 to 0.669  0.785 to 1.053  +0.282   -0.351   -0.065  +0.228  +0.333  -0.065
+ss_cold        1.62     0.729  0.741  0.696 to 0.716  0.811 to 1.007  +0.216   -0.171   -0.013  +0.033  +0.266  -0.070
+ss_cold        1.50     0.652  0.685  0.674 to 0.617  0.772 to 0.943  +0.252   -0.155   -0.035  -0.022  +0.259  -0.087
+ss_hot         1.62     0.837  0.809  0.491 to 0.744  0.839 to 1.154  +0.272   -0.444   -0.093  +0.346  +0.345  -0.029
+ss_hot         1.50     0.744  0.726  0.489 to 0.643  0.822 to 1.070  +0.289   -0.429   -0.100  +0.255  +0.344  -0.096
+ff_cold        1.98     1.029  1.015  0.491 to 1.130  0.797 to 1.471  +0.258   -0.360   +0.101  +0.537  +0.456  +0.218
+ff_cold        1.50     0.744  0.727  0.487 to 0.703  0.755 to 1.060  +0.277   -0.322   -0.041  +0.257  +0.333  -0.027
+ff_hot         1.98     1.122  1.100  0.295 to 1.124  0.852 to 1.604  +0.329   -0.650   +0.002  +0.827  +0.503  +0.248
+ff_hot         1.50     0.857  0.803  0.291 to 0.737  0.780 to 1.209  +0.324   -0.582   -0.120  +0.566  +0.407  +0.022
+ff_hot_low     1.62     0.928  0.884  0.292 to 0.826  0.803 to 1.302  +0.327   -0.604   -0.102  +0.636  +0.418  +0.080
+ss_hot_rlow    1.62     0.836  0.809  0.491 to 0.743  0.839 to 1.154  +0.273   -0.444   -0.093  +0.345  +0.345  -0.030
+ss_hot_rlow    1.50     0.744  0.727  0.489 to 0.644  0.822 to 1.070  +0.289   -0.429   -0.100  +0.255  +0.343  -0.096
+ff_cold_rhigh  1.98     1.030  1.017  0.491 to 1.130  0.797 to 1.471  +0.258   -0.360   +0.100  +0.539  +0.455  +0.220
+ff_cold_rhigh  1.50     0.744  0.727  0.487 to 0.702  0.755 to 1.060  +0.277   -0.323   -0.041  +0.257  +0.333  -0.028
+ff_hot_rhigh   1.98     1.126  1.103  0.295 to 1.124  0.852 to 1.604  +0.329   -0.650   -0.002  +0.831  +0.501  +0.252
+ff_hot_rhigh   1.50     0.861  0.804  0.291 to 0.739  0.778 to 1.210  +0.323   -0.580   -0.121  +0.570  +0.406  +0.026
+=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
+
+Margin
+   ``make margin_lvt`` (run of 2026-12-25, with 3 jobs), in the form of ``make margin``:
+
+   =============  ===================  ===================  ===================  ===================
+   corner         5 uA                 15 uA                50 uA                15 uA, 1.5 V
+   =============  ===================  ===================  ===================  ===================
+   tt             160 or more (31.6)   80 fF (55.2)         40 fF (132.2)        10 fF (66.4)
+   ss_cold        80 fF (24.8)         40 fF (52.4)         none                 none
+   ss_hot         80 fF (25.4)         80 fF (47.1)         none                 10 fF (54.4)
+   ff_cold        160 or more (40.8)   160 or more (71.4)   80 fF (150.3)        40 fF (69.4)
+   ff_hot         80 fF (43.5)         80 fF (73.6)         40 fF (147.6)        20 fF (77.9)
+   ff_hot_low     80 fF (40.3)         40 fF (73.1)         none                 20 fF (77.9)
+   ss_hot_rlow    80 fF (33.0)         40 fF (62.7)         none                 none
+   ff_cold_rhigh  160 or more (33.8)   160 or more (59.4)   160 or more (127.4)  80 fF (52.0)
+   ff_hot_rhigh   160 or more (36.1)   160 or more (61.2)   80 fF (123.7)        40 fF (59.7)
+   =============  ===================  ===================  ===================  ===================
+
+   The aim of 40 fF is met at 5 and 15 uA at every corner. At 50 uA the variant rests at ss_cold,
+   ss_hot, ss_hot_rlow and ff_hot_low, and at 1.5 V it rests at ss_cold and ss_hot_rlow and holds
+   only 10 fF at tt and ss_hot and 20 fF at ff_hot and ff_hot_low.
+
+Rate at ss_hot
+   The extracted variant runs at 47.1 MHz at ss_hot, under the 50 MHz of the rate row, while its typed
+   netlist runs at 56.6 MHz. The p devices at 0.35 um put 2.3 times the gate area of the pfet_01v8
+   cell on g2 and nd3. Four attempts were drawn, extracted and run with 0 and 40 fF added and with the
+   startup bench (``make lvt_attempts``, run of 2026-12-25, 10 min 14 s with 3 jobs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - change from the variant
+        - rate at ss_hot
+        - least rate
+        - 15 uA with 40 fF added
+        - start-up at 1.5 V
+      * - lvt_bias
+        - bias source and sink 5 units on the 4-unit diodes (1.25 Ib)
+        - 55.5 MHz
+        - 55.5 MHz at ss_hot
+        - rests at ss_cold and ss_hot_rlow
+        - void at tt, ss_cold, ss_hot and ss_hot_rlow
+      * - lvt_cap
+        - C 11 um (217.5 fF at the low corner)
+        - 53.7 MHz
+        - 53.7 MHz at ss_hot
+        - rests at ss_cold and ss_hot_rlow
+        - void at tt, ss_cold, ss_hot and ss_hot_rlow
+      * - lvt_ppair
+        - p pair at twice its units
+        - 45.4 MHz
+        - 44.7 MHz at ss_cold
+        - runs at every corner
+        - void at ss_cold and ss_hot_rlow
+      * - lvt_zgain
+        - Z gain into Y 4 (mzp1 8, mzn1 4 units)
+        - 40.6 MHz
+        - 40.6 MHz at ss_hot
+        - runs at every corner
+        - void at ss_cold
+
+   A faster X (more bias or less C) lifts the rate at ss_hot over the row, but the rest point at
+   ss_cold and ss_hot_rlow then holds less than 10 fF of added capacitance (lvt_bias stops at ss_cold
+   with 10 fF added, in a run of ``benches/margin.py --ladder 0,10,20`` on its extracted netlist) and the cell rests at tt and ss_hot at 1.5 V. A
+   stronger latch at Y (more Z gain or a wider p pair) keeps the margin and start-up but slows X further.
+   Rate and the stability of the rest point trade against each other at ss_hot, so the variant keeps
+   its sizing and the rate row stays on ``signoff/pending`` with 47.1 MHz.
+
+Results
+   ``signoff run signoff/nic_osc_lvt_sky130.toml`` on the extracted layout (2026-12-25) gives DRC, LVS,
+   extraction and both layout faults passing, and these rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - row
+        - worst figure
+        - at
+        - verdict
+      * - rate
+        - 47.1 MHz; 52.3 MHz at ss_cold
+        - ss_hot
+        - pending
+      * - idd
+        - 185.1 uA
+        - ff_hot
+        - met
+      * - timing_cap
+        - 258.7 fF
+        - ff_cold
+        - met
+      * - startup
+        - 1 cycle
+        - tt, ss_cold, ss_hot and others
+        - met
+      * - startup_mc
+        - 1 cycle
+        - tt
+        - met
+      * - startup_low_vdd
+        - void at ss_cold and ss_hot_rlow; 2 cycles at ff_hot
+        - 1.5 V
+        - pending
+      * - area
+        - 4824.4 um^2
+        - layout
+        - met
+      * - model_rate, model_idd
+        - not measured, no prediction yet
+        - tt
+        - pending
+      * - rate_span (stretch)
+        - void at ss_cold, ss_hot, ss_hot_rlow and ff_hot_low; 3.40 least of the others
+        - ff_hot
+        - pending
+      * - rate_sigma (stretch)
+        - 0.0514
+        - tt, 30 samples
+        - pending
+      * - startup_mc_hot (stretch)
+        - 2 cycles
+        - ss_hot
+        - met
+      * - idd_mc_hot (stretch)
+        - 194.3 uA
+        - ff_hot
+        - met
+
+   The variant meets rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), where the
+   pfet_01v8 cell does not run, and loses the rate at ss_hot. The rates are 55.2 MHz at tt, 71.4 MHz
+   at ff_cold, 73.6 MHz at ff_hot, 73.1 MHz at ff_hot_low, 62.7 MHz at ss_hot_rlow, 59.4 MHz at
+   ff_cold_rhigh and 61.2 MHz at ff_hot_rhigh. The whole sign-off run took 59 s with 8 cores.
+
 Sign-off results
 ----------------
 
@@ -720,4 +923,4 @@ the budget of 10 s for osc and 15 s for startup:
 
 The longest run is a void start-up, 6.0 s at ss_hot and 1.5 V. The whole sign-off run took 1 min 6 s
 on this machine with 8 cores. ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores, took
-6 min 35 s at commit 8714c91, against 60 minutes for CI.
+4 min 2 s at commit 07e1737, against 60 minutes for CI.

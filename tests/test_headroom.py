@@ -79,6 +79,19 @@ class Windows(unittest.TestCase):
         ff_cold = dict(ff_hot, name="ff_cold", temp=-40)
         self.assertEqual(len(list(headroom.points([ff_hot, ff_cold], 1.5))), 4)
 
+    def test_lvt_variant_probes_the_lvt_pfet(self):
+        headroom.pfet = headroom.PFET["lvt"]
+        try:
+            self.assertIn("msky130_fd_pr__pfet_01v8_lvt[vdsat]", headroom.probe("m2", "vdsat"))
+            self.assertIn("msky130_fd_pr__nfet_01v8[vdsat]", headroom.probe("m1", "vdsat"))
+        finally:
+            headroom.pfet = headroom.PFET["std"]
+        self.assertIn("msky130_fd_pr__pfet_01v8[vdsat]", headroom.probe("m2", "vdsat"))
+
+    def test_unknown_pfet_fails(self):
+        with self.assertRaises(SystemExit):
+            headroom.main(["tests/cases/headroom/none.spice", "--pfet", "nokit"])
+
     def test_missing_netlist_fails(self):
         with self.assertRaises(headroom.HeadroomError):
             headroom.main(["tests/cases/headroom/none.spice"])

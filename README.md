@@ -6,7 +6,9 @@ oscillator of CMOS Implementation of Low-power Oscillators Based on the Modified
 Current Conveyor: a translinear conveyor with simple Z mirrors, a passive R that sets the negative
 slope at the timing node, and a grounded timing capacitor there. The first cell is on sky130
 (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po, 1.8 V). Its design and sizing are in
-doc/nic_osc.rst, and its design review in doc/design_review.rst.
+doc/nic_osc.rst, and its design review in doc/design_review.rst. A low-threshold variant, with every
+pfet changed to pfet_01v8_lvt, is built beside it in build/sky130_lvt/ as the rival for the slow
+corners (doc/nic_osc.rst, Low-threshold variant).
 
 | port | function |
 |---|---|
@@ -18,7 +20,7 @@ doc/nic_osc.rst, and its design review in doc/design_review.rst.
 
 ## Building and testing
 
-    make        # netlist the schematic with xschem, draw the layout with Magic
+    make        # netlists (xschem, and typed for the variant), layouts with Magic
     make test   # unit tests, then `signoff run` on every configuration
 
 `.ci/run` installs what is missing, prints signoff/pending and calls `make test`. The other targets
@@ -26,9 +28,10 @@ run outside CI and feed the sizing document:
 
 | target | runs |
 |---|---|
-| `make headroom` | headroom table at every corner and at 1.5 V |
+| `make headroom`, `make headroom_lvt` | headroom table at every corner and at 1.5 V |
 | `make ss_cold`, `make attempts` | schematic runs at ss_cold, with the attempts typed from the sizing dict |
-| `make margin` | extracted cell with capacitance added on y, g1 and g2, over the decade and at 1.5 V |
+| `make margin`, `make margin_lvt` | extracted cell with capacitance added on y, g1 and g2, over the decade and at 1.5 V |
+| `make lvt_isolation`, `make lvt_attempts` | the variant's n pair on vss against isolated p-wells, and its attempts at the ss_hot rate |
 | `make candidates` | candidate sizings of the crossing repair, drawn, extracted and run with 0 and 40 fF |
 | `make low_vdd` | the drawn attempts at 1.5 V |
 | `make crossing` | crossing study with slow ramps, and the extraction with wire resistance |
@@ -40,7 +43,7 @@ Built files go to build/.
 
 ngspice, xschem, magic, netgen, klayout, tclsh with tcllib, python3, make and patch, with the sky130A
 kit under $PDK_ROOT. The project's sign-off is the `signoff` command, run on
-signoff/nic_osc_sky130.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN
+signoff/nic_osc_sky130.toml and signoff/nic_osc_lvt_sky130.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on signoff/pending, which lists every row, cell, view and
 fault of the specification that is not built or not met, with its reason and best figure.
 
@@ -66,3 +69,7 @@ signoff/pending.
 
 The cell runs at 70.5 MHz and 112.8 uA at tt. It does not oscillate at ss_cold (1.62 V, -40 C)
 with pfet_01v8, which four recorded attempts did not change.
+
+The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, same date, verdict SIGNOFF OPEN) meets
+rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), and misses rate at ss_hot (47.1 MHz)
+and startup_low_vdd at ss_cold and ss_hot_rlow. Its other figures are in doc/nic_osc.rst.
