@@ -32,7 +32,7 @@ $(SKY)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl layout/sky130/sizing.tc
 # low-threshold variant: netlist typed from its own sizing dict, layout by the same generator
 netlist_lvt: $(LVT)/nic_osc.spice
 
-$(LVT)/nic_osc.spice: layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/baseline.tcl
+$(LVT)/nic_osc.spice: layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/load.tcl schematic/sky130/attempts/baseline.tcl
 	mkdir -p $(LVT)
 	tclsh schematic/sky130/attempts/netlist.tcl layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/baseline.tcl > $@
 
@@ -53,7 +53,7 @@ signoff: netlist layout netlist_lvt layout_lvt
 
 TYPED := $(BUILD)/attempts/baseline/nic_osc.spice
 
-$(TYPED): layout/sky130/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/baseline.tcl
+$(TYPED): layout/sky130/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/load.tcl schematic/sky130/attempts/baseline.tcl
 	mkdir -p $(dir $@)
 	tclsh schematic/sky130/attempts/netlist.tcl layout/sky130/sizing.tcl schematic/sky130/attempts/baseline.tcl > $@
 

@@ -1,12 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: netlist.tcl SIZING ATTEMPT > NETLIST
 
-lassign $argv sizing_file attempt_file
-set handle [open $sizing_file]
-set sizing [eval [read $handle]]
-close $handle
-set attempt_dir [file dirname $attempt_file]
-source $attempt_file
+source [file join [file dirname [info script]] load.tcl]
 
 proc card {args} { puts [join $args " "] }
 
