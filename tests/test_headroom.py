@@ -1,6 +1,5 @@
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -58,13 +57,8 @@ class Windows(unittest.TestCase):
             headroom.parse("")
 
     def test_limits_without_corners_fail(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as handle:
-            handle.write('kind = "analog"\n')
-        try:
-            with self.assertRaises(headroom.HeadroomError):
-                headroom.corners(handle.name)
-        finally:
-            os.unlink(handle.name)
+        with self.assertRaises(headroom.HeadroomError):
+            headroom.corners("tests/cases/no_corners.toml")
 
     def test_corner_differing_in_supply_alone_gives_one_low_row(self):
         ff_hot = {"name": "ff_hot", "process": "ff", "vdd": 1.98, "temp": 125, "res": "low", "cap": "low"}

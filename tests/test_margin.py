@@ -1,6 +1,5 @@
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -122,13 +121,8 @@ class Netlist(unittest.TestCase):
             margin.main(["tests/cases/margin/none.spice"])
 
     def test_config_without_corners_fails(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as handle:
-            handle.write('kind = "analog"\n')
-        try:
-            with self.assertRaises(margin.MarginError):
-                margin.corners(handle.name)
-        finally:
-            os.unlink(handle.name)
+        with self.assertRaises(margin.MarginError):
+            margin.corners("tests/cases/no_corners.toml")
 
 
 if __name__ == "__main__":
