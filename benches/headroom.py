@@ -27,6 +27,7 @@ NODES = ["y", "x", "g1", "g2", "nd3", "nd4"]
 COLUMNS = [
     ("corner", "{}"), ("vdd", "{:.2f}"), ("y", "{:.3f}"), ("x", "{:.3f}"),
     ("y_low", "{:.3f}"), ("y_high", "{:.3f}"), ("x_low", "{:.3f}"), ("x_high", "{:.3f}"),
+    ("overlap", "{:+.3f}"),
     ("m3_rule", "{:+.3f}"), ("m4_rule", "{:+.3f}"),
     ("source", "{:+.3f}"), ("sink", "{:+.3f}"), ("m3", "{:+.3f}"), ("m4", "{:+.3f}"),
     ("i_m1_unit_ua", "{:.2f}"), ("gm_m3_unit_us", "{:.1f}"), ("gm_m4_unit_us", "{:.1f}"),
@@ -115,7 +116,7 @@ def windows(values, vdd):
     vsg2 = node["y"] - node["g2"]
     vsg_pdiode = vdd - node["nd3"]
     vgs_ndiode = node["nd4"]
-    return {
+    row = {
         "y": node["y"],
         "x": node["x"],
         "y_low": vsg2 + vdsat["mb1"],
@@ -132,6 +133,13 @@ def windows(values, vdd):
         "gm_m3_unit_us": values[probe("m3", "gm").lower()] * 1e6,
         "gm_m4_unit_us": values[probe("m4", "gm").lower()] * 1e6,
     }
+    row["overlap"] = overlap(row)
+    return row
+
+
+def overlap(row):
+    """Width of the range that lies in both windows, negative where they miss each other."""
+    return min(row["y_high"], row["x_high"]) - max(row["y_low"], row["x_low"])
 
 
 def simulate(netlist, corner, vdd, iin, folder):

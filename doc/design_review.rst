@@ -11,7 +11,11 @@ final sizing on its extracted netlist, of which row 30 was reasoned and the othe
 of that review that repeat earlier rows are entered there. Rows 31 to 33 come from runs of the extracted
 cell of 11005eb at crossing corners (Design review of the NIC oscillator plan, rows 31 to 33). Rows 34
 to 39 come from a review of the repair sizing by a reviewer who had no part in it, simulated on its
-extracted netlist and typed schematic, and row 40 from the crossing study. Where the covering test is not built yet, the row
+extracted netlist and typed schematic, and row 40 from the crossing study. Rows 41 to 46 come from a
+review of the low-threshold variant by a reviewer who had no part in it, worked by hand from single
+device operating points and from two runs on its typed netlist at ss, -40 C and 125 C (an operating
+point and a DC transfer function at X). Its pole-zero run did not converge and its AC run did not
+start, so rows 43 and 44 rest on hand calculation. Where the covering test is not built yet, the row
 says so and ``signoff/pending`` holds it.
 
 .. list-table::
@@ -304,3 +308,65 @@ says so and ``signoff/pending`` holds it.
      - None with pfet_01v8. They share the cause of the ss_cold rows, the p source-gate voltage at -40
        C. The low-threshold variant is the answer of the project. Listed on ``signoff/pending``.
      - ``make crossing`` (nic_osc on sky130, Crossing study).
+   * - 41
+     - Low-threshold variant. Both edges of the overlap of the Y and X windows are set by nfets, the
+       top by Vgs(M1) with its body effect and the bottom by Vgs(n diode), so the overlap needs vdd
+       above Vgs(M1) + Vgs(n diode) + 2 Vdsat, about 1.83 V at ss and -40 C by hand. The headroom
+       table had the two windows but not their overlap.
+     - high
+     - The headroom bench now prints the overlap. It is closed by 0.095 V at ss_cold, ss_hot and
+       ss_hot_rlow at 1.62 V and at every corner at 1.5 V. The reviewer's fix, nfet_01v8_lvt for the
+       n pair and the n Z mirror with M1's body on its source, changes the n devices of the
+       architecture and is not taken in this repair. The rows it limits stay on ``signoff/pending``.
+     - ``make headroom_lvt``, overlap column (nic_osc on sky130, Low-threshold variant);
+       ``tests/test_headroom.py``.
+   * - 42
+     - Low-threshold variant. The M4 inequality, Vsg(M2) >= Vgs(n diode) + Vdsat, is negative at
+       every corner (-0.24 V to -0.57 V by hand). At ss_cold and 1.62 V the rest point has 28 mV
+       across M4 and its gds is 2.4 times its gm, the pair carries 4.3 uA of its 30 uA, and the bias
+       source, the sink and M4 are out of saturation together. With nfet_01v8 the bias stack and the
+       M4 inequality need about 1.91 V at ss and -40 C whatever the pfet is.
+     - high
+     - None in this repair, for the reason of row 41. With n lvt devices and the body tie the bound is
+       about 1.56 V by hand, which meets 1.62 V but not 1.5 V. rodnic is to report the two inequalities
+       at every corner as shortfalls.
+     - ``make headroom_lvt``, M4 rule column; reviewer's operating point at ss, -40 C and 125 C, 1.62 V
+       and 1.5 V. rodnic's shortfall file is not built (``rodnic:sizing``).
+   * - 43
+     - Low-threshold variant. In a two-node model of the rest point the Y side must be faster than X,
+       about 1.6 ns at ss_cold, and the Y-side delays already take about 1.6 ns, most of it at nd3,
+       where the p Z diode drives ten lvt units. Added capacitance of 40 fF on g1 or g2 uses up the rest.
+     - medium
+     - None yet. The margin table agrees: 40 fF at 15 uA at ss_cold, ss_hot_rlow and ff_hot_low, and
+       10 fF at tt and ss_hot at 1.5 V. Restoring the pair current (row 42) comes first, then a p Z
+       mirror of 1:3:1 units to halve the load on nd3.
+     - ``make margin_lvt``; listed on ``signoff/pending`` (``rodnic:margin_lvt``).
+   * - 44
+     - Low-threshold variant. The rate sigma from the kit's mismatch slopes is about 4.2 % at ss_hot
+       and 4.1 % at ff_hot against 3 %. The one-unit n Z diode dominates, with about 13 % mirror error
+       against about 6 % for the p mirror.
+     - medium
+     - None yet. The reviewer's sizing of four times the n Z mirror area (4:12:4 units) estimates
+       2.6 % at ss_hot and also lowers Vgs(n diode) for rows 41 and 42. It waits for rodnic's mismatch
+       sizing.
+     - rate_sigma stretch row at tt in ``signoff run`` (0.0514); listed on ``signoff/pending``
+       (``rodnic:lvt_rate_sigma``).
+   * - 45
+     - Low-threshold variant. At ss_cold and 1.5 V the input resistance at X at the rest point is
+       +3.67 kOhm (-11.68 kOhm at 1.62 V), so the rest point is stable and no ramp starts the cell.
+       ss_hot_rlow at 1.5 V is expected to be the same.
+     - high
+     - None in this repair. The lasting fix is the lower n stack of row 42. Raising ``ref`` so that the
+       bias source gives way before M4 would start the cell at a lower rate and cost rate at ss_hot,
+       where the rate row already misses.
+     - startup_low_vdd in ``signoff run`` (void at ss_cold and ss_hot_rlow); reviewer's DC transfer
+       function at ss, -40 C. Listed on ``signoff/pending``.
+   * - 46
+     - Low-threshold variant. The bias source is in triode at tt by 0.021 V and at ss_hot by 0.093 V,
+       where M1 carries 5.6 uA of its 15 uA. This, more than the gate area of the lvt devices, sets the
+       47.1 MHz at ss_hot, and more source units (attempt lvt_bias) cannot restore the current.
+     - high
+     - None in this repair, for the reason of row 41. rodnic's tt prediction is to use the source's
+       own Vds.
+     - rate in ``signoff run`` at ss_hot; ``make headroom_lvt``, source column. Listed on
+       ``signoff/pending``.

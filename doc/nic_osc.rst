@@ -277,38 +277,40 @@ Headroom windows
 The bias branch needs Y between Vsg(M2) + Vdsat(sink) and vdd - Vgs(M1) - Vdsat(source), and the output
 branch needs X between Vgs(n diode) + Vdsat(M4) and vdd - Vsg(p diode) - Vdsat(M3). The table gives both
 windows at the rest point, with every body effect as drawn, at each corner of the specification and at
-the start-up supply of 1.5 V. The margins are Vds - Vdsat of the bias source, the bias sink, M3 and M4,
+the start-up supply of 1.5 V, and their overlap, which is the range that X and Y can share. The margins are Vds - Vdsat of the bias source, the bias sink, M3 and M4,
 and the two saturation inequalities; a negative figure is a device out of saturation. Made by
 ``make headroom`` (``benches/headroom.py`` on the netlist typed from the sizing dict), run of 2026-12-25 on
 the sizing of this repair. A corner that differs from another in its supply alone has no second 1.5 V row.
 
 All voltages are in volts, at the design input current of 15 uA.
 
-=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
-corner         vdd (V)  Y      X      Y window        X window        M3 rule  M4 rule  source  sink    M3      M4
-=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
-tt             1.80     0.918  0.913  0.816 to 0.920  0.743 to 1.014  +0.001   +0.002   +0.003  +0.102  +0.101  +0.170
-tt             1.50     0.735  0.730  0.776 to 0.672  0.685 to 0.774  +0.010   +0.021   -0.062  -0.042  +0.044  +0.045
-ss_cold        1.62     0.829  0.818  0.884 to 0.754  0.655 to 0.789  -0.045   +0.172   -0.075  -0.055  -0.029  +0.163
-ss_cold        1.50     0.758  0.754  0.815 to 0.681  0.613 to 0.729  -0.031   +0.145   -0.078  -0.056  -0.025  +0.141
-ss_hot         1.62     0.810  0.796  0.712 to 0.747  0.770 to 0.933  +0.073   -0.154   -0.063  +0.098  +0.137  +0.027
-ss_hot         1.50     0.721  0.714  0.706 to 0.649  0.748 to 0.841  +0.079   -0.138   -0.073  +0.015  +0.127  -0.035
-ff_cold        1.98     1.034  1.029  0.857 to 1.133  0.704 to 1.165  -0.045   +0.099   +0.099  +0.177  +0.137  +0.325
-ff_cold        1.50     0.760  0.756  0.801 to 0.708  0.633 to 0.766  -0.017   +0.114   -0.052  -0.041  +0.009  +0.123
-ff_hot         1.98     1.138  1.114  0.568 to 1.167  0.744 to 1.386  +0.110   -0.268   +0.029  +0.570  +0.272  +0.371
-ff_hot         1.50     0.805  0.780  0.563 to 0.745  0.686 to 0.963  +0.110   -0.215   -0.060  +0.242  +0.183  +0.094
-ff_hot_low     1.62     0.892  0.868  0.564 to 0.846  0.702 to 1.066  +0.112   -0.230   -0.045  +0.327  +0.199  +0.166
-ss_hot_rlow    1.62     0.810  0.796  0.712 to 0.747  0.770 to 0.933  +0.073   -0.154   -0.063  +0.098  +0.137  +0.027
-ss_hot_rlow    1.50     0.722  0.714  0.706 to 0.649  0.748 to 0.841  +0.079   -0.138   -0.073  +0.016  +0.127  -0.034
-ff_cold_rhigh  1.98     1.036  1.030  0.857 to 1.133  0.704 to 1.165  -0.045   +0.099   +0.097  +0.179  +0.135  +0.326
-ff_cold_rhigh  1.50     0.761  0.756  0.801 to 0.708  0.633 to 0.766  -0.017   +0.114   -0.052  -0.041  +0.009  +0.123
-ff_hot_rhigh   1.98     1.141  1.117  0.568 to 1.167  0.744 to 1.386  +0.110   -0.268   +0.026  +0.573  +0.269  +0.374
-ff_hot_rhigh   1.50     0.806  0.780  0.563 to 0.746  0.686 to 0.963  +0.110   -0.215   -0.061  +0.244  +0.183  +0.095
-=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
+=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
+corner         vdd (V)  Y      X      Y window        X window        overlap  M3 rule  M4 rule  source  sink    M3      M4
+=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
+tt             1.80     0.918  0.913  0.816 to 0.920  0.743 to 1.014  +0.104   +0.001   +0.002   +0.003  +0.102  +0.101  +0.170
+tt             1.50     0.735  0.730  0.776 to 0.672  0.685 to 0.774  -0.104   +0.010   +0.021   -0.062  -0.042  +0.044  +0.045
+ss_cold        1.62     0.829  0.818  0.884 to 0.754  0.655 to 0.789  -0.130   -0.045   +0.172   -0.075  -0.055  -0.029  +0.163
+ss_cold        1.50     0.758  0.754  0.815 to 0.681  0.613 to 0.729  -0.134   -0.031   +0.145   -0.078  -0.056  -0.025  +0.141
+ss_hot         1.62     0.810  0.796  0.712 to 0.747  0.770 to 0.933  -0.023   +0.073   -0.154   -0.063  +0.098  +0.137  +0.027
+ss_hot         1.50     0.721  0.714  0.706 to 0.649  0.748 to 0.841  -0.100   +0.079   -0.138   -0.073  +0.015  +0.127  -0.035
+ff_cold        1.98     1.034  1.029  0.857 to 1.133  0.704 to 1.165  +0.276   -0.045   +0.099   +0.099  +0.177  +0.137  +0.325
+ff_cold        1.50     0.760  0.756  0.801 to 0.708  0.633 to 0.766  -0.093   -0.017   +0.114   -0.052  -0.041  +0.009  +0.123
+ff_hot         1.98     1.138  1.114  0.568 to 1.167  0.744 to 1.386  +0.423   +0.110   -0.268   +0.029  +0.570  +0.272  +0.371
+ff_hot         1.50     0.805  0.780  0.563 to 0.745  0.686 to 0.963  +0.059   +0.110   -0.215   -0.060  +0.242  +0.183  +0.094
+ff_hot_low     1.62     0.892  0.868  0.564 to 0.846  0.702 to 1.066  +0.144   +0.112   -0.230   -0.045  +0.327  +0.199  +0.166
+ss_hot_rlow    1.62     0.810  0.796  0.712 to 0.747  0.770 to 0.933  -0.023   +0.073   -0.154   -0.063  +0.098  +0.137  +0.027
+ss_hot_rlow    1.50     0.722  0.714  0.706 to 0.649  0.748 to 0.841  -0.099   +0.079   -0.138   -0.073  +0.016  +0.127  -0.034
+ff_cold_rhigh  1.98     1.036  1.030  0.857 to 1.133  0.704 to 1.165  +0.276   -0.045   +0.099   +0.097  +0.179  +0.135  +0.326
+ff_cold_rhigh  1.50     0.761  0.756  0.801 to 0.708  0.633 to 0.766  -0.093   -0.017   +0.114   -0.052  -0.041  +0.009  +0.123
+ff_hot_rhigh   1.98     1.141  1.117  0.568 to 1.167  0.744 to 1.386  +0.423   +0.110   -0.268   +0.026  +0.573  +0.269  +0.374
+ff_hot_rhigh   1.50     0.806  0.780  0.563 to 0.746  0.686 to 0.963  +0.060   +0.110   -0.215   -0.061  +0.244  +0.183  +0.095
+=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
 
 At tt and 1.8 V every margin is positive, the two inequalities by 1 mV and 2 mV. The Y window is
-closed at 1.5 V at tt, ss_cold, ss_hot, ss_hot_rlow and ff_cold, and at ss_cold 1.62 V. At ss_cold the p source-gate voltages at -40 C push the lower Y edge 0.13 V above the
-upper one at 1.62 V, the bias source and sink leave saturation and M3 falls into triode, which is the
+closed at 1.5 V at tt, ss_cold, ss_hot, ss_hot_rlow and ff_cold, and at ss_cold 1.62 V. The overlap
+is closed at those points too and at ss_hot and ss_hot_rlow at 1.62 V, by 0.023 V, and it is open at
+1.5 V only at the ff corners at 125 C. At ss_cold the p source-gate voltages at -40 C push the lower Y
+edge 0.13 V above the upper one at 1.62 V, the bias source and sink leave saturation and M3 falls into triode, which is the
 latch of the architecture's quick runs. At the hot corners Y rests above its window, so the bias source
 is out of saturation, and the M4 inequality is negative, so M4 stays saturated only through the Vds of
 the bias sink. At 1.5 V the bias source is out of saturation at every corner, and at ss_hot M4 is in
@@ -644,29 +646,31 @@ Headroom
    diode is taller than the low-threshold M2. M4 stays saturated through the Vds of the bias sink at
    tt and the ff corners, and is in triode by up to 0.096 V at ss_cold and the ss_hot corners at both
    supplies and at tt and ff_cold at 1.5 V. The bias source is out of saturation at every point but
-   ff_cold, ff_cold_rhigh and ff_hot at 1.98 V, by 0.021 V at tt.
+   ff_cold, ff_cold_rhigh and ff_hot at 1.98 V, by 0.021 V at tt. The overlap of the two windows is
+   closed at ss_cold, ss_hot and ss_hot_rlow at 1.62 V, by 0.095 V, and at every corner at 1.5 V,
+   because both of its edges are now set by nfets (design review, row 41).
 
-=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
-corner         vdd (V)  Y      X      Y window        X window        M3 rule  M4 rule  source  sink    M3      M4
-=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
-tt             1.80     0.944  0.923  0.509 to 0.923  0.821 to 1.288  +0.261   -0.384   -0.021  +0.435  +0.364  +0.102
-tt             1.50     0.733  0.720  0.505 to 0.669  0.785 to 1.053  +0.282   -0.351   -0.065  +0.228  +0.333  -0.065
-ss_cold        1.62     0.729  0.741  0.696 to 0.716  0.811 to 1.007  +0.216   -0.171   -0.013  +0.033  +0.266  -0.070
-ss_cold        1.50     0.652  0.685  0.674 to 0.617  0.772 to 0.943  +0.252   -0.155   -0.035  -0.022  +0.259  -0.087
-ss_hot         1.62     0.837  0.809  0.491 to 0.744  0.839 to 1.154  +0.272   -0.444   -0.093  +0.346  +0.345  -0.029
-ss_hot         1.50     0.744  0.726  0.489 to 0.643  0.822 to 1.070  +0.289   -0.429   -0.100  +0.255  +0.344  -0.096
-ff_cold        1.98     1.029  1.015  0.491 to 1.130  0.797 to 1.471  +0.258   -0.360   +0.101  +0.537  +0.456  +0.218
-ff_cold        1.50     0.744  0.727  0.487 to 0.703  0.755 to 1.060  +0.277   -0.322   -0.041  +0.257  +0.333  -0.027
-ff_hot         1.98     1.122  1.100  0.295 to 1.124  0.852 to 1.604  +0.329   -0.650   +0.002  +0.827  +0.503  +0.248
-ff_hot         1.50     0.857  0.803  0.291 to 0.737  0.780 to 1.209  +0.324   -0.582   -0.120  +0.566  +0.407  +0.022
-ff_hot_low     1.62     0.928  0.884  0.292 to 0.826  0.803 to 1.302  +0.327   -0.604   -0.102  +0.636  +0.418  +0.080
-ss_hot_rlow    1.62     0.836  0.809  0.491 to 0.743  0.839 to 1.154  +0.273   -0.444   -0.093  +0.345  +0.345  -0.030
-ss_hot_rlow    1.50     0.744  0.727  0.489 to 0.644  0.822 to 1.070  +0.289   -0.429   -0.100  +0.255  +0.343  -0.096
-ff_cold_rhigh  1.98     1.030  1.017  0.491 to 1.130  0.797 to 1.471  +0.258   -0.360   +0.100  +0.539  +0.455  +0.220
-ff_cold_rhigh  1.50     0.744  0.727  0.487 to 0.702  0.755 to 1.060  +0.277   -0.323   -0.041  +0.257  +0.333  -0.028
-ff_hot_rhigh   1.98     1.126  1.103  0.295 to 1.124  0.852 to 1.604  +0.329   -0.650   -0.002  +0.831  +0.501  +0.252
-ff_hot_rhigh   1.50     0.861  0.804  0.291 to 0.739  0.778 to 1.210  +0.323   -0.580   -0.121  +0.570  +0.406  +0.026
-=============  =======  =====  =====  ==============  ==============  =======  =======  ======  ======  ======  ======
+=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
+corner         vdd (V)  Y      X      Y window        X window        overlap  M3 rule  M4 rule  source  sink    M3      M4
+=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
+tt             1.80     0.944  0.923  0.509 to 0.923  0.821 to 1.288  +0.102   +0.261   -0.384   -0.021  +0.435  +0.364  +0.102
+tt             1.50     0.733  0.720  0.505 to 0.669  0.785 to 1.053  -0.117   +0.282   -0.351   -0.065  +0.228  +0.333  -0.065
+ss_cold        1.62     0.729  0.741  0.696 to 0.716  0.811 to 1.007  -0.095   +0.216   -0.171   -0.013  +0.033  +0.266  -0.070
+ss_cold        1.50     0.652  0.685  0.674 to 0.617  0.772 to 0.943  -0.155   +0.252   -0.155   -0.035  -0.022  +0.259  -0.087
+ss_hot         1.62     0.837  0.809  0.491 to 0.744  0.839 to 1.154  -0.095   +0.272   -0.444   -0.093  +0.346  +0.345  -0.029
+ss_hot         1.50     0.744  0.726  0.489 to 0.643  0.822 to 1.070  -0.179   +0.289   -0.429   -0.100  +0.255  +0.344  -0.096
+ff_cold        1.98     1.029  1.015  0.491 to 1.130  0.797 to 1.471  +0.333   +0.258   -0.360   +0.101  +0.537  +0.456  +0.218
+ff_cold        1.50     0.744  0.727  0.487 to 0.703  0.755 to 1.060  -0.052   +0.277   -0.322   -0.041  +0.257  +0.333  -0.027
+ff_hot         1.98     1.122  1.100  0.295 to 1.124  0.852 to 1.604  +0.271   +0.329   -0.650   +0.002  +0.827  +0.503  +0.248
+ff_hot         1.50     0.857  0.803  0.291 to 0.737  0.780 to 1.209  -0.043   +0.324   -0.582   -0.120  +0.566  +0.407  +0.022
+ff_hot_low     1.62     0.928  0.884  0.292 to 0.826  0.803 to 1.302  +0.023   +0.327   -0.604   -0.102  +0.636  +0.418  +0.080
+ss_hot_rlow    1.62     0.836  0.809  0.491 to 0.743  0.839 to 1.154  -0.096   +0.273   -0.444   -0.093  +0.345  +0.345  -0.030
+ss_hot_rlow    1.50     0.744  0.727  0.489 to 0.644  0.822 to 1.070  -0.178   +0.289   -0.429   -0.100  +0.255  +0.343  -0.096
+ff_cold_rhigh  1.98     1.030  1.017  0.491 to 1.130  0.797 to 1.471  +0.333   +0.258   -0.360   +0.100  +0.539  +0.455  +0.220
+ff_cold_rhigh  1.50     0.744  0.727  0.487 to 0.702  0.755 to 1.060  -0.052   +0.277   -0.323   -0.041  +0.257  +0.333  -0.028
+ff_hot_rhigh   1.98     1.126  1.103  0.295 to 1.124  0.852 to 1.604  +0.272   +0.329   -0.650   -0.002  +0.831  +0.501  +0.252
+ff_hot_rhigh   1.50     0.861  0.804  0.291 to 0.739  0.778 to 1.210  -0.039   +0.323   -0.580   -0.121  +0.570  +0.406  +0.026
+=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
 
 Margin
    ``make margin_lvt`` (run of 2026-12-25, with 3 jobs), in the form of ``make margin``:
@@ -800,6 +804,15 @@ Results
    pfet_01v8 cell does not run, and loses the rate at ss_hot. The rates are 55.2 MHz at tt, 71.4 MHz
    at ff_cold, 73.6 MHz at ff_hot, 73.1 MHz at ff_hot_low, 62.7 MHz at ss_hot_rlow, 59.4 MHz at
    ff_cold_rhigh and 61.2 MHz at ff_hot_rhigh. The whole sign-off run took 59 s with 8 cores.
+
+Review
+   A reviewer with no part in the variant worked its sizing against the specification (design
+   review, rows 41 to 46). Its main finding is that the n devices now set both edges of the headroom
+   overlap, so the overlap is closed at the ss corners at 1.62 V and everywhere at 1.5 V, the M4
+   inequality is negative at every corner, and at ss_cold and 1.5 V the rest point is stable
+   (+3.67 kOhm at X). It proposes nfet_01v8_lvt for the n pair and the n Z mirror with M1's body on
+   its source, and a larger n Z mirror for the rate sigma. These change the n devices of the
+   architecture and are left for a later revision, so the rows they limit stay on ``signoff/pending``.
 
 Sign-off results
 ----------------

@@ -28,6 +28,23 @@ class Windows(unittest.TestCase):
         self.assertAlmostEqual(row["gm_m3_unit_us"], 59.07, places=1)
         self.assertAlmostEqual(row["gm_m4_unit_us"], 19.76, places=1)
 
+    def test_tt_overlap_against_hand_calculation(self):
+        # both edges from the Y window: 0.96596 - 0.75702
+        row = headroom.windows(headroom.parse(fixture()), 1.8)
+        self.assertAlmostEqual(row["overlap"], 0.20894, places=4)
+
+    def test_overlap_takes_the_lower_top_and_the_higher_bottom(self):
+        row = {"y_low": 0.5, "y_high": 0.9, "x_low": 0.6, "x_high": 1.0}
+        self.assertAlmostEqual(headroom.overlap(row), 0.3)
+        row = {"y_low": 0.6, "y_high": 1.0, "x_low": 0.5, "x_high": 0.9}
+        self.assertAlmostEqual(headroom.overlap(row), 0.3)
+
+    def test_windows_that_just_miss_read_negative(self):
+        row = {"y_low": 0.696, "y_high": 0.716, "x_low": 0.717, "x_high": 1.007}
+        self.assertAlmostEqual(headroom.overlap(row), -0.001)
+        row["x_low"] = 0.715
+        self.assertAlmostEqual(headroom.overlap(row), 0.001)
+
     def test_triode_reads_negative(self):
         text = fixture().replace("v(xdut.nd3) = 1.154094e+00", "v(xdut.nd3) = 9.436456e-01")
         row = headroom.windows(headroom.parse(text), 1.8)
