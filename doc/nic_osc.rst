@@ -936,5 +936,6 @@ the budget of 10 s for osc and 15 s for startup:
 
 The longest run is a void start-up, 6.0 s at ss_hot and 1.5 V. The whole sign-off run took 1 min 6 s
 on this machine with 8 cores. ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores, took
-7 min 16 s at commit bf89919 with both configurations (4 min 2 s at commit 07e1737 with the
-pfet_01v8 cell alone), against 60 minutes for CI.
+11 min 39 s at commit 89c1b22 with both configurations, with the spec stage at 350 s and 325 s, against
+60 minutes for CI. An earlier clone at commit bf89919 took 7 min 16 s, and one at 07e1737 with the
+pfet_01v8 cell alone 4 min 2 s.
