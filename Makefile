@@ -91,14 +91,18 @@ margin: netlist layout
 
 headroom_lvt: netlist_lvt
 	mkdir -p $(BUILD)/headroom
-	python3 benches/headroom.py $(LVT)/nic_osc.spice --pfet lvt --limits signoff/nic_osc_lvt_sky130.limits.toml \
-	    --config signoff/nic_osc_lvt_sky130.toml --iin 15u | tee $(BUILD)/headroom/lvt.txt
+	python3 benches/headroom.py $(LVT)/nic_osc.spice --pfet lvt --config signoff/nic_osc_lvt_sky130.toml --iin 15u | tee $(BUILD)/headroom/lvt.txt
 
 margin_lvt: netlist_lvt layout_lvt
 	mkdir -p $(BUILD)/margin_lvt
 	signoff extract signoff/nic_osc_lvt_sky130.toml --out $(BUILD)/margin_lvt/extract --to $(BUILD)/margin_lvt
 	python3 benches/margin.py $(BUILD)/margin_lvt/nic_osc.spice --config signoff/nic_osc_lvt_sky130.toml \
 	    --out $(BUILD)/margin_lvt -j $(MARGIN_JOBS) | tee $(BUILD)/margin_lvt/table.txt
+
+# the generator draws no deep n-well, so an isolated n pair ties the bodies of the g1 nfets to their sources in
+# the extracted netlist and adds 15 fF of estimated p-well junction on each of y and x
+ISOLATE := '$$1 ~ /^X/ && $$6 ~ /nfet_01v8$$/ && $$3 == "g1" { $$5 = $$4 } \
+    /^\.ends/ { print "Cwell_y y vss 15f"; print "Cwell_x x vss 15f" } { print }'
 
 # the variant's n pair on vss and in isolated p-wells, typed netlists at every corner
 lvt_isolation:
@@ -111,9 +115,7 @@ lvt_isolation:
 	    echo "== $$attempt"; grep -h "^osc\|^startup" $$folder/runs.txt | sed 's/; see .*//'; \
 	done
 	mkdir -p $(BUILD)/lvt_isolation/extracted
-	awk '$$1 ~ /^X/ && $$6 ~ /nfet_01v8$$/ && $$3 == "g1" { $$5 = $$4 } \
-	    /^\.ends/ { print "Cwell_y y vss 15f"; print "Cwell_x x vss 15f" } { print }' \
-	    $(BUILD)/margin_lvt/nic_osc.spice > $(BUILD)/lvt_isolation/extracted/nic_osc.spice
+	awk $(ISOLATE) $(BUILD)/margin_lvt/nic_osc.spice > $(BUILD)/lvt_isolation/extracted/nic_osc.spice
 	signoff sim signoff/nic_osc_lvt_sky130.toml osc startup --schematic --samples 0 \
 	    -D netlist=$(BUILD)/lvt_isolation/extracted/nic_osc.spice -j $(MARGIN_JOBS) --out $(BUILD)/lvt_isolation/extracted/runs \
 	    | grep "^osc\|^startup" | sed 's/; see .*//'
@@ -126,23 +128,25 @@ LOW_VDD_CORNERS := tt,ss_cold,ff_cold,ff_hot
 
 .SECONDARY:
 
-$(BUILD)/drawn/%/nic_osc.spice: layout/sky130/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
+# draw: base sizing dict, configuration
+define draw
 	mkdir -p $(dir $@)
-	tclsh $(ATTEMPT_DIR)/sizing.tcl layout/sky130/sizing.tcl $(ATTEMPT_DIR)/$*.tcl > $(dir $@)sizing.tcl
+	tclsh $(ATTEMPT_DIR)/sizing.tcl $(1) $(ATTEMPT_DIR)/$*.tcl > $(dir $@)sizing.tcl
 	tclsh $(ATTEMPT_DIR)/netlist.tcl $(dir $@)sizing.tcl $(ATTEMPT_DIR)/baseline.tcl > $(dir $@)typed.spice
 	NIC_SIZING=$(dir $@)sizing.tcl NIC_BUILD=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl \
 	    < /dev/null > $(dir $@)magic.txt
-	signoff extract signoff/nic_osc_sky130.toml -D netlist=$(dir $@)typed.spice -D layout=$(dir $@)nic_osc.gds \
+	signoff extract $(2) -D netlist=$(dir $@)typed.spice -D layout=$(dir $@)nic_osc.gds \
 	    --out $(dir $@)extract --to $(dir $@)
+endef
 
-# the generator draws no deep n-well, so an isolated n pair ties the bodies of the g1 nfets to their sources in
-# the extracted netlist and adds 15 fF of estimated p-well junction on each of y and x
+$(BUILD)/drawn/%/nic_osc.spice: layout/sky130/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
+	$(call draw,layout/sky130/sizing.tcl,signoff/nic_osc_sky130.toml)
+
 $(BUILD)/drawn/%_isolated/nic_osc.spice: $(BUILD)/drawn/%/nic_osc.spice
 	mkdir -p $(dir $@)
 	tclsh $(ATTEMPT_DIR)/sizing.tcl $(dir $<)sizing.tcl $(ATTEMPT_DIR)/isolated.tcl > $(dir $@)sizing.tcl
 	tclsh $(ATTEMPT_DIR)/netlist.tcl $(dir $@)sizing.tcl $(ATTEMPT_DIR)/baseline.tcl > $(dir $@)typed.spice
-	awk '$$1 ~ /^X/ && $$6 ~ /nfet_01v8$$/ && $$3 == "g1" { $$5 = $$4 } \
-	    /^\.ends/ { print "Cwell_y y vss 15f"; print "Cwell_x x vss 15f" } { print }' $< > $@
+	awk $(ISOLATE) $< > $@
 
 $(BUILD)/drawn/isolated/nic_osc.spice: $(BUILD)/drawn/baseline_isolated/nic_osc.spice
 	mkdir -p $(dir $@)
@@ -152,13 +156,7 @@ $(BUILD)/drawn/isolated/nic_osc.spice: $(BUILD)/drawn/baseline_isolated/nic_osc.
 LVT_ATTEMPTS := lvt_bias lvt_cap lvt_ppair lvt_zgain
 
 $(BUILD)/drawn_lvt/%/nic_osc.spice: layout/sky130_lvt/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
-	mkdir -p $(dir $@)
-	tclsh $(ATTEMPT_DIR)/sizing.tcl layout/sky130_lvt/sizing.tcl $(ATTEMPT_DIR)/$*.tcl > $(dir $@)sizing.tcl
-	tclsh $(ATTEMPT_DIR)/netlist.tcl $(dir $@)sizing.tcl $(ATTEMPT_DIR)/baseline.tcl > $(dir $@)typed.spice
-	NIC_SIZING=$(dir $@)sizing.tcl NIC_BUILD=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl \
-	    < /dev/null > $(dir $@)magic.txt
-	signoff extract signoff/nic_osc_lvt_sky130.toml -D netlist=$(dir $@)typed.spice -D layout=$(dir $@)nic_osc.gds \
-	    --out $(dir $@)extract --to $(dir $@)
+	$(call draw,layout/sky130_lvt/sizing.tcl,signoff/nic_osc_lvt_sky130.toml)
 
 lvt_attempts: $(foreach name,$(LVT_ATTEMPTS),$(BUILD)/drawn_lvt/$(name)/nic_osc.spice)
 	@for name in $(LVT_ATTEMPTS); do \

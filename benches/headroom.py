@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Headroom windows of nic_osc at its rest point, at every corner of a limits file."""
+"""Headroom windows of nic_osc at its rest point, at every corner of a configuration or limits file."""
 
 import argparse
 import math
@@ -8,7 +8,8 @@ import re
 import subprocess
 import sys
 import tempfile
-import tomllib
+
+from config import ConfigError, corners
 
 NGSPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "ngspice")
 
@@ -51,16 +52,6 @@ def probe(device, quantity):
     instance = INSTANCES.get(device, device)
     model = pfet if DEVICES[device] == "pfet_01v8" else DEVICES[device]
     return f"@m.xdut.x{instance}_0.msky130_fd_pr__{model}[{quantity}]"
-
-
-def corners(*files):
-    found = []
-    for path in files:
-        with open(path, "rb") as handle:
-            found += tomllib.load(handle).get("corner", [])
-    if not found:
-        raise HeadroomError(f"{' '.join(files)}: no [[corner]] entries")
-    return found
 
 
 def deck(netlist, corner, vdd, iin):
@@ -173,8 +164,7 @@ def table(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
-    parser.add_argument("--limits", default="signoff/nic_osc_sky130.limits.toml")
-    parser.add_argument("--config", help="configuration whose own [[corner]] entries are added")
+    parser.add_argument("--config", default="signoff/nic_osc_sky130.limits.toml")
     parser.add_argument("--iin", default="15u")
     parser.add_argument("--low-vdd", type=float, default=1.5)
     parser.add_argument("--pfet", choices=sorted(PFET), default="std")
@@ -185,8 +175,7 @@ def main(argv=None):
         raise HeadroomError(f"no netlist {args.netlist}")
     rows = []
     with tempfile.TemporaryDirectory() as folder:
-        files = [args.limits] + ([args.config] if args.config else [])
-        for corner, vdd in points(corners(*files), args.low_vdd):
+        for corner, vdd in points(corners(args.config), args.low_vdd):
             row = windows(simulate(args.netlist, corner, vdd, args.iin, folder), vdd)
             row.update(corner=corner["name"], vdd=vdd)
             rows.append(row)
@@ -197,6 +186,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (HeadroomError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+    except (HeadroomError, ConfigError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"headroom: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,8 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
+
+from config import ConfigError, corners
 
 NETS = ("y", "g1", "g2")
 LADDER_FF = (0, 10, 20, 40, 80, 160)
@@ -24,20 +25,6 @@ RATE = re.compile(r"^rate_mhz=([-+0-9.eE]+),")
 
 class MarginError(Exception):
     pass
-
-
-def corners(config):
-    names = []
-    with open(config, "rb") as handle:
-        table = tomllib.load(handle)
-    files = [table["include"]] if "include" in table else []
-    for path in files:
-        with open(path, "rb") as handle:
-            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
-    names += [corner["name"] for corner in table.get("corner", [])]
-    if not names:
-        raise MarginError(f"{config}: no [[corner]] entries")
-    return names
 
 
 def add_caps(netlist, added_ff, cell="nic_osc"):
@@ -141,7 +128,7 @@ def main(argv=None):
         raise MarginError(f"no extracted netlist {args.extracted}")
     with open(args.extracted) as handle:
         extracted = handle.read()
-    names = corners(args.config)
+    names = [corner["name"] for corner in corners(args.config)]
     results = {}
     for added in ladder:
         folder = os.path.join(args.out, f"c{added}")
@@ -161,6 +148,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MarginError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+    except (MarginError, ConfigError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"margin: {error}", file=sys.stderr)
         sys.exit(1)

@@ -73,10 +73,6 @@ class Windows(unittest.TestCase):
         with self.assertRaises(headroom.HeadroomError):
             headroom.parse("")
 
-    def test_limits_without_corners_fail(self):
-        with self.assertRaises(headroom.HeadroomError):
-            headroom.corners("tests/cases/no_corners.toml")
-
     def test_corner_differing_in_supply_alone_gives_one_low_row(self):
         ff_hot = {"name": "ff_hot", "process": "ff", "vdd": 1.98, "temp": 125, "res": "low", "cap": "low"}
         ff_hot_low = dict(ff_hot, name="ff_hot_low", vdd=1.62)

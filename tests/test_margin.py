@@ -120,10 +120,6 @@ class Netlist(unittest.TestCase):
         with self.assertRaises(margin.MarginError):
             margin.main(["tests/cases/margin/none.spice"])
 
-    def test_config_without_corners_fails(self):
-        with self.assertRaises(margin.MarginError):
-            margin.corners("tests/cases/no_corners.toml")
-
 
 if __name__ == "__main__":
     unittest.main()

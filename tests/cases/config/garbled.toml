@@ -1,0 +1,2 @@
+include = "tests/cases/config/limits.toml
+[[corner]
