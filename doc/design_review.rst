@@ -12,9 +12,9 @@ of that review that repeat earlier rows are entered there. Rows 31 to 33 come fr
 cell of 11005eb at crossing corners (Design review of the NIC oscillator plan, rows 31 to 33). Rows 34
 to 39 come from a review of the repair sizing by a reviewer who had no part in it, simulated on its
 extracted netlist and typed schematic, and row 40 from the crossing study. Rows 41 to 46 come from a
-review of the low-threshold variant by a reviewer who had no part in it, worked by hand from single
-device operating points and from two runs on its typed netlist at ss, -40 C and 125 C (an operating
-point and a DC transfer function at X). Its pole-zero run did not converge and its AC run did not
+review of the low-threshold variant by a reviewer who had no part in it, worked through hand
+calculations on single device operating points and two runs on its typed netlist at ss, -40 C and
+125 C (an operating point and a DC transfer function at X). Its pole-zero run did not converge and its AC run did not
 start, so rows 43 and 44 rest on hand calculation. Where the covering test is not built yet, the row
 says so and ``signoff/pending`` holds it.
 
@@ -259,7 +259,7 @@ says so and ``signoff/pending`` holds it.
        ss_hot_rlow on its schematic.
      - high
      - None found. No candidate of the repair runs at 50 uA at ss_hot, and repair_nz, which lowers the n
-       Z diode density as the reviewer proposed, stops at tt and 50 uA instead. rate_span stays on
+       Z diode density that the review proposed, stops at tt and 50 uA instead. rate_span stays on
        ``signoff/pending``.
      - ``iin_sweep`` in ``signoff run`` (rate_span). The 50 uA column of ``make margin``.
    * - 35
@@ -315,7 +315,7 @@ says so and ``signoff/pending`` holds it.
        table had the two windows but not their overlap.
      - high
      - The headroom bench now prints the overlap. It is closed by 0.095 V at ss_cold, ss_hot and
-       ss_hot_rlow at 1.62 V and at every corner at 1.5 V. The reviewer's fix, nfet_01v8_lvt for the
+       ss_hot_rlow at 1.62 V and at every corner at 1.5 V. The review's fix, nfet_01v8_lvt for the
        n pair and the n Z mirror with M1's body on its source, changes the n devices of the
        architecture and is not taken in this repair. The rows it limits stay on ``signoff/pending``.
      - ``make headroom_lvt``, overlap column (nic_osc on sky130, Low-threshold variant);
@@ -330,7 +330,7 @@ says so and ``signoff/pending`` holds it.
      - None in this repair, for the reason of row 41. With n lvt devices and the body tie the bound is
        about 1.56 V by hand, which meets 1.62 V but not 1.5 V. rodnic is to report the two inequalities
        at every corner as shortfalls.
-     - ``make headroom_lvt``, M4 rule column; reviewer's operating point at ss, -40 C and 125 C, 1.62 V
+     - ``make headroom_lvt``, M4 rule column; the review's operating point at ss, -40 C and 125 C, 1.62 V
        and 1.5 V. rodnic's shortfall file is not built (``rodnic:sizing``).
    * - 43
      - Low-threshold variant. In a two-node model of the rest point the Y side must be faster than X,
@@ -346,7 +346,7 @@ says so and ``signoff/pending`` holds it.
        and 4.1 % at ff_hot against 3 %. The one-unit n Z diode dominates, with about 13 % mirror error
        against about 6 % for the p mirror.
      - medium
-     - None yet. The reviewer's sizing of four times the n Z mirror area (4:12:4 units) estimates
+     - None yet. The review's sizing of four times the n Z mirror area (4:12:4 units) estimates
        2.6 % at ss_hot and also lowers Vgs(n diode) for rows 41 and 42. It waits for rodnic's mismatch
        sizing.
      - rate_sigma stretch row at tt in ``signoff run`` (0.0514); listed on ``signoff/pending``
@@ -359,7 +359,7 @@ says so and ``signoff/pending`` holds it.
      - None in this repair. The lasting fix is the lower n stack of row 42. Raising ``ref`` so that the
        bias source gives way before M4 would start the cell at a lower rate and cost rate at ss_hot,
        where the rate row already misses.
-     - startup_low_vdd in ``signoff run`` (void at ss_cold and ss_hot_rlow); reviewer's DC transfer
+     - startup_low_vdd in ``signoff run`` (void at ss_cold and ss_hot_rlow); the review's DC transfer
        function at ss, -40 C. Listed on ``signoff/pending``.
    * - 46
      - Low-threshold variant. The bias source is in triode at tt by 0.021 V and at ss_hot by 0.093 V,
