@@ -1,0 +1,511 @@
+source [file join [file dirname [file normalize [info script]]] kits load.tcl]
+
+namespace eval size {
+    variable log {}
+    variable count 0
+
+    # topology of the cell, from the sizing of the first sky130 cell
+    variable pair_ratio 2
+    variable z_gain 3
+    variable unit_w 5
+    variable m1_units 1
+    variable m2_units 2
+    variable bias_l 0.5
+    variable bias_n_w 4
+    variable bias_p_w 8
+    variable bias_density 3e-6
+    variable decade 3.3333333333
+    variable r_unit 10e3
+    variable r_string 2
+    variable r_divider 4
+    variable cap_step 0.1
+    variable cap_margin 1.05
+    variable gm_r_margin 2.0
+    variable ft_ratio 10.0
+    variable wire_ff_um 0.2
+    variable devices {
+        sky130 {n nfet_01v8 std pfet_01v8 lvt pfet_01v8_lvt}
+        sg13g2 {n sg13_lv_nmos std sg13_lv_pmos}
+    }
+}
+
+proc size::reset {} {
+    variable log {}
+    variable count 0
+}
+
+# one logged equation: name, value, unit, formula, then input name value pairs
+proc size::eq {name value unit formula args} {
+    variable log
+    variable count
+    incr count
+    set inputs {}
+    foreach {input number} $args {
+        lappend inputs "$input = [format %.4g $number]"
+    }
+    set line [format "%4d  %-22s = %-11s %-6s %s" $count $name [format %.4g $value] $unit $formula]
+    if {[llength $inputs] > 0} {
+        append line " with [join $inputs {, }]"
+    }
+    lappend log $line
+    return $value
+}
+
+proc size::note {text} {
+    variable log
+    lappend log "      $text"
+}
+
+proc size::point {kit device process temp l vsb j} {
+    return [kits::point $kit $device $process $temp $l $vsb $j]
+}
+
+# timing capacitor: smallest square on the step grid that holds the asked capacitance at the low corner
+proc size::capacitor {kit cap} {
+    variable cap_step
+    set min [dict get [lindex [dict get $kit capacitor] 1] min_w_um]
+    set side $min
+    while {[kits::capacitance $kit low $side $side] < $cap} {
+        set side [expr {round(($side + $cap_step) / $cap_step) * $cap_step}]
+        if {$side > 100} {
+            error "no capacitor up to 100 um holds [format %.4g $cap]"
+        }
+    }
+    return [format %.4g $side]
+}
+
+proc size::smallest_cap {kit} {
+    set min [dict get [lindex [dict get $kit capacitor] 1] min_w_um]
+    return [kits::capacitance $kit low $min $min]
+}
+
+# resistor segment length for the unit value at tt and 27 C, on a 0.1 um grid
+proc size::segment {kit} {
+    variable r_unit
+    set row [dict get [lindex [dict get $kit resistor] 1] corners typical 27]
+    set l [expr {round(($r_unit - [dict get $row rend_ohm]) / [dict get $row rl_ohm_um] * 10) / 10.0}]
+    return [format %.4g $l]
+}
+
+# effective resistance at Y: the string plus the Thevenin resistance of the reference divider
+proc size::r_eff {kit sizing rc temp} {
+    set segment [kits::resistance $kit $rc $temp [dict get $sizing r_l]]
+    return [expr {$segment * ([dict get $sizing r_string] + [dict get $sizing r_divider] / 2.0)}]
+}
+
+# device and wiring capacitance on X, as added to the timing capacitor
+proc size::cx_parasitic {kit sizing process temp vdd ib} {
+    variable wire_ff_um
+    set w3 [expr {[dict get $sizing m3_units] * [dict get $sizing unit_w]}]
+    set w4 [expr {[dict get $sizing m4_units] * [dict get $sizing unit_w]}]
+    set y [expr {$vdd / 2.0}]
+    set n [point $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] $y [expr {[dict get $sizing pair_ratio] * $ib / $w3}]]
+    set p [point $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {[dict get $sizing pair_ratio] * $ib / $w4}]]
+    return [expr {2.0 / 3.0 * ([dict get $n cgg] * $w3 + [dict get $p cgg] * $w4) + $wire_ff_um * 1e-15 * ($w3 + $w4)}]
+}
+
+# span of X between the drains of the two Z diodes, each carrying the drive current ib
+proc size::x_span {kit sizing process temp vdd ib} {
+    set pz [point $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$ib / ([dict get $sizing zp_units] * [dict get $sizing unit_w])}]]
+    set nz [point $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] 0 [expr {$ib / ([dict get $sizing zn_units] * [dict get $sizing unit_w])}]]
+    return [list [expr {$vdd - [dict get $pz vgs] - [dict get $nz vgs]}] [dict get $pz vgs] [dict get $nz vgs]]
+}
+
+# rate: the drive current ib moves X across its span twice a period
+proc size::rate {kit sizing corner vdd ib {logged 0}} {
+    set process [dict get $corner process]
+    set temp [dict get $corner temp]
+    set c [kits::capacitance $kit [dict get $corner rc] [dict get $sizing cap_w] [dict get $sizing cap_w]]
+    set cp [cx_parasitic $kit $sizing $process $temp $vdd $ib]
+    lassign [x_span $kit $sizing $process $temp $vdd $ib] span vsg vgs
+    set f [expr {$span > 0 ? $ib / (2 * ($c + $cp) * $span) : 0.0}]
+    if {$logged} {
+        eq vsg_pz $vsg V "Vsg of the p Z diode at ib / (zp W)" ib $ib
+        eq vgs_nz $vgs V "Vgs of the n Z diode at ib / (zn W)" ib $ib
+        eq x_span $span V "vdd - vsg_pz - vgs_nz" vdd $vdd
+        eq c_plate [expr {$c * 1e15}] fF "C at the corner's capacitance" w_um [dict get $sizing cap_w]
+        eq c_x_parasitic [expr {$cp * 1e15}] fF "2/3 (cgg3 W3 + cgg4 W4) + wiring (W3 + W4)"
+        eq rate [expr {$f * 1e-6}] MHz "ib / (2 (c_plate + c_x_parasitic) x_span)" ib_ua [expr {$ib * 1e6}]
+    }
+    return $f
+}
+
+# bias current that gives the target rate at tt
+proc size::bias_for_rate {kit sizing corner vdd target} {
+    set ib 10e-6
+    for {set step 0} {$step < 40} {incr step} {
+        set f [rate $kit $sizing $corner $vdd $ib]
+        if {$f <= 0} {
+            error "X has no span between the Z diodes at tt with [format %.3g [expr {$ib * 1e6}]] uA"
+        }
+        set next [expr {$ib * $target / $f}]
+        if {abs($next - $ib) < 1e-6 * $ib} {
+            return [expr {$next * 1.0001}]
+        }
+        set ib $next
+    }
+    error "bias current for [format %.4g $target] Hz does not converge"
+}
+
+# supply current: iin, the two bias paths, the divider, the Z branches at half the drive current, the buffer
+proc size::idd {kit sizing corner vdd ib f {logged 0}} {
+    set process [dict get $corner process]
+    set temp [dict get $corner temp]
+    set rc [dict get $corner rc]
+    set segment [kits::resistance $kit $rc $temp [dict get $sizing r_l]]
+    set divider [expr {$vdd / (2 * [dict get $sizing r_divider] * $segment)}]
+    set z [expr {1 + [dict get $sizing z_gain] + 1}]
+    set buffer [expr {[dict get $sizing buffer_cap] * $vdd * $f}]
+    set total [expr {3 * $ib + $divider + $z * $ib / 2.0 + $buffer}]
+    if {$logged} {
+        eq i_divider [expr {$divider * 1e6}] uA "vdd / (2 n_div R_seg)" R_seg $segment
+        eq i_buffer [expr {$buffer * 1e6}] uA "C_buffer vdd f" C_buffer_ff [expr {[dict get $sizing buffer_cap] * 1e15}]
+        eq idd [expr {$total * 1e6}] uA "3 ib + i_divider + (2 + k) ib / 2 + i_buffer" ib_ua [expr {$ib * 1e6}] k [dict get $sizing z_gain]
+    }
+    return $total
+}
+
+# bias current at a corner: iin is fixed, R_bias sets it through the iin diode
+proc size::bias_at {kit sizing corner vdd} {
+    if {[dict get $sizing bias] eq "iin"} {
+        return [dict get $sizing ib]
+    }
+    set process [dict get $corner process]
+    set temp [dict get $corner temp]
+    set r [expr {[kits::resistance $kit [dict get $corner rc] $temp [dict get $sizing r_l]] * [dict get $sizing rbias_units]}]
+    set w [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
+    set ib [dict get $sizing ib]
+    for {set step 0} {$step < 60} {incr step} {
+        set vgs [dict get [point $kit [dict get $sizing n] $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $w}]] vgs]
+        set next [expr {0.5 * $ib + 0.5 * ($vdd - $vgs) / $r}]
+        if {abs($next - $ib) < 1e-6 * $ib} {
+            break
+        }
+        set ib $next
+    }
+    return $ib
+}
+
+# figures of one corner and supply at the rest point (X = Y = vdd / 2)
+proc size::corner {kit sizing name vdd full {logged 0}} {
+    variable ft_ratio
+    variable gm_r_margin
+    set corner [dict get $kit corners $name]
+    set process [dict get $corner process]
+    set temp [dict get $corner temp]
+    set n [dict get $sizing n]
+    set p [dict get $sizing p]
+    set w [dict get $sizing unit_w]
+    set a [dict get $sizing pair_ratio]
+    set k [dict get $sizing z_gain]
+    set ib [bias_at $kit $sizing $corner $vdd]
+    set y [expr {$vdd / 2.0}]
+    set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
+    set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
+    set j1 [expr {$ib / ([dict get $sizing m1_units] * $w)}]
+    set j2 [expr {$ib / ([dict get $sizing m2_units] * $w)}]
+    set jpz [expr {$a * $ib / ([dict get $sizing zp_units] * $w)}]
+    set jnz [expr {$a * $ib / ([dict get $sizing zn_units] * $w)}]
+
+    # rest point
+    set m1 [point $kit $n $process $temp [dict get $sizing l_n] $y $j1]
+    set m2 [point $kit $p $process $temp [dict get $sizing l_p] 0 $j2]
+    set m3 $m1
+    set m4 $m2
+    set pz [point $kit $p $process $temp [dict get $sizing l_p] 0 $jpz]
+    set nz [point $kit $n $process $temp [dict get $sizing l_n] 0 $jnz]
+    set source [point $kit $p $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_p}]]
+    set sink [point $kit $n $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_n}]]
+
+    # headroom windows and saturation
+    set y_low [expr {[dict get $m2 vgs] + [dict get $sink vdsat]}]
+    set y_high [expr {$vdd - [dict get $m1 vgs] - [dict get $source vdsat]}]
+    set x_low [expr {[dict get $nz vgs] + [dict get $m4 vdsat]}]
+    set x_high [expr {$vdd - [dict get $pz vgs] - [dict get $m3 vdsat]}]
+    set overlap [expr {min($y_high, $x_high) - max($y_low, $x_low)}]
+    set m3_rule [expr {[dict get $m1 vgs] - [dict get $pz vgs] - [dict get $m3 vdsat]}]
+    set m4_rule [expr {[dict get $m2 vgs] - [dict get $nz vgs] - [dict get $m4 vdsat]}]
+    set result [dict create corner $name vdd $vdd ib $ib y_low $y_low y_high $y_high x_low $x_low x_high $x_high \
+        overlap $overlap m3_rule $m3_rule m4_rule $m4_rule]
+    if {$logged} {
+        note "corner $name at [format %.3g $vdd] V ($process, $temp C, [dict get $corner rc] R and C)"
+        eq ib [expr {$ib * 1e6}] uA "bias current at the corner"
+        eq vgs_m1 [dict get $m1 vgs] V "Vgs of M1 at ib / (u1 W), Vsb = vdd / 2" j_ua_um [expr {$j1 * 1e6}]
+        eq vsg_m2 [dict get $m2 vgs] V "Vsg of M2 at ib / (u2 W), well on its source" j_ua_um [expr {$j2 * 1e6}]
+        eq vsg_pz [dict get $pz vgs] V "Vsg of the p Z diode at A ib / (zp W)" j_ua_um [expr {$jpz * 1e6}]
+        eq vgs_nz [dict get $nz vgs] V "Vgs of the n Z diode at A ib / (zn W)" j_ua_um [expr {$jnz * 1e6}]
+        eq y_low $y_low V "vsg_m2 + Vdsat(sink)" vdsat [dict get $sink vdsat]
+        eq y_high $y_high V "vdd - vgs_m1 - Vdsat(source)" vdsat [dict get $source vdsat]
+        eq x_low $x_low V "vgs_nz + Vdsat(M4)" vdsat [dict get $m4 vdsat]
+        eq x_high $x_high V "vdd - vsg_pz - Vdsat(M3)" vdsat [dict get $m3 vdsat]
+        eq overlap $overlap V "min(y_high, x_high) - max(y_low, x_low)"
+        eq m3_rule $m3_rule V "vgs_m1 - vsg_pz - Vdsat(M3)"
+        eq m4_rule $m4_rule V "vsg_m2 - vgs_nz - Vdsat(M4)"
+    }
+
+    # gm R and regime at the bottom of the input decade
+    variable decade
+    set low [expr {$ib / $decade}]
+    set g3 [dict get [point $kit $n $process $temp [dict get $sizing l_n] $y [expr {$j1 / $decade}]] gm_id]
+    set g4 [dict get [point $kit $p $process $temp [dict get $sizing l_p] 0 [expr {$j2 / $decade}]] gm_id]
+    set g [expr {($g3 + $g4) * $a * $low}]
+    set r [r_eff $kit $sizing [dict get $corner rc] $temp]
+    set gm_r [expr {$k * $r * $g}]
+    lassign [x_span $kit $sizing $process $temp $vdd $low] span_low
+    set excursion [expr {$k * $r * $low}]
+    set regime [expr {$excursion >= $span_low ? "bias-limited" : "RC-limited"}]
+    dict set result gm_r $gm_r
+    dict set result regime $regime
+    if {$logged} {
+        eq g_low [expr {$g * 1e6}] uS "(gm/Id3 + gm/Id4) A ib / 3" ib_low_ua [expr {$low * 1e6}]
+        eq r_eff [expr {$r * 1e-3}] kOhm "R_seg (n_string + n_div / 2)"
+        eq gm_r $gm_r "" "k r_eff g_low, at least $gm_r_margin"
+        eq excursion_y $excursion V "k r_eff ib / 3, against the span of X at ib / 3" x_span $span_low
+        note "regime at the bottom of the decade: $regime"
+    }
+
+    # rate-dependent checks at the corner's own supply
+    if {$full} {
+        set f [rate $kit $sizing $corner $vdd $ib $logged]
+        set f_top [rate $kit $sizing $corner $vdd [expr {$ib * $decade}]]
+        set current [idd $kit $sizing $corner $vdd $ib $f $logged]
+        dict set result rate $f
+        dict set result rate_top $f_top
+        dict set result idd $current
+        if {$logged} {
+            eq rate_top [expr {$f_top * 1e-6}] MHz "rate at 10 ib / 3"
+        }
+
+        # gate slew against a quarter period at the row's least rate
+        set limit [expr {[dict get $kit rows rate_mhz] * 1e6}]
+        set quarter [expr {0.25 / $limit}]
+        variable wire_ff_um
+        set w1 [expr {[dict get $sizing m1_units] * $w}]
+        set w3 [expr {[dict get $sizing m3_units] * $w}]
+        set w2 [expr {[dict get $sizing m2_units] * $w}]
+        set w4 [expr {[dict get $sizing m4_units] * $w}]
+        set cg1 [expr {[dict get $m1 cgg] * ($w1 + $w3) + 0.5 * [dict get $source cgg] * $wb_p + $wire_ff_um * 1e-15 * ($w1 + $w3 + $wb_p)}]
+        set cg2 [expr {[dict get $m2 cgg] * ($w2 + $w4) + 0.5 * [dict get $sink cgg] * $wb_n + $wire_ff_um * 1e-15 * ($w2 + $w4 + $wb_n)}]
+        set slew_g1 [expr {$cg1 * $vdd / 2.0 / $ib}]
+        set slew_g2 [expr {$cg2 * $vdd / 2.0 / $ib}]
+        dict set result slew_g1 [expr {$quarter - $slew_g1}]
+        dict set result slew_g2 [expr {$quarter - $slew_g2}]
+        if {$logged} {
+            eq c_g1 [expr {$cg1 * 1e15}] fF "cgg1 (W1 + W3) + cgg(source) Wb / 2 + wiring"
+            eq c_g2 [expr {$cg2 * 1e15}] fF "cgg2 (W2 + W4) + cgg(sink) Wb / 2 + wiring"
+            eq slew_g1 [expr {$slew_g1 * 1e9}] ns "c_g1 (vdd / 2) / ib, against [format %.3g [expr {$quarter * 1e9}]] ns"
+            eq slew_g2 [expr {$slew_g2 * 1e9}] ns "c_g2 (vdd / 2) / ib, against [format %.3g [expr {$quarter * 1e9}]] ns"
+        }
+
+        # fT of each group at its rest density
+        foreach {group data} [list pair_n $m1 pair_p $m2 zmirror_p $pz zmirror_n $nz] {
+            set ft [expr {[dict get $data gm_id] * [dict get $data j] / (2 * acos(-1) * [dict get $data cgg])}]
+            dict set result ft_$group [expr {$ft - $ft_ratio * $f_top}]
+            if {$logged} {
+                eq ft_$group [expr {$ft * 1e-9}] GHz "gm/Id j / (2 pi cgg), against $ft_ratio rate_top"
+            }
+        }
+    }
+    return $result
+}
+
+# rate sigma/mean: half the combined current error of the two Z mirrors
+proc size::sigma {kit sizing {logged 0}} {
+    set corner [dict get $kit corners tt]
+    set ib [dict get $sizing ib]
+    set w [dict get $sizing unit_w]
+    set total 0.0
+    foreach {side device l diode out} [list p [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing zp_units] [dict get $sizing zp_out] \
+            n [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing zn_units] [dict get $sizing zn_out]] {
+        set data [point $kit $device tt 27 $l 0 [expr {$ib / ($diode * $w)}]]
+        set mismatch [dict get $kit devices $device mismatch]
+        set areas [expr {sqrt(0.5 / ($diode * $w * $l) + 0.5 / ($out * $w * $l))}]
+        set vt [expr {[dict get $mismatch avt_mv_um] * 1e-3 * $areas * [dict get $data gm_id]}]
+        set beta [expr {[dict get $mismatch abeta_pct_um] * 1e-2 * $areas}]
+        set error [expr {sqrt($vt ** 2 + $beta ** 2)}]
+        set total [expr {$total + $error ** 2}]
+        if {$logged} {
+            eq sigma_z$side $error "" "sqrt((gm/Id Avt)^2 + Abeta^2) sqrt(1/(2 A_diode) + 1/(2 A_out))" \
+                gm_id [dict get $data gm_id] avt_mv_um [dict get $mismatch avt_mv_um] abeta_pct_um [dict get $mismatch abeta_pct_um]
+        }
+    }
+    set result [expr {0.5 * sqrt($total)}]
+    if {$logged} {
+        eq rate_sigma $result "" "sqrt(sigma_zp^2 + sigma_zn^2) / 2"
+    }
+    return $result
+}
+
+# least margin of a list of {row corner vdd margin unit} entries
+proc size::worst {entries} {
+    if {[llength $entries] == 0} {
+        error "no entries to choose from"
+    }
+    set least [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[lindex $entry 3] < [lindex $least 3]} {
+            set least $entry
+        }
+    }
+    return $least
+}
+
+# shortfalls of the figures at every corner and supply
+proc size::shortfalls {kit sizing figures} {
+    variable gm_r_margin
+    variable cap_margin
+    set entries {}
+    set rows [dict get $kit rows]
+    foreach result $figures {
+        set name [dict get $result corner]
+        set vdd [dict get $result vdd]
+        set checks [list headroom [dict get $result overlap] V saturation_m3 [dict get $result m3_rule] V \
+            saturation_m4 [dict get $result m4_rule] V gm_r [expr {[dict get $result gm_r] - $gm_r_margin}] ""]
+        if {[dict exists $result rate]} {
+            set limit [expr {$name eq "tt" ? [dict get $sizing target] : [dict get $rows rate_mhz] * 1e6}]
+            set idd_limit [expr {$name eq "tt" ? [dict get $rows target_idd_ua] : [dict get $rows idd_ua]}]
+            lappend checks rate [expr {([dict get $result rate] - $limit) * 1e-6}] MHz
+            lappend checks idd [expr {$idd_limit - [dict get $result idd] * 1e6}] uA
+            lappend checks slew_g1 [expr {[dict get $result slew_g1] * 1e9}] ns slew_g2 [expr {[dict get $result slew_g2] * 1e9}] ns
+            foreach group {pair_n pair_p zmirror_p zmirror_n} {
+                lappend checks ft_$group [expr {[dict get $result ft_$group] * 1e-9}] GHz
+            }
+        }
+        foreach {row margin unit} $checks {
+            if {$margin < 0} {
+                lappend entries [list $row $name $vdd $margin $unit]
+            }
+        }
+    }
+    set low [expr {[dict get $sizing c_low] - $cap_margin * [dict get $rows cap_ff] * 1e-15}]
+    if {$low < 0} {
+        lappend entries [list timing_cap low [dict get $sizing vdd] [expr {$low * 1e15}] fF]
+    }
+    set sigma [expr {[dict get $rows rate_sigma] - [dict get $sizing rate_sigma]}]
+    if {$sigma < 0} {
+        lappend entries [list rate_sigma tt [dict get $sizing vdd] $sigma ""]
+    }
+    return $entries
+}
+
+# the entries that stop the sizing: tt at the nominal supply and the timing capacitor
+proc size::stops {entries vdd} {
+    set result {}
+    foreach entry $entries {
+        lassign $entry row name supply
+        if {$row eq "rate_sigma"} {
+            continue
+        }
+        if {($name eq "tt" && $supply == $vdd) || $row eq "timing_cap"} {
+            lappend result $entry
+        }
+    }
+    return $result
+}
+
+# the whole sizing from the targets
+proc size::run {options} {
+    variable pair_ratio
+    variable z_gain
+    variable unit_w
+    variable m1_units
+    variable m2_units
+    variable bias_l
+    variable bias_n_w
+    variable bias_p_w
+    variable bias_density
+    variable decade
+    variable r_string
+    variable r_divider
+    variable devices
+    reset
+    dict with options {}
+    set kit [kits::load $kit_name]
+
+    # corner supplies scale with the nominal one
+    set nominal [dict get $kit supply nominal]
+    dict for {name corner} [dict get $kit corners] {
+        dict set kit corners $name vdd [format %.4g [expr {[dict get $corner vdd] * $vdd / $nominal}]]
+    }
+    set n [dict get $devices $kit_name n]
+    set p [dict get $devices $kit_name $pfet]
+    set l_n [lindex [dict get $kit devices $n lengths] 0]
+    set l_p [lindex [dict get $kit devices $p lengths] 0]
+    note "rodnic size --kit $kit_name --rate $rate --cap $cap --vdd $vdd --bias $bias --pfet $pfet"
+    note "devices $n (L = $l_n um) and $p (L = $l_p um), kit table [dict get $kit name]"
+
+    # topology
+    set sizing [dict create kit $kit_name n $n p $p l_n $l_n l_p $l_p unit_w $unit_w pair_ratio $pair_ratio z_gain $z_gain \
+        m1_units $m1_units m2_units $m2_units bias $bias bias_l $bias_l bias_n_w $bias_n_w bias_p_w $bias_p_w \
+        r_string $r_string r_divider $r_divider target $rate vdd $vdd]
+    dict set sizing m3_units [eq m3_units [expr {$pair_ratio * $m1_units}] units "A u1" A $pair_ratio u1 $m1_units]
+    dict set sizing m4_units [eq m4_units [expr {$pair_ratio * $m2_units}] units "A u2" u2 $m2_units]
+    dict set sizing zp_units [eq zp_units [dict get $sizing m3_units] units "diode of the p Z mirror, W of M3"]
+    dict set sizing zn_units [eq zn_units $m1_units units "diode of the n Z mirror, a quarter of M4"]
+    dict set sizing zp_out [eq zp_out [expr {$z_gain * [dict get $sizing zp_units]}] units "k zp_units" k $z_gain]
+    dict set sizing zn_out [eq zn_out [expr {$z_gain * [dict get $sizing zn_units]}] units "k zn_units"]
+
+    # timing capacitor
+    set side [capacitor $kit $cap]
+    dict set sizing cap_w $side
+    set c_low [kits::capacitance $kit low $side $side]
+    dict set sizing c_low $c_low
+    set row [dict get [lindex [dict get $kit capacitor] 1] corners low]
+    eq cap_w $side um "least square side on a 0.1 um grid with C(low) >= cap" cap_ff [expr {$cap * 1e15}]
+    eq c_low [expr {$c_low * 1e15}] fF "Ca W L + Cp 2 (W + L) + C0 at the low corner" \
+        Ca [dict get $row ca_ff_um2] Cp [dict get $row cp_ff_um] C0 [dict get $row c0_ff]
+    eq c_typical [expr {[kits::capacitance $kit typical $side $side] * 1e15}] fF "the same at the typical corner"
+    eq c_high [expr {[kits::capacitance $kit high $side $side] * 1e15}] fF "the same at the high corner"
+
+    # resistors
+    dict set sizing r_l [segment $kit]
+    set r_seg [kits::resistance $kit typical 27 [dict get $sizing r_l]]
+    eq r_l [dict get $sizing r_l] um "(R_unit - R_end) / R_length at tt, 27 C, on a 0.1 um grid" R_unit 10e3
+    eq r_seg [expr {$r_seg * 1e-3}] kOhm "R_length r_l + R_end"
+    eq r_eff [expr {[r_eff $kit $sizing typical 27] * 1e-3}] kOhm "r_seg (n_string + n_div / 2)" n_string $r_string n_div $r_divider
+
+    # bias current for the target at tt, and the bias mirrors
+    dict set sizing bias_units 4
+    dict set sizing buffer_cap 0
+    set tt [dict get $kit corners tt]
+    set ib [bias_for_rate $kit $sizing $tt $vdd $rate]
+    dict set sizing ib $ib
+    eq ib [expr {$ib * 1e6}] uA "ib such that rate(ib) = target at tt" target_mhz [expr {$rate * 1e-6}]
+    set units [expr {max(1, round($ib * $decade / ($bias_density * $bias_n_w)))}]
+    dict set sizing bias_units [eq bias_units $units units "round(10 ib / 3 / (J_bias W_bias))" J_bias_ua_um [expr {$bias_density * 1e6}] W_bias $bias_n_w]
+
+    # buffer: two inverters, the second twice the first
+    set w_min [expr {$kit_name eq "sky130" ? 0.5 : 0.3}]
+    dict set sizing buffer [list inverter_n $w_min inverter_p [expr {2 * $w_min}] buffer_n [expr {2 * $w_min}] buffer_p [expr {4 * $w_min}]]
+    set cn [dict get [point $kit $n tt 27 $l_n 0 1e-6] cgg]
+    set cp [dict get [point $kit $p tt 27 $l_p 0 1e-6] cgg]
+    set buffer_cap [expr {($cn + 2 * $cp) * $w_min * 3}]
+    dict set sizing buffer_cap [eq buffer_cap [expr {$buffer_cap * 1e15}] fF "cgg of both inverters, switched once a period"]
+    dict set sizing buffer_cap $buffer_cap
+
+    # R_bias from vdd into the iin diode
+    if {$bias eq "rbias"} {
+        set w [expr {[dict get $sizing bias_units] * $bias_n_w}]
+        set vgs [dict get [point $kit $n tt 27 $bias_l 0 [expr {$ib / $w}]] vgs]
+        set rbias [eq rbias [expr {($vdd - $vgs) / $ib * 1e-3}] kOhm "(vdd - Vgs(mb0)) / ib" vgs_mb0 $vgs]
+        dict set sizing rbias_units [eq rbias_units [expr {max(1, int($rbias * 1e3 / $r_seg))}] units "floor(rbias / r_seg), so that ib is not below its target"]
+        dict set sizing ib [bias_at $kit $sizing $tt $vdd]
+        eq ib [expr {[dict get $sizing ib] * 1e6}] uA "bias current through rbias_units segments at tt"
+    }
+
+    # every corner, at its own supply and at the start-up supply
+    set figures {}
+    set startup [dict get $kit supply startup]
+    foreach name [dict keys [dict get $kit corners]] {
+        set corner [dict get $kit corners $name]
+        lappend figures [corner $kit $sizing $name [dict get $corner vdd] 1 1]
+        lappend figures [corner $kit $sizing $name $startup 0 1]
+    }
+    set tt_figures [lindex $figures 0]
+    dict set sizing rate [dict get $tt_figures rate]
+    dict set sizing idd [dict get $tt_figures idd]
+    dict set sizing rate_sigma [sigma $kit $sizing 1]
+    dict set sizing figures $figures
+    dict set sizing shortfalls [shortfalls $kit $sizing $figures]
+    return $sizing
+}
