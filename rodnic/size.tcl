@@ -23,6 +23,7 @@ namespace eval size {
     variable gm_r_margin 2.0
     variable ft_ratio 10.0
     variable wire_ff_um 0.2
+    variable drain_ff_um 0.6
     variable devices {
         sky130 {n nfet_01v8 std pfet_01v8 lvt pfet_01v8_lvt}
         sg13g2 {n sg13_lv_nmos std sg13_lv_pmos}
@@ -94,57 +95,96 @@ proc size::r_eff {kit sizing rc temp} {
 }
 
 # device and wiring capacitance on X, as added to the timing capacitor
-proc size::cx_parasitic {kit sizing process temp vdd ib} {
+proc size::cx_parasitic {sizing window} {
     variable wire_ff_um
     set w3 [expr {[dict get $sizing m3_units] * [dict get $sizing unit_w]}]
     set w4 [expr {[dict get $sizing m4_units] * [dict get $sizing unit_w]}]
+    return [expr {2.0 / 3.0 * ([dict get $window m3 cgg] * $w3 + [dict get $window m4 cgg] * $w4) + $wire_ff_um * 1e-15 * ($w3 + $w4)}]
+}
+
+# rest point, headroom windows, saturation rules and gate capacitance at one bias current (X = Y = vdd / 2)
+proc size::window {kit sizing process temp vdd ib} {
+    variable wire_ff_um
+    variable drain_ff_um
+    set n [dict get $sizing n]
+    set p [dict get $sizing p]
+    set w [dict get $sizing unit_w]
+    set l_n [dict get $sizing l_n]
+    set l_p [dict get $sizing l_p]
     set y [expr {$vdd / 2.0}]
-    set n [point $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] $y [expr {[dict get $sizing pair_ratio] * $ib / $w3}]]
-    set p [point $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {[dict get $sizing pair_ratio] * $ib / $w4}]]
-    return [expr {2.0 / 3.0 * ([dict get $n cgg] * $w3 + [dict get $p cgg] * $w4) + $wire_ff_um * 1e-15 * ($w3 + $w4)}]
+    set w1 [expr {[dict get $sizing m1_units] * $w}]
+    set w2 [expr {[dict get $sizing m2_units] * $w}]
+    set w3 [expr {[dict get $sizing m3_units] * $w}]
+    set w4 [expr {[dict get $sizing m4_units] * $w}]
+    set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
+    set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
+    set m1 [point $kit $n $process $temp $l_n $y [expr {$ib / $w1}]]
+    set m2 [point $kit $p $process $temp $l_p 0 [expr {$ib / $w2}]]
+    lassign [rest $kit $sizing $process $temp $vdd $ib] i_rest vds3 vsd4
+    set m3 [point $kit $n $process $temp $l_n $y [expr {$i_rest / $w3}]]
+    set m4 [point $kit $p $process $temp $l_p 0 [expr {$i_rest / $w4}]]
+    set pz [point $kit $p $process $temp $l_p 0 [expr {$i_rest / ([dict get $sizing zp_units] * $w)}]]
+    set nz [point $kit $n $process $temp $l_n 0 [expr {$i_rest / ([dict get $sizing zn_units] * $w)}]]
+    set source [point $kit $p $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_p}]]
+    set sink [point $kit $n $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_n}]]
+    set y_low [expr {[dict get $m2 vgs] + [dict get $sink vdsat]}]
+    set y_high [expr {$vdd - [dict get $m1 vgs] - [dict get $source vdsat]}]
+    set x_low [expr {[dict get $nz vgs] + [dict get $m4 vdsat]}]
+    set x_high [expr {$vdd - [dict get $pz vgs] - [dict get $m3 vdsat]}]
+    set cg1 [expr {[dict get $m1 cgg] * $w1 + [dict get $m3 cgg] * $w3 + ($drain_ff_um * $wb_p + $wire_ff_um * ($w1 + $w3 + $wb_p)) * 1e-15}]
+    set cg2 [expr {[dict get $m2 cgg] * $w2 + [dict get $m4 cgg] * $w4 + ($drain_ff_um * $wb_n + $wire_ff_um * ($w2 + $w4 + $wb_n)) * 1e-15}]
+    return [dict create ib $ib i_rest $i_rest vds3 $vds3 vsd4 $vsd4 m1 $m1 m2 $m2 m3 $m3 m4 $m4 pz $pz nz $nz source $source sink $sink \
+        y_low $y_low y_high $y_high x_low $x_low x_high $x_high \
+        overlap [expr {min($y_high, $x_high) - max($y_low, $x_low)}] \
+        m3_rule [expr {[dict get $m1 vgs] - [dict get $pz vgs] - [dict get $m3 vdsat]}] \
+        m4_rule [expr {[dict get $m2 vgs] - [dict get $nz vgs] - [dict get $m4 vdsat]}] \
+        span [expr {$x_high - $x_low}] cg1 $cg1 cg2 $cg2 \
+        flip [expr {max($cg1, $cg2) * $vdd / 2.0 / $ib}]]
 }
 
-# span of X between the drains of the two Z diodes, each carrying the drive current ib
-proc size::x_span {kit sizing process temp vdd ib} {
-    set pz [point $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$ib / ([dict get $sizing zp_units] * [dict get $sizing unit_w])}]]
-    set nz [point $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] 0 [expr {$ib / ([dict get $sizing zn_units] * [dict get $sizing unit_w])}]]
-    return [list [expr {$vdd - [dict get $pz vgs] - [dict get $nz vgs]}] [dict get $pz vgs] [dict get $nz vgs]]
-}
-
-# rate: the drive current ib moves X across its span twice a period
-proc size::rate {kit sizing corner vdd ib {logged 0}} {
-    set process [dict get $corner process]
-    set temp [dict get $corner temp]
+# rate: the bias current moves X across its window twice a period, and each flip slews g1 and g2 by half the supply
+proc size::rate {kit sizing corner vdd window {logged 0}} {
+    set ib [dict get $window ib]
     set c [kits::capacitance $kit [dict get $corner rc] [dict get $sizing cap_w] [dict get $sizing cap_w]]
-    set cp [cx_parasitic $kit $sizing $process $temp $vdd $ib]
-    lassign [x_span $kit $sizing $process $temp $vdd $ib] span vsg vgs
-    set f [expr {$span > 0 ? $ib / (2 * ($c + $cp) * $span) : 0.0}]
+    set cp [cx_parasitic $sizing $window]
+    set span [dict get $window span]
+    set f [expr {$span > 0 ? 0.5 / (($c + $cp) * $span / $ib + [dict get $window flip]) : 0.0}]
     if {$logged} {
-        eq vsg_pz $vsg V "Vsg of the p Z diode at ib / (zp W)" ib $ib
-        eq vgs_nz $vgs V "Vgs of the n Z diode at ib / (zn W)" ib $ib
-        eq x_span $span V "vdd - vsg_pz - vgs_nz" vdd $vdd
         eq c_plate [expr {$c * 1e15}] fF "C at the corner's capacitance" w_um [dict get $sizing cap_w]
-        eq c_x_parasitic [expr {$cp * 1e15}] fF "2/3 (cgg3 W3 + cgg4 W4) + wiring (W3 + W4)"
-        eq rate [expr {$f * 1e-6}] MHz "ib / (2 (c_plate + c_x_parasitic) x_span)" ib_ua [expr {$ib * 1e6}]
+        eq c_x_parasitic [expr {$cp * 1e15}] fF "2/3 (cgg3 W3 + cgg4 W4) + c_wire (W3 + W4)"
+        eq x_span $span V "x_high - x_low, crossed by X between flips"
+        eq t_flip [expr {[dict get $window flip] * 1e9}] ns "max(c_g1, c_g2) (vdd / 2) / ib"
+        eq rate [expr {$f * 1e-6}] MHz "1 / (2 ((c_plate + c_x_parasitic) x_span / ib + t_flip))" ib_ua [expr {$ib * 1e6}]
     }
     return $f
 }
 
-# bias current that gives the target rate at tt
+# bias current that gives the target rate at tt, by secant steps on log rate against log current
 proc size::bias_for_rate {kit sizing corner vdd target} {
     set ib 10e-6
+    set previous {}
     for {set step 0} {$step < 40} {incr step} {
-        set f [rate $kit $sizing $corner $vdd $ib]
+        set window [window $kit $sizing [dict get $corner process] [dict get $corner temp] $vdd $ib]
+        set f [rate $kit $sizing $corner $vdd $window]
         if {$f <= 0} {
-            error "X has no span between the Z diodes at tt with [format %.3g [expr {$ib * 1e6}]] uA"
+            error "X has no window at tt with [format %.3g [expr {$ib * 1e6}]] uA"
         }
-        set next [expr {$ib * $target / $f}]
-        if {abs($next - $ib) < 1e-6 * $ib} {
-            return [expr {$next * 1.0001}]
+        if {abs(log($f / $target)) < 1e-6} {
+            return [expr {$ib * 1.0001}]
         }
-        set ib $next
+        set slope 1.0
+        if {$previous ne ""} {
+            lassign $previous ib_before f_before
+            if {abs(log($ib / $ib_before)) > 1e-12} {
+                set slope [expr {log($f / $f_before) / log($ib / $ib_before)}]
+            }
+        }
+        set slope [expr {max(0.2, min(2.0, $slope))}]
+        set previous [list $ib $f]
+        set next [expr {$ib * exp(log($target / $f) / $slope)}]
+        set ib [expr {max($ib / 4, min($next, 4 * $ib))}]
     }
-    error "bias current for [format %.4g $target] Hz does not converge"
+    error "no bias current gives [format %.4g [expr {$target * 1e-6}]] MHz at tt"
 }
 
 # supply current: iin, the two bias paths, the divider, the Z branches at half the drive current, the buffer
@@ -186,124 +226,143 @@ proc size::bias_at {kit sizing corner vdd} {
     return $ib
 }
 
-# figures of one corner and supply at the rest point (X = Y = vdd / 2)
-proc size::corner {kit sizing name vdd full {logged 0}} {
-    variable ft_ratio
-    variable gm_r_margin
-    set corner [dict get $kit corners $name]
-    set process [dict get $corner process]
-    set temp [dict get $corner temp]
+# rest current of M3 and M4 from the translinear loop, with the drain voltages that the Z diodes leave them
+proc size::rest {kit sizing process temp vdd ib} {
     set n [dict get $sizing n]
     set p [dict get $sizing p]
     set w [dict get $sizing unit_w]
-    set a [dict get $sizing pair_ratio]
+    set l_n [dict get $sizing l_n]
+    set l_p [dict get $sizing l_p]
+    set y [expr {$vdd / 2.0}]
+    set loop [expr {[kits::vgs $kit $n $process $temp $l_n $y [expr {$ib / ([dict get $sizing m1_units] * $w)}]]
+        + [kits::vgs $kit $p $process $temp $l_p 0 [expr {$ib / ([dict get $sizing m2_units] * $w)}]]}]
+    set low [expr {log($ib * 1e-3)}]
+    set high [expr {log($ib * 2 * [dict get $sizing pair_ratio])}]
+    set g_low [expr {[loop_sum $kit $sizing $process $temp $vdd $low] - $loop}]
+    set g_high [expr {[loop_sum $kit $sizing $process $temp $vdd $high] - $loop}]
+    if {$g_low >= 0} {
+        set high $low
+    } elseif {$g_high > 0} {
+        # regula falsi, Illinois variant
+        set side 0
+        for {set step 0} {$step < 40 && $high - $low > 1e-6} {incr step} {
+            set middle [expr {($low * $g_high - $high * $g_low) / ($g_high - $g_low)}]
+            set g [expr {[loop_sum $kit $sizing $process $temp $vdd $middle] - $loop}]
+            if {$g > 0} {
+                set high $middle
+                set g_high $g
+                if {$side == -1} {
+                    set g_low [expr {$g_low / 2.0}]
+                }
+                set side -1
+            } else {
+                set low $middle
+                set g_low $g
+                if {$side == 1} {
+                    set g_high [expr {$g_high / 2.0}]
+                }
+                set side 1
+            }
+        }
+    }
+    set current [expr {exp($high)}]
+    lassign [drains $kit $sizing $process $temp $vdd $current] vds3 vsd4
+    return [list $current $vds3 $vsd4]
+}
+
+proc size::drains {kit sizing process temp vdd current} {
+    set w [dict get $sizing unit_w]
+    set y [expr {$vdd / 2.0}]
+    set vds3 [expr {$vdd - [kits::vgs $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / ([dict get $sizing zp_units] * $w)}] 1] - $y}]
+    set vsd4 [expr {$y - [kits::vgs $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] 0 [expr {$current / ([dict get $sizing zn_units] * $w)}] 1]}]
+    return [list $vds3 $vsd4]
+}
+
+# Vgs3 + Vsg4 that carries exp(log_current) in M3 and M4 at the drain voltages the Z diodes leave
+proc size::loop_sum {kit sizing process temp vdd log_current} {
+    set current [expr {exp($log_current)}]
+    set w [dict get $sizing unit_w]
+    lassign [drains $kit $sizing $process $temp $vdd $current] vds3 vsd4
+    set w3 [expr {[dict get $sizing m3_units] * $w}]
+    set w4 [expr {[dict get $sizing m4_units] * $w}]
+    return [expr {[kits::vgs_at $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] [expr {$vdd / 2.0}] [expr {$current / $w3}] $vds3 1]
+        + [kits::vgs_at $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / $w4}] $vsd4 1]}]
+}
+
+# figures of one corner and supply at the rest point
+proc size::corner {kit sizing name vdd full {logged 0}} {
+    variable ft_ratio
+    variable gm_r_margin
+    variable decade
+    set corner [dict get $kit corners $name]
+    set process [dict get $corner process]
+    set temp [dict get $corner temp]
     set k [dict get $sizing z_gain]
     set ib [bias_at $kit $sizing $corner $vdd]
-    set y [expr {$vdd / 2.0}]
-    set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
-    set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
-    set j1 [expr {$ib / ([dict get $sizing m1_units] * $w)}]
-    set j2 [expr {$ib / ([dict get $sizing m2_units] * $w)}]
-    set jpz [expr {$a * $ib / ([dict get $sizing zp_units] * $w)}]
-    set jnz [expr {$a * $ib / ([dict get $sizing zn_units] * $w)}]
-
-    # rest point
-    set m1 [point $kit $n $process $temp [dict get $sizing l_n] $y $j1]
-    set m2 [point $kit $p $process $temp [dict get $sizing l_p] 0 $j2]
-    set m3 $m1
-    set m4 $m2
-    set pz [point $kit $p $process $temp [dict get $sizing l_p] 0 $jpz]
-    set nz [point $kit $n $process $temp [dict get $sizing l_n] 0 $jnz]
-    set source [point $kit $p $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_p}]]
-    set sink [point $kit $n $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_n}]]
-
-    # headroom windows and saturation
-    set y_low [expr {[dict get $m2 vgs] + [dict get $sink vdsat]}]
-    set y_high [expr {$vdd - [dict get $m1 vgs] - [dict get $source vdsat]}]
-    set x_low [expr {[dict get $nz vgs] + [dict get $m4 vdsat]}]
-    set x_high [expr {$vdd - [dict get $pz vgs] - [dict get $m3 vdsat]}]
-    set overlap [expr {min($y_high, $x_high) - max($y_low, $x_low)}]
-    set m3_rule [expr {[dict get $m1 vgs] - [dict get $pz vgs] - [dict get $m3 vdsat]}]
-    set m4_rule [expr {[dict get $m2 vgs] - [dict get $nz vgs] - [dict get $m4 vdsat]}]
+    set window [window $kit $sizing $process $temp $vdd $ib]
+    dict with window {}
     set result [dict create corner $name vdd $vdd ib $ib y_low $y_low y_high $y_high x_low $x_low x_high $x_high \
         overlap $overlap m3_rule $m3_rule m4_rule $m4_rule]
     if {$logged} {
         note "corner $name at [format %.3g $vdd] V ($process, $temp C, [dict get $corner rc] R and C)"
         eq ib [expr {$ib * 1e6}] uA "bias current at the corner"
-        eq vgs_m1 [dict get $m1 vgs] V "Vgs of M1 at ib / (u1 W), Vsb = vdd / 2" j_ua_um [expr {$j1 * 1e6}]
-        eq vsg_m2 [dict get $m2 vgs] V "Vsg of M2 at ib / (u2 W), well on its source" j_ua_um [expr {$j2 * 1e6}]
-        eq vsg_pz [dict get $pz vgs] V "Vsg of the p Z diode at A ib / (zp W)" j_ua_um [expr {$jpz * 1e6}]
-        eq vgs_nz [dict get $nz vgs] V "Vgs of the n Z diode at A ib / (zn W)" j_ua_um [expr {$jnz * 1e6}]
+        eq vgs_m1 [dict get $m1 vgs] V "Vgs of M1 at ib / W1, Vsb = vdd / 2" j_ua_um [expr {[dict get $m1 j] * 1e6}]
+        eq vsg_m2 [dict get $m2 vgs] V "Vsg of M2 at ib / W2, well on its source" j_ua_um [expr {[dict get $m2 j] * 1e6}]
+        eq i_rest [expr {$i_rest * 1e6}] uA "I3 = I4 with vgs_m1 + vsg_m2 = Vgs3(I3, Vds3) + Vsg4(I4, Vsd4), X = Y"
+        eq vsg_pz [dict get $pz vgs] V "Vsg of the p Z diode at i_rest / (zp W)" j_ua_um [expr {[dict get $pz j] * 1e6}]
+        eq vgs_nz [dict get $nz vgs] V "Vgs of the n Z diode at i_rest / (zn W)" j_ua_um [expr {[dict get $nz j] * 1e6}]
+        eq vds_m3 $vds3 V "vdd - vsg_pz - vdd / 2, against Vdsat(M3) = [format %.3g [dict get $m3 vdsat]]"
+        eq vsd_m4 $vsd4 V "vdd / 2 - vgs_nz, against Vdsat(M4) = [format %.3g [dict get $m4 vdsat]]"
         eq y_low $y_low V "vsg_m2 + Vdsat(sink)" vdsat [dict get $sink vdsat]
         eq y_high $y_high V "vdd - vgs_m1 - Vdsat(source)" vdsat [dict get $source vdsat]
-        eq x_low $x_low V "vgs_nz + Vdsat(M4)" vdsat [dict get $m4 vdsat]
-        eq x_high $x_high V "vdd - vsg_pz - Vdsat(M3)" vdsat [dict get $m3 vdsat]
+        eq x_low $x_low V "vgs_nz + Vdsat(M4)"
+        eq x_high $x_high V "vdd - vsg_pz - Vdsat(M3)"
         eq overlap $overlap V "min(y_high, x_high) - max(y_low, x_low)"
         eq m3_rule $m3_rule V "vgs_m1 - vsg_pz - Vdsat(M3)"
         eq m4_rule $m4_rule V "vsg_m2 - vgs_nz - Vdsat(M4)"
     }
 
     # gm R and regime at the bottom of the input decade
-    variable decade
     set low [expr {$ib / $decade}]
-    set g3 [dict get [point $kit $n $process $temp [dict get $sizing l_n] $y [expr {$j1 / $decade}]] gm_id]
-    set g4 [dict get [point $kit $p $process $temp [dict get $sizing l_p] 0 [expr {$j2 / $decade}]] gm_id]
-    set g [expr {($g3 + $g4) * $a * $low}]
+    set bottom [window $kit $sizing $process $temp $vdd $low]
+    set i_low [dict get $bottom i_rest]
+    set g [expr {([dict get $bottom m3 gm_id] + [dict get $bottom m4 gm_id]) * $i_low}]
     set r [r_eff $kit $sizing [dict get $corner rc] $temp]
     set gm_r [expr {$k * $r * $g}]
-    lassign [x_span $kit $sizing $process $temp $vdd $low] span_low
     set excursion [expr {$k * $r * $low}]
-    set regime [expr {$excursion >= $span_low ? "bias-limited" : "RC-limited"}]
+    set regime [expr {$excursion >= [dict get $bottom span] ? "bias-limited" : "RC-limited"}]
     dict set result gm_r $gm_r
     dict set result regime $regime
     if {$logged} {
-        eq g_low [expr {$g * 1e6}] uS "(gm/Id3 + gm/Id4) A ib / 3" ib_low_ua [expr {$low * 1e6}]
+        eq g_low [expr {$g * 1e6}] uS "(gm/Id3 + gm/Id4) i_rest at ib / 3" ib_low_ua [expr {$low * 1e6}] i_rest_ua [expr {$i_low * 1e6}]
         eq r_eff [expr {$r * 1e-3}] kOhm "R_seg (n_string + n_div / 2)"
         eq gm_r $gm_r "" "k r_eff g_low, at least $gm_r_margin"
-        eq excursion_y $excursion V "k r_eff ib / 3, against the span of X at ib / 3" x_span $span_low
+        eq excursion_y $excursion V "k r_eff ib / 3, against x_span = [format %.3g [dict get $bottom span]] V at ib / 3"
         note "regime at the bottom of the decade: $regime"
     }
+    if {!$full} {
+        return $result
+    }
 
-    # rate-dependent checks at the corner's own supply
-    if {$full} {
-        set f [rate $kit $sizing $corner $vdd $ib $logged]
-        set f_top [rate $kit $sizing $corner $vdd [expr {$ib * $decade}]]
-        set current [idd $kit $sizing $corner $vdd $ib $f $logged]
-        dict set result rate $f
-        dict set result rate_top $f_top
-        dict set result idd $current
+    # rate, current, gate slew and fT at the corner's own supply
+    set f [rate $kit $sizing $corner $vdd $window $logged]
+    set current [idd $kit $sizing $corner $vdd $ib $f $logged]
+    dict set result rate $f
+    dict set result idd $current
+    set limit [expr {[dict get $kit rows rate_mhz] * 1e6}]
+    set quarter [expr {0.25 / $limit}]
+    dict set result slew [expr {$quarter - $flip}]
+    if {$logged} {
+        eq c_g1 [expr {$cg1 * 1e15}] fF "cgg1 W1 + cgg3 W3 + c_drain Wb + c_wire (W1 + W3 + Wb)" \
+            c_drain_ff_um $size::drain_ff_um c_wire_ff_um $size::wire_ff_um
+        eq c_g2 [expr {$cg2 * 1e15}] fF "cgg2 W2 + cgg4 W4 + c_drain Wb + c_wire (W2 + W4 + Wb)"
+        eq slew [expr {$flip * 1e9}] ns "t_flip, against a quarter period at [dict get $kit rows rate_mhz] MHz ([format %.3g [expr {$quarter * 1e9}]] ns)"
+    }
+    foreach {group data} [list pair_n $m3 pair_p $m4 zmirror_p $pz zmirror_n $nz] {
+        set ft [expr {[dict get $data gm_id] * [dict get $data j] / (2 * acos(-1) * [dict get $data cgg])}]
+        dict set result ft_$group [expr {$ft - $ft_ratio * $f}]
         if {$logged} {
-            eq rate_top [expr {$f_top * 1e-6}] MHz "rate at 10 ib / 3"
-        }
-
-        # gate slew against a quarter period at the row's least rate
-        set limit [expr {[dict get $kit rows rate_mhz] * 1e6}]
-        set quarter [expr {0.25 / $limit}]
-        variable wire_ff_um
-        set w1 [expr {[dict get $sizing m1_units] * $w}]
-        set w3 [expr {[dict get $sizing m3_units] * $w}]
-        set w2 [expr {[dict get $sizing m2_units] * $w}]
-        set w4 [expr {[dict get $sizing m4_units] * $w}]
-        set cg1 [expr {[dict get $m1 cgg] * ($w1 + $w3) + 0.5 * [dict get $source cgg] * $wb_p + $wire_ff_um * 1e-15 * ($w1 + $w3 + $wb_p)}]
-        set cg2 [expr {[dict get $m2 cgg] * ($w2 + $w4) + 0.5 * [dict get $sink cgg] * $wb_n + $wire_ff_um * 1e-15 * ($w2 + $w4 + $wb_n)}]
-        set slew_g1 [expr {$cg1 * $vdd / 2.0 / $ib}]
-        set slew_g2 [expr {$cg2 * $vdd / 2.0 / $ib}]
-        dict set result slew_g1 [expr {$quarter - $slew_g1}]
-        dict set result slew_g2 [expr {$quarter - $slew_g2}]
-        if {$logged} {
-            eq c_g1 [expr {$cg1 * 1e15}] fF "cgg1 (W1 + W3) + cgg(source) Wb / 2 + wiring"
-            eq c_g2 [expr {$cg2 * 1e15}] fF "cgg2 (W2 + W4) + cgg(sink) Wb / 2 + wiring"
-            eq slew_g1 [expr {$slew_g1 * 1e9}] ns "c_g1 (vdd / 2) / ib, against [format %.3g [expr {$quarter * 1e9}]] ns"
-            eq slew_g2 [expr {$slew_g2 * 1e9}] ns "c_g2 (vdd / 2) / ib, against [format %.3g [expr {$quarter * 1e9}]] ns"
-        }
-
-        # fT of each group at its rest density
-        foreach {group data} [list pair_n $m1 pair_p $m2 zmirror_p $pz zmirror_n $nz] {
-            set ft [expr {[dict get $data gm_id] * [dict get $data j] / (2 * acos(-1) * [dict get $data cgg])}]
-            dict set result ft_$group [expr {$ft - $ft_ratio * $f_top}]
-            if {$logged} {
-                eq ft_$group [expr {$ft * 1e-9}] GHz "gm/Id j / (2 pi cgg), against $ft_ratio rate_top"
-            }
+            eq ft_$group [expr {$ft * 1e-9}] GHz "gm/Id j / (2 pi cgg), against ft_ratio rate = [format %.3g [expr {$ft_ratio * $f * 1e-9}]] GHz" ft_ratio $ft_ratio
         }
     }
     return $result
@@ -312,12 +371,15 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
 # rate sigma/mean: half the combined current error of the two Z mirrors
 proc size::sigma {kit sizing {logged 0}} {
     set corner [dict get $kit corners tt]
-    set ib [dict get $sizing ib]
+    set ib [lindex [rest $kit $sizing tt 27 [dict get $corner vdd] [dict get $sizing ib]] 0]
     set w [dict get $sizing unit_w]
     set total 0.0
     foreach {side device l diode out} [list p [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing zp_units] [dict get $sizing zp_out] \
             n [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing zn_units] [dict get $sizing zn_out]] {
         set data [point $kit $device tt 27 $l 0 [expr {$ib / ($diode * $w)}]]
+        if {$logged && $side eq "p"} {
+            eq i_rest [expr {$ib * 1e6}] uA "rest current of the Z diodes at tt"
+        }
         set mismatch [dict get $kit devices $device mismatch]
         set areas [expr {sqrt(0.5 / ($diode * $w * $l) + 0.5 / ($out * $w * $l))}]
         set vt [expr {[dict get $mismatch avt_mv_um] * 1e-3 * $areas * [dict get $data gm_id]}]
@@ -362,11 +424,11 @@ proc size::shortfalls {kit sizing figures} {
         set checks [list headroom [dict get $result overlap] V saturation_m3 [dict get $result m3_rule] V \
             saturation_m4 [dict get $result m4_rule] V gm_r [expr {[dict get $result gm_r] - $gm_r_margin}] ""]
         if {[dict exists $result rate]} {
-            set limit [expr {$name eq "tt" ? [dict get $sizing target] : [dict get $rows rate_mhz] * 1e6}]
-            set idd_limit [expr {$name eq "tt" ? [dict get $rows target_idd_ua] : [dict get $rows idd_ua]}]
-            lappend checks rate [expr {([dict get $result rate] - $limit) * 1e-6}] MHz
-            lappend checks idd [expr {$idd_limit - [dict get $result idd] * 1e6}] uA
-            lappend checks slew_g1 [expr {[dict get $result slew_g1] * 1e9}] ns slew_g2 [expr {[dict get $result slew_g2] * 1e9}] ns
+            if {$name eq "tt"} {
+                lappend checks rate [expr {([dict get $result rate] - [dict get $sizing target]) * 1e-6}] MHz
+                lappend checks idd [expr {[dict get $rows target_idd_ua] - [dict get $result idd] * 1e6}] uA
+            }
+            lappend checks slew [expr {[dict get $result slew] * 1e9}] ns
             foreach group {pair_n pair_p zmirror_p zmirror_n} {
                 lappend checks ft_$group [expr {[dict get $result ft_$group] * 1e-9}] GHz
             }
@@ -398,6 +460,22 @@ proc size::stops {entries vdd} {
         }
         if {($name eq "tt" && $supply == $vdd) || $row eq "timing_cap"} {
             lappend result $entry
+        }
+    }
+    return $result
+}
+
+# Z diode units in order of area, from the W of M3 (p) and of M1 (n) up to four times that
+proc size::z_candidates {sizing} {
+    set result {}
+    set p [dict get $sizing m3_units]
+    set n [dict get $sizing m1_units]
+    for {set total 0} {$total <= 8} {incr total} {
+        for {set zp 1} {$zp <= 4} {incr zp} {
+            set zn [expr {$total - $zp + 2}]
+            if {$zn >= 1 && $zn <= 4} {
+                lappend result [list [expr {$zp * $p}] [expr {$zn * $n}]]
+            }
         }
     }
     return $result
@@ -440,10 +518,10 @@ proc size::run {options} {
         r_string $r_string r_divider $r_divider target $rate vdd $vdd]
     dict set sizing m3_units [eq m3_units [expr {$pair_ratio * $m1_units}] units "A u1" A $pair_ratio u1 $m1_units]
     dict set sizing m4_units [eq m4_units [expr {$pair_ratio * $m2_units}] units "A u2" u2 $m2_units]
-    dict set sizing zp_units [eq zp_units [dict get $sizing m3_units] units "diode of the p Z mirror, W of M3"]
-    dict set sizing zn_units [eq zn_units $m1_units units "diode of the n Z mirror, a quarter of M4"]
-    dict set sizing zp_out [eq zp_out [expr {$z_gain * [dict get $sizing zp_units]}] units "k zp_units" k $z_gain]
-    dict set sizing zn_out [eq zn_out [expr {$z_gain * [dict get $sizing zn_units]}] units "k zn_units"]
+    dict set sizing zp_units [dict get $sizing m3_units]
+    dict set sizing zn_units $m1_units
+    dict set sizing zp_out [expr {$z_gain * [dict get $sizing zp_units]}]
+    dict set sizing zn_out [expr {$z_gain * $m1_units}]
 
     # timing capacitor
     set side [capacitor $kit $cap]
@@ -464,15 +542,43 @@ proc size::run {options} {
     eq r_seg [expr {$r_seg * 1e-3}] kOhm "R_length r_l + R_end"
     eq r_eff [expr {[r_eff $kit $sizing typical 27] * 1e-3}] kOhm "r_seg (n_string + n_div / 2)" n_string $r_string n_div $r_divider
 
-    # bias current for the target at tt, and the bias mirrors
+    # bias current for the target at tt, with the bias mirrors sized for the top of the decade
     dict set sizing bias_units 4
     dict set sizing buffer_cap 0
     set tt [dict get $kit corners tt]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set ib [bias_for_rate $kit $sizing $tt $vdd $rate]
+        set units [expr {max(1, round($ib * $decade / ($bias_density * $bias_n_w)))}]
+        if {$units == [dict get $sizing bias_units]} {
+            break
+        }
+        dict set sizing bias_units $units
+    }
+    eq bias_units $units units "round(10 ib / 3 / (J_bias W_bias))" J_bias_ua_um [expr {$bias_density * 1e6}] W_bias $bias_n_w
+
+    # Z diodes: the least area that keeps both saturation rules at tt
+    set best {}
+    foreach candidate [z_candidates $sizing] {
+        lassign $candidate zp zn
+        set trial [dict replace $sizing zp_units $zp zn_units $zn zp_out [expr {$z_gain * $zp}] zn_out [expr {$z_gain * $zn}]]
+        set window [window $kit $trial tt [dict get $tt temp] $vdd $ib]
+        set margin [expr {min([dict get $window m3_rule], [dict get $window m4_rule])}]
+        if {$best eq "" || $margin > [lindex $best 2]} {
+            set best [list $zp $zn $margin]
+        }
+        if {$margin >= 0} {
+            set best [list $zp $zn $margin]
+            break
+        }
+    }
+    lassign $best zp zn margin
+    dict set sizing zp_units [eq zp_units $zp units "least p Z diode with vgs_m1 >= vsg_pz + Vdsat(M3) and vsg_m2 >= vgs_nz + Vdsat(M4) at tt" worst_rule_v $margin]
+    dict set sizing zn_units [eq zn_units $zn units "least n Z diode for the same rules"]
+    dict set sizing zp_out [eq zp_out [expr {$z_gain * $zp}] units "k zp_units" k $z_gain]
+    dict set sizing zn_out [eq zn_out [expr {$z_gain * $zn}] units "k zn_units"]
     set ib [bias_for_rate $kit $sizing $tt $vdd $rate]
     dict set sizing ib $ib
     eq ib [expr {$ib * 1e6}] uA "ib such that rate(ib) = target at tt" target_mhz [expr {$rate * 1e-6}]
-    set units [expr {max(1, round($ib * $decade / ($bias_density * $bias_n_w)))}]
-    dict set sizing bias_units [eq bias_units $units units "round(10 ib / 3 / (J_bias W_bias))" J_bias_ua_um [expr {$bias_density * 1e6}] W_bias $bias_n_w]
 
     # buffer: two inverters, the second twice the first
     set w_min [expr {$kit_name eq "sky130" ? 0.5 : 0.3}]
@@ -498,8 +604,12 @@ proc size::run {options} {
     set startup [dict get $kit supply startup]
     foreach name [dict keys [dict get $kit corners]] {
         set corner [dict get $kit corners $name]
-        lappend figures [corner $kit $sizing $name [dict get $corner vdd] 1 1]
-        lappend figures [corner $kit $sizing $name $startup 0 1]
+        foreach {supply full} [list [dict get $corner vdd] 1 $startup 0] {
+            if {[catch {corner $kit $sizing $name $supply $full 1} result]} {
+                error "at $name, [format %.3g $supply] V: $result"
+            }
+            lappend figures $result
+        }
     }
     set tt_figures [lindex $figures 0]
     dict set sizing rate [dict get $tt_figures rate]

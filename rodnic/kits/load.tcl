@@ -1,6 +1,8 @@
 namespace eval kits {
     variable folder [file dirname [file normalize [info script]]]
     variable loaded {}
+    variable columns
+    array set columns {}
 }
 
 # kit table by name, errors on an unknown, missing or garbled kit
@@ -34,12 +36,25 @@ proc kits::load {name} {
                         if {[catch {dict get $data table $process $temp $l $vsb} row]} {
                             error "kit table $path is garbled: no $device $process $temp $l $vsb"
                         }
+                        set lists {}
                         foreach quantity {j gm_id cgg vdsat} {
-                            if {[catch {dict get $row $quantity} values] || [llength $values] != $count} {
+                            if {[catch {dict get $row $quantity} values]} {
+                                error "kit table $path is garbled: no $quantity at $device $process $temp $l $vsb"
+                            }
+                            lappend lists $quantity $values
+                        }
+                        foreach vds [dict get $data vds] {
+                            if {[catch {dict get $row jds $vds} values]} {
+                                error "kit table $path is garbled: no j at Vds $vds at $device $process $temp $l $vsb"
+                            }
+                            lappend lists "j at Vds $vds" $values
+                        }
+                        foreach {quantity values} $lists {
+                            if {[llength $values] != $count} {
                                 error "kit table $path is garbled: $device $process $temp $l $vsb $quantity"
                             }
                             foreach value $values {
-                                if {![string is double -strict $value]} {
+                                if {![string is double -strict $value] || ($quantity ne "cgg" && $value <= 0 && [string match j* $quantity])} {
                                     error "kit table $path is garbled: $device $process $temp $l $vsb $quantity $value"
                                 }
                             }
@@ -96,43 +111,106 @@ proc kits::blend {values index fraction quantity} {
     return [expr {$low + $fraction * ($high - $low)}]
 }
 
-# quantity (j, gm_id, cgg, vdsat) at Vgs: linear in Vgs and Vsb, log-linear for j, no extrapolation
-proc kits::at {kit device process temp l vsb quantity vgs} {
+# one quantity over the Vgs grid, blended between the two Vsb columns around vsb (log-linear for currents)
+proc kits::column {kit device process temp l vsb quantity {vds ""}} {
+    variable columns
+    set key [list [dict get $kit name] $device $process $temp $l $vsb $quantity $vds]
+    if {[info exists columns($key)]} {
+        return $columns($key)
+    }
     lassign [row $kit $device $process $temp $l $vsb] data l vsbs
-    set grid [dict get $kit vgs]
-    if {$vgs < [lindex $grid 0] - 1e-9 || $vgs > [lindex $grid end] + 1e-9} {
-        error "$device Vgs $vgs is outside the table ([lindex $grid 0] to [lindex $grid end])"
-    }
-    lassign [bracket $grid $vgs] index fraction
     lassign [bracket $vsbs $vsb] body share
-    set results {}
-    foreach column [list $body [expr {$body + 1}]] {
-        set values [dict get $data table $process $temp $l [lindex $vsbs $column] $quantity]
-        lappend results [blend $values $index $fraction $quantity]
-    }
-    return [blend $results 0 $share $quantity]
-}
-
-# Vgs that carries current density j (A/um), by bisection on the interpolated table
-proc kits::vgs {kit device process temp l vsb j} {
-    set grid [dict get $kit vgs]
-    set low [lindex $grid 0]
-    set high [lindex $grid end]
-    if {$j <= 0} {
-        error "$device current density $j must be positive"
-    }
-    if {$j < [at $kit $device $process $temp $l $vsb j $low] || $j > [at $kit $device $process $temp $l $vsb j $high]} {
-        error "$device density [format %.3g $j] A/um is outside the table at $process $temp L = $l Vsb = $vsb"
-    }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[at $kit $device $process $temp $l $vsb j $middle] < $j} {
-            set low $middle
+    set path [list table $process $temp $l]
+    set key_low [expr {$vds eq "" ? [list $quantity] : [list jds $vds]}]
+    set low [dict get $data {*}$path [lindex $vsbs $body] {*}$key_low]
+    set high [dict get $data {*}$path [lindex $vsbs $body+1] {*}$key_low]
+    set result {}
+    foreach a $low b $high {
+        if {[string match j* $quantity]} {
+            lappend result [expr {exp(log($a) + $share * (log($b) - log($a)))}]
         } else {
-            set high $middle
+            lappend result [expr {$a + $share * ($b - $a)}]
         }
     }
-    return [expr {($low + $high) / 2.0}]
+    set columns($key) $result
+    return $result
+}
+
+# index and fraction of vgs on the uniform Vgs grid
+proc kits::grid_index {kit device vgs} {
+    set grid [dict get $kit vgs]
+    set first [lindex $grid 0]
+    set last [lindex $grid end]
+    if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
+        error "$device Vgs $vgs is outside the table ($first to $last)"
+    }
+    set step [expr {([lindex $grid end] - $first) / double([llength $grid] - 1)}]
+    set index [expr {min([llength $grid] - 2, max(0, int(floor(($vgs - $first) / $step))))}]
+    set fraction [expr {max(0.0, min(1.0, ($vgs - $first) / $step - $index))}]
+    return [list $index $fraction]
+}
+
+# quantity (j, gm_id, cgg, vdsat) at Vgs: linear in Vgs and Vsb, log-linear for j, no extrapolation
+proc kits::at {kit device process temp l vsb quantity vgs} {
+    lassign [grid_index $kit $device $vgs] index fraction
+    return [blend [column $kit $device $process $temp $l $vsb $quantity] $index $fraction $quantity]
+}
+
+# Vgs that carries current density j (A/um): grid interval by bisection, then log-linear within it
+proc kits::vgs {kit device process temp l vsb j {clamp 0}} {
+    if {!($j > 0)} {
+        error "$device current density $j must be positive"
+    }
+    return [invert [list at $kit $device $process $temp $l $vsb j] $j $device "at $process $temp L = $l Vsb = $vsb" $clamp]
+}
+
+# Vgs at which the function (a command taking Vgs) reaches j, within the Vgs grid
+proc kits::invert {function j device where {clamp 0}} {
+    set grid [dict get [lindex $function 1] vgs]
+    set low 0
+    set high [expr {[llength $grid] - 1}]
+    set j_low [{*}$function [lindex $grid $low]]
+    set j_high [{*}$function [lindex $grid $high]]
+    if {$clamp && $j <= $j_low} {
+        return [lindex $grid 0]
+    }
+    if {$clamp && $j >= $j_high} {
+        return [expr {[lindex $grid end] + 1.0}]
+    }
+    if {$j < $j_low * (1 - 1e-9) || $j > $j_high * (1 + 1e-9)} {
+        error "$device density [format %.3g $j] A/um is outside the table $where"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set j_middle [{*}$function [lindex $grid $middle]]
+        if {$j_middle < $j} {
+            set low $middle
+            set j_low $j_middle
+        } else {
+            set high $middle
+            set j_high $j_middle
+        }
+    }
+    set v_low [lindex $grid $low]
+    set v_high [lindex $grid $high]
+    for {set step 0} {$step < 6} {incr step} {
+        set v [expr {$v_low + (log($j) - log($j_low)) / (log($j_high) - log($j_low)) * ($v_high - $v_low)}]
+        if {$step == 5 || $v - $v_low < 1e-5 || $v_high - $v < 1e-5} {
+            return $v
+        }
+        set j_v [{*}$function $v]
+        if {abs(log($j_v / $j)) < 1e-6} {
+            return $v
+        }
+        if {$j_v < $j} {
+            set v_low $v
+            set j_low $j_v
+        } else {
+            set v_high $v
+            set j_high $j_v
+        }
+    }
+    return $v
 }
 
 # device operating point at density j: vgs, gm_id, cgg, vdsat
@@ -160,4 +238,42 @@ proc kits::resistance {kit corner temp l} {
         set row [dict get $data corners $corner $temp]
         return [expr {[dict get $row rl_ohm_um] * $l + [dict get $row rend_ohm]}]
     }
+}
+
+# current density (A/um) at Vgs and Vds: log-linear over the fixed-Vds tables and the diode point at Vds = Vgs
+proc kits::current {kit device process temp l vsb vgs vds} {
+    lassign [grid_index $kit $device $vgs] index fraction
+    set points [list $vgs]
+    set values [list [blend [column $kit $device $process $temp $l $vsb j] $index $fraction j]]
+    foreach fixed [dict get $kit devices $device vds] {
+        if {abs($fixed - $vgs) > 1e-6} {
+            set value [blend [column $kit $device $process $temp $l $vsb j $fixed] $index $fraction j]
+            if {$fixed < [lindex $points 0]} {
+                set points [linsert $points 0 $fixed]
+                set values [linsert $values 0 $value]
+            } else {
+                set position [llength $points]
+                while {$position > 0 && [lindex $points $position-1] > $fixed} {
+                    incr position -1
+                }
+                set points [linsert $points $position $fixed]
+                set values [linsert $values $position $value]
+            }
+        }
+    }
+    set clamped [expr {max([lindex $points 0], min([lindex $points end], $vds))}]
+    lassign [bracket $points $clamped] at part
+    return [blend $values $at $part j]
+}
+
+# Vgs that carries density j at a given Vds
+proc kits::vgs_at {kit device process temp l vsb j vds {clamp 0}} {
+    if {!($j > 0)} {
+        error "$device current density $j must be positive"
+    }
+    return [invert [list current_vgs $kit $device $process $temp $l $vsb $vds] $j $device "at $process $temp L = $l Vsb = $vsb Vds = $vds" $clamp]
+}
+
+proc kits::current_vgs {kit device process temp l vsb vds vgs} {
+    return [current $kit $device $process $temp $l $vsb $vgs $vds]
 }

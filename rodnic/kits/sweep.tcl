@@ -18,7 +18,8 @@ set kits {
             ff_cold {process ff temp -40 vdd 1.98 rc low}
             ff_hot {process ff temp 125 vdd 1.98 rc low}
         }
-        vgs {0.2 1.2 0.05}
+        vgs {0.05 1.2 0.05}
+        vds {0.05 0.1 0.2 0.4 0.8}
         width 5
         devices {
             nfet_01v8 {polarity n lengths {0.15 0.25 0.5 1} vsb {0 0.3 0.6 0.9 1.2}}
@@ -41,7 +42,8 @@ set kits {
             ff_cold {process ff temp -40 vdd 1.32 rc low}
             ff_hot {process ff temp 125 vdd 1.32 rc low}
         }
-        vgs {0.1 0.9 0.05}
+        vgs {0.05 0.9 0.05}
+        vds {0.05 0.1 0.2 0.4 0.8}
         width 5
         devices {
             sg13_lv_nmos {polarity n lengths {0.13 0.25 0.5 1} vsb {0 0.2 0.4 0.6 0.8}}
@@ -144,6 +146,13 @@ proc device_deck {device process temp path data} {
             lappend lines "[lindex [instance $name $device $w $l] 0] g$index g$index s$index 0 [lrange [instance $name $device $w $l] 1 end]"
             foreach quantity {id gm cgg vdsat} {
                 lappend saves [probe $name $device $quantity]
+            }
+            foreach vds [dict get $setting vds] {
+                set name xm${index}_[string map {. p} $vds]
+                set drain d${index}_[string map {. p} $vds]
+                lappend lines "v$name $drain s$index [expr {$sign * $vds}]"
+                lappend lines "[lindex [instance $name $device $w $l] 0] $drain g$index s$index 0 [lrange [instance $name $device $w $l] 1 end]"
+                lappend saves [probe $name $device id]
             }
             incr index
         }
@@ -337,7 +346,9 @@ foreach device [dict keys [dict get $setting devices]] {
             check_log $base.out
             set rows [split [string trim [read_text $base.dat]] \n]
             set header [lindex $rows 0]
-            set columns [expr {[llength $lengths] * [llength $vsbs] * 4 + 1}]
+            set vds_list [dict get $setting vds]
+            set stride [expr {4 + [llength $vds_list]}]
+            set columns [expr {[llength $lengths] * [llength $vsbs] * $stride + 1}]
             if {[llength $header] != $columns} {
                 fail "$base.dat: $columns columns expected, [llength $header] found"
             }
@@ -346,14 +357,20 @@ foreach device [dict keys [dict get $setting devices]] {
             foreach l $lengths {
                 foreach vsb $vsbs {
                     set j {}; set gm_id {}; set cgg {}; set vdsat {}
+                    set fixed {}
                     foreach row $data {
                         if {[llength $row] != $columns} {
                             fail "$base.dat: unparsed row"
                         }
-                        set id [expr {abs([lindex $row [expr {1 + 4 * $index}]])}]
-                        set gm [expr {abs([lindex $row [expr {2 + 4 * $index}]])}]
-                        set cg [expr {abs([lindex $row [expr {3 + 4 * $index}]])}]
-                        set vd [expr {abs([lindex $row [expr {4 + 4 * $index}]])}]
+                        set base_column [expr {1 + $stride * $index}]
+                        set id [expr {abs([lindex $row $base_column])}]
+                        set gm [expr {abs([lindex $row $base_column+1])}]
+                        set cg [expr {abs([lindex $row $base_column+2])}]
+                        set vd [expr {abs([lindex $row $base_column+3])}]
+                        foreach vds $vds_list column [lsearch -all [lrepeat [llength $vds_list] x] x] {
+                            set current [expr {max(1e-30, abs([lindex $row [expr {$base_column + 4 + $column}]]))}]
+                            dict lappend fixed $vds [fmt [expr {$current / $w}]]
+                        }
                         if {$id <= 0} {
                             fail "$base.dat: no current at $l $vsb"
                         }
@@ -362,7 +379,7 @@ foreach device [dict keys [dict get $setting devices]] {
                         lappend cgg [fmt [expr {$cg / $w}]]
                         lappend vdsat [fmt $vd]
                     }
-                    dict set table $process $temp $l $vsb [list j $j gm_id $gm_id cgg $cgg vdsat $vdsat]
+                    dict set table $process $temp $l $vsb [list j $j gm_id $gm_id cgg $cgg vdsat $vdsat jds $fixed]
                     incr index
                 }
             }
@@ -386,7 +403,7 @@ foreach device [dict keys [dict get $setting devices]] {
     set avt [expr {sqrt(2) * $sigma_vt * sqrt($area)}]
     set relative [expr {($sigma_id / $mean_id) ** 2 - ($mean_gm_id * $sigma_vt) ** 2}]
     set abeta [expr {sqrt(2) * sqrt(max(0.0, $relative)) * sqrt($area)}]
-    dict set devices $device [list polarity [dict get $spec polarity] width $w lengths $lengths vsb $vsbs \
+    dict set devices $device [list polarity [dict get $spec polarity] width $w lengths $lengths vsb $vsbs vds [dict get $setting vds] \
         mismatch [list avt_mv_um [fmt [expr {$avt * 1e3}]] abeta_pct_um [fmt [expr {$abeta * 100}]]] table $table]
 }
 
@@ -456,7 +473,7 @@ puts $handle "    resistor {[dict get $setting resistor name] {width_um [dict ge
 puts $handle "    devices {"
 dict for {device data} $devices {
     puts $handle "        $device {"
-    foreach key {polarity width lengths vsb mismatch} {
+    foreach key {polarity width lengths vsb vds mismatch} {
         puts $handle "            $key {[dict get $data $key]}"
     }
     puts $handle "            table {"
