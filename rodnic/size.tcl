@@ -500,11 +500,7 @@ proc size::run {options} {
     dict with options {}
     set kit [kits::load $kit_name]
 
-    # corner supplies scale with the nominal one
-    set nominal [dict get $kit supply nominal]
-    dict for {name corner} [dict get $kit corners] {
-        dict set kit corners $name vdd [format %.4g [expr {[dict get $corner vdd] * $vdd / $nominal}]]
-    }
+    set kit [scaled $kit $vdd]
     set n [dict get $devices $kit_name n]
     set p [dict get $devices $kit_name $pfet]
     set l_n [lindex [dict get $kit devices $n lengths] 0]
@@ -583,11 +579,8 @@ proc size::run {options} {
     # buffer: two inverters, the second twice the first
     set w_min [expr {$kit_name eq "sky130" ? 0.5 : 0.3}]
     dict set sizing buffer [list inverter_n $w_min inverter_p [expr {2 * $w_min}] buffer_n [expr {2 * $w_min}] buffer_p [expr {4 * $w_min}]]
-    set cn [dict get [point $kit $n tt 27 $l_n 0 1e-6] cgg]
-    set cp [dict get [point $kit $p tt 27 $l_p 0 1e-6] cgg]
-    set buffer_cap [expr {($cn + 2 * $cp) * $w_min * 3}]
-    dict set sizing buffer_cap [eq buffer_cap [expr {$buffer_cap * 1e15}] fF "cgg of both inverters, switched once a period"]
-    dict set sizing buffer_cap $buffer_cap
+    dict set sizing buffer_cap [buffer_cap $kit $sizing]
+    eq buffer_cap [expr {[dict get $sizing buffer_cap] * 1e15}] fF "cgg of both inverters, switched once a period"
 
     # R_bias from vdd into the iin diode
     if {$bias eq "rbias"} {
@@ -599,7 +592,20 @@ proc size::run {options} {
         eq ib [expr {[dict get $sizing ib] * 1e6}] uA "bias current through rbias_units segments at tt"
     }
 
-    # every corner, at its own supply and at the start-up supply
+    return [evaluate $kit $sizing]
+}
+
+# corner supplies scaled with the nominal supply
+proc size::scaled {kit vdd} {
+    set nominal [dict get $kit supply nominal]
+    dict for {name corner} [dict get $kit corners] {
+        dict set kit corners $name vdd [format %.4g [expr {[dict get $corner vdd] * $vdd / $nominal}]]
+    }
+    return $kit
+}
+
+# every corner, at its own supply and at the start-up supply, then the prediction and the shortfalls
+proc size::evaluate {kit sizing} {
     set figures {}
     set startup [dict get $kit supply startup]
     foreach name [dict keys [dict get $kit corners]] {
@@ -618,4 +624,60 @@ proc size::run {options} {
     dict set sizing figures $figures
     dict set sizing shortfalls [shortfalls $kit $sizing $figures]
     return $sizing
+}
+
+# rodnic's sizing fields from a layout sizing dict and a bias current
+proc size::from_dict {layout ib vdd target} {
+    variable pair_ratio
+    variable z_gain
+    set groups [dict get $layout groups]
+    set units {}
+    dict for {group data} $groups {
+        dict for {device terminals} [dict get $data devices] {
+            dict set units $device [dict get $terminals units]
+        }
+    }
+    set kit [dict get $layout kit]
+    set n [dict get $groups pair_n model]
+    set p [dict get $groups pair_p2 model]
+    set zp [dict get $units mzp0]
+    set zn [dict get $units mzn0]
+    set buffer [list inverter_n [dict get $groups inverter_n w] inverter_p [dict get $groups inverter_p w] \
+        buffer_n [dict get $groups buffer_n w] buffer_p [dict get $groups buffer_p w]]
+    set sizing [dict create kit $kit n $n p $p l_n [dict get $groups pair_n l] l_p [dict get $groups pair_p2 l] \
+        unit_w [dict get $groups pair_n w] pair_ratio [expr {[dict get $units m3] / double([dict get $units m1])}] \
+        z_gain [expr {[dict get $units mzp1] / double($zp)}] \
+        m1_units [dict get $units m1] m2_units [dict get $units m2] m3_units [dict get $units m3] \
+        m4_units [expr {[dict get $units m4a] + [dict get $units m4b]}] \
+        zp_units $zp zn_units $zn zp_out [dict get $units mzp1] zn_out [dict get $units mzn1] \
+        bias iin bias_l [dict get $groups bias_n l] bias_n_w [dict get $groups bias_n w] bias_p_w [dict get $groups bias_p w] \
+        bias_units [dict get $units mb0] r_l [dict get $layout resistors l] \
+        r_string [dict get $layout resistors strings r units] r_divider [dict get $layout resistors strings rtop units] \
+        cap_w [dict get $layout capacitor w] ib $ib vdd $vdd target $target buffer $buffer]
+    if {[dict get $groups pair_n w] != [dict get $groups pair_p2 w] || [dict get $layout capacitor w] != [dict get $layout capacitor l]} {
+        error "the sizing dict is not of rodnic's form (equal pair units and a square capacitor)"
+    }
+    return $sizing
+}
+
+# buffer gate capacitance, switched once a period
+proc size::buffer_cap {kit sizing} {
+    set cn [dict get [point $kit [dict get $sizing n] tt 27 [dict get $sizing l_n] 0 1e-6] cgg]
+    set cp [dict get [point $kit [dict get $sizing p] tt 27 [dict get $sizing l_p] 0 1e-6] cgg]
+    set b [dict get $sizing buffer]
+    return [expr {$cn * ([dict get $b inverter_n] + [dict get $b buffer_n]) + $cp * ([dict get $b inverter_p] + [dict get $b buffer_p])}]
+}
+
+# the figures of an existing sizing dict at a bias current
+proc size::check {layout ib vdd target} {
+    reset
+    set kit [scaled [kits::load [dict get $layout kit]] $vdd]
+    set sizing [from_dict $layout $ib $vdd $target]
+    note "rodnic check of a sizing dict at [format %.4g [expr {$ib * 1e6}]] uA and [format %.3g $vdd] V"
+    set c_low [kits::capacitance $kit low [dict get $sizing cap_w] [dict get $sizing cap_w]]
+    dict set sizing c_low $c_low
+    eq c_low [expr {$c_low * 1e15}] fF "Ca W L + Cp 2 (W + L) + C0 at the low corner" w_um [dict get $sizing cap_w]
+    dict set sizing buffer_cap [buffer_cap $kit $sizing]
+    eq buffer_cap [expr {[dict get $sizing buffer_cap] * 1e15}] fF "cgg of both inverters"
+    return [evaluate $kit $sizing]
 }
