@@ -414,6 +414,17 @@ proc size::worst {entries} {
 
 # shortfalls of the figures at every corner and supply
 proc size::shortfalls {kit sizing figures} {
+    set entries {}
+    foreach entry [margins $kit $sizing $figures] {
+        if {[lindex $entry 3] < 0} {
+            lappend entries $entry
+        }
+    }
+    return $entries
+}
+
+# every check of every corner with its margin, met or not
+proc size::margins {kit sizing figures} {
     variable gm_r_margin
     variable cap_margin
     set entries {}
@@ -421,33 +432,42 @@ proc size::shortfalls {kit sizing figures} {
     foreach result $figures {
         set name [dict get $result corner]
         set vdd [dict get $result vdd]
-        set checks [list headroom [dict get $result overlap] V saturation_m3 [dict get $result m3_rule] V \
-            saturation_m4 [dict get $result m4_rule] V gm_r [expr {[dict get $result gm_r] - $gm_r_margin}] ""]
+        lappend entries [list headroom $name $vdd [dict get $result overlap] V] \
+            [list saturation_m3 $name $vdd [dict get $result m3_rule] V] \
+            [list saturation_m4 $name $vdd [dict get $result m4_rule] V] \
+            [list gm_r $name $vdd [expr {[dict get $result gm_r] - $gm_r_margin}] ""]
         if {[dict exists $result rate]} {
             if {$name eq "tt"} {
-                lappend checks rate [expr {([dict get $result rate] - [dict get $sizing target]) * 1e-6}] MHz
-                lappend checks idd [expr {[dict get $rows target_idd_ua] - [dict get $result idd] * 1e6}] uA
+                lappend entries [list rate $name $vdd [expr {([dict get $result rate] - [dict get $sizing target]) * 1e-6}] MHz] \
+                    [list idd $name $vdd [expr {[dict get $rows target_idd_ua] - [dict get $result idd] * 1e6}] uA]
             }
-            lappend checks slew [expr {[dict get $result slew] * 1e9}] ns
+            lappend entries [list slew $name $vdd [expr {[dict get $result slew] * 1e9}] ns]
             foreach group {pair_n pair_p zmirror_p zmirror_n} {
-                lappend checks ft_$group [expr {[dict get $result ft_$group] * 1e-9}] GHz
-            }
-        }
-        foreach {row margin unit} $checks {
-            if {$margin < 0} {
-                lappend entries [list $row $name $vdd $margin $unit]
+                lappend entries [list ft_$group $name $vdd [expr {[dict get $result ft_$group] * 1e-9}] GHz]
             }
         }
     }
-    set low [expr {[dict get $sizing c_low] - $cap_margin * [dict get $rows cap_ff] * 1e-15}]
-    if {$low < 0} {
-        lappend entries [list timing_cap low [dict get $sizing vdd] [expr {$low * 1e15}] fF]
-    }
-    set sigma [expr {[dict get $rows rate_sigma] - [dict get $sizing rate_sigma]}]
-    if {$sigma < 0} {
-        lappend entries [list rate_sigma tt [dict get $sizing vdd] $sigma ""]
-    }
+    lappend entries [list timing_cap low [dict get $sizing vdd] [expr {([dict get $sizing c_low] - $cap_margin * [dict get $rows cap_ff] * 1e-15) * 1e15}] fF]
+    lappend entries [list rate_sigma tt [dict get $sizing vdd] [expr {[dict get $rows rate_sigma] - [dict get $sizing rate_sigma]}] ""]
     return $entries
+}
+
+# the least margin of each check, in the order the checks first appear
+proc size::least {entries} {
+    set order {}
+    set groups {}
+    foreach entry $entries {
+        set row [lindex $entry 0]
+        if {$row ni $order} {
+            lappend order $row
+        }
+        dict lappend groups $row $entry
+    }
+    set result {}
+    foreach row $order {
+        lappend result [worst [dict get $groups $row]]
+    }
+    return $result
 }
 
 # the entries that stop the sizing: tt at the nominal supply and the timing capacitor
@@ -623,6 +643,7 @@ proc size::evaluate {kit sizing} {
     dict set sizing rate_sigma [sigma $kit $sizing 1]
     dict set sizing figures $figures
     dict set sizing shortfalls [shortfalls $kit $sizing $figures]
+    dict set sizing least [least [margins $kit $sizing $figures]]
     return $sizing
 }
 

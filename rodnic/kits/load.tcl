@@ -19,12 +19,49 @@ proc kits::load {name} {
     if {![file exists $path] || $name in {load sweep}} {
         error "unknown kit $name"
     }
-    if {[catch {source $path} kit]} {
+    set kit [load_file $path]
+    dict set loaded $name $kit
+    return $kit
+}
+
+# kit table from a file, checked for every key, grid point and value
+proc kits::load_file {path} {
+    if {![file readable $path]} {
+        error "kit table $path is missing"
+    }
+    if {[catch {namespace eval ::kits::table [list source $path]} kit]} {
         error "kit table $path is garbled: $kit"
     }
     foreach key {name supply corners temps processes vgs capacitor resistor devices} {
         if {[catch {dict exists $kit $key} present] || !$present} {
             error "kit table $path is garbled: no $key"
+        }
+    }
+    set number {value {expr {[string is double -strict $value]}}}
+    dict for {corner data} [dict get $kit corners] {
+        if {[catch {dict get $data process} process] || $process ni [dict get $kit processes]
+                || [catch {dict get $data temp} temp] || $temp ni [dict get $kit temps]
+                || [catch {dict get $data rc} rc] || $rc ni {typical low high}
+                || [catch {dict get $data vdd} vdd] || ![apply $number $vdd]} {
+            error "kit table $path is garbled: corner $corner"
+        }
+    }
+    foreach {key fields} {capacitor {ca_ff_um2 cp_ff_um c0_ff} resistor {rl_ohm_um rend_ohm}} {
+        if {[catch {lindex [dict get $kit $key] 1} data] || [catch {dict get $data corners} corners]} {
+            error "kit table $path is garbled: $key"
+        }
+        foreach rc {typical low high} {
+            if {![dict exists $corners $rc]} {
+                error "kit table $path is garbled: no $key at $rc"
+            }
+            set rows [expr {$key eq "capacitor" ? [list x [dict get $corners $rc]] : [dict get $corners $rc]}]
+            foreach {temp row} $rows {
+                foreach field $fields {
+                    if {[catch {dict get $row $field} value] || ![apply $number $value]} {
+                        error "kit table $path is garbled: $key $rc $field"
+                    }
+                }
+            }
         }
     }
     set count [llength [dict get $kit vgs]]
@@ -64,7 +101,6 @@ proc kits::load {name} {
             }
         }
     }
-    dict set loaded $name $kit
     return $kit
 }
 

@@ -1,0 +1,64 @@
+# usage: tclsh rodnic/tests/all.tcl
+# Runs every rodnic test file in its own tclsh and closes with "N passed, N failed".
+# A failure named in rodnic/tests/misses is reported as a listed miss and does not fail the run.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+cd $root
+
+# listed misses
+set misses {}
+set handle [open [file join $here misses]]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\s*([^#\s]\S*)\s+(.*)$} $line -> name reason]} {
+        dict set misses $name $reason
+    }
+}
+close $handle
+
+set passed 0
+set failed 0
+set failures {}
+set broken {}
+foreach file [lsort [glob -directory $here *.test]] {
+    set status [catch {exec tclsh $file 2>@1} output]
+    puts $output
+    if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        lappend broken [file tail $file]
+        incr failed
+        continue
+    }
+    if {$skip > 0} {
+        lappend broken "[file tail $file] skipped $skip"
+    }
+    incr passed $pass
+    incr failed $fail
+    foreach {-> name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
+        lappend failures $name
+    }
+    if {[llength [regexp -all -line {^==== (\S+) .*FAILED$} $output]] != $fail} {
+        lappend broken "[file tail $file] failure count"
+    }
+}
+
+set unlisted {}
+foreach name $failures {
+    if {[dict exists $misses $name]} {
+        puts "listed miss: $name ([dict get $misses $name])"
+    } else {
+        lappend unlisted $name
+    }
+}
+dict for {name reason} $misses {
+    if {$name ni $failures} {
+        puts "listed miss now passes: $name"
+    }
+}
+foreach name $unlisted {
+    puts "failed: $name"
+}
+foreach name $broken {
+    puts "did not run whole: $name"
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] > 0 || [llength $broken] > 0}]

@@ -1,0 +1,111 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. size.tcl]
+
+set kit [kits::load_file tests/cases/rodnic/tiny.tcl]
+set sizing [dict create target 75e6 vdd 1.8 c_low 210.001e-15 rate_sigma 0.0299]
+
+# one corner with every check just inside its limit
+proc inside {{name tt} {vdd 1.8}} {
+    return [dict create corner $name vdd $vdd overlap 1e-6 m3_rule 1e-6 m4_rule 1e-6 gm_r 2.000001 \
+        rate 75.0001e6 idd 149.999e-6 slew 1e-12 ft_pair_n 1.0 ft_pair_p 1.0 ft_zmirror_p 1.0 ft_zmirror_n 1.0]
+}
+
+proc rows {entries} {
+    set result {}
+    foreach entry $entries {
+        lappend result [lrange $entry 0 1]
+    }
+    return $result
+}
+
+test inside {every check just inside its limit gives no shortfall} -body {
+    size::shortfalls $kit $sizing [list [inside]]
+} -result {}
+
+# each check just past its limit
+foreach {row key value} {
+    headroom overlap -1e-6
+    saturation_m3 m3_rule -1e-6
+    saturation_m4 m4_rule -1e-6
+    gm_r gm_r 1.999999
+    rate rate 74.9999e6
+    idd idd 150.001e-6
+    slew slew -1e-12
+    ft_pair_n ft_pair_n -1.0
+    ft_pair_p ft_pair_p -1.0
+    ft_zmirror_p ft_zmirror_p -1.0
+    ft_zmirror_n ft_zmirror_n -1.0
+} {
+    test past-$row "$row just past its limit is the one shortfall" -body {
+        rows [size::shortfalls $kit $sizing [list [dict replace [inside] $key $value]]]
+    } -result [list [list $row tt]]
+}
+
+test past-timing-cap {C at the low corner just under 1.05 x 200 fF is a shortfall} -body {
+    rows [size::shortfalls $kit [dict replace $sizing c_low 209.999e-15] [list [inside]]]
+} -result {{timing_cap low}}
+
+test past-rate-sigma {a predicted rate sigma just over 3 % is a shortfall} -body {
+    rows [size::shortfalls $kit [dict replace $sizing rate_sigma 0.0301] [list [inside]]]
+} -result {{rate_sigma tt}}
+
+test rate-tt-only {the rate and current targets are checked at tt alone} -body {
+    rows [size::shortfalls $kit $sizing [list [dict replace [inside ss_hot 1.62] rate 1e6 idd 290e-6]]]
+} -result {}
+
+test startup-supply {a start-up supply result carries the headroom checks only} -body {
+    set startup [dict create corner tt vdd 1.5 overlap -0.1 m3_rule 0.01 m4_rule 0.01 gm_r 3]
+    rows [size::shortfalls $kit $sizing [list [inside] $startup]]
+} -result {{headroom tt}}
+
+# worst-corner choice
+test worst-first {the least margin is chosen when it comes first} -body {
+    size::worst {{headroom ss_cold 1.62 -0.3 V} {headroom ss_hot 1.62 -0.1 V}}
+} -result {headroom ss_cold 1.62 -0.3 V}
+
+test worst-second {the least margin is chosen when it comes second} -body {
+    size::worst {{headroom ss_hot 1.62 -0.1 V} {headroom ss_cold 1.62 -0.3 V}}
+} -result {headroom ss_cold 1.62 -0.3 V}
+
+test worst-empty {an empty list has no worst entry} -body {
+    size::worst {}
+} -returnCodes error -result {no entries to choose from}
+
+test least-both-orders {the least margin of each check, from unequal values in both orders} -body {
+    size::least {{gm_r ff_hot 1.98 9 {}} {gm_r ss_hot 1.62 5 {}} {slew tt 1.8 2 ns} {slew ff_cold 1.98 1 ns} {gm_r tt 1.8 7 {}}}
+} -result {{gm_r ss_hot 1.62 5 {}} {slew ff_cold 1.98 1 ns}}
+
+# what stops the sizing
+test stops-tt {a tt shortfall at the nominal supply stops the sizing} -body {
+    size::stops {{saturation_m4 tt 1.8 -0.3 V}} 1.8
+} -result {{saturation_m4 tt 1.8 -0.3 V}}
+
+test stops-startup {a tt shortfall at the start-up supply does not stop it} -body {
+    size::stops {{headroom tt 1.5 -0.2 V}} 1.8
+} -result {}
+
+test stops-corner {a shortfall at another corner does not stop it} -body {
+    size::stops {{headroom ss_cold 1.62 -0.4 V}} 1.8
+} -result {}
+
+test stops-cap {the timing capacitor stops it} -body {
+    size::stops {{timing_cap low 1.8 -0.5 fF}} 1.8
+} -result {{timing_cap low 1.8 -0.5 fF}}
+
+test stops-sigma {the rate sigma, a stretch row, does not stop it} -body {
+    size::stops {{rate_sigma tt 1.8 -0.03 {}}} 1.8
+} -result {}
+
+# capacitor and resistor segment
+test capacitor-side {the least 0.1 um square that holds the asked capacitance at the low corner} -body {
+    set side [size::capacitor $kit 200e-15]
+    list $side [expr {[kits::capacitance $kit low $side $side] >= 200e-15}] \
+        [expr {[kits::capacitance $kit low [expr {$side - 0.1}] [expr {$side - 0.1}]] < 200e-15}]
+} -result {10.5 1 1}
+
+test segment {the segment length for 10 kOhm at tt and 27 C} -body {
+    size::segment $kit
+} -result 9.5
+
+cleanupTests
