@@ -10,9 +10,38 @@ CONFIGS := signoff/nic_osc_sky130.toml signoff/nic_osc_lvt_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean
+.PHONY: all netlist layout netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing
 
-all: netlist layout netlist_lvt layout_lvt
+all: sizing netlist layout netlist_lvt layout_lvt
+
+# kit tables, committed with their sweep
+KITS := sky130 sg13g2
+SWEEP_JOBS ?= 2
+
+kits:
+	@for kit in $(KITS); do tclsh rodnic/kits/sweep.tcl $$kit $(SWEEP_JOBS) || exit 1; done
+
+kits_check:
+	@mkdir -p $(BUILD)/kits
+	@for kit in $(KITS); do \
+	    tclsh rodnic/kits/sweep.tcl $$kit $(SWEEP_JOBS) $(BUILD)/kits/$$kit.tcl || exit 1; \
+	    cmp -s $(BUILD)/kits/$$kit.tcl rodnic/kits/$$kit.tcl || { echo "rodnic/kits/$$kit.tcl differs from its sweep"; exit 1; }; \
+	done
+	@echo "kit tables match their sweep"
+
+# rodnic sizing of each cell with the default targets, written even where a corner falls short
+RODNIC_SOURCES := rodnic/rodnic rodnic/size.tcl rodnic/kits/load.tcl
+
+sizing: $(SKY)/nic_osc.pred $(LVT)/nic_osc.pred $(BUILD)/sg13g2/nic_osc.pred
+
+$(SKY)/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
+	rodnic/rodnic size --kit sky130 --best --out $(SKY)
+
+$(LVT)/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
+	rodnic/rodnic size --kit sky130 --pfet lvt --best --out $(LVT)
+
+$(BUILD)/sg13g2/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sg13g2.tcl
+	rodnic/rodnic size --kit sg13g2 --best --out $(BUILD)/sg13g2
 
 netlist: $(SKY)/nic_osc.spice
 
@@ -43,10 +72,11 @@ $(LVT)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl layout/sky130_lvt/sizin
 	NIC_SIZING=layout/sky130_lvt/sizing.tcl NIC_BUILD=$(LVT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl < /dev/null
 	test -s $@
 
-test: unit signoff
+test: unit kits_check sizing signoff
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
+	tclsh rodnic/tests/all.tcl
 
 signoff: netlist layout netlist_lvt layout_lvt
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,9 +1,9 @@
-# usage: tclsh rodnic/tests/all.tcl
-# Runs every rodnic test file in its own tclsh and closes with "N passed, N failed".
-# A failure named in rodnic/tests/misses is reported as a listed miss and does not fail the run.
+# usage: tclsh rodnic/tests/all.tcl [FOLDER]
+# Runs every test file of the folder (rodnic/tests by default) in its own tclsh and closes with "N passed, N failed".
+# A failure named in the folder's misses file is reported as a listed miss and does not fail the run.
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $here]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set here [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : [file join $root rodnic tests]}]
 cd $root
 
 # listed misses
@@ -20,7 +20,12 @@ set passed 0
 set failed 0
 set failures {}
 set broken {}
-foreach file [lsort [glob -directory $here *.test]] {
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {[llength $files] == 0} {
+    puts "no test files in $here"
+    exit 1
+}
+foreach file $files {
     set status [catch {exec tclsh $file 2>@1} output]
     puts $output
     if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
@@ -33,10 +38,10 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
     incr passed $pass
     incr failed $fail
-    foreach {-> name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
+    foreach {-> name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
         lappend failures $name
     }
-    if {[llength [regexp -all -line {^==== (\S+) .*FAILED$} $output]] != $fail} {
+    if {[regexp -all -line {^==== (\S+) FAILED$} $output] != $fail} {
         lappend broken "[file tail $file] failure count"
     }
 }

@@ -1,0 +1,160 @@
+package require tcltest
+namespace import tcltest::*
+
+set rodnic [file normalize rodnic/rodnic]
+set folder [makeDirectory cli_runs]
+
+# run rodnic, returning the exit code, the lines on stderr and whether the output folder exists
+proc run {name args} {
+    global rodnic folder
+    set out [file join $folder $name]
+    file delete -force $out
+    set code [catch {exec tclsh $rodnic {*}[string map [list OUT $out] $args] 2>@stdout} output options]
+    set status 0
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status eq ""} {
+            set status -1
+        }
+    }
+    set errors {}
+    foreach line [split [string trim $output] \n] {
+        if {$line eq "child process exited abnormally"} {
+            continue
+        }
+        if {[string match "rodnic: no sizing*" $line] || [string match "rodnic: shortfall*" $line] || ($status == 2 && $line ne "")} {
+            lappend errors $line
+        }
+    }
+    return [list $status [llength $errors] [file exists $out] $errors]
+}
+
+proc file_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# refusals: exit 2, a message and nothing written
+foreach {name arguments} {
+    nokit {size --kit nokit --out OUT}
+    rate-missing {size --rate --out OUT}
+    rate-empty {size --rate {} --out OUT}
+    rate-negative {size --rate -75e6 --out OUT}
+    rate-zero {size --rate 0 --out OUT}
+    rate-word {size --rate fast --out OUT}
+    cap-below-unit {size --cap 1.97e-15 --out OUT}
+    cap-zero {size --cap 0 --out OUT}
+    option {size --speed 1 --out OUT}
+    vdd-above {size --vdd 1.81 --out OUT}
+    vdd-below {size --vdd 1.49 --out OUT}
+    vdd-sg13g2 {size --kit sg13g2 --vdd 1.21 --out OUT}
+    bias {size --bias diode --out OUT}
+    pfet-sg13g2 {size --kit sg13g2 --pfet lvt --out OUT}
+    command {grow --out OUT}
+    check-missing {check --sizing tests/cases/rodnic/absent.tcl --iin 15e-6 --out OUT}
+    check-garbled {check --sizing tests/cases/rodnic/garbled_sizing.tcl --iin 15e-6 --out OUT}
+    check-iin {check --sizing layout/sky130/sizing.tcl --iin 0 --out OUT}
+} {
+    test refuse-$name "rodnic $arguments is refused" -body {
+        lrange [run $name {*}$arguments] 0 2
+    } -result {2 1 0}
+}
+
+# just inside the refusals
+test inside-cap-unit {a capacitance just above the smallest unit is not refused} -body {
+    lindex [run cap-unit size --cap 1.98e-15 --out OUT] 0
+} -result 1
+
+test inside-vdd-top {the top of the supply range is sized} -body {
+    lrange [run vdd-top size --vdd 1.8 --out OUT] 0 2
+} -result {0 0 1}
+
+test inside-vdd-bottom {the bottom of the supply range is not refused} -body {
+    expr {[lindex [run vdd-bottom size --vdd 1.5 --out OUT] 0] != 2}
+} -result 1
+
+# shortfalls at the tt target: exit 1, one line, nothing written
+test past-cap {C just under 1.05 x 200 fF at the low corner stops the sizing} -body {
+    lassign [run cap-past size --cap 209e-15 --out OUT] status count exists errors
+    list $status $count $exists [string match "*timing_cap at low*" [lindex $errors 0]]
+} -result {1 1 0 1}
+
+test inside-cap {C of 210 fF at the low corner is sized} -body {
+    lrange [run cap-inside size --cap 210e-15 --out OUT] 0 2
+} -result {0 0 1}
+
+test past-idd {a target whose current passes 150 uA at tt stops the sizing} -body {
+    lassign [run idd-past size --rate 107e6 --out OUT] status count exists errors
+    list $status $count $exists [string match "*idd at tt 1.8 V -*uA*" [lindex $errors 0]]
+} -result {1 1 0 1}
+
+test inside-idd {the last target under 150 uA at tt is sized} -body {
+    lrange [run idd-inside size --rate 106e6 --out OUT] 0 2
+} -result {0 0 1}
+
+test past-lvt {the low-threshold variant stops on the M4 rule at tt} -body {
+    lassign [run lvt size --pfet lvt --out OUT] status count exists errors
+    list $status $count $exists [string match "*saturation_m4 at tt 1.8 V -*" [lindex $errors 0]]
+} -result {1 1 0 1}
+
+# --best writes the sizing where plain sizing stops
+test best-cap {--best writes shortfall.txt with the timing capacitor} -body {
+    lassign [run cap-best size --cap 209e-15 --best --out OUT] status count exists
+    set text [file_text [file join $folder cap-best shortfall.txt]]
+    list $status $exists [regexp -line {^timing_cap\s+low\s+1.8\s+-0.5} $text] [file exists [file join $folder cap-best sizing.tcl]]
+} -result {0 1 1 1}
+
+test best-lvt {--best writes the variant with its M4 shortfall at tt} -body {
+    lassign [run lvt-best size --pfet lvt --best --out OUT] status
+    set text [file_text [file join $folder lvt-best shortfall.txt]]
+    list $status [regexp -line {^saturation_m4\s+tt\s+1.8\s+-} $text]
+} -result {0 1}
+
+test best-corner {corner shortfalls of a sizing that meets tt are written without --best} -body {
+    lassign [run corners size --out OUT] status
+    set text [file_text [file join $folder corners shortfall.txt]]
+    list $status [regexp -line {^headroom\s+ss_cold\s+1.62\s+-} $text] [regexp -line {^(?!rate_sigma)\S+\s+tt\s+1.8\s} $text]
+} -result {0 1 0}
+
+# the views
+test views {the log, prediction and sizing dict of the default sizing} -body {
+    run views size --out OUT
+    set out [file join $folder views]
+    set numbers [regexp -all -inline -line {^\s*(\d+)  } [file_text [file join $out nic_osc.log]]]
+    set ordered 1
+    set previous 0
+    foreach {-> number} $numbers {
+        if {$number != $previous + 1} {
+            set ordered 0
+        }
+        set previous $number
+    }
+    set prediction [file_text [file join $out nic_osc.pred]]
+    set fields {}
+    foreach name {rate_mhz idd_ua rate_sigma} {
+        lappend fields [regexp -line "^$name = \[0-9.e+-\]+\$" $prediction]
+    }
+    set mine [eval [file_text [file join $out sizing.tcl]]]
+    set drawn [eval [file_text layout/sky130/sizing.tcl]]
+    list $ordered [expr {$previous > 100}] $fields [lsort [dict keys $mine]] \
+        [expr {[lsort [dict keys [dict get $mine groups]]] eq [lsort [dict keys [dict get $drawn groups]]]}] \
+        [string match "# generated by rodnic*" [file_text [file join $out sizing.tcl]]]
+} -result {1 1 {1 1 1} {capacitor cell groups kit ports resistors} 1 1}
+
+test views-sg13g2 {the sg13g2 sizing names the kit's own devices} -body {
+    run sg13g2 size --kit sg13g2 --best --out OUT
+    set mine [eval [file_text [file join $folder sg13g2 sizing.tcl]]]
+    list [dict get $mine groups pair_n model] [dict get $mine groups pair_p2 model] \
+        [lindex [dict get $mine resistors] 1] [lindex [dict get $mine capacitor] 1]
+} -result {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}
+
+test rbias {the free-running cell gets an R_bias string from vdd into iin} -body {
+    run rbias size --bias rbias --out OUT
+    set mine [eval [file_text [file join $folder rbias sizing.tcl]]]
+    set string [dict get [dict get $mine resistors] strings rbias]
+    list [dict get $string from] [dict get $string to] [expr {[dict get $string units] >= 1}]
+} -result {vdd iin 1}
+
+cleanupTests

@@ -1,0 +1,118 @@
+package require tcltest
+namespace import tcltest::*
+
+# rodnic check on the signed-off sky130 sizing, against the headroom bench, the signed-off figures and hand calculations
+set folder [makeDirectory compare_runs]
+set out [file join $folder check]
+exec tclsh rodnic/rodnic check --sizing layout/sky130/sizing.tcl --iin 15e-6 --out $out
+
+proc file_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# logged figures of one corner section
+proc section {corner vdd} {
+    global out
+    set values {}
+    set inside 0
+    foreach line [split [file_text [file join $out nic_osc.log]] \n] {
+        if {[regexp {^\s+corner (\S+) at (\S+) V} $line -> name supply]} {
+            set inside [expr {$name eq $corner && $supply == $vdd}]
+            continue
+        }
+        if {$inside && [regexp {^\s*\d+\s+(\S+)\s+=\s+(\S+)} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    if {[dict size $values] == 0} {
+        error "no section $corner at $vdd V in the log"
+    }
+    return $values
+}
+
+proc prediction {name} {
+    global out
+    if {![regexp -line "^$name = (\\S+)\$" [file_text [file join $out nic_osc.pred]] -> value]} {
+        error "no $name in the prediction"
+    }
+    return $value
+}
+
+proc within {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# headroom bench on the netlist typed from the same dict
+set netlist [file join $folder nic_osc.spice]
+exec tclsh schematic/sky130/attempts/netlist.tcl layout/sky130/sizing.tcl schematic/sky130/attempts/baseline.tcl > $netlist
+set bench [exec python3 benches/headroom.py $netlist --config tests/cases/rodnic/tt.limits.toml --iin 15u]
+set header [lindex [split $bench \n] 0]
+set row {}
+foreach line [split $bench \n] {
+    if {[lindex $line 0] eq "tt" && [lindex $line 1] == 1.80} {
+        foreach name $header value $line {
+            dict set row $name $value
+        }
+    }
+}
+
+test headroom-bench {rodnic's windows and rules at tt within 30 mV of the headroom bench} -body {
+    set mine [section tt 1.8]
+    set result {}
+    foreach name {y_low y_high x_low x_high overlap m3_rule m4_rule} {
+        lappend result [within [dict get $mine $name] [dict get $row $name] 0.03]
+    }
+    set result
+} -result {1 1 1 1 1 1 1}
+
+# rate and current against the extracted cell at tt, clean-clone signoff run at 0a52249
+test rate-extracted {the predicted rate within 25 % of the extracted 70.5 MHz} -body {
+    within [expr {[prediction rate_mhz] / 70.46}] 1.0 0.25
+} -result 1
+
+test idd-extracted {the predicted current within 25 % of the extracted 112.8 uA} -body {
+    within [expr {[prediction idd_ua] / 112.79}] 1.0 0.25
+} -result 1
+
+test sigma-monte-carlo {the predicted rate sigma within a factor 1.5 of 0.0332 over 30 samples with seed 1} -body {
+    within [expr {log([prediction rate_sigma] / 0.0332)}] 0.0 [expr {log(1.5)}]
+} -result 1
+
+# timing capacitor against the cap bench at ff_cold, same run
+test cap-bench {C at the low corner within 1 % of the cap bench's 258.7 fF} -body {
+    regexp -line {^\s*\d+\s+c_low\s+=\s+(\S+)} [file_text [file join $out nic_osc.log]] -> c_low
+    within [expr {$c_low / 258.7}] 1.0 0.01
+} -result 1
+
+# hand calculations
+test r-eff {R_eff is the 2-segment string plus the 4 || 4 divider, 4 x (971.6 x 9.1 + 958.6) Ohm at tt} -body {
+    within [dict get [section tt 1.8] r_eff] [expr {4 * (971.6 * 9.1 + 958.6) * 1e-3}] 0.01
+} -result 1
+
+test gm-r {gm R at tt is k r_eff g_low with k = 3} -body {
+    set values [section tt 1.8]
+    within [dict get $values gm_r] [expr {3 * [dict get $values r_eff] * 1e3 * [dict get $values g_low] * 1e-6}] 0.05
+} -result 1
+
+test slew {the flip time is max(c_g1, c_g2) x 0.9 V / 15 uA} -body {
+    set values [section tt 1.8]
+    set c [expr {max([dict get $values c_g1], [dict get $values c_g2]) * 1e-15}]
+    within [dict get $values slew] [expr {$c * 0.9 / 15e-6 * 1e9}] 0.01
+} -result 1
+
+test rate-formula {the rate is 1 / (2 ((C + C_x) x_span / ib + t_flip)) of the logged inputs} -body {
+    set values [section tt 1.8]
+    set c [expr {([dict get $values c_plate] + [dict get $values c_x_parasitic]) * 1e-15}]
+    set period [expr {2 * ($c * [dict get $values x_span] / 15e-6 + [dict get $values t_flip] * 1e-9)}]
+    within [dict get $values rate] [expr {1e-6 / $period}] 0.1
+} -result 1
+
+test least-gm-r {the least gm R is named with its corner, at the bottom of the decade} -body {
+    regexp -line {^\s+gm_r\s+(\S+)\s+(\S+)\s+\+} [file_text [file join $out nic_osc.log]] -> corner supply
+    list $corner $supply
+} -result {ff_cold 1.5}
+
+cleanupTests
