@@ -1,0 +1,446 @@
+rodnic
+======
+
+rodnic sizes ``nic_osc`` from a target rate, a timing capacitance, a supply and a kit. It reads the kit's
+device and passive data from tables swept once with ngspice, works the sizing equations of the cell in
+a fixed order, checks the result at every corner of the specification and at the start-up supply, and
+writes the log of every equation, the predicted rate and current at tt, the sizing dict and the list
+of shortfalls. It is a Tcl 8.6 program, ``rodnic/rodnic``, run from the project's root.
+
+::
+
+    rodnic/rodnic size [--kit sky130|sg13g2] [--rate HZ] [--cap F] [--vdd V] [--bias iin|rbias]
+                       [--pfet std|lvt] [--best] [--out DIR]
+    rodnic/rodnic check --sizing FILE --iin A [--vdd V] --out DIR
+
+``check`` applies the same equations and checks to an existing sizing dict at a given input current,
+and writes the log, prediction and shortfalls of that dict. It is how the signed-off sky130 cell is
+compared with rodnic below.
+
+Options
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - meaning
+     - default
+   * - --kit
+     - sky130 or sg13g2
+     - sky130
+   * - --rate
+     - target rate at tt in Hz
+     - 75e6 on sky130, 150e6 on sg13g2
+   * - --cap
+     - timing capacitance at the kit's low capacitance corner, in F
+     - 210e-15
+   * - --vdd
+     - nominal supply in V, from 1.5 V to 1.8 V on sky130 and 1.0 V to 1.2 V on sg13g2
+     - 1.8 or 1.2
+   * - --bias
+     - iin (control current) or rbias (R_bias from vdd into the iin diode)
+     - iin
+   * - --pfet
+     - std, or lvt on sky130 for the low-threshold variant (pfet_01v8_lvt)
+     - std
+   * - --best
+     - write the sizing even when the tt target falls short
+     - off
+   * - --out
+     - output folder
+     - build/KIT, build/sky130_lvt for lvt
+
+The corner supplies scale with ``--vdd`` (0.9 and 1.1 times nominal). The supply range runs from the
+start-up row's supply to the nominal rating of the kit's core devices.
+
+Outputs and exit codes
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - nic_osc.log
+     - every equation with its inputs and result, numbered in the order evaluated, then the least margin
+       of each check with its corner, then the shortfalls
+   * - nic_osc.pred
+     - ``rate_mhz``, ``idd_ua``, ``rate_sigma`` (sigma/mean) and ``iin_ua`` at tt, as ``name = value``
+   * - sizing.tcl
+     - the sizing dict in the form of ``layout/sky130/sizing.tcl`` (``size`` only)
+   * - shortfall.txt
+     - one line per shortfall: row, corner, supply, margin and unit; absent when there is none
+
+.. list-table::
+   :header-rows: 1
+
+   * - exit
+     - cause
+     - output folder
+   * - 0
+     - sized; corner shortfalls, if any, are in shortfall.txt
+     - written
+   * - 1
+     - a shortfall at the tt target (tt at the nominal supply, and the timing capacitor), named on one
+       line; with ``--best`` the sizing is written and the exit is 0
+     - nothing written
+   * - 2
+     - bad input: unknown kit (``nokit``), missing, empty, zero, negative or non-numeric rate or
+       capacitance, capacitance below the kit's smallest capacitor unit, supply outside the range,
+       unknown option or command, lvt on sg13g2, a missing or garbled sizing file for ``check``
+     - nothing written
+
+The build (``make sizing``, part of ``make test``) runs ``--best`` for sky130, the low-threshold variant
+and sg13g2 into build/sky130, build/sky130_lvt and build/sg13g2. The shortfall.txt files there are the
+ones cited by ``signoff/pending``.
+
+Kit tables
+----------
+
+``rodnic/kits/sweep.tcl KIT [JOBS] [TABLE]`` writes ``rodnic/kits/sky130.tcl`` and
+``rodnic/kits/sg13g2.tcl``, which say in their first line that they are generated. Its run folder is
+build/kits/KIT, with at most JOBS ngspice runs at once. ``make kits`` rebuilds both tables, and
+``make kits_check`` (in ``make test``) rebuilds them into build/kits and fails if they differ from the
+committed ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - devices
+     - L (um)
+     - Vsb (V)
+     - Vgs (V)
+   * - sky130
+     - nfet_01v8, pfet_01v8
+     - 0.15, 0.25, 0.5, 1
+     - 0 to 1.2 by 0.3
+     - 0.05 to 1.2 by 0.05
+   * - sky130
+     - pfet_01v8_lvt
+     - 0.35, 0.5, 1
+     - 0 to 1.2 by 0.3
+     - 0.05 to 1.2 by 0.05
+   * - sg13g2
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.13, 0.25, 0.5, 1
+     - 0 to 0.8 by 0.2
+     - 0.05 to 0.9 by 0.05
+
+Each device is swept at tt, ss and ff and at -40, 27 and 125 C as a diode-connected unit of W = 5 um,
+body on the ground node and source at Vsb, with Vgs swept in one DC run. The table holds, per point, the
+current density j (A/um), gm/Id (1/V), the gate capacitance cgg per unit width (F/um) and the model's
+Vdsat, and the current density at fixed Vds of 0.05, 0.1, 0.2, 0.4 and 0.8 V, which the rest point of
+M3 and M4 needs because their drains sit one Z diode from the rail. Between grid points j is
+interpolated log-linearly and the other quantities linearly in Vgs, Vsb and Vds. L and temperature are
+taken on the grid only, and nothing is extrapolated.
+
+The mismatch slopes come from one Monte Carlo deck per device with the kit's mismatch models (sky130
+section ``tt_mm``, sg13g2 ``mos_tt_mismatch``, seed 1): 40 units of 5/0.5 um at 100 nA/um give Avt from
+the spread of Vgs, and 40 units at Vgs = 1.2 V (sky130) or 0.9 V (sg13g2) give Abeta from the spread of
+the current less its threshold part. On sky130 the current spread at 1.2 V is smaller than the threshold
+part, so Abeta reads 0 there. The capacitor coefficients are fitted as C = Ca W L + Cp 2 (W + L) + C0
+on squares of 5, 10 and 20 um simulated at 1 MHz, and the resistor as R = R_length L + R_end on
+strings of 5, 10 and 20 um, at the typical, low and high passive corners and at each temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - Avt nfet (mV um)
+     - Avt pfet (mV um)
+     - Ca low / typical / high (fF/um^2)
+     - R_length at 27 C (Ohm/um)
+   * - sky130
+     - 6.10
+     - 9.22 (lvt 13.9)
+     - 1.778 / 2.000 / 2.231
+     - 971.6 (res_high_po, 0.35 um)
+   * - sg13g2
+     - 5.84
+     - 3.49
+     - 1.350 / 1.500 / 1.650
+     - 507.8 (rppd, 0.5 um)
+
+Sizing
+------
+
+The topology and its ratios are those of the signed-off sky130 cell (nic_osc on sky130, Sizing): pair
+units of 5 um at the device's least L in the table, M1 one unit, M3 = A M1, M2 two units, M4 = A M2 in
+two wells, with A = 2, and Z mirrors of gain k = 3 into Y with a 1:1 second output to z2. The steps are
+logged in this order.
+
+Timing capacitor
+   The least square on a 0.1 um grid whose capacitance at the low corner is at least ``--cap``.
+
+Resistors
+   The segment length that gives 10 kOhm at tt and 27 C, on a 0.1 um grid. R is a string of two
+   segments from Y to ref, and the reference divider has four segments on each side, so
+   R_eff = R_seg (2 + 4 / 2) at Y.
+
+Bias current
+   The current ib at which the predicted tt rate equals the target, found by secant steps on log rate.
+   The bias mirrors are units of 4 um (n) and 8 um (p) at L = 0.5 um, as many as keep the nfets near
+   3 uA/um at the top of the decade (10 ib / 3). Their count and ib are solved together.
+
+Z diodes
+   The smallest p and n Z diodes, in units of M3 and of M1, that keep both saturation rules at tt; if
+   none does, the one with the largest worst margin. Their outputs are k times the diode.
+
+R_bias
+   With ``--bias rbias``, (vdd - Vgs(mb0)) / ib rounded down to whole segments, so the current at tt is
+   not below ib.
+
+Buffer
+   Two inverters, n 0.5 um and p 1 um on sky130 (0.3 and 0.6 um on sg13g2), the second twice the first.
+
+Rest point and checks
+---------------------
+
+At each corner and at the start-up supply rodnic puts X and Y at vdd / 2, where the equal divider holds
+ref, and M1 and M2 at ib. M1's body is on vss, so its Vsb is vdd / 2; M2, M4 and the Z diodes have
+their bodies on their sources. The rest current of M3 and M4 solves the translinear loop
+Vgs(M1) + Vsg(M2) = Vgs(M3) + Vsg(M4) with the drain voltages that the Z diodes leave them,
+Vds(M3) = vdd - Vsg(p Z diode) - vdd / 2 and Vsd(M4) = vdd / 2 - Vgs(n Z diode). At the sky130 tt rest
+point this gives 11 uA in M3 against 2 ib = 30 uA for equal drain voltages, the loss to drain-induced
+barrier lowering that the sizing document describes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - figure and limit
+     - where
+   * - headroom
+     - overlap of the Y window (Vsg(M2) + Vdsat(sink) to vdd - Vgs(M1) - Vdsat(source)) and the X window
+       (Vgs(n Z diode) + Vdsat(M4) to vdd - Vsg(p Z diode) - Vdsat(M3)), at least 0 V
+     - every corner and the start-up supply
+   * - saturation_m3, saturation_m4
+     - Vgs(M1) - Vsg(p Z diode) - Vdsat(M3) and Vsg(M2) - Vgs(n Z diode) - Vdsat(M4), at least 0 V
+     - every corner and the start-up supply
+   * - gm_r
+     - k R_eff (gm3 + gm4) at the rest current of ib / 3, at least 2
+     - every corner and the start-up supply
+   * - slew
+     - the flip time max(c_g1, c_g2) (vdd / 2) / ib, at most a quarter period at the rate row's limit
+     - every corner
+   * - ft_pair_n, ft_pair_p, ft_zmirror_p, ft_zmirror_n
+     - gm / (2 pi cgg) of M3, M4 and the Z diodes at their rest density, at least 10 times the predicted
+       rate
+     - every corner
+   * - rate, idd
+     - predicted rate at least the target, predicted current at most 150 uA
+     - tt
+   * - timing_cap
+     - C at the low capacitance corner at least 1.05 x 200 fF
+     - low corner
+   * - rate_sigma
+     - predicted sigma/mean at most 0.03 (stretch row, listed but never stops the sizing)
+     - tt
+
+The regime is logged for every corner. The cell is bias-limited when k R_eff ib / 3 is larger than
+the span of X at ib / 3, because Y then leaves its window before X crosses its span, and the slope of X
+is set by the bias current. Otherwise R and C set it. The plan's RC estimate 1/(3.1 R C) is not used,
+because in the signed-off cell Y clips at its window edges and R does not time the swing: the estimate
+gives 24 MHz for a cell that runs at 70.5 MHz.
+
+gm_r is smallest at the cold corners in rodnic's figures, not at the hot ones. In weak inversion gm/Id
+does fall with temperature, but the rest current of M3 and M4 falls faster at -40 C, where the Z
+diodes leave M3 and M4 less drain voltage.
+
+Prediction
+----------
+
+X crosses its window, x_high - x_low at the rest point, twice a period, driven by about the bias
+current, and each flip slews g1 and g2 by about half the supply with their own bias currents:
+
+   rate = 1 / (2 ((C + C_x) (x_high - x_low) / ib + t_flip)),  t_flip = max(c_g1, c_g2) (vdd / 2) / ib
+
+C_x is 2/3 of the gate capacitance of M3 and M4 plus 0.2 fF per um of their width for wiring. c_g1 and
+c_g2 hold the gate capacitance of the pair devices on each node, 0.6 fF per um of the bias drain width
+for its junction, and the same wiring term. The supply current is the input current, the two bias
+paths, the divider, the Z mirrors at half the bias current each on average (1 + k + 1 branches) and the
+buffer's switching current:
+
+   idd = 3 ib + vdd / (8 R_seg) + (2 + k) ib / 2 + C_buffer vdd rate
+
+The rate sigma/mean is half the combined current error of the two Z mirrors, each
+sqrt((gm/Id Avt)^2 + Abeta^2) sqrt(1 / (2 A_diode) + 1 / (2 A_out)) at the rest current. The form of the rate model (the X window as the span, the bias current as the drive, the flip term)
+was chosen after reading one transient run each of the signed-off schematic at 5, 15 and 50 uA at tt
+and at 15 uA at ff_hot, ff_cold and ss_hot. Its wiring and junction constants are estimates, and no
+constant was fitted to those runs. The same runs show where it fails: the drive current into X is
+about twice ib at 5 uA, about ib at 15 uA and half of it at 50 uA at tt, and three times ib at ff_hot,
+so the model follows the rate over the decade and over the corners poorly even where it holds at tt.
+rodnic therefore checks the predicted rate and current at tt alone and logs the corner rates as
+estimates. The accuracy study over the target grid is not built (``rodnic:accuracy_study``).
+
+Results for the default targets
+-------------------------------
+
+``make sizing``, run of 2026-12-25. Times are medians of five runs, whole process, on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sky130
+     - sky130, --pfet lvt
+     - sg13g2
+   * - C side, C at low / typical corner
+     - 10.9 um, 213.3 / 244.8 fF
+     - 10.9 um, 213.3 / 244.8 fF
+     - 12.5 um, 212.9 / 236.4 fF
+   * - R segment, R_eff
+     - 9.3 um, 40.0 kOhm
+     - 9.3 um, 40.0 kOhm
+     - 19.4 um, 40.0 kOhm
+   * - ib, bias units
+     - 15.86 uA, 4
+     - 25.79 uA, 7
+     - 12.11 uA, 3
+   * - Z diodes p / n (units)
+     - 2 / 1
+     - 2 / 4
+     - 2 / 4
+   * - predicted rate, idd at tt
+     - 75.0 MHz, 110.2 uA
+     - 75.0 MHz, 164.9 uA
+     - 150.0 MHz, 81.7 uA
+   * - predicted rate sigma/mean
+     - 0.068
+     - 0.037
+     - 0.042
+   * - shortfall at the tt target
+     - none (exit 0)
+     - saturation_m4 -0.32 V, idd -15 uA (exit 1)
+     - saturation_m3 -0.08 V, saturation_m4 -0.09 V (exit 1)
+   * - least headroom overlap
+     - -0.50 V at ss_cold, 1.5 V
+     - -0.27 V at ss_hot, 1.5 V
+     - -0.32 V at ss_cold, 1.0 V
+   * - least gm R
+     - 7.7 at ff_cold, 1.5 V
+     - 30.9 at ss_cold, 1.5 V
+     - 24.4 at ss_cold, 1.0 V
+   * - shortfalls in shortfall.txt
+     - 15
+     - 19
+     - 27
+   * - time of ``rodnic size``
+     - 0.65 s
+     - 0.8 s
+     - 0.79 s
+
+The kit table sweep takes 41.5 s for sky130 and 4.5 s for sg13g2 with two ngspice runs at once.
+
+On sky130 every check holds at tt and 1.8 V, the two saturation rules by less than 1 mV. The
+windows close at ss_cold, at ss_hot and at 1.5 V at every corner, and the M3 rule fails at ss_cold and
+ff_cold, the M4 rule at ss_hot and ff_hot, as in the headroom table of the signed-off cell. The
+low-threshold variant fails the M4 rule at every corner, because the n Z diode is taller than the
+low-threshold M2 (design review, row 41). On sg13g2 the p devices are taller than the n devices by more
+than the sky130 ratios allow, and no Z diode of up to four units keeps the saturation rules at tt. The
+sg13g2 cell needs its own ratios, which belong to the sg13g2 cell.
+
+Comparison with the signed-off sky130 cell
+-------------------------------------------
+
+``rodnic/rodnic check --sizing layout/sky130/sizing.tcl --iin 15e-6`` applies the equations to the cell
+of the sizing document. The table compares them with that document, with the headroom bench on the
+netlist typed from the same dict, and with the signed-off extracted cell (clean-clone run at 0a52249).
+The comparisons are the tests of ``rodnic/tests/compare.test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - rodnic
+     - other source
+     - difference
+   * - C at the low corner, 12 um square
+     - 258.3 fF
+     - 258.7 fF (cap bench, ff_cold)
+     - -0.2 %
+   * - R_eff at tt
+     - 39.2 kOhm (segment 9.8 kOhm at 9.1 um)
+     - 40 kOhm in the sizing document
+     - the document rounds the segment to 10 kOhm
+   * - Y window at tt, 1.8 V
+     - 0.821 to 0.913 V
+     - 0.816 to 0.920 V (headroom bench)
+     - within 8 mV
+   * - X window at tt, 1.8 V
+     - 0.749 to 1.014 V
+     - 0.743 to 1.014 V (headroom bench)
+     - within 6 mV
+   * - M3 and M4 rules at tt, 1.8 V
+     - +0.007 and +0.000 V
+     - +0.001 and +0.002 V (headroom bench)
+     - within 6 mV
+   * - rest current of M1 (bench) against ib
+     - 15 uA in M1, 11.2 uA in M3
+     - 12.46 uA in M1 (headroom bench)
+     - rodnic holds M1 at ib
+   * - rate at tt, 15 uA
+     - 62.1 MHz
+     - 70.5 MHz extracted, 87.7 MHz schematic
+     - -12 % and -29 %
+   * - idd at tt, 15 uA
+     - 105.8 uA
+     - 112.8 uA extracted
+     - -6 %
+   * - rate sigma/mean
+     - 0.068
+     - 0.0332 (30 samples, seed 1), 0.0442 and 0.0451 (seeds 2, 3)
+     - about twice the seed-1 figure, a listed miss
+   * - overlap at tt, 1.5 V
+     - -0.201 V
+     - -0.104 V (headroom bench)
+     - rodnic holds ib at 1.5 V, where the bias source leaves saturation and the current falls
+
+rodnic's default sizing differs from the signed-off cell in three places. Its capacitor is 10.9 um
+(``--cap 210e-15``), where the cell took one size above its floor for the tracking of X against the
+latch at Y (nic_osc on sky130, Loop gain at Y); rodnic has no check of that latch margin, and the 11 um
+candidate of the repair rested with 40 fF added. Its resistor segment is 9.3 um for 10 kOhm, against
+9.1 um in the cell. Its bias current is 15.86 uA for 75 MHz, against 15 uA in the cell, which runs at
+70.5 MHz after extraction. The units, ratios, bias mirrors and buffer are the same.
+
+Tests
+-----
+
+``tclsh rodnic/tests/all.tcl`` (in ``make unit``) runs every file of ``rodnic/tests`` in its own tclsh,
+names each failure and each listed miss (``rodnic/tests/misses``), and closes with a line
+``N passed, N failed``. It exits 1 on a failure that is not listed and on a file that stops before its
+summary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - cases
+   * - kits.test
+     - missing, garbled, short, cut-off tables and ones with a bad corner or capacitor entry; interpolation
+       at grid points and between them in Vgs, Vsb and both, at fixed Vds and towards the diode point; no
+       extrapolation in Vgs or Vsb, lengths and temperatures off the grid; the inverse at and between
+       grid points
+   * - table.test
+     - one table point per kit against a direct ngspice operating point (sky130 nfet_01v8 at Vsb 0 and
+       0.6 V, sg13g2 sg13_lv_pmos at ss, -40 C), including gm/cgg; the MIM area coefficient at the low
+       corner against each kit's model file
+   * - size.test
+     - every check just inside its limit and each one just past it; rate and current checked at tt only;
+       start-up supply results; worst and least choice with unequal values in both orders; what stops
+       the sizing; capacitor side and resistor segment on a hand-written table
+   * - cli.test
+     - every refusal (exit 2, one message, nothing written); the smallest capacitor unit, the supply
+       range and 210 fF just inside; 209 fF, the current target and the variant's M4 rule just past
+       (exit 1, one line, nothing written); ``--best`` writing shortfall.txt; the log order, prediction
+       fields and sizing dict keys against the layout dict
+   * - compare.test
+     - the comparison table above
+   * - runner.test
+     - the runner itself on passing, failing, listed, crashing and empty cases
+
+The idd limit is bracketed at 106 MHz (141.4 uA) and 107 MHz (158.1 uA), because the Z diodes step
+from 2 / 1 to 4 / 2 units between them, where the saturation rules at tt no longer hold with the smaller
+ones, and the current jumps. The case just past each limit by a small margin is in size.test.
