@@ -33,15 +33,16 @@ says so and ``signoff/pending`` holds it.
      - high
      - Both windows and the two saturation inequalities are worked at every corner in the sizing
        document. Rows out of reach got three recorded attempts and stay pending with their best figure.
-     - ``make ss_cold`` and ``make attempts`` (schematic runs recorded in the sizing document). rodnic's
-       refusal tests are not built (``rodnic:sizing``).
+     - ``make ss_cold`` and ``make attempts`` (schematic runs recorded in the sizing document). rodnic
+       checks both windows and their overlap at every corner and at the start-up supply (``size.test``
+       past-headroom and inside, ``compare.test`` headroom-bench against the headroom bench at tt).
    * - 2
      - Body effect was left out, and a well shared by M2 and M4 and tied to Y forward-biases the source
        junction of M4 when X and Y part during a jump.
      - high
      - M2 and M4 each sit in their own n-well tied to their own source.
-     - LVS with body pins in ``signoff run``. rodnic's table test at two source-to-body voltages is not
-       built (``rodnic:sizing``).
+     - LVS with body pins in ``signoff run``. rodnic's tables against ngspice at Vsb 0 and 0.6 V
+       (``table.test`` point-sky_vsb0, point-sky_vsb6, body-effect); M1 is taken at Vsb = vdd / 2.
    * - 3
      - On a fast ramp a good cell reaches full swing before the supply settles and reads a negative
        count, and windows sized from the tt rate void good runs at slow corners.
@@ -68,7 +69,8 @@ says so and ``signoff/pending`` holds it.
      - high
      - C is sized at the low capacitance corner with 5 % margin (11 um by 11 um, 217.5 fF there).
      - ``timing_cap`` row at ff_cold and ff_hot in ``signoff run``; cap bench test against a hand
-       calculation. rodnic's test at cap low is not built (``rodnic:sizing``).
+       calculation. rodnic sizes C at the low corner (``cli.test`` past-cap and inside-cap at 209 and
+       210 fF, ``table.test`` cap-sky130 and cap-sg13g2, ``compare.test`` cap-bench).
    * - 7
      - A cell whose rate is set by R and C alone is flat over the input decade.
      - medium
@@ -79,21 +81,26 @@ says so and ``signoff/pending`` holds it.
      - Minimum Z-mirror units give about 8 % rate sigma/mean.
      - low
      - Target set at 3 %, with the Z mirrors to be sized from the mismatch slopes by rodnic.
-     - ``rate_sigma`` row (30 samples). rodnic's predicted sigma is not built (``rodnic:sizing``).
+     - ``rate_sigma`` row (30 samples). rodnic predicts the sigma from the kit's mismatch slopes
+       (``compare.test`` sigma-monte-carlo, a listed miss: 0.068 against 0.0332), and does not size the
+       Z mirrors for 3 % yet (``rodnic:sigma_prediction``).
    * - 9
      - When the bias stack gives way at low supply, the shortfall lands on M3, which latches in triode.
      - high
      - Vgs(M1) must stay above Vsg(p diode) + Vdsat and Vsg(M2) above Vgs(n diode) + Vdsat. Both margins
        are tabled at every corner in the sizing document.
-     - ``startup`` and ``startup_low_vdd`` rows, and ``make ss_cold``. rodnic's tests of both
-       inequalities are not built (``rodnic:sizing``).
+     - ``startup`` and ``startup_low_vdd`` rows, and ``make ss_cold``. rodnic checks both inequalities at
+       every corner and at the start-up supply and chooses the Z diodes from them at tt (``size.test``
+       past-saturation_m3 and past-saturation_m4, ``cli.test`` past-lvt, ``compare.test`` headroom-bench).
    * - 10
      - A refusing rodnic stops ``make`` when every sizing fails a corner, and the rival has no top cell
        that the locked area row can read.
      - high
      - Exit 1 only at the tt target, ``--best`` with shortfall.txt, and the rival's top cell also named
        nic_osc.
-     - Not built (``rodnic:sizing``, ``nic_osc_lvt_sky130:cell``).
+     - ``cli.test`` past-cap, past-idd and past-lvt (exit 1, nothing written), best-cap, best-lvt and
+       best-corner; ``size.test`` stops cases; ``make sizing`` writes the shortfall.txt files that
+       ``signoff/pending`` cites. The rival's top cell is nic_osc in build/sky130_lvt.
    * - 11
      - Windows counted in floor cycles void runs that meet their rows at slow corners and at iin/3.
      - high
@@ -107,9 +114,11 @@ says so and ``signoff/pending`` holds it.
    * - 13
      - gm falls with temperature in weak inversion, so the cell may stop at iin/3 at ss_hot.
      - medium
-     - gm R is checked at every corner and sized at the hot corners.
-     - ``rate_span`` row at ss_hot (iin_sweep runs iin/3 there). The project test of osc at iin/3 at
-       ss_hot is not built (``rodnic:ss_hot_low_input``).
+     - gm R is checked at every corner and at the start-up supply, at the bottom of the decade.
+     - ``rate_span`` row at ss_hot (iin_sweep runs iin/3 there). rodnic checks gm R at ib / 3 at every
+       corner (``size.test`` past-gm_r, ``compare.test`` gm-r and least-gm-r). Its least gm R is 7.7 at
+       ff_cold and 1.5 V, not at a hot corner, because the rest current of M3 and M4 falls at -40 C. The
+       project test of osc at iin/3 at ss_hot is not built (``rodnic:ss_hot_low_input``).
    * - 14
      - A cell that rests after the ramp and then jumps to full swing showed no earlier cycle at X, so
        it read 0 or 1 however long it rested.

@@ -127,9 +127,11 @@ and the body on the group's well or on vss.
 Sizing
 ------
 
-The sizes follow from the equations below, worked with the kit's models in ngspice. The rate itself
-is not predicted here. rodnic's prediction is a later part of the project, so the rate and current
-figures are the simulated ones of the results section.
+The sizes follow from the equations below, worked with the kit's models in ngspice. The rate and
+current figures are the simulated ones of the results section. rodnic applies its own equations to
+this sizing in rodnic (Comparison with the signed-off sky130 cell), where ``rodnic check`` predicts
+62.1 MHz and 105.8 uA at tt against 70.5 MHz and 112.8 uA after extraction, and explains where its
+default sizing differs from this one.
 
 Timing capacitor
    The kit models the MIM capacitance as C = Ca (W + dW)(L + dW), with Ca = 1.78 fF/um^2 and dW = 0.055 um
@@ -230,7 +232,7 @@ Rate
    The cell is bias-limited. The rate follows iin (rate_span in the results) while R changes it
    little: on the first sizing, whose X swung 0.24 V at tt, R four times larger lowered the rate by
    7 %. The benches size their first window from rate_pred = 70 MHz, close to the tt figure of
-   the extracted layout, until rodnic predicts the rate.
+   the extracted layout, until the cell is regenerated from rodnic and its prediction is read.
 
 Saturation inequalities
    M3 stays saturated while Vgs(M1) >= Vsg(p diode) + Vdsat(M3), and M4 while Vsg(M2) >= Vgs(n diode)

@@ -245,6 +245,13 @@ is set by the bias current. Otherwise R and C set it. The plan's RC estimate 1/(
 because in the signed-off cell Y clips at its window edges and R does not time the swing: the estimate
 gives 24 MHz for a cell that runs at 70.5 MHz.
 
+Every check holds ib at its nominal value. Where the headroom overlap is negative the bias source or
+sink leaves saturation in the circuit and the current falls until the stack fits, so the rest point,
+gm R and rate that rodnic logs there are those of a cell that cannot exist. At ss_cold and 15 uA the
+headroom bench gives k G R_eff = 1.9 for the signed-off cell (nic_osc on sky130, Negative resistance),
+with M3 in triode, while rodnic logs 12.9 at a third of that current with its bias current held. The
+headroom shortfall is the figure that counts at such a point.
+
 gm_r is smallest at the cold corners in rodnic's figures, not at the hot ones. In weak inversion gm/Id
 does fall with temperature, but the rest current of M3 and M4 falls faster at -40 C, where the Z
 diodes leave M3 and M4 less drain voltage.

@@ -10,6 +10,12 @@ doc/nic_osc.rst, and its design review in doc/design_review.rst. A low-threshold
 pfet changed to pfet_01v8_lvt, is built beside it in build/sky130_lvt/ as the rival for the slow
 corners (doc/nic_osc.rst, Low-threshold variant).
 
+rodnic, the Tcl sizing program (`rodnic/rodnic size`), sizes the cell on sky130 and on sg13g2
+(sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, 1.2 V) from kit tables swept with ngspice, checks it at
+every corner and at the start-up supply, and writes its log, prediction, sizing dict and shortfalls.
+It is described in doc/rodnic.rst. The signed-off sky130 cell is still drawn from its own dict in
+layout/sky130/sizing.tcl; regenerating it from rodnic is the next step.
+
 | port | function |
 |---|---|
 | vdd | supply, 1.8 V |
@@ -20,14 +26,16 @@ corners (doc/nic_osc.rst, Low-threshold variant).
 
 ## Building and testing
 
-    make        # netlists (xschem, and typed for the variant), layouts with Magic
-    make test   # unit tests, then `signoff run` on every configuration
+    make        # rodnic sizings, netlists (xschem, and typed for the variant), layouts with Magic
+    make test   # unit and rodnic tests, kit table check, rodnic sizings, then `signoff run` on every configuration
 
 `.ci/run` installs what is missing, prints signoff/pending and calls `make test`. The other targets
 run outside CI and feed the sizing document:
 
 | target | runs |
 |---|---|
+| `make kits` | the kit table sweep, rewriting rodnic/kits/sky130.tcl and sg13g2.tcl |
+| `make sizing` | `rodnic size --best` for sky130, the variant and sg13g2 into build/ |
 | `make headroom`, `make headroom_lvt` | headroom table at every corner and at 1.5 V |
 | `make ss_cold`, `make attempts` | schematic runs at ss_cold, with the attempts typed from the sizing dict |
 | `make margin`, `make margin_lvt` | extracted cell with capacitance added on y, g1 and g2, over the decade and at 1.5 V |
@@ -41,8 +49,8 @@ Built files go to build/.
 
 ## Tools
 
-ngspice, xschem, magic, netgen, klayout, tclsh with tcllib, python3, make and patch, with the sky130A
-kit under $PDK_ROOT. The project's sign-off is the `signoff` command, run on
+ngspice, xschem, magic, netgen, klayout, tclsh (Tcl 8.6 with tcltest and tcllib), python3, make and
+patch, with the sky130A and ihp-sg13g2 kits under $PDK_ROOT. The project's sign-off is the `signoff` command, run on
 signoff/nic_osc_sky130.toml and signoff/nic_osc_lvt_sky130.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on signoff/pending, which lists every row, cell, view and
 fault of the specification that is not built or not met, with its reason and best figure.
@@ -63,7 +71,7 @@ signoff/pending.
 | startup_mc | at most 20 cycles, 30 samples | 1 cycle | tt |
 | startup_low_vdd | at most 20 cycles at 1.5 V | void at six corners; 2 cycles | ff_hot |
 | area | at most 10000 um^2 | 4647.4 um^2 | |
-| model_rate, model_idd | at most 25 % | not measured, rodnic not built | tt |
+| model_rate, model_idd | at most 25 % | not measured, cell not regenerated from rodnic | tt |
 | rate_span (stretch) | at least 3 | void; 4.45 elsewhere | ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh |
 | rate_sigma (stretch) | at most 0.03 | 0.0332 | tt |
 
@@ -73,3 +81,19 @@ with pfet_01v8, which four recorded attempts did not change.
 The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, same date, verdict SIGNOFF OPEN) meets
 rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), and misses rate at ss_hot (47.1 MHz)
 and startup_low_vdd at ss_cold and ss_hot_rlow. Its other figures are in doc/nic_osc.rst.
+
+## rodnic benchmark
+
+Medians of five runs, whole process, on this machine (8 cores), 2026-12-25.
+
+| command | time |
+|---|---|
+| `rodnic/rodnic size --kit sky130` | 0.65 s |
+| `rodnic/rodnic size --kit sg13g2 --best` | 0.79 s |
+| `tclsh rodnic/kits/sweep.tcl sky130 2` (three devices, 45 device decks, 3 mismatch decks, 9 passive decks) | 41.5 s |
+| `tclsh rodnic/kits/sweep.tcl sg13g2 2` (two devices) | 4.5 s |
+
+The predicted figures of the default targets, from `make sizing`: 75.0 MHz and 110.2 uA at tt on sky130
+(15.86 uA input, no shortfall at tt), 75.0 MHz and 164.9 uA for the low-threshold variant (stops at tt
+on the M4 rule and the current target), and 150.0 MHz and 81.7 uA on sg13g2 (stops at tt on both
+saturation rules). Every shortfall is in the build's shortfall.txt and on signoff/pending.
