@@ -15,8 +15,11 @@ extracted netlist and typed schematic, and row 40 from the crossing study. Rows 
 review of the low-threshold variant by a reviewer who had no part in it, worked through hand
 calculations on single device operating points and two runs on its typed netlist at ss, -40 C and
 125 C (an operating point and a DC transfer function at X). Its pole-zero run did not converge and its AC run did not
-start, so rows 43 and 44 rest on hand calculation. Where the covering test is not built yet, the row
-says so and ``signoff/pending`` holds it.
+start, so rows 43 and 44 rest on hand calculation. Rows 47 to 52 come from a review of rodnic's
+sizing plan by a reviewer who had no part in it, worked from rodnic's logs with hand calculations and
+three single-device ngspice decks (Z mirror output conductance, M3 at small Vds at ff and -40 C, the
+first buffer inverter at the z2 levels), without a run of the whole cell. Where the covering test is
+not built yet, the row says so and ``signoff/pending`` holds it.
 
 .. list-table::
    :header-rows: 1
@@ -379,3 +382,55 @@ says so and ``signoff/pending`` holds it.
        own Vds.
      - rate in ``signoff run`` at ss_hot; ``make headroom_lvt``, source column. Listed on
        ``signoff/pending``.
+   * - 47
+     - rodnic. At ff_cold and 1.5 V the log gave M3 a Vds of 1.5 mV against a Vdsat of 37 mV and still a
+       rest current of 4.5 uA, and at ss_cold a negative Vds, because the table was held at its first
+       Vds point (0.05 V). An ngspice run of M3 gives 0.24 uA at 1.5 mV. gm R still passed there.
+     - medium
+     - Below the first fixed Vds the current now falls linearly to zero, and gm R is not credited
+       where M3 or M4 is in triode at the rest point of ib / 3 (ss_cold on the default sky130 sizing).
+     - ``kits.test`` current-triode and current-past; ``compare.test`` least-gm-r.
+   * - 48
+     - rodnic. gm R left out the output conductance of the Z outputs (47 uS at Y at tt, 21 kOhm against
+       R_eff of 40 kOhm) and their extra current from drain-induced barrier lowering (1.48 times for p,
+       1.30 for n). The review's hand value is about 9.5 at tt against the 19.7 logged, and the regime
+       turns RC-limited at the bottom of the decade.
+     - medium
+     - gm R and the regime now use R_load = R_eff in parallel with the output conductance and k_eff from
+       the output-to-diode current ratio, both from the fixed-Vds tables (gm R 9.8 at tt). The default
+       sky130 sizing is then logged RC-limited at ib / 3 at tt, against the plan's bias-limited regime
+       over the decade; no sizing change is made here.
+     - ``compare.test`` r-load and gm-r; open on ``signoff/pending`` (``rodnic:regime``).
+   * - 49
+     - rodnic. The saturation rules leave out the Vds of the bias source and sink, and refuse sg13g2 at
+       tt by 84 mV and 87 mV, where with Y at its window edge M3 and M4 would keep 46 mV and 36 mV.
+     - medium
+     - None in rodnic. The rules are the specification's and are kept strict. The sg13g2 cell is to be
+       sized with its own ratios.
+     - ``cli.test`` views-sg13g2 (sized with ``--best``); listed on ``signoff/pending``
+       (``rodnic:sg13g2_shortfalls``).
+   * - 50
+     - rodnic. Corner rate estimates below the rate row (42.1 MHz at ff_hot) are not listed, the estimate
+       rises at ss_hot as the window closes, and fT was held against 10 times that estimate, 0 GHz at
+       ss_cold.
+     - low
+     - fT is now held against 10 times the larger of the estimate and the row's limit. The corner
+       rates stay estimates in the log and are not checked, because the model holds at tt only
+       (rodnic, Prediction).
+     - ``compare.test`` ft-floor.
+   * - 51
+     - rodnic. At ``--vdd 1.5`` the start-up supply equals the nominal one and every tt check was listed
+       twice, and the rate is solved from a closed window (overlap -0.12 V).
+     - low
+     - The start-up supply is evaluated once when it equals the corner's own. The closed window stops
+       plain sizing at tt; with ``--best`` the prediction is written beside the headroom shortfall.
+     - ``cli.test`` startup-nominal and inside-vdd-bottom.
+   * - 52
+     - rodnic. The first buffer inverter conducts at the z2 levels, 15 to 18 uA at ff, 125 C and 1.98 V,
+       where rodnic counts only its switching current of under 1 uA, and its threshold (0.87 V at tt)
+       sits below the middle of the z2 swing, which skews the duty cycle.
+     - low
+     - None yet. The idd row has room at every corner (201.4 uA worst); the crowbar current is left out
+       of the tt prediction, where it is about 1.3 uA.
+     - idd row in ``signoff run``; the osc bench's duty figure.
+

@@ -131,10 +131,12 @@ committed ones.
 Each device is swept at tt, ss and ff and at -40, 27 and 125 C as a diode-connected unit of W = 5 um,
 body on the ground node and source at Vsb, with Vgs swept in one DC run. The table holds, per point, the
 current density j (A/um), gm/Id (1/V), the gate capacitance cgg per unit width (F/um) and the model's
-Vdsat, and the current density at fixed Vds of 0.05, 0.1, 0.2, 0.4 and 0.8 V, which the rest point of
-M3 and M4 needs because their drains sit one Z diode from the rail. Between grid points j is
-interpolated log-linearly and the other quantities linearly in Vgs, Vsb and Vds. L and temperature are
-taken on the grid only, and nothing is extrapolated.
+Vdsat, and the current density at fixed Vds of 0.05, 0.1, 0.2, 0.4 and 0.8 V (and 1.2 V on sky130),
+which the rest point of M3 and M4 and the output conductance of the Z mirrors need. Between grid points
+j is interpolated log-linearly and the other quantities linearly in Vgs, Vsb and Vds, with the diode
+point (Vds = Vgs) taken as one more Vds sample. Below the first fixed Vds the current falls linearly to
+zero at Vds = 0, as in triode. L and temperature are taken on the grid only, and nothing is
+extrapolated past the last Vgs, Vsb or Vds.
 
 The mismatch slopes come from one Monte Carlo deck per device with the kit's mismatch models (sky130
 section ``tt_mm``, sg13g2 ``mos_tt_mismatch``, seed 1): 40 units of 5/0.5 um at 100 nA/um give Avt from
@@ -220,14 +222,17 @@ barrier lowering that the sizing document describes.
      - Vgs(M1) - Vsg(p Z diode) - Vdsat(M3) and Vsg(M2) - Vgs(n Z diode) - Vdsat(M4), at least 0 V
      - every corner and the start-up supply
    * - gm_r
-     - k R_eff (gm3 + gm4) at the rest current of ib / 3, at least 2
+     - k_eff R_load (gm3 + gm4) at the rest current of ib / 3, at least 2. R_load is R_eff in parallel
+       with the output conductance of the Z outputs into Y at Vds = vdd / 2, and k_eff is k times their
+       mean output-to-diode current ratio there. Where M3 or M4 is in triode at that rest point, gm R is
+       not credited (taken as 0)
      - every corner and the start-up supply
    * - slew
      - the flip time max(c_g1, c_g2) (vdd / 2) / ib, at most a quarter period at the rate row's limit
      - every corner
    * - ft_pair_n, ft_pair_p, ft_zmirror_p, ft_zmirror_n
-     - gm / (2 pi cgg) of M3, M4 and the Z diodes at their rest density, at least 10 times the predicted
-       rate
+     - gm / (2 pi cgg) of M3, M4 and the Z diodes at their rest density, at least 10 times the larger of
+       the predicted rate and the rate row's limit
      - every corner
    * - rate, idd
      - predicted rate at least the target, predicted current at most 150 uA
@@ -239,9 +244,14 @@ barrier lowering that the sizing document describes.
      - predicted sigma/mean at most 0.03 (stretch row, listed but never stops the sizing)
      - tt
 
-The regime is logged for every corner. The cell is bias-limited when k R_eff ib / 3 is larger than
-the span of X at ib / 3, because Y then leaves its window before X crosses its span, and the slope of X
-is set by the bias current. Otherwise R and C set it. The plan's RC estimate 1/(3.1 R C) is not used,
+The regime is logged for every corner. The cell is bias-limited when k_eff R_load ib / 3 is larger
+than the span of X at ib / 3, because Y then leaves its window before X crosses its span, and the slope
+of X is set by the bias current. Otherwise R and C set it. With the Z outputs loading Y (R_load
+14.3 kOhm against R_eff 40 kOhm at tt) the default sky130 sizing is RC-limited at the bottom of the
+decade at tt and 1.8 V, where Y moves 0.28 V against a 0.39 V span of X. The schematic of the
+signed-off cell runs at 45.7 MHz at 5 uA, more than twice the bias-limited estimate, which fits a rate
+set by R and C there. The plan asks for the bias-limited regime over the whole decade, so this is an
+open finding (design review, row 48). The plan's RC estimate 1/(3.1 R C) is not used,
 because in the signed-off cell Y clips at its window edges and R does not time the swing: the estimate
 gives 24 MHz for a cell that runs at 70.5 MHz.
 
@@ -254,7 +264,8 @@ headroom shortfall is the figure that counts at such a point.
 
 gm_r is smallest at the cold corners in rodnic's figures, not at the hot ones. In weak inversion gm/Id
 does fall with temperature, but the rest current of M3 and M4 falls faster at -40 C, where the Z
-diodes leave M3 and M4 less drain voltage.
+diodes leave M3 and M4 less drain voltage. At ss_cold M3 is in triode at the rest point and gm R is
+not credited.
 
 Prediction
 ----------
@@ -327,13 +338,17 @@ Results for the default targets
      - -0.27 V at ss_hot, 1.5 V
      - -0.32 V at ss_cold, 1.0 V
    * - least gm R
-     - 7.7 at ff_cold, 1.5 V
-     - 30.9 at ss_cold, 1.5 V
-     - 24.4 at ss_cold, 1.0 V
+     - not credited at ss_cold (M3 in triode); 5.2 at ff_cold, 1.5 V elsewhere
+     - 11.9 at ff_hot, 1.5 V
+     - not credited at tt and ss_hot at 1.0 V and at ss_cold; 12.9 at ss_hot, 1.08 V elsewhere
+   * - gm R at tt, nominal supply
+     - 9.8
+     - 18.2
+     - 14.1
    * - shortfalls in shortfall.txt
-     - 15
-     - 19
-     - 27
+     - 18 and the stretch rate sigma
+     - 18 and the stretch rate sigma
+     - 30 and the stretch rate sigma
    * - time of ``rodnic size``
      - 0.65 s
      - 0.8 s
@@ -342,8 +357,9 @@ Results for the default targets
 The kit table sweep takes 41.5 s for sky130 and 4.5 s for sg13g2 with two ngspice runs at once.
 
 On sky130 every check holds at tt and 1.8 V, the two saturation rules by less than 1 mV. The
-windows close at ss_cold, at ss_hot and at 1.5 V at every corner, and the M3 rule fails at ss_cold and
-ff_cold, the M4 rule at ss_hot and ff_hot, as in the headroom table of the signed-off cell. The
+windows close at ss_cold, at ss_hot and at 1.5 V at every corner, the M3 rule fails at ff_cold and the
+M4 rule at ss_hot and ff_hot, as in the headroom table of the signed-off cell. At ss_cold M3 is in
+triode at the rest point, gm R is not credited and the fT of every group falls below 0.5 GHz. The
 low-threshold variant fails the M4 rule at every corner, because the n Z diode is taller than the
 low-threshold M2 (design review, row 41). On sg13g2 the p devices are taller than the n devices by more
 than the sky130 ratios allow, and no Z diode of up to four units keeps the saturation rules at tt. The

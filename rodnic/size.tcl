@@ -289,6 +289,25 @@ proc size::loop_sum {kit sizing process temp vdd log_current} {
         + [kits::vgs_at $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / $w4}] $vsd4 1]}]
 }
 
+# current gain of the Z outputs over their diodes and their output conductance, with Y at vdd / 2
+proc size::z_outputs {kit sizing process temp vdd window} {
+    set w [dict get $sizing unit_w]
+    set vds [expr {$vdd / 2.0}]
+    set result {}
+    set g_out 0.0
+    foreach {device l diode out} [list [dict get $sizing p] [dict get $sizing l_p] pz [dict get $sizing zp_out] \
+            [dict get $sizing n] [dict get $sizing l_n] nz [dict get $sizing zn_out]] {
+        set point [dict get $window $diode]
+        set vgs [dict get $point vgs]
+        set j [kits::current $kit $device $process $temp $l 0 $vgs $vds]
+        set above [kits::current $kit $device $process $temp $l 0 $vgs [expr {$vds + 0.05}]]
+        set below [kits::current $kit $device $process $temp $l 0 $vgs [expr {$vds - 0.05}]]
+        lappend result [expr {$j / [dict get $point j]}]
+        set g_out [expr {$g_out + ($above - $below) / 0.1 * $out * $w}]
+    }
+    return [list {*}$result $g_out]
+}
+
 # figures of one corner and supply at the rest point
 proc size::corner {kit sizing name vdd full {logged 0}} {
     variable ft_ratio
@@ -322,22 +341,32 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
         eq m4_rule $m4_rule V "vsg_m2 - vgs_nz - Vdsat(M4)"
     }
 
-    # gm R and regime at the bottom of the input decade
+    # gm R and regime at the bottom of the input decade, with the Z outputs at Vds = vdd / 2 loading Y
     set low [expr {$ib / $decade}]
     set bottom [window $kit $sizing $process $temp $vdd $low]
     set i_low [dict get $bottom i_rest]
     set g [expr {([dict get $bottom m3 gm_id] + [dict get $bottom m4 gm_id]) * $i_low}]
     set r [r_eff $kit $sizing [dict get $corner rc] $temp]
-    set gm_r [expr {$k * $r * $g}]
-    set excursion [expr {$k * $r * $low}]
+    lassign [z_outputs $kit $sizing $process $temp $vdd $bottom] gain_p gain_n g_out
+    set k_eff [expr {$k * ($gain_p + $gain_n) / 2.0}]
+    set r_load [expr {1.0 / (1.0 / $r + $g_out)}]
+    set triode [expr {[dict get $bottom vds3] < [dict get $bottom m3 vdsat] || [dict get $bottom vsd4] < [dict get $bottom m4 vdsat]}]
+    set gm_r [expr {$triode ? 0.0 : $k_eff * $r_load * $g}]
+    set excursion [expr {$k_eff * $r_load * $low}]
     set regime [expr {$excursion >= [dict get $bottom span] ? "bias-limited" : "RC-limited"}]
     dict set result gm_r $gm_r
     dict set result regime $regime
     if {$logged} {
         eq g_low [expr {$g * 1e6}] uS "(gm/Id3 + gm/Id4) i_rest at ib / 3" ib_low_ua [expr {$low * 1e6}] i_rest_ua [expr {$i_low * 1e6}]
         eq r_eff [expr {$r * 1e-3}] kOhm "R_seg (n_string + n_div / 2)"
-        eq gm_r $gm_r "" "k r_eff g_low, at least $gm_r_margin"
-        eq excursion_y $excursion V "k r_eff ib / 3, against x_span = [format %.3g [dict get $bottom span]] V at ib / 3"
+        eq g_z_out [expr {$g_out * 1e6}] uS "gds of the p and n Z outputs into Y at Vds = vdd / 2"
+        eq r_load [expr {$r_load * 1e-3}] kOhm "r_eff in parallel with 1 / g_z_out"
+        eq k_eff $k_eff "" "k times the mean output-to-diode current ratio at Vds = vdd / 2" gain_p $gain_p gain_n $gain_n
+        if {$triode} {
+            note "M3 or M4 is in triode at the rest point of ib / 3, so gm R is not credited"
+        }
+        eq gm_r $gm_r "" "k_eff r_load g_low, at least $gm_r_margin"
+        eq excursion_y $excursion V "k_eff r_load ib / 3, against x_span = [format %.3g [dict get $bottom span]] V at ib / 3"
         note "regime at the bottom of the decade: $regime"
     }
     if {!$full} {
@@ -360,9 +389,10 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
     }
     foreach {group data} [list pair_n $m3 pair_p $m4 zmirror_p $pz zmirror_n $nz] {
         set ft [expr {[dict get $data gm_id] * [dict get $data j] / (2 * acos(-1) * [dict get $data cgg])}]
-        dict set result ft_$group [expr {$ft - $ft_ratio * $f}]
+        set floor [expr {$ft_ratio * max($f, $limit)}]
+        dict set result ft_$group [expr {$ft - $floor}]
         if {$logged} {
-            eq ft_$group [expr {$ft * 1e-9}] GHz "gm/Id j / (2 pi cgg), against ft_ratio rate = [format %.3g [expr {$ft_ratio * $f * 1e-9}]] GHz" ft_ratio $ft_ratio
+            eq ft_$group [expr {$ft * 1e-9}] GHz "gm/Id j / (2 pi cgg), against ft_ratio max(rate, row limit) = [format %.3g [expr {$floor * 1e-9}]] GHz" ft_ratio $ft_ratio
         }
     }
     return $result
@@ -631,6 +661,9 @@ proc size::evaluate {kit sizing} {
     foreach name [dict keys [dict get $kit corners]] {
         set corner [dict get $kit corners $name]
         foreach {supply full} [list [dict get $corner vdd] 1 $startup 0] {
+            if {!$full && $supply == [dict get $corner vdd]} {
+                continue
+            }
             if {[catch {corner $kit $sizing $name $supply $full 1} result]} {
                 error "at $name, [format %.3g $supply] V: $result"
             }

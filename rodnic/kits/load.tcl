@@ -276,7 +276,8 @@ proc kits::resistance {kit corner temp l} {
     }
 }
 
-# current density (A/um) at Vgs and Vds: log-linear over the fixed-Vds tables and the diode point at Vds = Vgs
+# current density (A/um) at Vgs and Vds: log-linear over the fixed-Vds tables and the diode point at
+# Vds = Vgs, linear to zero below the first fixed Vds
 proc kits::current {kit device process temp l vsb vgs vds} {
     lassign [grid_index $kit $device $vgs] index fraction
     set points [list $vgs]
@@ -297,8 +298,14 @@ proc kits::current {kit device process temp l vsb vgs vds} {
             }
         }
     }
-    set clamped [expr {max([lindex $points 0], min([lindex $points end], $vds))}]
-    lassign [bracket $points $clamped] at part
+    if {$vds < [lindex $points 0]} {
+        # triode towards Vds = 0, where the current is zero
+        return [expr {max(1e-30, [lindex $values 0] * $vds / [lindex $points 0])}]
+    }
+    if {$vds > [lindex $points end] + 1e-9} {
+        error "$device Vds $vds is outside the table (up to [lindex $points end])"
+    }
+    lassign [bracket $points $vds] at part
     return [blend $values $at $part j]
 }
 

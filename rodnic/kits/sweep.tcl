@@ -19,7 +19,7 @@ set kits {
             ff_hot {process ff temp 125 vdd 1.98 rc low}
         }
         vgs {0.05 1.2 0.05}
-        vds {0.05 0.1 0.2 0.4 0.8}
+        vds {0.05 0.1 0.2 0.4 0.8 1.2}
         width 5
         devices {
             nfet_01v8 {polarity n lengths {0.15 0.25 0.5 1} vsb {0 0.3 0.6 0.9 1.2}}

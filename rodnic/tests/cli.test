@@ -118,6 +118,16 @@ test best-corner {corner shortfalls of a sizing that meets tt are written withou
     list $status [regexp -line {^headroom\s+ss_cold\s+1.62\s+-} $text] [regexp -line {^(?!rate_sigma)\S+\s+tt\s+1.8\s} $text]
 } -result {0 1 0}
 
+test startup-nominal {with the nominal supply at the start-up supply each tt check is listed once} -body {
+    run once size --vdd 1.5 --best --out OUT
+    set lines [lrange [split [string trim [file_text [file join $folder once shortfall.txt]]] \n] 1 end]
+    set keys {}
+    foreach line $lines {
+        lappend keys [lrange $line 0 2]
+    }
+    expr {[llength $keys] == [llength [lsort -unique $keys]]}
+} -result 1
+
 # the views
 test views {the log, prediction and sizing dict of the default sizing} -body {
     run views size --out OUT

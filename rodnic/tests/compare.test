@@ -92,10 +92,16 @@ test r-eff {R_eff is the 2-segment string plus the 4 || 4 divider, 4 x (971.6 x 
     within [dict get [section tt 1.8] r_eff] [expr {4 * (971.6 * 9.1 + 958.6) * 1e-3}] 0.01
 } -result 1
 
-test gm-r {gm R at tt is k r_eff g_low with k = 3} -body {
+test r-load {R at Y is R_eff in parallel with the Z output conductance} -body {
     set values [section tt 1.8]
-    within [dict get $values gm_r] [expr {3 * [dict get $values r_eff] * 1e3 * [dict get $values g_low] * 1e-6}] 0.05
+    within [dict get $values r_load] [expr {1.0 / (1.0 / [dict get $values r_eff] + [dict get $values g_z_out] * 1e-3)}] 0.01
 } -result 1
+
+test gm-r {gm R at tt is k_eff r_load g_low, with k_eff between k = 3 and 1.5 k} -body {
+    set values [section tt 1.8]
+    list [within [dict get $values gm_r] [expr {[dict get $values k_eff] * [dict get $values r_load] * 1e3 * [dict get $values g_low] * 1e-6}] 0.05] \
+        [expr {[dict get $values k_eff] >= 3 && [dict get $values k_eff] <= 4.5}]
+} -result {1 1}
 
 test slew {the flip time is max(c_g1, c_g2) x 0.9 V / 15 uA} -body {
     set values [section tt 1.8]
@@ -110,9 +116,17 @@ test rate-formula {the rate is 1 / (2 ((C + C_x) x_span / ib + t_flip)) of the l
     within [dict get $values rate] [expr {1e-6 / $period}] 0.1
 } -result 1
 
-test least-gm-r {the least gm R is named with its corner, at the bottom of the decade} -body {
-    regexp -line {^\s+gm_r\s+(\S+)\s+(\S+)\s+\+} [file_text [file join $out nic_osc.log]] -> corner supply
-    list $corner $supply
-} -result {ff_cold 1.5}
+test least-gm-r {the least gm R is at ss_cold, where M3 is in triode at ib / 3 and gm R is not credited} -body {
+    set text [file_text [file join $out nic_osc.log]]
+    regexp -line {^\s+gm_r\s+(\S+)\s+(\S+)\s+(\S+)$} [lindex [split [lindex [regexp -inline {least margin.*?\n\n} $text] 0] \n] 4] -> corner supply margin
+    list $corner $supply $margin [dict get [section ss_cold 1.62] gm_r] [regexp {corner ss_cold at 1.62 V[^\n]*\n[^\n]*\n(.*\n)*?\s+M3 or M4 is in triode} $text]
+} -result {ss_cold 1.62 -2 0 1}
+
+test ft-floor {fT is held against 10 times the rate row where the rate estimate is below it (ff_hot, 34 MHz)} -body {
+    set text [lindex [regexp -inline {corner ff_hot at 1.98 V.*?corner ff_hot at 1.5 V} [file_text [file join $out nic_osc.log]]] 0]
+    regexp -line {ft_pair_n .*= ([0-9.]+) GHz} $text -> floor
+    regexp -line {^\s*\d+\s+rate\s+=\s+(\S+)} $text -> rate
+    list [expr {$rate < 50}] $floor
+} -result {1 0.5}
 
 cleanupTests

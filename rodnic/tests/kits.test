@@ -135,9 +135,17 @@ test current-diode {between the last fixed Vds and Vds = Vgs the diode point is 
     near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.2] [expr {sqrt(8e-9 * 1e-8)}]
 } -result 1
 
-test current-saturated {Vds above Vgs returns the diode current} -body {
-    near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.35] 1e-8
+test current-past {Vds past both the fixed points and the diode point is not extrapolated} -body {
+    kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.35
+} -returnCodes error -match glob -result {*Vds 0.35 is outside the table*}
+
+test current-diode-top {Vds at Vgs, above the fixed points, returns the diode current} -body {
+    near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.3] 1e-8
 } -result 1
+
+test current-triode {below the first fixed Vds the current falls linearly to zero} -body {
+    list [near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.025] 2.5e-9] [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 -0.1]
+} -result {1 1e-30}
 
 test capacitance {C = Ca W L + Cp 2 (W + L) + C0} -body {
     near [kits::capacitance $tiny low 10 12] [expr {(1.8 * 120 + 0.1 * 44) * 1e-15}]
