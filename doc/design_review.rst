@@ -84,9 +84,10 @@ not built yet, the row says so and ``signoff/pending`` holds it.
      - Minimum Z-mirror units give about 8 % rate sigma/mean.
      - low
      - Target set at 3 %, with the Z mirrors to be sized from the mismatch slopes by rodnic.
-     - ``rate_sigma`` row (30 samples). rodnic predicts the sigma from the kit's mismatch slopes
-       (``compare.test`` sigma-monte-carlo, a listed miss: 0.068 against 0.0332), and does not size the
-       Z mirrors for 3 % yet (``rodnic:sigma_prediction``).
+     - ``rate_sigma`` row (30 samples). rodnic predicts the sigma from the kit's mismatch slopes through
+       its rate model, where the bias mirrors carry the largest term (``compare.test`` sigma-monte-carlo,
+       a listed miss at 0.060 against 0.0332, and sigma-monte-carlo-lvt, 0.057 against 0.0514). It does
+       not size the Z mirrors for 3 % (``rodnic:sigma_prediction``).
    * - 9
      - When the bias stack gives way at low supply, the shortfall lands on M3, which latches in triode.
      - high

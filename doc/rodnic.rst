@@ -283,8 +283,7 @@ buffer's switching current:
 
    idd = 3 ib + vdd / (8 R_seg) + (2 + k) ib / 2 + C_buffer vdd rate
 
-The rate sigma/mean is half the combined current error of the two Z mirrors, each
-sqrt((gm/Id Avt)^2 + Abeta^2) sqrt(1 / (2 A_diode) + 1 / (2 A_out)) at the rest current. The form of the rate model (the X window as the span, the bias current as the drive, the flip term)
+The form of the rate model (the X window as the span, the bias current as the drive, the flip term)
 was chosen after reading one transient run each of the signed-off schematic at 5, 15 and 50 uA at tt
 and at 15 uA at ff_hot, ff_cold and ss_hot. Its wiring and junction constants are estimates, and no
 constant was fitted to those runs. The same runs show where it fails: the drive current into X is
@@ -292,6 +291,20 @@ about twice ib at 5 uA, about ib at 15 uA and half of it at 50 uA at tt, and thr
 so the model follows the rate over the decade and over the corners poorly even where it holds at tt.
 rodnic therefore checks the predicted rate and current at tt alone and logs the corner rates as
 estimates. The accuracy study over the target grid is not built (``rodnic:accuracy_study``).
+
+The rate sigma/mean is taken through the same model at tt. rodnic shifts the threshold of M1, M2, M3,
+M4 and each Z diode by 1 mV in turn, and the bias current by 1 %, and combines the slopes with the
+single-device threshold sigma Avt / sqrt(2 W L) (the current factor term Abeta / sqrt(2 W L) referred
+to the gate through gm/Id). The bias current error is the mean of the source and sink errors, where
+the sink copies mb0 once and the source copies it through mb2 and the p mirror mb3 to mb4, so its
+variance is 1.5 (gm/Id_n sigma_n)^2 + 0.5 (gm/Id_p sigma_p)^2. The mismatch between a Z diode and its
+outputs changes k only, which this rate does not depend on. The plan's rule of half the combined
+Z-mirror error gave 0.068 for the signed-off cell and took no account of the bias mirrors, which carry
+the largest term. For that cell the bias current term is 0.053 of the 0.060 total, because the model's
+rate rises as ib^1.32 at tt, where the schematic's rate rises as ib^0.6 from 5 to 15 uA and ib^0.8 from
+15 to 50 uA. The rule was replaced after its comparison with the Monte Carlo figure was seen, so that
+comparison is not independent of the change. The comparison of the variant, 0.057 against 0.0514, was
+made after the change as well.
 
 Results for the default targets
 -------------------------------
@@ -326,9 +339,9 @@ Results for the default targets
      - 75.0 MHz, 164.9 uA
      - 150.0 MHz, 81.7 uA
    * - predicted rate sigma/mean
-     - 0.068
-     - 0.037
-     - 0.042
+     - 0.059
+     - 0.046
+     - 0.078
    * - shortfall at the tt target
      - none (exit 0)
      - saturation_m4 -0.32 V, idd -15 uA (exit 1)
@@ -348,13 +361,13 @@ Results for the default targets
    * - shortfalls in shortfall.txt
      - 18 and the stretch rate sigma
      - 18 and the stretch rate sigma
-     - 30 and the stretch rate sigma
+     - 29 and the stretch rate sigma
    * - time of ``rodnic size``
-     - 0.65 s
-     - 0.8 s
-     - 0.79 s
+     - 0.66 s
+     - 1.12 s
+     - 0.58 s
 
-The kit table sweep takes 41.5 s for sky130 and 4.5 s for sg13g2 with two ngspice runs at once.
+The kit table sweep takes 46.2 s for sky130 and 5.5 s for sg13g2 with two ngspice runs at once.
 
 On sky130 every check holds at tt and 1.8 V, the two saturation rules by less than 1 mV. The
 windows close at ss_cold, at ss_hot and at 1.5 V at every corner, the M3 rule fails at ff_cold and the
@@ -413,9 +426,9 @@ The comparisons are the tests of ``rodnic/tests/compare.test``.
      - 112.8 uA extracted
      - -6 %
    * - rate sigma/mean
-     - 0.068
-     - 0.0332 (30 samples, seed 1), 0.0442 and 0.0451 (seeds 2, 3)
-     - about twice the seed-1 figure, a listed miss
+     - 0.060 (0.057 for the variant's dict)
+     - 0.0332 (30 samples, seed 1), 0.0442 and 0.0451 (seeds 2, 3); variant 0.0514 (seed 1)
+     - 1.8 times the seed-1 figure, a listed miss; 1.11 times for the variant
    * - overlap at tt, 1.5 V
      - -0.201 V
      - -0.104 V (headroom bench)

@@ -30,6 +30,15 @@ namespace eval size {
     }
 }
 
+# threshold offsets (V) of single devices, set while the mismatch sensitivities are taken
+proc size::shift {name} {
+    variable offsets
+    if {[info exists offsets] && [dict exists $offsets $name]} {
+        return [dict get $offsets $name]
+    }
+    return 0.0
+}
+
 proc size::reset {} {
     variable log {}
     variable count 0
@@ -127,6 +136,9 @@ proc size::window {kit sizing process temp vdd ib} {
     set nz [point $kit $n $process $temp $l_n 0 [expr {$i_rest / ([dict get $sizing zn_units] * $w)}]]
     set source [point $kit $p $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_p}]]
     set sink [point $kit $n $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_n}]]
+    foreach name {m1 m2 m3 m4 pz nz} {
+        dict set $name vgs [expr {[dict get [set $name] vgs] + [shift $name]}]
+    }
     set y_low [expr {[dict get $m2 vgs] + [dict get $sink vdsat]}]
     set y_high [expr {$vdd - [dict get $m1 vgs] - [dict get $source vdsat]}]
     set x_low [expr {[dict get $nz vgs] + [dict get $m4 vdsat]}]
@@ -234,8 +246,8 @@ proc size::rest {kit sizing process temp vdd ib} {
     set l_n [dict get $sizing l_n]
     set l_p [dict get $sizing l_p]
     set y [expr {$vdd / 2.0}]
-    set loop [expr {[kits::vgs $kit $n $process $temp $l_n $y [expr {$ib / ([dict get $sizing m1_units] * $w)}]]
-        + [kits::vgs $kit $p $process $temp $l_p 0 [expr {$ib / ([dict get $sizing m2_units] * $w)}]]}]
+    set loop [expr {[kits::vgs $kit $n $process $temp $l_n $y [expr {$ib / ([dict get $sizing m1_units] * $w)}]] + [shift m1]
+        + [kits::vgs $kit $p $process $temp $l_p 0 [expr {$ib / ([dict get $sizing m2_units] * $w)}]] + [shift m2]}]
     set low [expr {log($ib * 1e-3)}]
     set high [expr {log($ib * 2 * [dict get $sizing pair_ratio])}]
     set g_low [expr {[loop_sum $kit $sizing $process $temp $vdd $low] - $loop}]
@@ -273,8 +285,8 @@ proc size::rest {kit sizing process temp vdd ib} {
 proc size::drains {kit sizing process temp vdd current} {
     set w [dict get $sizing unit_w]
     set y [expr {$vdd / 2.0}]
-    set vds3 [expr {$vdd - [kits::vgs $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / ([dict get $sizing zp_units] * $w)}] 1] - $y}]
-    set vsd4 [expr {$y - [kits::vgs $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] 0 [expr {$current / ([dict get $sizing zn_units] * $w)}] 1]}]
+    set vds3 [expr {$vdd - [kits::vgs $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / ([dict get $sizing zp_units] * $w)}] 1] - [shift pz] - $y}]
+    set vsd4 [expr {$y - [kits::vgs $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] 0 [expr {$current / ([dict get $sizing zn_units] * $w)}] 1] - [shift nz]}]
     return [list $vds3 $vsd4]
 }
 
@@ -285,8 +297,8 @@ proc size::loop_sum {kit sizing process temp vdd log_current} {
     lassign [drains $kit $sizing $process $temp $vdd $current] vds3 vsd4
     set w3 [expr {[dict get $sizing m3_units] * $w}]
     set w4 [expr {[dict get $sizing m4_units] * $w}]
-    return [expr {[kits::vgs_at $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] [expr {$vdd / 2.0}] [expr {$current / $w3}] $vds3 1]
-        + [kits::vgs_at $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / $w4}] $vsd4 1]}]
+    return [expr {[kits::vgs_at $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] [expr {$vdd / 2.0}] [expr {$current / $w3}] $vds3 1] + [shift m3]
+        + [kits::vgs_at $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / $w4}] $vsd4 1] + [shift m4]}]
 }
 
 # current gain of the Z outputs over their diodes and their output conductance, with Y at vdd / 2
@@ -398,34 +410,64 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
     return $result
 }
 
-# rate sigma/mean: half the combined current error of the two Z mirrors
+# rate sigma/mean at tt: the rate model's sensitivity to the threshold of each pair and Z diode device
+# and to the bias current, times their mismatch from the kit's slopes
 proc size::sigma {kit sizing {logged 0}} {
+    variable offsets
     set corner [dict get $kit corners tt]
-    set ib [lindex [rest $kit $sizing tt 27 [dict get $corner vdd] [dict get $sizing ib]] 0]
+    set vdd [dict get $corner vdd]
+    set ib [dict get $sizing ib]
     set w [dict get $sizing unit_w]
+    set base [rate $kit $sizing $corner $vdd [window $kit $sizing tt 27 $vdd $ib]]
+    set i_rest [lindex [rest $kit $sizing tt 27 $vdd $ib] 0]
     set total 0.0
-    foreach {side device l diode out} [list p [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing zp_units] [dict get $sizing zp_out] \
-            n [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing zn_units] [dict get $sizing zn_out]] {
-        set data [point $kit $device tt 27 $l 0 [expr {$ib / ($diode * $w)}]]
-        if {$logged && $side eq "p"} {
-            eq i_rest [expr {$ib * 1e6}] uA "rest current of the Z diodes at tt"
-        }
-        set mismatch [dict get $kit devices $device mismatch]
-        set areas [expr {sqrt(0.5 / ($diode * $w * $l) + 0.5 / ($out * $w * $l))}]
-        set vt [expr {[dict get $mismatch avt_mv_um] * 1e-3 * $areas * [dict get $data gm_id]}]
-        set beta [expr {[dict get $mismatch abeta_pct_um] * 1e-2 * $areas}]
-        set error [expr {sqrt($vt ** 2 + $beta ** 2)}]
-        set total [expr {$total + $error ** 2}]
+    foreach {name device l units current} [list \
+            m1 [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing m1_units] $ib \
+            m2 [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing m2_units] $ib \
+            m3 [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing m3_units] $i_rest \
+            m4 [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing m4_units] $i_rest \
+            pz [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing zp_units] $i_rest \
+            nz [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing zn_units] $i_rest] {
+        set offsets [list $name 1e-3]
+        set shifted [rate $kit $sizing $corner $vdd [window $kit $sizing tt 27 $vdd $ib]]
+        set offsets {}
+        set slope [expr {log($shifted / $base) / 1e-3}]
+        set vt [threshold_sigma $kit $device tt $l [expr {$units * $w}] [expr {$current / ($units * $w)}]]
+        set total [expr {$total + ($slope * $vt) ** 2}]
         if {$logged} {
-            eq sigma_z$side $error "" "sqrt((gm/Id Avt)^2 + Abeta^2) sqrt(1/(2 A_diode) + 1/(2 A_out))" \
-                gm_id [dict get $data gm_id] avt_mv_um [dict get $mismatch avt_mv_um] abeta_pct_um [dict get $mismatch abeta_pct_um]
+            eq sens_$name $slope 1/V "d ln(rate) / dVt of $name at tt" sigma_vt_mv [expr {$vt * 1e3}]
         }
     }
-    set result [expr {0.5 * sqrt($total)}]
+
+    # bias current: the sink copies mb0 once, the source through mb2 and the p mirror mb3 to mb4
+    set shifted [rate $kit $sizing $corner $vdd [window $kit $sizing tt 27 $vdd [expr {$ib * 1.01}]]]
+    set slope_ib [expr {log($shifted / $base) / log(1.01)}]
+    set bias_l [dict get $sizing bias_l]
+    set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
+    set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
+    set g_n [dict get [point $kit [dict get $sizing n] tt 27 $bias_l 0 [expr {$ib / $wb_n}]] gm_id]
+    set g_p [dict get [point $kit [dict get $sizing p] tt 27 $bias_l 0 [expr {$ib / $wb_p}]] gm_id]
+    set vt_n [threshold_sigma $kit [dict get $sizing n] tt $bias_l $wb_n [expr {$ib / $wb_n}]]
+    set vt_p [threshold_sigma $kit [dict get $sizing p] tt $bias_l $wb_p [expr {$ib / $wb_p}]]
+    set bias [expr {sqrt(1.5 * ($g_n * $vt_n) ** 2 + 0.5 * ($g_p * $vt_p) ** 2)}]
+    set total [expr {$total + ($slope_ib * $bias) ** 2}]
+    set result [expr {sqrt($total)}]
     if {$logged} {
-        eq rate_sigma $result "" "sqrt(sigma_zp^2 + sigma_zn^2) / 2"
+        eq sens_ib $slope_ib "" "d ln(rate) / d ln(ib) at tt"
+        eq sigma_ib $bias "" "sqrt(1.5 (gm/Id_n sigma_n)^2 + 0.5 (gm/Id_p sigma_p)^2), the mean of source and sink errors"
+        eq rate_sigma $result "" "sqrt(sum (sens_i sigma_vt_i)^2 + (sens_ib sigma_ib)^2)"
     }
     return $result
+}
+
+# threshold sigma (V) of one device of area w l, with the current factor term referred to the gate
+proc size::threshold_sigma {kit device process l w j} {
+    set mismatch [dict get $kit devices $device mismatch]
+    set gm_id [dict get [point $kit $device $process 27 $l 0 $j] gm_id]
+    set area [expr {$w * $l}]
+    set vt [expr {[dict get $mismatch avt_mv_um] * 1e-3 / sqrt(2 * $area)}]
+    set beta [expr {[dict get $mismatch abeta_pct_um] * 1e-2 / sqrt(2 * $area) / $gm_id}]
+    return [expr {sqrt($vt ** 2 + $beta ** 2)}]
 }
 
 # least margin of a list of {row corner vdd margin unit} entries

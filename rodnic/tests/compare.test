@@ -81,6 +81,13 @@ test sigma-monte-carlo {the predicted rate sigma within a factor 1.5 of 0.0332 o
     within [expr {log([prediction rate_sigma] / 0.0332)}] 0.0 [expr {log(1.5)}]
 } -result 1
 
+test sigma-monte-carlo-lvt {the variant's predicted rate sigma within a factor 1.5 of its 0.0514 over 30 samples with seed 1} -body {
+    set lvt [file join $folder check_lvt]
+    exec tclsh rodnic/rodnic check --sizing layout/sky130_lvt/sizing.tcl --iin 15e-6 --out $lvt
+    regexp -line {^rate_sigma = (\S+)$} [file_text [file join $lvt nic_osc.pred]] -> sigma
+    within [expr {log($sigma / 0.0514)}] 0.0 [expr {log(1.5)}]
+} -result 1
+
 # timing capacitor against the cap bench at ff_cold, same run
 test cap-bench {C at the low corner within 1 % of the cap bench's 258.7 fF} -body {
     regexp -line {^\s*\d+\s+c_low\s+=\s+(\S+)} [file_text [file join $out nic_osc.log]] -> c_low

@@ -88,10 +88,11 @@ Medians of five runs, whole process, on this machine (8 cores), 2026-12-25.
 
 | command | time |
 |---|---|
-| `rodnic/rodnic size --kit sky130` | 0.65 s |
-| `rodnic/rodnic size --kit sg13g2 --best` | 0.79 s |
-| `tclsh rodnic/kits/sweep.tcl sky130 2` (three devices, 45 device decks, 3 mismatch decks, 9 passive decks) | 41.5 s |
-| `tclsh rodnic/kits/sweep.tcl sg13g2 2` (two devices) | 4.5 s |
+| `rodnic/rodnic size --kit sky130` | 0.66 s |
+| `rodnic/rodnic size --kit sky130 --pfet lvt --best` | 1.12 s |
+| `rodnic/rodnic size --kit sg13g2 --best` | 0.58 s |
+| `tclsh rodnic/kits/sweep.tcl sky130 2` (three devices, 45 device decks, 3 mismatch decks, 9 passive decks) | 46.2 s |
+| `tclsh rodnic/kits/sweep.tcl sg13g2 2` (two devices) | 5.5 s |
 
 The predicted figures of the default targets, from `make sizing`: 75.0 MHz and 110.2 uA at tt on sky130
 (15.86 uA input, no shortfall at tt), 75.0 MHz and 164.9 uA for the low-threshold variant (stops at tt
