@@ -457,8 +457,8 @@ summary.
    * - kits.test
      - missing, garbled, short, cut-off tables and ones with a bad corner or capacitor entry; interpolation
        at grid points and between them in Vgs, Vsb and both, at fixed Vds and towards the diode point; no
-       extrapolation in Vgs or Vsb, lengths and temperatures off the grid; the inverse at and between
-       grid points
+       extrapolation in Vgs, Vsb or Vds, lengths and temperatures off the grid; the linear fall below the
+       first fixed Vds; the inverse at and between grid points
    * - table.test
      - one table point per kit against a direct ngspice operating point (sky130 nfet_01v8 at Vsb 0 and
        0.6 V, sg13g2 sg13_lv_pmos at ss, -40 C), including gm/cgg; the MIM area coefficient at the low
@@ -470,8 +470,8 @@ summary.
    * - cli.test
      - every refusal (exit 2, one message, nothing written); the smallest capacitor unit, the supply
        range and 210 fF just inside; 209 fF, the current target and the variant's M4 rule just past
-       (exit 1, one line, nothing written); ``--best`` writing shortfall.txt; the log order, prediction
-       fields and sizing dict keys against the layout dict
+       (exit 1, one line, nothing written); ``--best`` writing shortfall.txt; the start-up supply equal
+       to the nominal one; the log order, prediction fields and sizing dict keys against the layout dict
    * - compare.test
      - the comparison table above
    * - runner.test
