@@ -4,7 +4,7 @@ namespace eval size {
     variable log {}
     variable count 0
 
-    # topology of the cell, from the sizing of the first sky130 cell
+    # topology, from the sizing of the first sky130 cell
     variable pair_ratio 2
     variable z_gain 3
     variable unit_w 5
@@ -18,6 +18,8 @@ namespace eval size {
     variable r_unit 10e3
     variable r_string 2
     variable r_divider 4
+
+    # grids, margins and estimates
     variable cap_step 0.1
     variable cap_margin 1.05
     variable gm_r_margin 2.0
@@ -590,9 +592,7 @@ proc size::run {options} {
     variable devices
     reset
     dict with options {}
-    set kit [kits::load $kit_name]
-
-    set kit [scaled $kit $vdd]
+    set kit [scaled [kits::load $kit_name] $vdd]
     set n [dict get $devices $kit_name n]
     set p [dict get $devices $kit_name $pfet]
     set l_n [lindex [dict get $kit devices $n lengths] 0]
