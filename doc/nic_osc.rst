@@ -938,6 +938,7 @@ the budget of 10 s for osc and 15 s for startup:
 
 The longest run is a void start-up, 6.0 s at ss_hot and 1.5 V. The whole sign-off run took 1 min 6 s
 on this machine with 8 cores. ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores, took
-11 min 39 s at commit 89c1b22 with both configurations, with the spec stage at 350 s and 325 s, against
-60 minutes for CI. An earlier clone at commit bf89919 took 7 min 16 s, and one at 07e1737 with the
+11 min 21 s at commit a61988f with both configurations, the rodnic tests, the kit table check and the
+three rodnic sizings, with the spec stage at 331 s and 248 s, against 60 minutes for CI. A clone at
+89c1b22, before rodnic, took 11 min 39 s. An earlier clone at commit bf89919 took 7 min 16 s, and one at 07e1737 with the
 pfet_01v8 cell alone 4 min 2 s.

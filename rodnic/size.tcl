@@ -105,6 +105,11 @@ proc size::r_eff {kit sizing rc temp} {
     return [expr {$segment * ([dict get $sizing r_string] + [dict get $sizing r_divider] / 2.0)}]
 }
 
+# pair device names, unit width and lengths
+proc size::pair_devices {sizing} {
+    return [list [dict get $sizing n] [dict get $sizing p] [dict get $sizing unit_w] [dict get $sizing l_n] [dict get $sizing l_p]]
+}
+
 # device and wiring capacitance on X, as added to the timing capacitor
 proc size::cx_parasitic {sizing window} {
     variable wire_ff_um
@@ -117,11 +122,7 @@ proc size::cx_parasitic {sizing window} {
 proc size::window {kit sizing process temp vdd ib} {
     variable wire_ff_um
     variable drain_ff_um
-    set n [dict get $sizing n]
-    set p [dict get $sizing p]
-    set w [dict get $sizing unit_w]
-    set l_n [dict get $sizing l_n]
-    set l_p [dict get $sizing l_p]
+    lassign [pair_devices $sizing] n p w l_n l_p
     set y [expr {$vdd / 2.0}]
     set w1 [expr {[dict get $sizing m1_units] * $w}]
     set w2 [expr {[dict get $sizing m2_units] * $w}]
@@ -242,11 +243,7 @@ proc size::bias_at {kit sizing corner vdd} {
 
 # rest current of M3 and M4 from the translinear loop, with the drain voltages that the Z diodes leave them
 proc size::rest {kit sizing process temp vdd ib} {
-    set n [dict get $sizing n]
-    set p [dict get $sizing p]
-    set w [dict get $sizing unit_w]
-    set l_n [dict get $sizing l_n]
-    set l_p [dict get $sizing l_p]
+    lassign [pair_devices $sizing] n p w l_n l_p
     set y [expr {$vdd / 2.0}]
     set loop [expr {[kits::vgs $kit $n $process $temp $l_n $y [expr {$ib / ([dict get $sizing m1_units] * $w)}]] + [shift m1]
         + [kits::vgs $kit $p $process $temp $l_p 0 [expr {$ib / ([dict get $sizing m2_units] * $w)}]] + [shift m2]}]
