@@ -205,7 +205,7 @@ ref, and M1 and M2 at ib. M1's body is on vss, so its Vsb is vdd / 2; M2, M4 and
 their bodies on their sources. The rest current of M3 and M4 solves the translinear loop
 Vgs(M1) + Vsg(M2) = Vgs(M3) + Vsg(M4) with the drain voltages that the Z diodes leave them,
 Vds(M3) = vdd - Vsg(p Z diode) - vdd / 2 and Vsd(M4) = vdd / 2 - Vgs(n Z diode). At the sky130 tt rest
-point this gives 11 uA in M3 against 2 ib = 30 uA for equal drain voltages, the loss to drain-induced
+point this gives 11.6 uA in M3 against 2 ib = 30 uA for equal drain voltages, the loss to drain-induced
 barrier lowering that the sizing document describes.
 
 .. list-table::
@@ -402,19 +402,23 @@ The comparisons are the tests of ``rodnic/tests/compare.test``.
      - 40 kOhm in the sizing document
      - the document rounds the segment to 10 kOhm
    * - Y window at tt, 1.8 V
-     - 0.821 to 0.913 V
+     - 0.824 to 0.910 V
      - 0.816 to 0.920 V (headroom bench)
-     - within 8 mV
+     - within 10 mV
    * - X window at tt, 1.8 V
-     - 0.749 to 1.014 V
+     - 0.752 to 1.012 V
      - 0.743 to 1.014 V (headroom bench)
-     - within 6 mV
+     - within 9 mV
+   * - overlap at tt, 1.8 V
+     - 0.086 V
+     - 0.104 V (headroom bench)
+     - -18 mV
    * - M3 and M4 rules at tt, 1.8 V
-     - +0.007 and +0.000 V
+     - +0.006 and +0.001 V
      - +0.001 and +0.002 V (headroom bench)
-     - within 6 mV
+     - within 5 mV
    * - rest current of M1 (bench) against ib
-     - 15 uA in M1, 11.2 uA in M3
+     - 15 uA in M1, 11.6 uA in M3
      - 12.46 uA in M1 (headroom bench)
      - rodnic holds M1 at ib
    * - rate at tt, 15 uA
