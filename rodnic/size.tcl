@@ -68,9 +68,7 @@ proc size::note {text} {
     lappend log "      $text"
 }
 
-proc size::point {kit device process temp l vsb j} {
-    return [kits::point $kit $device $process $temp $l $vsb $j]
-}
+interp alias {} size::point {} kits::point
 
 # timing capacitor: smallest square on the step grid that holds the asked capacitance at the low corner
 proc size::capacitor {kit cap} {
@@ -417,8 +415,9 @@ proc size::sigma {kit sizing {logged 0}} {
     set vdd [dict get $corner vdd]
     set ib [dict get $sizing ib]
     set w [dict get $sizing unit_w]
-    set base [rate $kit $sizing $corner $vdd [window $kit $sizing tt 27 $vdd $ib]]
-    set i_rest [lindex [rest $kit $sizing tt 27 $vdd $ib] 0]
+    set window [window $kit $sizing tt 27 $vdd $ib]
+    set base [rate $kit $sizing $corner $vdd $window]
+    set i_rest [dict get $window i_rest]
     set total 0.0
     foreach {name device l units current} [list \
             m1 [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing m1_units] $ib \
@@ -483,10 +482,10 @@ proc size::worst {entries} {
     return $least
 }
 
-# shortfalls of the figures at every corner and supply
-proc size::shortfalls {kit sizing figures} {
+# the entries of a margin list that fall short
+proc size::shortfalls {margins} {
     set entries {}
-    foreach entry [margins $kit $sizing $figures] {
+    foreach entry $margins {
         if {[lindex $entry 3] < 0} {
             lappend entries $entry
         }
@@ -714,8 +713,9 @@ proc size::evaluate {kit sizing} {
     dict set sizing idd [dict get $tt_figures idd]
     dict set sizing rate_sigma [sigma $kit $sizing 1]
     dict set sizing figures $figures
-    dict set sizing shortfalls [shortfalls $kit $sizing $figures]
-    dict set sizing least [least [margins $kit $sizing $figures]]
+    set margins [margins $kit $sizing $figures]
+    dict set sizing shortfalls [shortfalls $margins]
+    dict set sizing least [least $margins]
     return $sizing
 }
 

@@ -280,23 +280,18 @@ proc kits::resistance {kit corner temp l} {
 # Vds = Vgs, linear to zero below the first fixed Vds
 proc kits::current {kit device process temp l vsb vgs vds} {
     lassign [grid_index $kit $device $vgs] index fraction
-    set points [list $vgs]
-    set values [list [blend [column $kit $device $process $temp $l $vsb j] $index $fraction j]]
+    set samples [list [list $vgs [blend [column $kit $device $process $temp $l $vsb j] $index $fraction j]]]
     foreach fixed [dict get $kit devices $device vds] {
         if {abs($fixed - $vgs) > 1e-6} {
-            set value [blend [column $kit $device $process $temp $l $vsb j $fixed] $index $fraction j]
-            if {$fixed < [lindex $points 0]} {
-                set points [linsert $points 0 $fixed]
-                set values [linsert $values 0 $value]
-            } else {
-                set position [llength $points]
-                while {$position > 0 && [lindex $points $position-1] > $fixed} {
-                    incr position -1
-                }
-                set points [linsert $points $position $fixed]
-                set values [linsert $values $position $value]
-            }
+            lappend samples [list $fixed [blend [column $kit $device $process $temp $l $vsb j $fixed] $index $fraction j]]
         }
+    }
+    set points {}
+    set values {}
+    foreach sample [lsort -real -index 0 $samples] {
+        lassign $sample point value
+        lappend points $point
+        lappend values $value
     }
     if {$vds < [lindex $points 0]} {
         # triode towards Vds = 0, where the current is zero

@@ -367,9 +367,11 @@ foreach device [dict keys [dict get $setting devices]] {
                         set gm [expr {abs([lindex $row $base_column+1])}]
                         set cg [expr {abs([lindex $row $base_column+2])}]
                         set vd [expr {abs([lindex $row $base_column+3])}]
-                        foreach vds $vds_list column [lsearch -all [lrepeat [llength $vds_list] x] x] {
-                            set current [expr {max(1e-30, abs([lindex $row [expr {$base_column + 4 + $column}]]))}]
+                        set column [expr {$base_column + 4}]
+                        foreach vds $vds_list {
+                            set current [expr {max(1e-30, abs([lindex $row $column]))}]
                             dict lappend fixed $vds [fmt [expr {$current / $w}]]
+                            incr column
                         }
                         if {$id <= 0} {
                             fail "$base.dat: no current at $l $vsb"

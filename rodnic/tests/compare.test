@@ -125,7 +125,8 @@ test rate-formula {the rate is 1 / (2 ((C + C_x) x_span / ib + t_flip)) of the l
 
 test least-gm-r {the least gm R is at ss_cold, where M3 is in triode at ib / 3 and gm R is not credited} -body {
     set text [file_text [file join $out nic_osc.log]]
-    regexp -line {^\s+gm_r\s+(\S+)\s+(\S+)\s+(\S+)$} [lindex [split [lindex [regexp -inline {least margin.*?\n\n} $text] 0] \n] 4] -> corner supply margin
+    regexp {least margin[^\n]*\n(.*?)\n\n} $text -> least
+    regexp -line {^\s+gm_r\s+(\S+)\s+(\S+)\s+(\S+)$} $least -> corner supply margin
     list $corner $supply $margin [dict get [section ss_cold 1.62] gm_r] [regexp {corner ss_cold at 1.62 V[^\n]*\n[^\n]*\n(.*\n)*?\s+M3 or M4 is in triode} $text]
 } -result {ss_cold 1.62 -2 0 1}
 

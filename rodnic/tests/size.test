@@ -11,6 +11,10 @@ proc inside {{name tt} {vdd 1.8}} {
         rate 75.0001e6 idd 149.999e-6 slew 1e-12 ft_pair_n 1.0 ft_pair_p 1.0 ft_zmirror_p 1.0 ft_zmirror_n 1.0]
 }
 
+proc short {kit sizing figures} {
+    return [size::shortfalls [size::margins $kit $sizing $figures]]
+}
+
 proc rows {entries} {
     set result {}
     foreach entry $entries {
@@ -20,7 +24,7 @@ proc rows {entries} {
 }
 
 test inside {every check just inside its limit gives no shortfall} -body {
-    size::shortfalls $kit $sizing [list [inside]]
+    short $kit $sizing [list [inside]]
 } -result {}
 
 # each check just past its limit
@@ -38,25 +42,25 @@ foreach {row key value} {
     ft_zmirror_n ft_zmirror_n -1.0
 } {
     test past-$row "$row just past its limit is the one shortfall" -body {
-        rows [size::shortfalls $kit $sizing [list [dict replace [inside] $key $value]]]
+        rows [short $kit $sizing [list [dict replace [inside] $key $value]]]
     } -result [list [list $row tt]]
 }
 
 test past-timing-cap {C at the low corner just under 1.05 x 200 fF is a shortfall} -body {
-    rows [size::shortfalls $kit [dict replace $sizing c_low 209.999e-15] [list [inside]]]
+    rows [short $kit [dict replace $sizing c_low 209.999e-15] [list [inside]]]
 } -result {{timing_cap low}}
 
 test past-rate-sigma {a predicted rate sigma just over 3 % is a shortfall} -body {
-    rows [size::shortfalls $kit [dict replace $sizing rate_sigma 0.0301] [list [inside]]]
+    rows [short $kit [dict replace $sizing rate_sigma 0.0301] [list [inside]]]
 } -result {{rate_sigma tt}}
 
 test rate-tt-only {the rate and current targets are checked at tt alone} -body {
-    rows [size::shortfalls $kit $sizing [list [dict replace [inside ss_hot 1.62] rate 1e6 idd 290e-6]]]
+    rows [short $kit $sizing [list [dict replace [inside ss_hot 1.62] rate 1e6 idd 290e-6]]]
 } -result {}
 
 test startup-supply {a start-up supply result carries the headroom checks only} -body {
     set startup [dict create corner tt vdd 1.5 overlap -0.1 m3_rule 0.01 m4_rule 0.01 gm_r 3]
-    rows [size::shortfalls $kit $sizing [list [inside] $startup]]
+    rows [short $kit $sizing [list [inside] $startup]]
 } -result {{headroom tt}}
 
 # worst-corner choice
