@@ -10,7 +10,7 @@ CONFIGS := signoff/nic_osc_sky130.toml signoff/nic_osc_lvt_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing
+.PHONY: all views netlist layout startup_tt low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing
 
 all: sizing netlist layout netlist_lvt layout_lvt
 
@@ -29,37 +29,55 @@ kits_check:
 	done
 	@echo "kit tables match their sweep"
 
-# rodnic sizing of each cell with the default targets, written even where a corner falls short
-RODNIC_SOURCES := rodnic/rodnic rodnic/size.tcl rodnic/kits/load.tcl
+# rodnic sizings with the default targets, written even where a corner falls short
+RODNIC_SOURCES := rodnic/rodnic rodnic/size.tcl rodnic/views.tcl rodnic/kits/load.tcl
+DEFAULTS := $(BUILD)/rodnic
 
-sizing: $(SKY)/nic_osc.pred $(LVT)/nic_osc.pred $(BUILD)/sg13g2/nic_osc.pred
+sizing: $(DEFAULTS)/sky130/nic_osc.pred $(DEFAULTS)/sky130_lvt/nic_osc.pred $(DEFAULTS)/sg13g2/nic_osc.pred
 
-$(SKY)/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
-	rodnic/rodnic size --kit sky130 --best --out $(SKY)
+$(DEFAULTS)/sky130/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
+	rodnic/rodnic size --kit sky130 --best --out $(dir $@)
 
-$(LVT)/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
-	rodnic/rodnic size --kit sky130 --pfet lvt --best --out $(LVT)
+$(DEFAULTS)/sky130_lvt/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
+	rodnic/rodnic size --kit sky130 --pfet lvt --best --out $(dir $@)
 
-$(BUILD)/sg13g2/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sg13g2.tcl
-	rodnic/rodnic size --kit sg13g2 --best --out $(BUILD)/sg13g2
+$(DEFAULTS)/sg13g2/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sg13g2.tcl
+	rodnic/rodnic size --kit sg13g2 --best --out $(dir $@)
 
-netlist: $(SKY)/nic_osc.spice
+# the sky130 cell: the rate and the low-corner capacitance that keep the bias at 15 uA and C at 12 um
+SKY_TARGETS := --rate 62e6 --cap 258e-15
 
-$(SKY)/nic_osc.spice: schematic/sky130/nic_osc.sch schematic/sky130/nic_osc.sym
-	mkdir -p $(SKY) $(TOOLHOME)/.xschem
+$(SKY)/sizing.tcl $(SKY)/nic_osc.pred $(SKY)/operating.spice &: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
+	rodnic/rodnic size --kit sky130 $(SKY_TARGETS) --out $(SKY)
+
+$(SKY)/nic_osc.sch $(SKY)/nic_osc.sym: $(SKY)/sizing.tcl rodnic/views.tcl
+	rodnic/rodnic views --sizing $(SKY)/sizing.tcl --out $(SKY)
+
+netlist: $(SKY)/nic_osc.spice $(SKY)/nic_osc.sym $(SKY)/operating.spice
+
+$(SKY)/nic_osc.spice: $(SKY)/nic_osc.sch
+	mkdir -p $(TOOLHOME)/.xschem
 	HOME=$(TOOLHOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
-	    -o $(SKY) --netlist_filename nic_osc.spice schematic/sky130/nic_osc.sch
+	    -o $(SKY) --netlist_filename nic_osc.spice $<
 	test -s $@
 
 layout: $(SKY)/nic_osc.gds
 
-$(SKY)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl layout/sky130/sizing.tcl
-	mkdir -p $(SKY)
+$(SKY)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl $(SKY)/sizing.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl < /dev/null
 	test -s $@
 
-# low-threshold variant: netlist typed from its own sizing dict, layout by the same generator
-netlist_lvt: $(LVT)/nic_osc.spice
+# committed views, refreshed from the build
+views: $(SKY)/nic_osc.sch $(SKY)/nic_osc.sym
+	mkdir -p views/sky130
+	cp $(SKY)/nic_osc.sch $(SKY)/nic_osc.sym views/sky130/
+
+# low-threshold variant: netlist typed from its own sizing dict, layout by the same generator, and rodnic's
+# prediction of that dict at the benches' 15 uA
+netlist_lvt: $(LVT)/nic_osc.spice $(LVT)/check/nic_osc.pred
+
+$(LVT)/check/nic_osc.pred: layout/sky130_lvt/sizing.tcl $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
+	rodnic/rodnic check --sizing layout/sky130_lvt/sizing.tcl --iin 15e-6 --out $(LVT)/check
 
 $(LVT)/nic_osc.spice: layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/load.tcl schematic/sky130/attempts/baseline.tcl
 	mkdir -p $(LVT)
@@ -72,7 +90,7 @@ $(LVT)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl layout/sky130_lvt/sizin
 	NIC_SIZING=layout/sky130_lvt/sizing.tcl NIC_BUILD=$(LVT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl < /dev/null
 	test -s $@
 
-test: unit kits_check sizing signoff
+test: unit kits_check sizing signoff startup_tt low_input mirror_fault
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
@@ -81,11 +99,46 @@ unit:
 signoff: netlist layout netlist_lvt layout_lvt
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# osc at a third of the design input current at ss_hot on the extracted cell
+LOW_INPUT := $(BUILD)/low_input
+
+low_input: netlist layout
+	rm -rf $(LOW_INPUT)
+	signoff sim signoff/nic_osc_sky130.toml osc --corner ss_hot --samples 0 \
+	    --at iin_nom=$$(awk '$$1 == "iin_ua" {printf "%.4ge-6", $$3 / 3}' $(SKY)/nic_osc.pred) \
+	    --out $(LOW_INPUT) > $(LOW_INPUT).txt 2>&1 || true
+	python3 benches/figure.py rate_mhz $(LOW_INPUT)/spec/osc/ss_hot_iin_nom_*
+
+# start-up at tt on the extracted cell
+STARTUP_TT := $(BUILD)/startup_tt
+
+startup_tt: netlist layout
+	rm -rf $(STARTUP_TT)
+	signoff sim signoff/nic_osc_sky130.toml startup --corner tt --samples 0 --out $(STARTUP_TT) > $(STARTUP_TT).txt 2>&1 || true
+	python3 benches/figure.py cycles $(STARTUP_TT)/spec/startup/tt --max 20
+
+# the mirror fault on a copy of the sizing: nic_dc at every corner must find no negative slope through zero current
+FAULT := $(BUILD)/mirror_fault
+DC_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ff_hot_low ss_hot_rlow ff_cold_rhigh ff_hot_rhigh
+DC_JOBS ?= 2
+
+mirror_fault: $(SKY)/sizing.tcl $(SKY)/operating.spice tests/faults/mirror_ratio.patch
+	rm -rf $(FAULT)
+	mkdir -p $(FAULT)/copy/$(SKY) $(TOOLHOME)/.xschem
+	cp $(SKY)/sizing.tcl $(FAULT)/copy/$(SKY)/
+	patch -s -p1 -d $(FAULT)/copy < tests/faults/mirror_ratio.patch
+	rodnic/rodnic views --sizing $(FAULT)/copy/$(SKY)/sizing.tcl --out $(FAULT)
+	HOME=$(TOOLHOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
+	    -o $(FAULT) --netlist_filename nic_osc.spice $(FAULT)/nic_osc.sch > $(FAULT)/xschem.txt 2>&1
+	signoff sim benches/dc_sky130.toml nic_dc --schematic --samples 0 -D netlist=$(FAULT)/nic_osc.spice -j $(DC_JOBS) \
+	    --out $(FAULT)/dc > $(FAULT)/dc.txt 2>&1 || true
+	python3 benches/figure.py negative_at_zero $(foreach corner,$(DC_CORNERS),$(FAULT)/dc/spec/nic_dc/$(corner)) --max 0
+
 TYPED := $(BUILD)/attempts/baseline/nic_osc.spice
 
-$(TYPED): layout/sky130/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/load.tcl schematic/sky130/attempts/baseline.tcl
+$(TYPED): $(SKY)/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/load.tcl schematic/sky130/attempts/baseline.tcl
 	mkdir -p $(dir $@)
-	tclsh schematic/sky130/attempts/netlist.tcl layout/sky130/sizing.tcl schematic/sky130/attempts/baseline.tcl > $@
+	tclsh schematic/sky130/attempts/netlist.tcl $(SKY)/sizing.tcl schematic/sky130/attempts/baseline.tcl > $@
 
 headroom: $(TYPED)
 	mkdir -p $(BUILD)/headroom
@@ -102,7 +155,7 @@ ATTEMPTS := baseline isolated reference density tenth lvt
 attempts:
 	@for attempt in $(ATTEMPTS); do \
 	    folder=$(BUILD)/attempts/$$attempt; mkdir -p $$folder; \
-	    tclsh schematic/sky130/attempts/netlist.tcl layout/sky130/sizing.tcl schematic/sky130/attempts/$$attempt.tcl > $$folder/nic_osc.spice || exit 1; \
+	    tclsh schematic/sky130/attempts/netlist.tcl $(SKY)/sizing.tcl schematic/sky130/attempts/$$attempt.tcl > $$folder/nic_osc.spice || exit 1; \
 	    signoff sim signoff/nic_osc_sky130.toml osc --corner ss_cold --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
 	        --out $$folder/osc > $$folder/osc.txt 2>&1; \
 	    signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --samples 0 --at vdd=1.5 -D netlist=$$folder/nic_osc.spice \
@@ -169,8 +222,8 @@ define draw
 	    --out $(dir $@)extract --to $(dir $@)
 endef
 
-$(BUILD)/drawn/%/nic_osc.spice: layout/sky130/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
-	$(call draw,layout/sky130/sizing.tcl,signoff/nic_osc_sky130.toml)
+$(BUILD)/drawn/%/nic_osc.spice: $(SKY)/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
+	$(call draw,$(SKY)/sizing.tcl,signoff/nic_osc_sky130.toml)
 
 $(BUILD)/drawn/%_isolated/nic_osc.spice: $(BUILD)/drawn/%/nic_osc.spice
 	mkdir -p $(dir $@)

@@ -57,9 +57,13 @@ not built yet, the row says so and ``signoff/pending`` holds it.
      - Halving one Z mirror keeps the slope between -R/2 and -R, so the planted mirror fault is not
        caught.
      - high
-     - The fault ratio is to be derived from rodnic's figures so that the rest point leaves the negative
-       region at every corner.
-     - Not built (``rodnic:mirror_fault``).
+     - The fault is derived from rodnic's DC model (``rodnic dc``): the n Z diode at 32 units against 3
+       in its output, above the 24 at which the model first puts the rest point off the negative slope
+       at every corner (rodnic, Mirror fault).
+     - ``make mirror_fault`` in ``make test``: nic_dc on the faulted copy at the nine corners of the
+       configuration fails when any negative slope crosses zero current; the first turn lies 6.0 uA or
+       more above zero. The [[fault]] mirror_ratio on spec:startup stands pending, because the cell does
+       not start at ss_cold without the fault; mirror_ratio_tt (``make startup_tt``) catches it at tt.
    * - 5
      - The locked rows need about 90 runs per configuration, which at 60 s a run does not fit CI.
      - high
@@ -78,8 +82,10 @@ not built yet, the row says so and ``signoff/pending`` holds it.
      - A cell whose rate is set by R and C alone is flat over the input decade.
      - medium
      - The cell runs in the bias-limited regime, so its rate follows iin.
-     - ``rate_span`` row (iin_sweep) at every corner. The accuracy study is not built
-       (``rodnic:accuracy_study``).
+     - ``rate_span`` row (iin_sweep) at every corner on the cell regenerated from rodnic: 6.29 at tt and
+       4.46 or more at the fast corners, void at ss_cold, ss_hot and ss_hot_rlow, where the cell stops at
+       10 iin/3 (``rodnic:rate_span``). rodnic logs the cell RC-limited at ib / 3 at tt
+       (``rodnic:regime``). The accuracy study is not built (``rodnic:accuracy_study``).
    * - 8
      - Minimum Z-mirror units give about 8 % rate sigma/mean.
      - low
@@ -121,8 +127,10 @@ not built yet, the row says so and ``signoff/pending`` holds it.
      - gm R is checked at every corner and at the start-up supply, at the bottom of the decade.
      - ``rate_span`` row at ss_hot (iin_sweep runs iin/3 there). rodnic checks gm R at ib / 3 at every
        corner (``size.test`` past-gm_r, ``compare.test`` gm-r and least-gm-r). Its least gm R is 7.7 at
-       ff_cold and 1.5 V, not at a hot corner, because the rest current of M3 and M4 falls at -40 C. The
-       project test of osc at iin/3 at ss_hot is not built (``rodnic:ss_hot_low_input``).
+       ff_cold and 1.5 V, not at a hot corner, because the rest current of M3 and M4 falls at -40 C.
+       ``make low_input`` in ``make test`` runs osc at a third of the design input current at ss_hot on
+       the extracted cell regenerated from rodnic and fails without a settled rate; it runs at
+       26.5 MHz.
    * - 14
      - A cell that rests after the ramp and then jumps to full swing showed no earlier cycle at X, so
        it read 0 or 1 however long it rested.

@@ -12,9 +12,13 @@ X therefore sees a negative resistance, and with the grounded timing capacitor C
 two turning points of its characteristic. A second output of both Z mirrors drives its own node
 ``z2``, which feeds the two-inverter buffer at ``out``.
 
-The schematic is ``schematic/sky130/nic_osc.sch`` (hand-drawn), netlisted by xschem in ``make netlist``.
-The layout is drawn by ``layout/nic_osc.tcl`` with the sky130 adapter ``layout/sky130.tcl`` from the
-sizing dict ``layout/sky130/sizing.tcl``, which holds every size below.
+The cell is rodnic's sizing, ``rodnic/rodnic size --kit sky130 --rate 62e6 --cap 258e-15`` (rodnic, The
+sky130 cell from rodnic), which writes the sizing dict ``build/sky130/sizing.tcl`` and the schematic
+``build/sky130/nic_osc.sch``. xschem netlists the schematic in ``make netlist``, and ``layout/nic_osc.tcl``
+with the sky130 adapter ``layout/sky130.tcl`` draws the same dict in ``make layout``. The first cell, on
+which the studies of this document ran, was drawn from a hand-typed dict, kept as
+``tests/cases/rodnic/first_cell_sky130.tcl``, and had a hand-drawn schematic. rodnic's sizing differs
+from it in the resistor segment (9.3 um against 9.1 um) and the bias current (14.99 uA against 15 uA).
 
 Ports
 -----
@@ -113,7 +117,7 @@ and the body on the group's well or on vss.
      - vdd, vss
    * - R, reference
      - res_high_po
-     - 0.35 / 9.1
+     - 0.35 / 9.3 (9.1 in the first cell)
      - r 2, rtop 4, rbot 4
      - y to ref, vdd to ref, ref to vss
      - vss
@@ -231,8 +235,10 @@ Loop gain at Y
 Rate
    The cell is bias-limited. The rate follows iin (rate_span in the results) while R changes it
    little: on the first sizing, whose X swung 0.24 V at tt, R four times larger lowered the rate by
-   7 %. The benches size their first window from rate_pred = 70 MHz, close to the tt figure of
-   the extracted layout, until the cell is regenerated from rodnic and its prediction is read.
+   7 %. The benches take the design input current and the rate that sizes their first window from
+   rodnic's operating point (build/sky130/operating.spice, 14.99 uA and 62.01 MHz). The studies of the
+   first cell used 15 uA and 70 MHz, which the low-threshold variant keeps
+   (``benches/sky130/operating_lvt.spice``).
 
 Saturation inequalities
    M3 stays saturated while Vgs(M1) >= Vsg(p diode) + Vdsat(M3), and M4 while Vsg(M2) >= Vgs(n diode)
@@ -781,10 +787,14 @@ Results
         - 4824.4 um^2
         - layout
         - met
-      * - model_rate, model_idd
-        - not measured, no prediction yet
+      * - model_rate
+        - 29.7 % (``rodnic check`` at 15 uA predicts 38.82 MHz, 55.24 MHz extracted)
         - tt
         - pending
+      * - model_idd
+        - 10.0 % (105.8 uA predicted, 117.59 uA extracted)
+        - tt
+        - met
       * - rate_span (stretch)
         - void at ss_cold, ss_hot, ss_hot_rlow and ff_hot_low; 3.40 least of the others
         - ff_hot
@@ -819,10 +829,11 @@ Review
 Sign-off results
 ----------------
 
-The figures below are from ``signoff run signoff/nic_osc_sky130.toml`` on the layout of this repair
-(2026-12-25), on the extracted layout, at the five corners of the specification and the four crossing
-corners. Its verdict was SIGNOFF OPEN: DRC, LVS, extraction and both layout faults pass, and every row
-that misses stands on ``signoff/pending``.
+The figures below are from ``signoff run signoff/nic_osc_sky130.toml`` on the cell regenerated from
+rodnic (this session's run of the working tree before commit), on the extracted layout, at the five
+corners of the specification and the four crossing corners. Its verdict was SIGNOFF OPEN: DRC, LVS,
+extraction, the rebuilt views and the layout faults pass, and every row and fault that misses stands
+on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -834,12 +845,12 @@ that misses stands on ``signoff/pending``.
      - verdict
    * - rate
      - at least 50 MHz
-     - void (no oscillation); 58.5 MHz least of the other corners
+     - void (no oscillation); 58.2 MHz least of the other corners
      - ss_cold; ss_hot
      - pending
    * - idd
      - at most 300 uA
-     - void; 201.4 uA greatest of the other corners
+     - void; 200.7 uA greatest of the other corners
      - ss_cold; ff_hot
      - pending
    * - timing_cap
@@ -864,23 +875,28 @@ that misses stands on ``signoff/pending``.
      - pending
    * - area
      - at most 10000 um^2
-     - 4647.4 um^2
+     - 4662.1 um^2
      - layout
      - met
-   * - model_rate, model_idd
+   * - model_rate
      - at most 25 %
-     - not measured, no prediction yet
+     - 11.6 % (62.01 MHz predicted, 70.17 MHz)
      - tt
-     - pending
+     - met
+   * - model_idd
+     - at most 25 %
+     - 6.1 % (105.3 uA predicted, 112.18 uA)
+     - tt
+     - met
    * - rate_span (stretch)
      - at least 3
-     - void at ss_cold, ss_hot and ss_hot_rlow (the cell stops at 10 iin/3 at the hot ones); 4.45 least
+     - void at ss_cold, ss_hot and ss_hot_rlow (the cell stops at 10 iin/3 at the hot ones); 4.46 least
        of the others
      - ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh
      - pending
    * - rate_sigma (stretch)
      - at most 0.03
-     - 0.0332 (seed 1)
+     - 0.0333 (seed 1)
      - tt, 30 samples
      - pending
    * - startup_mc_hot (project, stretch)
@@ -890,7 +906,7 @@ that misses stands on ``signoff/pending``.
      - met
    * - idd_mc_hot (project, stretch)
      - at most 300 uA, 30 samples
-     - 210.3 uA
+     - 209.6 uA
      - ff_hot
      - met
 
@@ -899,20 +915,23 @@ Rate and current at each corner where the cell runs, and start-up at the corner 
 ===============  ==========  =========  ==========
 corner           rate (MHz)  idd (uA)   start-up
 ===============  ==========  =========  ==========
-tt               70.5        112.8      1
-ss_hot           58.5        102.3      1
-ff_cold          89.7        139.7      1
-ff_hot           90.1        201.4      0
-ff_hot_low       83.9        144.8      1
-ss_hot_rlow      74.8        116.2      1
-ff_cold_rhigh    76.0        129.3      1
-ff_hot_rhigh     76.9        188.7      0
+tt               70.17       112.18     1
+ss_hot           58.16       101.78     1
+ff_cold          89.38       138.83     1
+ff_hot           89.76       200.71     0
+ff_hot_low       83.62       144.16     1
+ss_hot_rlow      74.38       115.50     1
+ff_cold_rhigh    75.78       128.99     1
+ff_hot_rhigh     76.67       188.11     0
 ===============  ==========  =========  ==========
 
-rate_span is 6.27 at tt, 4.58 at ff_cold, 4.56 at ff_hot, 5.80 at ff_hot_low, 4.59 at ff_cold_rhigh
-and 4.45 at ff_hot_rhigh. Against the cell of 64e82fd the rate at ss_hot rose from 57.5 MHz to
-58.5 MHz and the greatest idd fell from 259.8 uA to 201.4 uA. The cell no longer starts at ss_hot and
-1.5 V (design review, row 35), and rate_span at ss_hot stays void.
+rate_span is 6.29 at tt, 4.60 at ff_cold, 4.57 at ff_hot, 5.81 at ff_hot_low, 4.61 at ff_cold_rhigh
+and 4.46 at ff_hot_rhigh. Against the first cell, whose figures were 70.5 MHz and 112.8 uA at tt,
+58.5 MHz at ss_hot and 201.4 uA at ff_hot, every row keeps its verdict. The mirror fault (rodnic, Mirror
+fault) stops the cell at every corner, but spec:startup already fails at ss_cold without it, so its
+[[fault]] entry stands pending and the entry mirror_ratio_tt, which runs start-up at tt
+(``make startup_tt``), catches it. ``make low_input`` runs osc at a third of the design input current
+at ss_hot on the extracted cell, 26.5 MHz (design review, row 13).
 
 Run times
 ---------

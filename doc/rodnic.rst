@@ -4,18 +4,23 @@ rodnic
 rodnic sizes ``nic_osc`` from a target rate, a timing capacitance, a supply and a kit. It reads the kit's
 device and passive data from tables swept once with ngspice, works the sizing equations of the cell in
 a fixed order, checks the result at every corner of the specification and at the start-up supply, and
-writes the log of every equation, the predicted rate and current at tt, the sizing dict and the list
-of shortfalls. It is a Tcl 8.6 program, ``rodnic/rodnic``, run from the project's root.
+writes the log of every equation, the predicted rate and current at tt, the sizing dict, the xschem
+schematic and symbol, the operating point of the benches and the list of shortfalls. It is a Tcl 8.6
+program, ``rodnic/rodnic``, run from the project's root.
 
 ::
 
     rodnic/rodnic size [--kit sky130|sg13g2] [--rate HZ] [--cap F] [--vdd V] [--bias iin|rbias]
                        [--pfet std|lvt] [--best] [--out DIR]
     rodnic/rodnic check --sizing FILE --iin A [--vdd V] --out DIR
+    rodnic/rodnic views --sizing FILE --out DIR
+    rodnic/rodnic dc --sizing FILE --iin A [--vdd V] [--corner NAME|all] --out DIR
 
 ``check`` applies the same equations and checks to an existing sizing dict at a given input current,
-and writes the log, prediction and shortfalls of that dict. It is how the signed-off sky130 cell is
-compared with rodnic below.
+and writes the log, prediction and shortfalls of that dict. It is how the first sky130 cell is
+compared with rodnic below. ``views`` writes the schematic and symbol of a sizing dict, which is how
+the build and the mirror fault turn a dict into a netlist. ``dc`` predicts the DC characteristic at X
+(DC characteristic below).
 
 Options
 -------
@@ -67,8 +72,14 @@ Outputs and exit codes
        of each check with its corner, then the shortfalls
    * - nic_osc.pred
      - ``rate_mhz``, ``idd_ua``, ``rate_sigma`` (sigma/mean) and ``iin_ua`` at tt, as ``name = value``
+   * - operating.spice
+     - ``.param iin_nom`` and ``.param rate_pred`` for the benches, the prediction's rounded figures
    * - sizing.tcl
-     - the sizing dict in the form of ``layout/sky130/sizing.tcl`` (``size`` only)
+     - the sizing dict read by the layout generator (``size`` only)
+   * - nic_osc.sch, nic_osc.sym
+     - xschem schematic and symbol with the kit's device symbols (``size`` and ``views``)
+   * - nic_dc.pred
+     - the DC characteristic at each corner (``dc`` only)
    * - shortfall.txt
      - one line per shortfall: row, corner, supply, margin and unit; absent when there is none
 
@@ -88,12 +99,14 @@ Outputs and exit codes
    * - 2
      - bad input: unknown kit (``nokit``), missing, empty, zero, negative or non-numeric rate or
        capacitance, capacitance below the kit's smallest capacitor unit, supply outside the range,
-       unknown option or command, lvt on sg13g2, a missing or garbled sizing file for ``check``
+       unknown option or command, lvt on sg13g2, a missing or garbled sizing file, a sizing of a kit
+       without schematic symbols or with a transistor model of neither polarity
      - nothing written
 
-The build (``make sizing``, part of ``make test``) runs ``--best`` for sky130, the low-threshold variant
-and sg13g2 into build/sky130, build/sky130_lvt and build/sg13g2. The shortfall.txt files there are the
-ones cited by ``signoff/pending``.
+``make sizing`` (part of ``make test``) runs the default targets with ``--best`` for sky130, the
+low-threshold variant and sg13g2 into build/rodnic/sky130, build/rodnic/sky130_lvt and
+build/rodnic/sg13g2. The shortfall.txt files there are the ones cited by ``signoff/pending``. The sky130
+cell itself is sized without ``--best`` into build/sky130 (Schematic and netlist).
 
 Kit tables
 ----------
@@ -444,6 +457,185 @@ latch at Y (nic_osc on sky130, Loop gain at Y); rodnic has no check of that latc
 candidate of the repair rested with 40 fF added. Its resistor segment is 9.3 um for 10 kOhm, against
 9.1 um in the cell. Its bias current is 15.86 uA for 75 MHz, against 15 uA in the cell, which runs at
 70.5 MHz after extraction. The units, ratios, bias mirrors and buffer are the same.
+
+The sky130 cell from rodnic
+--------------------------
+
+The sky130 cell of ``signoff/nic_osc_sky130.toml`` is rodnic's sizing, written by
+``rodnic/rodnic size --kit sky130 --rate 62e6 --cap 258e-15`` into build/sky130 without ``--best``, so a
+shortfall at tt stops the build. The two targets are the rate that ``check`` predicts for the first cell
+at 15 uA and that cell's capacitance at the low corner, so the bias stays at 15 uA and C at 12 um for
+the latch margin that rodnic does not check. The sizing equals the first cell's dict except for the
+resistor segment, 9.3 um against 9.1 um, and the bias current, 14.99 uA against 15 uA. It meets tt and
+lists 19 corner shortfalls in build/sky130/shortfall.txt, the same kinds as the default sizing.
+
+The benches read the operating point from build/sky130/operating.spice and the osc post script
+compares the settled figures at tt with nic_osc.pred (``signoff run`` on the extracted layout, this
+session's run of the working tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - rodnic
+     - extracted cell
+     - model row
+   * - rate
+     - 62.01 MHz
+     - 70.17 MHz
+     - model_rate 11.6 %, at most 25 %
+   * - supply current
+     - 105.3 uA
+     - 112.18 uA
+     - model_idd 6.1 %, at most 25 %
+
+For the low-threshold variant, whose dict is not rodnic's, ``rodnic check`` at 15 uA predicts
+38.82 MHz and 105.8 uA against 55.24 MHz and 117.59 uA extracted, so model_idd is met (10.0 %) and
+model_rate is missed (29.7 %) and stays on ``signoff/pending``.
+
+Schematic and netlist
+---------------------
+
+``size`` and ``views`` write nic_osc.sch and nic_osc.sym for xschem. The schematic places one row per
+group of the dict, one resistor string per row and the timing capacitor, each device a kit symbol
+(``sky130_fd_pr`` or ``sg13g2_pr``) with a wire stub and a net label on every pin. A device of several
+units is one xschem bus instance (``mb0[3:0]``), which the netlister expands into repeated instances.
+Dummies are the two units at the row ends of every group that has a dummy net, as the layout generator
+draws them. The kit symbols write ``m=1`` (and ``mult=1`` or ``MF=1``) on every device, and no instance
+has a multiplier above 1. The schematic and symbol say in their second line that rodnic wrote them.
+
+``make netlist`` netlists build/sky130/nic_osc.sch with ``xschem -n -s -q -x`` into
+build/sky130/nic_osc.spice, and ``make layout`` draws build/sky130/sizing.tcl, so schematic and layout
+come from one sizing. views/sky130 holds the committed schematic and symbol, which the [[rebuilt]]
+entries of the configuration compare with the built ones; ``make views`` refreshes them.
+
+DC characteristic
+-----------------
+
+``dc`` forces a current into X from -6 to +6 times iin in 120 steps, upward and back down, and solves
+the cell at each point from the kit tables. For a given Y, g1 and g2 follow from the currents of the
+bias source mb4 and sink mb1 at their own drain voltages; X then balances I3 - I4 against the forced
+current, with each drain one Z diode from its rail, and Y balances the Z output currents, each at its
+own drain voltage, against R_eff to vdd / 2. The difference of the bias source and sink currents enters
+Y's balance, because both leave saturation at the tt rest point (g1 at 1.70 V, g2 at 0.17 V), and the
+turning points are where g1 reaches vdd and g2 reaches 0. nic_dc.pred gives per corner the voltage at
+zero current, the slope through it, whether it is negative, and the turning points.
+
+The model was compared with ngspice DC sweeps of the schematic at 15 uA (current into X from -80 to
++80 uA; slopes in kOhm, turns in uA and V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - slope, simulated
+     - slope, rodnic
+     - turns, simulated
+     - turns, rodnic
+   * - cell, tt
+     - -15.9
+     - -15.2
+     - (-9.5, 0.988), (8.5, 0.755)
+     - (-9.4, 0.987), (9.3, 0.758)
+   * - cell, ss_cold
+     - +67.1
+     - +49.0
+     - none
+     - none
+   * - cell, ss_hot
+     - -8.8
+     - -9.7
+     - (-8.0, 0.855), (8.5, 0.677)
+     - (-8.0, 0.856), (8.8, 0.679)
+   * - cell, ff_cold
+     - -19.3
+     - -18.5
+     - (-11.5, 1.142), (8.0, 0.834)
+     - (-11.7, 1.138), (8.1, 0.829)
+   * - cell, ff_hot
+     - -11.2
+     - -11.4
+     - (-15.0, 1.252), (25.0, 0.661)
+     - (-14.7, 1.255), (23.2, 0.643)
+   * - mzn0 8 units, tt
+     - -0.11
+     - -0.35
+     - (-0.5), (40.5)
+     - (-1.4), (40.2)
+   * - mzn0 16 units, tt
+     - +0.44
+     - +0.30
+     - (4.5), (56.5)
+     - (1.6), (50.4)
+   * - mzn0 16 units, ff_cold
+     - +0.12
+     - -0.17
+     - not read
+     - not read
+   * - mzn0 30 units, tt
+     - +0.72
+     - +0.62
+     - (11.0), past 80 uA
+     - (6.7), (72.1)
+
+The slope of the cell is within 10 % wherever it has a negative region. For a starved n Z mirror the
+first turn comes 1 to 4 uA early, and the sign at ff_cold is wrong for 16 units. At ff_hot above about
+20 uA Y has three solutions and both the model and the simulation jump, so the second turn there is a
+jump and good to about 1.5 uA. Vgs off the table grid is extrapolated and Vsb past 1.2 V is held at
+the table's top. The sg13g2 curve has not been compared with simulation.
+
+Mirror fault
+------------
+
+Halving one Z mirror does not remove the negative resistance: with the n diode at 2 units the slope
+through zero is still -4.1 kOhm at tt. The fault of the specification is therefore taken from ``dc``:
+the n Z diode mzn0 is drawn with N units against 3 in its output, and the least N at which the rest
+point leaves the negative slope at every corner of the kit table is the one sought. ``rodnic dc`` on
+the cell's dict with mzn0 changed gives the slope through zero current in kOhm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mzn0 units
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 8
+     - -0.36
+     - +47.5
+     - +0.10
+     - -0.78
+     - -0.12
+   * - 16
+     - +0.30
+     - +47.0
+     - +0.71
+     - -0.17
+     - +0.52
+   * - 24
+     - +0.53
+     - +46.7
+     - +0.92
+     - +0.06
+     - +0.74
+   * - 32
+     - +0.65
+     - +46.4
+     - +1.02
+     - +0.18
+     - +0.85
+
+24 units is the least count with a positive slope at every corner, ff_cold turning last. Because the
+model places the first turn 1 to 4 uA early, the fault takes 32 units, a ratio of 3/32 where the cell
+has 3. ``tests/faults/mirror_ratio.patch`` applies it to build/sky130/sizing.tcl. ``make mirror_fault``
+(in ``make test``) patches a copy of the sizing, writes its schematic with ``views``, netlists it and
+runs the nic_dc bench at the nine corners of the configuration, failing when any run finds a negative
+slope through zero current or gives no figure. In this session's run every corner read
+negative_at_zero = 0, with the first turn at 6.0 uA at ff_cold, 6.9 uA at ff_cold_rhigh, 11.8 uA at tt
+and 19.7 to 28.9 uA at the hot corners. The same entry is a [[fault]] of ``signoff/nic_osc_sky130.toml``
+that must fail spec:startup on the extracted faulted cell.
 
 Tests
 -----

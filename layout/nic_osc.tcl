@@ -1,5 +1,5 @@
 # NIC_SIZING and NIC_BUILD select another sizing dict and build folder
-set sizing_file layout/sky130/sizing.tcl
+set sizing_file build/sky130/sizing.tcl
 if {[info exists ::env(NIC_SIZING)]} {set sizing_file $::env(NIC_SIZING)}
 set fh [open $sizing_file]
 set sizing [eval [read $fh]]

@@ -20,6 +20,8 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 VDD = 1.8
 EDGE = 0.1e-9
 SUPPLY = -85e-6
+BENCH_IIN = 15e-6
+ERROR_LIMIT = 25
 
 
 def pulses(cycles, start=1e-9, edge=EDGE):
@@ -50,14 +52,27 @@ def write_run(folder, name, time, out, first, stop=None, extra="", header="time 
         handle.write("\n".join(rows) + "\n")
 
 
-def run_main(module, folder):
+def write_prediction(path, lines):
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def prediction(rate_mhz="100.0", idd_ua="85.00", iin_ua="15.00"):
+    return ["# predicted figures at tt", f"rate_mhz = {rate_mhz}", f"idd_ua = {idd_ua}",
+            "rate_sigma = 0.06036", f"iin_ua = {iin_ua}"]
+
+
+def run_main(module, folder, arguments=None):
     """Runs a post as signoff would, returning its exit code, output and message."""
     output, message = io.StringIO(), io.StringIO()
     saved = os.environ.get("SIGNOFF_DIR")
     os.environ["SIGNOFF_DIR"] = folder
     try:
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(message):
-            code = waveform.main(module.measure)
+            if arguments is None:
+                code = waveform.main(module.measure)
+            else:
+                code = module.main(arguments)
     finally:
         if saved is None:
             del os.environ["SIGNOFF_DIR"]
@@ -67,6 +82,8 @@ def run_main(module, folder):
 
 
 class Folder(unittest.TestCase):
+    arguments = None
+
     def setUp(self):
         self.scratch = tempfile.TemporaryDirectory()
         self.folder = self.scratch.name
@@ -79,7 +96,7 @@ class Folder(unittest.TestCase):
         self.setUp()
 
     def figures(self, module):
-        code, output, message = run_main(module, self.folder)
+        code, output, message = run_main(module, self.folder, self.arguments)
         self.assertEqual(code, 0, message)
         values = {}
         for line in output.splitlines():
@@ -88,16 +105,28 @@ class Folder(unittest.TestCase):
         return values
 
     def assertVoid(self, module, words):
-        code, output, message = run_main(module, self.folder)
+        code, output, message = run_main(module, self.folder, self.arguments)
         self.assertEqual(code, 1)
         self.assertEqual(output, "")
         self.assertIn(words, message)
 
 
-class OscTest(Folder):
+class OscFolder(Folder):
+    def setUp(self):
+        super().setUp()
+        self.prediction = os.path.join(self.folder, "nic_osc.pred")
+        self.arguments = ["--pred", self.prediction]
+        write_prediction(self.prediction, prediction())
+
+    def write_osc(self, time, out, first, iin=BENCH_IIN, **options):
+        extra = "" if iin is None else f" iin {iin:.6e}"
+        write_run(self.folder, "osc", time, out, first, extra=extra, **options)
+
+
+class OscTest(OscFolder):
     def test_running(self):
         time, out = pulses(train(32))
-        write_run(self.folder, "osc", time, out, first=320e-9)
+        self.write_osc(time, out, first=320e-9)
         values = self.figures(osc)
         self.assertAlmostEqual(values["rate_mhz"], 100.0, places=3)
         self.assertAlmostEqual(values["idd_ua"], 85.0, places=3)
@@ -109,51 +138,51 @@ class OscTest(Folder):
             with self.subTest(duty=duty):
                 self.fresh()
                 time, out = pulses(train(32, duty=duty))
-                write_run(self.folder, "osc", time, out, first=320e-9)
+                self.write_osc(time, out, first=320e-9)
                 self.assertAlmostEqual(self.figures(osc)["duty"], duty, places=4)
 
     def test_settling_cycles_skipped(self):
         # the first 20 cycles run at 20 ns, the measured ten at 10 ns
         time, out = pulses(train(20, period=20e-9) + train(12))
-        write_run(self.folder, "osc", time, out, first=320e-9)
+        self.write_osc(time, out, first=320e-9)
         self.assertAlmostEqual(self.figures(osc)["rate_mhz"], 100.0, places=3)
 
     def test_extended_window(self):
         # predicted four times too fast, so the deck stretched its window past the first
         time, out = pulses(train(33, period=40e-9))
-        write_run(self.folder, "osc", time, out, first=100e-9, stop=time[-1])
+        self.write_osc(time, out, first=100e-9, stop=time[-1])
         self.assertGreater(time[-1], 100e-9)
         self.assertAlmostEqual(self.figures(osc)["rate_mhz"], 25.0, places=3)
 
     def test_slower_than_cap(self):
         # 60 ns cycles: 26 fit in 16 first windows of 100 ns, although the file holds 40
         time, out = pulses(train(41, period=60e-9))
-        write_run(self.folder, "osc", time, out, first=100e-9)
+        self.write_osc(time, out, first=100e-9)
         self.assertVoid(osc, "full cycles, 30 needed")
 
     def test_same_wave_inside_a_wider_cap(self):
         time, out = pulses(train(41, period=60e-9))
-        write_run(self.folder, "osc", time, out, first=200e-9)
+        self.write_osc(time, out, first=200e-9)
         self.assertAlmostEqual(self.figures(osc)["rate_mhz"], 1e3 / 60, places=3)
 
     def test_dead(self):
         time = [index * 1e-9 for index in range(400)]
-        write_run(self.folder, "osc", time, [VDD] * len(time), first=320e-9)
+        self.write_osc(time, [VDD] * len(time), first=320e-9)
         self.assertVoid(osc, "never passes both 10 % and 90 %")
 
     def test_swing_just_inside_limits(self):
         time, out = pulses(train(32, low=0.17, high=1.63))
-        write_run(self.folder, "osc", time, out, first=320e-9)
+        self.write_osc(time, out, first=320e-9)
         self.assertAlmostEqual(self.figures(osc)["swing_v"], 1.46, places=4)
 
     def test_low_level_just_above_ten_percent(self):
         time, out = pulses(train(32, low=0.19))
-        write_run(self.folder, "osc", time, out, first=320e-9)
+        self.write_osc(time, out, first=320e-9)
         self.assertVoid(osc, "never passes both 10 % and 90 %")
 
     def test_high_level_just_below_ninety_percent(self):
         time, out = pulses(train(32, high=1.61))
-        write_run(self.folder, "osc", time, out, first=320e-9)
+        self.write_osc(time, out, first=320e-9)
         self.assertVoid(osc, "never passes both 10 % and 90 %")
 
 
@@ -175,10 +204,10 @@ class ErrorTest(unittest.TestCase):
             osc.error_pct(1.0, 0.0)
 
 
-class InputTest(Folder):
+class InputTest(OscFolder):
     def good(self, **changes):
         time, out = pulses(train(32))
-        write_run(self.folder, "osc", time, out, first=320e-9, **changes)
+        self.write_osc(time, out, first=320e-9, **changes)
         return time, out
 
     def test_missing_window(self):
@@ -205,7 +234,7 @@ class InputTest(Folder):
         time, out = pulses(train(32))
         rows = [f" {moment:.10e}  {value:.10e}  {SUPPLY:.10e}" for moment, value in zip(time, out)]
         rows[40] = rows[40].replace("e", "q", 1)
-        write_run(self.folder, "osc", time, out, first=320e-9, rows=rows)
+        self.write_osc(time, out, first=320e-9, rows=rows)
         self.assertVoid(osc, "unreadable number")
 
     def test_wrong_columns(self):
@@ -216,19 +245,19 @@ class InputTest(Folder):
         time, out = pulses(train(32))
         rows = [f" {moment:.10e}  {value:.10e}  {SUPPLY:.10e}" for moment, value in zip(time, out)]
         rows[40] = rows[40].rsplit(None, 1)[0]
-        write_run(self.folder, "osc", time, out, first=320e-9, rows=rows)
+        self.write_osc(time, out, first=320e-9, rows=rows)
         self.assertVoid(osc, "short row")
 
     def test_time_not_increasing(self):
         time, out = pulses(train(32))
         time[50] = time[49]
-        write_run(self.folder, "osc", time, out, first=320e-9)
+        self.write_osc(time, out, first=320e-9)
         self.assertVoid(osc, "time does not increase")
 
     def test_time_going_back(self):
         time, out = pulses(train(32))
         time[50], time[51] = time[51], time[50]
-        write_run(self.folder, "osc", time, out, first=320e-9)
+        self.write_osc(time, out, first=320e-9)
         self.assertVoid(osc, "time does not increase")
 
     def test_empty_trace(self):
@@ -236,6 +265,149 @@ class InputTest(Folder):
             handle.write("osc vdd 1.8 first 3.2e-07 stop 4e-07\n")
         open(os.path.join(self.folder, "osc.txt"), "w").close()
         self.assertVoid(osc, "unexpected columns")
+
+
+class PredictionTest(OscFolder):
+    def run_against(self, period=10e-9, iin=BENCH_IIN, **figures):
+        write_prediction(self.prediction, prediction(**figures))
+        time, out = pulses(train(32, period=period))
+        self.write_osc(time, out, first=32 * period, iin=iin)
+
+    def garbled(self, lines, words):
+        write_prediction(self.prediction, lines)
+        time, out = pulses(train(32))
+        self.write_osc(time, out, first=320e-9)
+        self.assertVoid(osc, words)
+
+    def test_order(self):
+        self.run_against()
+        code, output, message = run_main(osc, self.folder, self.arguments)
+        self.assertEqual(code, 0, message)
+        names = [line.partition(" = ")[0] for line in output.splitlines()]
+        self.assertEqual(names, ["rate_mhz", "idd_ua", "swing_v", "duty", "rate_error_pct", "idd_error_pct"])
+
+    def test_by_hand(self):
+        # (70.0 - 62.0) / 70.0 = 11.43 % and (100.0 - 85.0) / 85.0 = 17.65 %
+        self.run_against(period=1 / 70e6, rate_mhz="62.0", idd_ua="100.0")
+        values = self.figures(osc)
+        self.assertAlmostEqual(values["rate_mhz"], 70.0, places=3)
+        self.assertAlmostEqual(values["rate_error_pct"], 11.43, delta=0.005)
+        self.assertAlmostEqual(values["idd_error_pct"], 17.65, delta=0.005)
+
+    def test_rate_just_inside(self):
+        for rate in ("124.9", "75.1"):
+            with self.subTest(rate=rate):
+                self.fresh()
+                self.run_against(rate_mhz=rate)
+                values = self.figures(osc)
+                self.assertLess(values["rate_error_pct"], ERROR_LIMIT)
+                self.assertGreater(values["rate_error_pct"], 24.8)
+                self.assertLess(values["idd_error_pct"], 0.01)
+
+    def test_rate_just_past(self):
+        for rate in ("125.1", "74.9"):
+            with self.subTest(rate=rate):
+                self.fresh()
+                self.run_against(rate_mhz=rate)
+                values = self.figures(osc)
+                self.assertGreater(values["rate_error_pct"], ERROR_LIMIT)
+                self.assertLess(values["rate_error_pct"], 25.2)
+                self.assertLess(values["idd_error_pct"], 0.01)
+
+    def test_idd_just_inside(self):
+        # 25 % of 85 uA is 21.25 uA
+        for idd in ("106.2", "63.8"):
+            with self.subTest(idd=idd):
+                self.fresh()
+                self.run_against(idd_ua=idd)
+                values = self.figures(osc)
+                self.assertLess(values["idd_error_pct"], ERROR_LIMIT)
+                self.assertGreater(values["idd_error_pct"], 24.9)
+                self.assertLess(values["rate_error_pct"], 0.01)
+
+    def test_idd_just_past(self):
+        for idd in ("106.3", "63.7"):
+            with self.subTest(idd=idd):
+                self.fresh()
+                self.run_against(idd_ua=idd)
+                values = self.figures(osc)
+                self.assertGreater(values["idd_error_pct"], ERROR_LIMIT)
+                self.assertLess(values["idd_error_pct"], 25.1)
+                self.assertLess(values["rate_error_pct"], 0.01)
+
+    def test_missing_prediction(self):
+        self.run_against()
+        os.remove(self.prediction)
+        self.assertVoid(osc, "no prediction")
+
+    def test_garbled_line(self):
+        for line in ("rate_mhz 62.01", "rate_mhz = 62.01 MHz", "= 62.01", "rate mhz = 62.01"):
+            with self.subTest(line=line):
+                self.fresh()
+                self.garbled(prediction()[:1] + [line] + prediction()[2:], "garbled prediction line")
+
+    def test_repeated_name(self):
+        self.garbled(prediction() + ["idd_ua = 90.00"], "idd_ua is given twice")
+
+    def test_missing_idd(self):
+        self.garbled([line for line in prediction() if not line.startswith("idd_ua")], "lacks idd_ua")
+
+    def test_not_a_number(self):
+        self.garbled(prediction(idd_ua="high"), "unreadable number 'high'")
+
+    def test_not_finite(self):
+        self.garbled(prediction(rate_mhz="inf"), "non-finite number 'inf'")
+
+    def test_zero_figure(self):
+        for name in ("rate_mhz", "idd_ua", "iin_ua"):
+            with self.subTest(name=name):
+                self.fresh()
+                self.garbled(prediction(**{name: "0"}), f"predicted {name} = 0.0 is not positive")
+
+    def test_negative_figure(self):
+        self.garbled(prediction(idd_ua="-85.00"), "predicted idd_ua = -85.0 is not positive")
+
+    def test_iin_just_past(self):
+        # 0.076 / 15 = 0.507 %, a run at another input current, which gives no error figures
+        for iin in (15.076e-6, 14.924e-6):
+            with self.subTest(iin=iin):
+                self.fresh()
+                self.run_against(iin=iin)
+                code, output, message = run_main(osc, self.folder, self.arguments)
+                self.assertEqual(code, 0, message)
+                self.assertIn("but the prediction is for 15 uA", message)
+                names = [line.partition(" = ")[0] for line in output.splitlines()]
+                self.assertEqual(names, ["rate_mhz", "idd_ua", "swing_v", "duty"])
+
+    def test_iin_just_inside(self):
+        # 0.074 / 15 = 0.493 %
+        for iin in (15.074e-6, 14.926e-6):
+            with self.subTest(iin=iin):
+                self.fresh()
+                self.run_against(iin=iin)
+                self.assertLess(self.figures(osc)["rate_error_pct"], 0.01)
+
+    def test_no_iin_in_window(self):
+        self.run_against(iin=None)
+        self.assertVoid(osc, "window record of osc lacks iin")
+
+    def test_pred_required(self):
+        self.run_against()
+        output, message = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(message):
+            with self.assertRaises(SystemExit) as caught:
+                osc.main([])
+        self.assertNotEqual(caught.exception.code, 0)
+        self.assertEqual(output.getvalue(), "")
+        self.assertIn("--pred", message.getvalue())
+
+    def test_deck_records_iin(self):
+        with open(os.path.join(ROOT, "benches", "sky130", "osc.sp")) as handle:
+            lines = handle.read().splitlines()
+        self.assertIn(".csparam iin_bench={iin_nom}", lines)
+        echo = [line for line in lines if line.startswith("echo osc ") and line.endswith("> window.txt")]
+        self.assertEqual(len(echo), 1)
+        self.assertIn(" iin $&iin_bench ", echo[0])
 
 
 class StartupTest(Folder):

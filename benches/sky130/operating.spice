@@ -1,4 +1,2 @@
-* nic_osc operating point shared by the sky130 benches
-.param iin_nom=15u
-.param rate_pred=70e6
+* nic_osc bench load; iin_nom and rate_pred come from the configuration's operating point
 .param cload=10f

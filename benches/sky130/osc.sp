@@ -4,6 +4,7 @@ nic_osc free-running rate and supply current
 .csparam vsupply={vdd}
 .csparam first={32/rate_pred}
 .csparam step={0.01/rate_pred}
+.csparam iin_bench={iin_nom}
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -64,6 +65,6 @@ dowhile busy > 0
 end
 
 wrdata osc.txt v(out) i(vsup)
-echo osc vdd $&vsupply first $&first stop $&now > window.txt
+echo osc vdd $&vsupply first $&first stop $&now iin $&iin_bench > window.txt
 .endc
 .end

@@ -4,7 +4,7 @@ namespace import tcltest::*
 # rodnic check on the signed-off sky130 sizing, against the headroom bench, the signed-off figures and hand calculations
 set folder [makeDirectory compare_runs]
 set out [file join $folder check]
-exec tclsh rodnic/rodnic check --sizing layout/sky130/sizing.tcl --iin 15e-6 --out $out
+exec tclsh rodnic/rodnic check --sizing tests/cases/rodnic/first_cell_sky130.tcl --iin 15e-6 --out $out
 
 proc file_text {path} {
     set handle [open $path]
@@ -47,7 +47,7 @@ proc within {a b tolerance} {
 
 # headroom bench on the netlist typed from the same dict
 set netlist [file join $folder nic_osc.spice]
-exec tclsh schematic/sky130/attempts/netlist.tcl layout/sky130/sizing.tcl schematic/sky130/attempts/baseline.tcl > $netlist
+exec tclsh schematic/sky130/attempts/netlist.tcl tests/cases/rodnic/first_cell_sky130.tcl schematic/sky130/attempts/baseline.tcl > $netlist
 set bench [exec python3 benches/headroom.py $netlist --config tests/cases/rodnic/tt.limits.toml --iin 15u]
 set header [lindex [split $bench \n] 0]
 set row {}

@@ -12,22 +12,24 @@ corners (doc/nic_osc.rst, Low-threshold variant).
 
 rodnic, the Tcl sizing program (`rodnic/rodnic size`), sizes the cell on sky130 and on sg13g2
 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, 1.2 V) from kit tables swept with ngspice, checks it at
-every corner and at the start-up supply, and writes its log, prediction, sizing dict and shortfalls.
-It is described in doc/rodnic.rst. The signed-off sky130 cell is still drawn from its own dict in
-layout/sky130/sizing.tcl; regenerating it from rodnic is the next step.
+every corner and at the start-up supply, and writes its log, prediction, sizing dict, xschem schematic
+and symbol, and shortfalls. It is described in doc/rodnic.rst. The sky130 cell is rodnic's sizing: the
+schematic is netlisted by xschem and the layout drawn by the Magic generator from the same dict, and
+views/sky130 holds the committed schematic and symbol.
 
 | port | function |
 |---|---|
 | vdd | supply, 1.8 V |
 | vss | ground and substrate |
-| iin | control current, 15 uA nominal, 5 uA to 50 uA |
+| iin | control current, 14.99 uA nominal (rodnic's bias for 62 MHz predicted), 5 uA to 50 uA |
 | x | timing node |
 | out | full-swing rate output |
 
 ## Building and testing
 
     make        # rodnic sizings, netlists (xschem, and typed for the variant), layouts with Magic
-    make test   # unit and rodnic tests, kit table check, rodnic sizings, then `signoff run` on every configuration
+    make test   # unit and rodnic tests, kit table check, rodnic sizings, `signoff run` on every configuration,
+                # start-up at tt, osc at iin/3 at ss_hot and the mirror fault test
 
 `.ci/run` installs what is missing, prints signoff/pending and calls `make test`. The other targets
 run outside CI and feed the sizing document:
@@ -35,7 +37,10 @@ run outside CI and feed the sizing document:
 | target | runs |
 |---|---|
 | `make kits` | the kit table sweep, rewriting rodnic/kits/sky130.tcl and sg13g2.tcl |
-| `make sizing` | `rodnic size --best` for sky130, the variant and sg13g2 into build/ |
+| `make sizing` | `rodnic size --best` with the default targets for sky130, the variant and sg13g2 into build/rodnic/ |
+| `make views` | copies the built schematic and symbol into views/sky130 |
+| `make startup_tt`, `make low_input` | start-up at tt, and osc at a third of iin at ss_hot, on the extracted cell (in `make test`) |
+| `make mirror_fault` | the nic_dc bench on the mirror fault's copy at every corner (in `make test`) |
 | `make headroom`, `make headroom_lvt` | headroom table at every corner and at 1.5 V |
 | `make ss_cold`, `make attempts` | schematic runs at ss_cold, with the attempts typed from the sizing dict |
 | `make margin`, `make margin_lvt` | extracted cell with capacitance added on y, g1 and g2, over the decade and at 1.5 V |
@@ -57,30 +62,31 @@ fault of the specification that is not built or not met, with its reason and bes
 
 ## Results
 
-Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout of 2026-12-25 (the
-repair of the crossing corners), at the five corners of the specification and four crossing corners.
-Verdict: SIGNOFF OPEN, with DRC, LVS, extraction and both layout faults passing and every miss on
-signoff/pending.
+Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout of the cell regenerated
+from rodnic (this session's run of the working tree, 2026-12-25), at the five corners of the
+specification and four crossing corners. Verdict: SIGNOFF OPEN, with DRC, LVS, extraction, the rebuilt
+views and the layout faults passing and every miss on signoff/pending.
 
 | row | limit | worst figure | corner |
 |---|---|---|---|
-| rate | at least 50 MHz | void; 58.5 MHz elsewhere | ss_cold; ss_hot |
-| idd | at most 300 uA | void; 201.4 uA elsewhere | ss_cold; ff_hot |
+| rate | at least 50 MHz | void; 58.2 MHz elsewhere | ss_cold; ss_hot |
+| idd | at most 300 uA | void; 200.7 uA elsewhere | ss_cold; ff_hot |
 | timing_cap | at least 200 fF | 258.7 fF | ff_cold |
 | startup | at most 20 cycles | void; 1 cycle elsewhere | ss_cold; tt |
 | startup_mc | at most 20 cycles, 30 samples | 1 cycle | tt |
 | startup_low_vdd | at most 20 cycles at 1.5 V | void at six corners; 2 cycles | ff_hot |
-| area | at most 10000 um^2 | 4647.4 um^2 | |
-| model_rate, model_idd | at most 25 % | not measured, cell not regenerated from rodnic | tt |
-| rate_span (stretch) | at least 3 | void; 4.45 elsewhere | ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh |
-| rate_sigma (stretch) | at most 0.03 | 0.0332 | tt |
+| area | at most 10000 um^2 | 4662.1 um^2 | |
+| model_rate | at most 25 % | 11.6 % | tt |
+| model_idd | at most 25 % | 6.1 % | tt |
+| rate_span (stretch) | at least 3 | void; 4.46 elsewhere | ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh |
+| rate_sigma (stretch) | at most 0.03 | 0.0333 | tt |
 
-The cell runs at 70.5 MHz and 112.8 uA at tt. It does not oscillate at ss_cold (1.62 V, -40 C)
-with pfet_01v8, which four recorded attempts did not change.
+The cell runs at 70.17 MHz and 112.18 uA at tt, where rodnic predicts 62.01 MHz and 105.3 uA. It does
+not oscillate at ss_cold (1.62 V, -40 C) with pfet_01v8, which four recorded attempts did not change.
 
 The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, same date, verdict SIGNOFF OPEN) meets
-rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), and misses rate at ss_hot (47.1 MHz)
-and startup_low_vdd at ss_cold and ss_hot_rlow. Its other figures are in doc/nic_osc.rst.
+rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), and misses rate at ss_hot (47.1 MHz),
+startup_low_vdd at ss_cold and ss_hot_rlow, and model_rate (29.7 %, rodnic check of its dict). Its other figures are in doc/nic_osc.rst.
 
 ## rodnic benchmark
 
@@ -88,7 +94,8 @@ Medians of five runs, whole process, on this machine (8 cores), 2026-12-25.
 
 | command | time |
 |---|---|
-| `rodnic/rodnic size --kit sky130` | 0.66 s |
+| `rodnic/rodnic size --kit sky130` | 0.66 s; 0.86 s with the schematic and symbol, this session |
+| `rodnic/rodnic dc --sizing build/sky130/sizing.tcl --iin 14.99e-6 --corner all` | 11.1 s |
 | `rodnic/rodnic size --kit sky130 --pfet lvt --best` | 1.12 s |
 | `rodnic/rodnic size --kit sg13g2 --best` | 0.58 s |
 | `tclsh rodnic/kits/sweep.tcl sky130 2` (three devices, 45 device decks, 3 mismatch decks, 9 passive decks) | 46.2 s |
