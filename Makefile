@@ -30,7 +30,7 @@ kits_check:
 	@echo "kit tables match their sweep"
 
 # rodnic sizings with the default targets, written even where a corner falls short
-RODNIC_SOURCES := rodnic/rodnic rodnic/size.tcl rodnic/views.tcl rodnic/kits/load.tcl
+RODNIC_SOURCES := rodnic/rodnic rodnic/size.tcl rodnic/views.tcl rodnic/dc.tcl rodnic/kits/load.tcl
 DEFAULTS := $(BUILD)/rodnic
 
 sizing: $(DEFAULTS)/sky130/nic_osc.pred $(DEFAULTS)/sky130_lvt/nic_osc.pred $(DEFAULTS)/sg13g2/nic_osc.pred
@@ -50,7 +50,7 @@ SKY_TARGETS := --rate 62e6 --cap 258e-15
 $(SKY)/sizing.tcl $(SKY)/nic_osc.pred $(SKY)/operating.spice &: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
 	rodnic/rodnic size --kit sky130 $(SKY_TARGETS) --out $(SKY)
 
-$(SKY)/nic_osc.sch $(SKY)/nic_osc.sym: $(SKY)/sizing.tcl rodnic/views.tcl
+$(SKY)/nic_osc.sch $(SKY)/nic_osc.sym &: $(SKY)/sizing.tcl rodnic/views.tcl
 	rodnic/rodnic views --sizing $(SKY)/sizing.tcl --out $(SKY)
 
 netlist: $(SKY)/nic_osc.spice $(SKY)/nic_osc.sym $(SKY)/operating.spice
@@ -114,15 +114,17 @@ STARTUP_TT := $(BUILD)/startup_tt
 
 startup_tt: netlist layout
 	rm -rf $(STARTUP_TT)
-	signoff sim signoff/nic_osc_sky130.toml startup --corner tt --samples 0 --out $(STARTUP_TT) > $(STARTUP_TT).txt 2>&1 || true
-	python3 benches/figure.py cycles $(STARTUP_TT)/spec/startup/tt --max 20
+	signoff sim signoff/nic_osc_sky130.toml startup --corner tt --samples 0 --at vdd=1.8 --out $(STARTUP_TT) \
+	    > $(STARTUP_TT).txt 2>&1 || true
+	python3 benches/figure.py cycles $(STARTUP_TT)/spec/startup/tt_vdd_1.8 --max 20
 
-# the mirror fault on a copy of the sizing: nic_dc at every corner must find no negative slope through zero current
+# the mirror fault on a copy of the sizing, where nic_dc must find no negative slope through zero current at any
+# corner, and the cell itself, where it must find one at tt
 FAULT := $(BUILD)/mirror_fault
 DC_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ff_hot_low ss_hot_rlow ff_cold_rhigh ff_hot_rhigh
 DC_JOBS ?= 2
 
-mirror_fault: $(SKY)/sizing.tcl $(SKY)/operating.spice tests/faults/mirror_ratio.patch
+mirror_fault: netlist tests/faults/mirror_ratio.patch
 	rm -rf $(FAULT)
 	mkdir -p $(FAULT)/copy/$(SKY) $(TOOLHOME)/.xschem
 	cp $(SKY)/sizing.tcl $(FAULT)/copy/$(SKY)/
@@ -133,6 +135,8 @@ mirror_fault: $(SKY)/sizing.tcl $(SKY)/operating.spice tests/faults/mirror_ratio
 	signoff sim benches/dc_sky130.toml nic_dc --schematic --samples 0 -D netlist=$(FAULT)/nic_osc.spice -j $(DC_JOBS) \
 	    --out $(FAULT)/dc > $(FAULT)/dc.txt 2>&1 || true
 	python3 benches/figure.py negative_at_zero $(foreach corner,$(DC_CORNERS),$(FAULT)/dc/spec/nic_dc/$(corner)) --max 0
+	signoff sim benches/dc_sky130.toml nic_dc --schematic --samples 0 --corner tt --out $(FAULT)/cell > $(FAULT)/cell.txt 2>&1 || true
+	python3 benches/figure.py negative_at_zero $(FAULT)/cell/spec/nic_dc/tt --min 1
 
 TYPED := $(BUILD)/attempts/baseline/nic_osc.spice
 
@@ -152,7 +156,7 @@ ss_cold: netlist
 
 ATTEMPTS := baseline isolated reference density tenth lvt
 
-attempts:
+attempts: $(SKY)/sizing.tcl
 	@for attempt in $(ATTEMPTS); do \
 	    folder=$(BUILD)/attempts/$$attempt; mkdir -p $$folder; \
 	    tclsh schematic/sky130/attempts/netlist.tcl $(SKY)/sizing.tcl schematic/sky130/attempts/$$attempt.tcl > $$folder/nic_osc.spice || exit 1; \
@@ -188,7 +192,7 @@ ISOLATE := '$$1 ~ /^X/ && $$6 ~ /nfet_01v8$$/ && $$3 == "g1" { $$5 = $$4 } \
     /^\.ends/ { print "Cwell_y y vss 15f"; print "Cwell_x x vss 15f" } { print }'
 
 # the variant's n pair on vss and in isolated p-wells, typed netlists at every corner
-lvt_isolation:
+lvt_isolation: $(LVT)/check/nic_osc.pred
 	@for attempt in baseline isolated; do \
 	    folder=$(BUILD)/lvt_isolation/$$attempt; mkdir -p $$folder; \
 	    tclsh schematic/sky130/attempts/netlist.tcl layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/$$attempt.tcl \
@@ -241,7 +245,7 @@ LVT_ATTEMPTS := lvt_bias lvt_cap lvt_ppair lvt_zgain
 $(BUILD)/drawn_lvt/%/nic_osc.spice: layout/sky130_lvt/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
 	$(call draw,layout/sky130_lvt/sizing.tcl,signoff/nic_osc_lvt_sky130.toml)
 
-lvt_attempts: $(foreach name,$(LVT_ATTEMPTS),$(BUILD)/drawn_lvt/$(name)/nic_osc.spice)
+lvt_attempts: $(LVT)/check/nic_osc.pred $(foreach name,$(LVT_ATTEMPTS),$(BUILD)/drawn_lvt/$(name)/nic_osc.spice)
 	@for name in $(LVT_ATTEMPTS); do \
 	    folder=$(BUILD)/drawn_lvt/$$name; \
 	    python3 benches/margin.py $$folder/nic_osc.spice --config signoff/nic_osc_lvt_sky130.toml --ladder 0,40 \

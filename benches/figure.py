@@ -1,5 +1,3 @@
-"""Reads one figure from the post logs of signoff sim runs, failing on a void or missing run."""
-
 import argparse
 import math
 import os

@@ -37,7 +37,8 @@ Ports
      - ground and substrate
    * - iin
      - input
-     - control current into the bias diode, 15 uA nominal, 5 uA to 50 uA over the decade
+     - control current into the bias diode, 14.99 uA nominal (15 uA in the first cell), 5 uA to 50 uA
+       over the decade
    * - x
      - analog
      - timing node, top plate of C
@@ -133,7 +134,7 @@ Sizing
 
 The sizes follow from the equations below, worked with the kit's models in ngspice. The rate and
 current figures are the simulated ones of the results section. rodnic applies its own equations to
-this sizing in rodnic (Comparison with the signed-off sky130 cell), where ``rodnic check`` predicts
+this sizing in rodnic (Comparison with the first sky130 cell), where ``rodnic check`` predicts
 62.1 MHz and 105.8 uA at tt against 70.5 MHz and 112.8 uA after extraction, and explains where its
 default sizing differs from this one.
 
@@ -460,7 +461,7 @@ Crossing study
 The crossing study runs the startup bench on the extracted layout at the corners of the specification,
 the four crossing corners of the configuration, and two more crossings of the specification's ranges,
 ss_cold_rlow (ss, 1.62 V, -40 C, low R and C) and ff_cold_low (ff, 1.62 V, -40 C, low R and C). Each
-point runs with the bench's ramp of 10 / rate_pred (143 ns), a 1 us ramp and a 10 us ramp, at the
+point runs with the bench's ramp of 10 / rate_pred (143 ns with the first cell's 70 MHz), a 1 us ramp and a 10 us ramp, at the
 corner's supply and at 1.5 V. ``benches/crossing_sky130.toml`` holds the corners, and ``make crossing``
 holds the commands. The figures are of 2026-12-25, from those commands run one at a time with 3 jobs on
 the layout of commit 37e5837. The figure is the cycle count of the startup bench. A void run names the
@@ -812,7 +813,8 @@ Results
         - ff_hot
         - met
 
-   The variant meets rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), where the
+   The model rows were first measured in the clean-clone CI run at 85ad501, with every other figure
+   as above. The variant meets rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), where the
    pfet_01v8 cell does not run, and loses the rate at ss_hot. The rates are 55.2 MHz at tt, 71.4 MHz
    at ff_cold, 73.6 MHz at ff_hot, 73.1 MHz at ff_hot_low, 62.7 MHz at ss_hot_rlow, 59.4 MHz at
    ff_cold_rhigh and 61.2 MHz at ff_hot_rhigh. The whole sign-off run took 59 s with 8 cores.
@@ -830,7 +832,7 @@ Sign-off results
 ----------------
 
 The figures below are from ``signoff run signoff/nic_osc_sky130.toml`` on the cell regenerated from
-rodnic (this session's run of the working tree before commit), on the extracted layout, at the five
+rodnic (clean-clone CI run at 85ad501), on the extracted layout, at the five
 corners of the specification and the four crossing corners. Its verdict was SIGNOFF OPEN: DRC, LVS,
 extraction, the rebuilt views and the layout faults pass, and every row and fault that misses stands
 on ``signoff/pending``.
@@ -927,7 +929,8 @@ ff_hot_rhigh     76.67       188.11     0
 
 rate_span is 6.29 at tt, 4.60 at ff_cold, 4.57 at ff_hot, 5.81 at ff_hot_low, 4.61 at ff_cold_rhigh
 and 4.46 at ff_hot_rhigh. Against the first cell, whose figures were 70.5 MHz and 112.8 uA at tt,
-58.5 MHz at ss_hot and 201.4 uA at ff_hot, every row keeps its verdict. The mirror fault (rodnic, Mirror
+58.5 MHz at ss_hot and 201.4 uA at ff_hot, every row keeps its verdict, and model_rate and model_idd,
+not measured before, are met. The mirror fault (rodnic, Mirror
 fault) stops the cell at every corner, but spec:startup already fails at ss_cold without it, so its
 [[fault]] entry stands pending and the entry mirror_ratio_tt, which runs start-up at tt
 (``make startup_tt``), catches it. ``make low_input`` runs osc at a third of the design input current
@@ -957,7 +960,10 @@ the budget of 10 s for osc and 15 s for startup:
 
 The longest run is a void start-up, 6.0 s at ss_hot and 1.5 V. The whole sign-off run took 1 min 6 s
 on this machine with 8 cores. ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores, took
-11 min 21 s at commit a61988f with both configurations, the rodnic tests, the kit table check and the
-three rodnic sizings, with the spec stage at 331 s and 248 s, against 60 minutes for CI. A clone at
+19 min 34 s at commit 85ad501, against 60 minutes for CI. That run holds both configurations, the
+rodnic tests, the kit table check, the three rodnic sizings and the cell's own, start-up at tt, osc at
+iin/3 at ss_hot and the mirror fault test. The sky130 configuration took 362 s in its spec stage and
+328 s in its faults, of which the two mirror fault entries take the most, and the variant 276 s in its
+spec stage. A clone at a61988f, before the views, took 11 min 21 s. A clone at
 89c1b22, before rodnic, took 11 min 39 s. An earlier clone at commit bf89919 took 7 min 16 s, and one at 07e1737 with the
 pfet_01v8 cell alone 4 min 2 s.

@@ -391,10 +391,10 @@ low-threshold M2 (design review, row 41). On sg13g2 the p devices are taller tha
 than the sky130 ratios allow, and no Z diode of up to four units keeps the saturation rules at tt. The
 sg13g2 cell needs its own ratios, which belong to the sg13g2 cell.
 
-Comparison with the signed-off sky130 cell
--------------------------------------------
+Comparison with the first sky130 cell
+-------------------------------------
 
-``rodnic/rodnic check --sizing layout/sky130/sizing.tcl --iin 15e-6`` applies the equations to the cell
+``rodnic/rodnic check --sizing tests/cases/rodnic/first_cell_sky130.tcl --iin 15e-6`` applies the equations to the cell
 of the sizing document. The table compares them with that document, with the headroom bench on the
 netlist typed from the same dict, and with the signed-off extracted cell (clean-clone run at 0a52249).
 The comparisons are the tests of ``rodnic/tests/compare.test``.
@@ -459,7 +459,7 @@ candidate of the repair rested with 40 fF added. Its resistor segment is 9.3 um 
 70.5 MHz after extraction. The units, ratios, bias mirrors and buffer are the same.
 
 The sky130 cell from rodnic
---------------------------
+---------------------------
 
 The sky130 cell of ``signoff/nic_osc_sky130.toml`` is rodnic's sizing, written by
 ``rodnic/rodnic size --kit sky130 --rate 62e6 --cap 258e-15`` into build/sky130 without ``--best``, so a
@@ -467,11 +467,12 @@ shortfall at tt stops the build. The two targets are the rate that ``check`` pre
 at 15 uA and that cell's capacitance at the low corner, so the bias stays at 15 uA and C at 12 um for
 the latch margin that rodnic does not check. The sizing equals the first cell's dict except for the
 resistor segment, 9.3 um against 9.1 um, and the bias current, 14.99 uA against 15 uA. It meets tt and
-lists 19 corner shortfalls in build/sky130/shortfall.txt, the same kinds as the default sizing.
+lists 18 corner shortfalls and the stretch rate sigma in build/sky130/shortfall.txt, the same kinds as
+the default sizing.
 
 The benches read the operating point from build/sky130/operating.spice and the osc post script
-compares the settled figures at tt with nic_osc.pred (``signoff run`` on the extracted layout, this
-session's run of the working tree):
+compares the settled figures at tt with nic_osc.pred (``signoff run`` on the extracted layout in the
+clean-clone CI run at 85ad501):
 
 .. list-table::
    :header-rows: 1
@@ -521,8 +522,12 @@ Y's balance, because both leave saturation at the tt rest point (g1 at 1.70 V, g
 turning points are where g1 reaches vdd and g2 reaches 0. nic_dc.pred gives per corner the voltage at
 zero current, the slope through it, whether it is negative, and the turning points.
 
-The model was compared with ngspice DC sweeps of the schematic at 15 uA (current into X from -80 to
-+80 uA; slopes in kOhm, turns in uA and V):
+The model was compared with ngspice DC sweeps at 15 uA of the netlist typed from the cell's dict, with
+the current into X stepped by 0.5 uA from -80 to +80 uA (slopes in kOhm, turns in uA and V). Those
+sweeps ran in a scratch folder and are not committed. The committed nic_dc bench
+(``signoff sim benches/dc_sky130.toml nic_dc --schematic``, 960 steps from -90 to +90 uA) gives the
+cell -15.3 kOhm at tt with turns at (-9.4 uA, 0.988 V) and (8.4 uA, 0.755 V), and the same signs at
+every corner. rodnic/tests/dc.test holds the model to the tt row and to the signs.
 
 .. list-table::
    :header-rows: 1
@@ -578,8 +583,9 @@ The model was compared with ngspice DC sweeps of the schematic at 15 uA (current
      - (11.0), past 80 uA
      - (6.7), (72.1)
 
-The slope of the cell is within 10 % wherever it has a negative region. For a starved n Z mirror the
-first turn comes 1 to 4 uA early, and the sign at ff_cold is wrong for 16 units. At ff_hot above about
+The slope of the cell is within 11 % wherever it has a negative region (``dc.test`` holds tt to 35 %).
+For a starved n Z mirror the first turn comes early, by 1 to 4 uA at tt for 8 to 30 units, and the
+sign at ff_cold is wrong for 16 units; both are listed misses of ``dc.test``. At ff_hot above about
 20 uA Y has three solutions and both the model and the simulation jump, so the second turn there is a
 jump and good to about 1.5 uA. Vgs off the table grid is extrapolated and Vsb past 1.2 V is held at
 the table's top. The sg13g2 curve has not been compared with simulation.
@@ -627,12 +633,14 @@ the cell's dict with mzn0 changed gives the slope through zero current in kOhm:
      - +0.18
      - +0.85
 
-24 units is the least count with a positive slope at every corner, ff_cold turning last. Because the
-model places the first turn 1 to 4 uA early, the fault takes 32 units, a ratio of 3/32 where the cell
-has 3. ``tests/faults/mirror_ratio.patch`` applies it to build/sky130/sizing.tcl. ``make mirror_fault``
+24 units is the least count with a positive slope at every corner, ff_cold turning last. The model
+places the first turn early, so the fault takes 32 units, a third more, which is a ratio of 3/32 where
+the cell has 3. At 32 units the nic_dc bench puts the first turn 2.5 to 8.7 uA above the model's at
+tt, ss_hot, ff_cold and ff_hot. ``tests/faults/mirror_ratio.patch`` applies it to build/sky130/sizing.tcl. ``make mirror_fault``
 (in ``make test``) patches a copy of the sizing, writes its schematic with ``views``, netlists it and
 runs the nic_dc bench at the nine corners of the configuration, failing when any run finds a negative
-slope through zero current or gives no figure. In this session's run every corner read
+slope through zero current or gives no figure, and then on the cell itself at tt, failing unless it
+finds one there. In the clean-clone CI run at 85ad501 every corner of the faulted copy read
 negative_at_zero = 0, with the first turn at 6.0 uA at ff_cold, 6.9 uA at ff_cold_rhigh, 11.8 uA at tt
 and 19.7 to 28.9 uA at the hot corners. The same entry is a [[fault]] of ``signoff/nic_osc_sky130.toml``
 that must fail spec:startup on the extracted faulted cell.
@@ -667,7 +675,18 @@ summary.
      - every refusal (exit 2, one message, nothing written); the smallest capacitor unit, the supply
        range and 210 fF just inside; 209 fF, the current target and the variant's M4 rule just past
        (exit 1, one line, nothing written); ``--best`` writing shortfall.txt; the start-up supply equal
-       to the nominal one; the log order, prediction fields and sizing dict keys against the layout dict
+       to the nominal one; the log order, prediction fields and sizing dict keys against the layout dict;
+       the operating point against the prediction; ``dc`` from the command line
+   * - views.test
+     - the first lines of the schematic and symbol; the xschem netlist of the schematic against the
+       netlist typed from the same dict; every unit its own instance; the symbol's pins; a changed unit
+       count; an sg13g2 sizing netlisted with its kit's symbols; refusals
+   * - dc.test
+     - the table reads against kits::; the cell at tt against the simulated slope (35 %) and turns
+       (3 uA); the signs at every corner and for the n Z diode at 16 units at tt; a point against the
+       curve; figures of hand-made curves in both orders, with turns between samples and curves that
+       do not span zero; refusals; two listed misses, the sign at ff_cold with 16 units and the first
+       turn with 30 units
    * - compare.test
      - the comparison table above
    * - runner.test

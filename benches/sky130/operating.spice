@@ -1,2 +1,2 @@
-* nic_osc bench load; iin_nom and rate_pred come from the configuration's operating point
+* nic_osc bench load, with iin_nom and rate_pred in the configuration's operating point
 .param cload=10f

@@ -7,9 +7,9 @@ set kit [size::scaled [kits::load sky130] 1.8]
 set cell_path tests/cases/rodnic/nic_dc_sizing.tcl
 set layout [namespace eval ::sizing_file [list source $cell_path]]
 
-# ngspice DC sweep of the schematic netlist of that cell at tt, 1.8 V, 27 C and 15 uA, in 0.5 uA steps
-set simulated_slope_kohm -15.9
-set simulated_turns_ua {-9.5 8.5}
+# the nic_dc bench on the schematic of that cell at tt, 1.8 V, 27 C and 15 uA
+set simulated_slope_kohm -15.3
+set simulated_turns_ua {-9.4 8.4}
 
 proc traced {layout {corner tt}} {
     global kit
@@ -76,6 +76,20 @@ test mzn0-16-sign {an n Z diode of 16 units moves the rest point past the negati
     set figures [traced $variant]
     list [dict get $figures negative_at_zero] [expr {[dict get $figures slope_kohm] > 0}]
 } -result {0 1}
+
+# ngspice sweeps of the typed netlist in 0.5 uA steps give +0.12 kOhm at ff_cold with the n Z diode at 16 units, and
+# the first turn at 11.0 uA at tt with 30 units
+test mzn0-16-ff_cold {an n Z diode of 16 units moves the rest point past the negative region at ff_cold} -body {
+    set variant $layout
+    dict set variant groups zmirror_n devices mzn0 units 16
+    dict get [traced $variant ff_cold] negative_at_zero
+} -result 0
+
+test mzn0-30-turn {with an n Z diode of 30 units the first turn at tt lies within 3 uA of the simulated one} -body {
+    set variant $layout
+    dict set variant groups zmirror_n devices mzn0 units 30
+    close_to [lindex [dict get [traced $variant] turns] 0 0] 11.0 3
+} -result 1
 
 test point-kcl {a point solved on its own meets KCL at X and matches the traced curve} -body {
     set sizing [size::from_dict $layout 15e-6 1.8 0]

@@ -1,4 +1,4 @@
-# sizing dict of the first sky130 cell, signed off before the cell was regenerated from rodnic; rodnic's comparison tests read it
+# sizing dict of the first sky130 cell, signed off before the cell was regenerated from rodnic and read by rodnic's comparison tests
 dict create \
     cell nic_osc \
     kit sky130 \
