@@ -963,7 +963,7 @@ on this machine with 8 cores. ``.ci/run`` on a clean clone with an empty HOME, h
 19 min 34 s at commit 85ad501, against 60 minutes for CI. That run holds both configurations, the
 rodnic tests, the kit table check, the three rodnic sizings and the cell's own, start-up at tt, osc at
 iin/3 at ss_hot and the mirror fault test. The sky130 configuration took 362 s in its spec stage and
-328 s in its faults, of which the two mirror fault entries take the most, and the variant 276 s in its
+328 s in its faults, of which the two mirror fault entries take the most, and the variant 286 s in its
 spec stage. A clone at a61988f, before the views, took 11 min 21 s. A clone at
 89c1b22, before rodnic, took 11 min 39 s. An earlier clone at commit bf89919 took 7 min 16 s, and one at 07e1737 with the
 pfet_01v8 cell alone 4 min 2 s.
