@@ -121,7 +121,8 @@ startup_tt: netlist layout
 # the mirror fault on a copy of the sizing, where nic_dc must find no negative slope through zero current at any
 # corner, and the cell itself, where it must find one at tt
 FAULT := $(BUILD)/mirror_fault
-DC_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ff_hot_low ss_hot_rlow ff_cold_rhigh ff_hot_rhigh
+DC_CORNERS = $(shell python3 -c 'import sys; sys.path.insert(0, "benches"); import config; \
+    print(" ".join(corner["name"] for corner in config.corners("benches/dc_sky130.toml")))')
 DC_JOBS ?= 2
 
 mirror_fault: netlist tests/faults/mirror_ratio.patch

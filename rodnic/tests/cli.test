@@ -168,10 +168,12 @@ test views-operating {size writes the schematic, the symbol and the bench operat
 test dc-command {rodnic dc runs from the command line and refuses the unknown kit nokit} -body {
     set out [file join $folder dc]
     file delete -force $out
-    exec tclsh $rodnic dc --sizing tests/cases/rodnic/nic_dc_sizing.tcl --iin 15e-6 --corner tt --out $out
+    run dc-cell size --rate 62e6 --cap 258e-15 --out OUT
+    set cell [file join $folder dc-cell sizing.tcl]
+    exec tclsh $rodnic dc --sizing $cell --iin 15e-6 --corner tt --out $out
     set prediction [file_text [file join $out nic_dc.pred]]
     regexp -line {^tt.slope_kohm = (\S+)$} $prediction -> slope
-    set nokit [makeFile [string map {"kit sky130" "kit nokit"} [file_text tests/cases/rodnic/nic_dc_sizing.tcl]] nokit_sizing.tcl $folder]
+    set nokit [makeFile [string map {"kit sky130" "kit nokit"} [file_text $cell]] nokit_sizing.tcl $folder]
     set refused [lrange [run dc-nokit dc --sizing $nokit --iin 15e-6 --out OUT] 0 2]
     list [expr {$slope < -10 && $slope > -20}] [regexp -line {^tt.negative_at_zero = 1$} $prediction] $refused
 } -result {1 1 {2 1 0}}

@@ -4,7 +4,11 @@ source [file join [file dirname [file normalize [info script]]] .. size.tcl]
 source [file join [file dirname [file normalize [info script]]] .. dc.tcl]
 
 set kit [size::scaled [kits::load sky130] 1.8]
-set cell_path tests/cases/rodnic/nic_dc_sizing.tcl
+
+# the sky130 cell as the build sizes it
+set cell_folder [makeDirectory dc_cell]
+exec tclsh [file normalize rodnic/rodnic] size --kit sky130 --rate 62e6 --cap 258e-15 --out $cell_folder
+set cell_path [file join $cell_folder sizing.tcl]
 set layout [namespace eval ::sizing_file [list source $cell_path]]
 
 # the nic_dc bench on the schematic of that cell at tt, 1.8 V, 27 C and 15 uA

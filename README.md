@@ -63,7 +63,7 @@ fault of the specification that is not built or not met, with its reason and bes
 ## Results
 
 Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout of the cell regenerated
-from rodnic (this session's run of the working tree, 2026-12-25), at the five corners of the
+from rodnic (clean-clone CI runs at 85ad501 and a3bebdc, same figures), at the five corners of the
 specification and four crossing corners. Verdict: SIGNOFF OPEN, with DRC, LVS, extraction, the rebuilt
 views and the layout faults passing and every miss on signoff/pending.
 
@@ -94,8 +94,8 @@ Medians of five runs, whole process, on this machine (8 cores), 2026-12-25.
 
 | command | time |
 |---|---|
-| `rodnic/rodnic size --kit sky130` | 0.66 s; 0.86 s with the schematic and symbol, this session |
-| `rodnic/rodnic dc --sizing build/sky130/sizing.tcl --iin 14.99e-6 --corner all` | 11.1 s |
+| `rodnic/rodnic size --kit sky130` | 0.66 s; 0.86 s with the schematic and symbol (farm-bench at 85ad501) |
+| `rodnic/rodnic dc --sizing build/sky130/sizing.tcl --iin 14.99e-6 --corner all` | 11.1 s (farm-bench at 85ad501) |
 | `rodnic/rodnic size --kit sky130 --pfet lvt --best` | 1.12 s |
 | `rodnic/rodnic size --kit sg13g2 --best` | 0.58 s |
 | `tclsh rodnic/kits/sweep.tcl sky130 2` (three devices, 45 device decks, 3 mismatch decks, 9 passive decks) | 46.2 s |
