@@ -125,31 +125,124 @@ committed ones.
      - L (um)
      - Vsb (V)
      - Vgs (V)
+     - fixed Vds (V)
    * - sky130
-     - nfet_01v8, pfet_01v8
+     - nfet_01v8, nfet_01v8_lvt
      - 0.15, 0.25, 0.5, 1
-     - 0 to 1.2 by 0.3
-     - 0.05 to 1.2 by 0.05
+     - -0.6, -0.4, -0.2, then 0 to 1.8 by 0.3, and 2.0
+     - 0.05 to 2.0 by 0.05
+     - 0.05, 0.1, 0.2, 0.4, 0.8, 1.4, 2.0
+   * - sky130
+     - pfet_01v8
+     - 0.15, 0.25, 0.5, 1
+     - -0.6, -0.4, -0.2, then 0 to 0.9 by 0.3
+     - 0.05 to 2.0 by 0.05
+     - the same
    * - sky130
      - pfet_01v8_lvt
      - 0.35, 0.5, 1
-     - 0 to 1.2 by 0.3
-     - 0.05 to 1.2 by 0.05
+     - -0.6, -0.4, -0.2, then 0 to 0.9 by 0.3
+     - 0.05 to 2.0 by 0.05
+     - the same
    * - sg13g2
-     - sg13_lv_nmos, sg13_lv_pmos
+     - sg13_lv_nmos
      - 0.13, 0.25, 0.5, 1
-     - 0 to 0.8 by 0.2
-     - 0.05 to 0.9 by 0.05
+     - -0.6 to 1.2 by 0.2, and 1.35
+     - 0.05 to 1.35 by 0.05
+     - 0.05, 0.1, 0.2, 0.4, 0.8, 1.35
+   * - sg13g2
+     - sg13_lv_pmos
+     - 0.13, 0.25, 0.5, 1
+     - -0.6 to 0.6 by 0.2
+     - 0.05 to 1.35 by 0.05
+     - the same
+
+The lengths of nfet_01v8_lvt are those whose bins hold W = 5 um. A negative Vsb forward-biases the
+source junction, as a body tied to its gate does by up to one Vgs.
 
 Each device is swept at tt, ss and ff and at -40, 27 and 125 C as a diode-connected unit of W = 5 um,
 body on the ground node and source at Vsb, with Vgs swept in one DC run. The table holds, per point, the
-current density j (A/um), gm/Id (1/V), the gate capacitance cgg per unit width (F/um) and the model's
-Vdsat, and the current density at fixed Vds of 0.05, 0.1, 0.2, 0.4 and 0.8 V (and 1.2 V on sky130),
-which the rest point of M3 and M4 and the output conductance of the Z mirrors need. Between grid points
-j is interpolated log-linearly and the other quantities linearly in Vgs, Vsb and Vds, with the diode
-point (Vds = Vgs) taken as one more Vds sample. Below the first fixed Vds the current falls linearly to
-zero at Vds = 0, as in triode. L and temperature are taken on the grid only, and nothing is
-extrapolated past the last Vgs, Vsb or Vds.
+current density j (A/um), gm/Id (1/V), the model's Vdsat, the current density at each fixed Vds, which
+the rest point of M3 and M4 and the output conductance of the Z mirrors need, and three capacitances
+per unit width (F/um) from AC runs at 1 MHz at each Vgs of the grid, one unit per run at the same bias
+with a 1 V AC source in series with one terminal: cgg from the gate current with the source in series
+with the gate, csb and cdb from the body current with it in series with the source or the drain. The
+operating-point cgg of the models, which the tables held before, leaves out the overlap and fringe
+parts: on sg13g2 it is 0.40 fF for a 5/0.13 um sg13_lv_nmos at ss, -40 C and 100 nA/um against 6.48 fF
+from the AC runs. On sky130 the units carry the diffusion geometry of rodnic's schematic symbols at
+W = 5 um (ad = as = 1.45 um^2, pd = ps = 10.58 um), which the junction terms depend on; the sg13g2
+devices compute theirs. Between grid points j is interpolated log-linearly and the other quantities
+linearly in Vgs, Vsb and Vds, with the diode point (Vds = Vgs) taken as one more Vds sample. Below the
+first fixed Vds the current falls linearly to zero at Vds = 0, as in triode. L and temperature are
+taken on the grid only.
+
+Every lookup refuses a point outside its table with a message that names the quantity and the range,
+in the sizing and in ``dc`` alike: Vgs, Vsb, Vds, L, temperature, process, a density past the ends of a
+column and a well's reverse voltage. No lookup falls back to another column or extrapolates. Two bracket
+searches step past the tables on their way: the rest point of M3 and M4 in the sizing, and the solver
+of ``dc`` (DC characteristic below). There the lookups only give the side of the table, and the point
+found is evaluated again with every lookup strict, which refuses it if it lies outside.
+
+Capacitance per unit width at ss, -40 C, Vsb = 0 and 100 nA/um, L at the least of the table, old
+(operating-point cgg, and the 0.6 fF/um that rodnic took for every bias drain) and new (``make kits``
+of this change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - Vgs (V)
+     - cgg old (fF/um)
+     - cgg new (fF/um)
+     - csb (fF/um)
+     - cdb (fF/um)
+   * - nfet_01v8, L 0.15
+     - 0.636
+     - 0.610
+     - 1.106
+     - 0.862
+     - 0.558
+   * - nfet_01v8_lvt, L 0.15
+     - 0.567
+     - none
+     - 1.117
+     - 0.708
+     - 0.466
+   * - pfet_01v8, L 0.15
+     - 0.845
+     - 0.825
+     - 0.990
+     - 0.791
+     - 0.407
+   * - pfet_01v8_lvt, L 0.35
+     - 0.497
+     - 0.872
+     - 0.892
+     - 0.610
+     - 0.469
+   * - sg13_lv_nmos, L 0.13
+     - 0.431
+     - 0.085
+     - 1.296
+     - 0.416
+     - 0.361
+   * - sg13_lv_pmos, L 0.13
+     - 0.466
+     - 0.145
+     - 1.126
+     - 0.385
+     - 0.327
+
+Each table also gives the junction capacitance of the two wells that a body tied to its gate puts on
+that gate: the n-well to the substrate and the isolated p-well to its deep n-well (sky130,
+``sky130_fd_pr__model__parasitic__diode_ps2nw`` and ``__diode_pw2dn``) or to its n buried layer
+(sg13g2, ``ddnwpsub`` and ``dpwdnw``). Each is fitted as C = Ca A + Cp P + C0 on drawn squares of 5, 10
+and 20 um, at every process and temperature and at reverse voltages from 0 to 2.0 V (sky130) or
+1.35 V (sg13g2), and looked up linearly between them (``kits::well``). On sg13g2 the isolated p-well's
+perimeter term is negative, because the kit's device takes its inner junction inside the drawn box.
+
+The sweep takes 166 s for sky130 and 16.5 s for sg13g2 with two ngspice runs at once; the tables
+are 6.2 MB and 2.0 MB.
 
 The mismatch slopes come from one Monte Carlo deck per device with the kit's mismatch models (sky130
 section ``tt_mm``, sg13g2 ``mos_tt_mismatch``, seed 1): 40 units of 5/0.5 um at 100 nA/um give Avt from
@@ -288,9 +381,10 @@ current, and each flip slews g1 and g2 by about half the supply with their own b
 
    rate = 1 / (2 ((C + C_x) (x_high - x_low) / ib + t_flip)),  t_flip = max(c_g1, c_g2) (vdd / 2) / ib
 
-C_x is 2/3 of the gate capacitance of M3 and M4 plus 0.2 fF per um of their width for wiring. c_g1 and
-c_g2 hold the gate capacitance of the pair devices on each node, 0.6 fF per um of the bias drain width
-for its junction, and the same wiring term. The supply current is the input current, the two bias
+C_x is 2/3 of the gate capacitance of M3 and M4, their source junctions (csb) and 0.2 fF per um of
+their width for wiring. c_g1 and c_g2 hold the gate capacitance of the pair devices on each node, the
+drain junction (cdb) of the bias source or sink at its own density, and the same wiring term. All
+three capacitances are the AC figures of the kit tables. The supply current is the input current, the two bias
 paths, the divider, the Z mirrors at half the bias current each on average (1 + k + 1 branches) and the
 buffer's switching current:
 
@@ -313,7 +407,7 @@ the sink copies mb0 once and the source copies it through mb2 and the p mirror m
 variance is 1.5 (gm/Id_n sigma_n)^2 + 0.5 (gm/Id_p sigma_p)^2. The mismatch between a Z diode and its
 outputs changes k only, which this rate does not depend on. The plan's rule of half the combined
 Z-mirror error gave 0.068 for the signed-off cell and took no account of the bias mirrors, which carry
-the largest term. For that cell the bias current term is 0.053 of the 0.060 total, because the model's
+the largest term. For that cell the bias current term is 0.053 of the 0.061 total, because the model's
 rate rises as ib^1.32 at tt, where the schematic's rate rises as ib^0.6 from 5 to 15 uA and ib^0.8 from
 15 to 50 uA. The rule was replaced after its comparison with the Monte Carlo figure was seen, so that
 comparison is not independent of the change. The comparison of the variant, 0.057 against 0.0514, was
@@ -340,47 +434,45 @@ Results for the default targets
      - 9.3 um, 40.0 kOhm
      - 19.4 um, 40.0 kOhm
    * - ib, bias units
-     - 15.86 uA, 4
-     - 25.79 uA, 7
-     - 12.11 uA, 3
+     - 17.17 uA, 5
+     - 26.72 uA, 7
+     - 16.06 uA, 4
    * - Z diodes p / n (units)
      - 2 / 1
      - 2 / 4
      - 2 / 4
    * - predicted rate, idd at tt
-     - 75.0 MHz, 110.2 uA
-     - 75.0 MHz, 164.9 uA
-     - 150.0 MHz, 81.7 uA
+     - 75.0 MHz, 117.5 uA
+     - 75.0 MHz, 170.2 uA
+     - 150.0 MHz, 104.0 uA
    * - predicted rate sigma/mean
-     - 0.059
-     - 0.046
-     - 0.078
+     - 0.057
+     - 0.047
+     - 0.071
    * - shortfall at the tt target
      - none (exit 0)
-     - saturation_m4 -0.32 V, idd -15 uA (exit 1)
-     - saturation_m3 -0.08 V, saturation_m4 -0.09 V (exit 1)
+     - saturation_m4 -0.32 V, idd -20 uA (exit 1)
+     - headroom -0.004 V, saturation_m3 -0.085 V, saturation_m4 -0.086 V (exit 1)
    * - least headroom overlap
      - -0.50 V at ss_cold, 1.5 V
      - -0.27 V at ss_hot, 1.5 V
-     - -0.32 V at ss_cold, 1.0 V
+     - -0.35 V at ss_cold, 1.0 V
    * - least gm R
-     - not credited at ss_cold (M3 in triode); 5.2 at ff_cold, 1.5 V elsewhere
+     - not credited at ss_cold (M3 in triode); 5.3 at ff_cold, 1.5 V elsewhere
      - 11.9 at ff_hot, 1.5 V
-     - not credited at tt and ss_hot at 1.0 V and at ss_cold; 12.9 at ss_hot, 1.08 V elsewhere
+     - not credited at tt at 1.0 V and at ss_cold and ss_hot; 13.8 at ff_hot, 1.0 V elsewhere
    * - gm R at tt, nominal supply
-     - 9.8
-     - 18.2
-     - 14.1
+     - 10.2
+     - 19.1
+     - 14.9
    * - shortfalls in shortfall.txt
+     - 19 and the stretch rate sigma
      - 18 and the stretch rate sigma
-     - 18 and the stretch rate sigma
-     - 29 and the stretch rate sigma
+     - 32 and the stretch rate sigma
    * - time of ``rodnic size``
      - 0.66 s
      - 1.12 s
      - 0.58 s
-
-The kit table sweep takes 46.2 s for sky130 and 5.5 s for sg13g2 with two ngspice runs at once.
 
 On sky130 every check holds at tt and 1.8 V, the two saturation rules by less than 1 mV. The
 windows close at ss_cold, at ss_hot and at 1.5 V at every corner, the M3 rule fails at ff_cold and the
@@ -435,15 +527,15 @@ The comparisons are the tests of ``rodnic/tests/compare.test``.
      - 12.46 uA in M1 (headroom bench)
      - rodnic holds M1 at ib
    * - rate at tt, 15 uA
-     - 62.1 MHz
+     - 57.7 MHz
      - 70.5 MHz extracted, 87.7 MHz schematic
-     - -12 % and -29 %
+     - -18 % and -34 %
    * - idd at tt, 15 uA
-     - 105.8 uA
+     - 105.9 uA
      - 112.8 uA extracted
      - -6 %
    * - rate sigma/mean
-     - 0.060 (0.057 for the variant's dict)
+     - 0.061 (0.057 for the variant's dict)
      - 0.0332 (30 samples, seed 1), 0.0442 and 0.0451 (seeds 2, 3); variant 0.0514 (seed 1)
      - 1.8 times the seed-1 figure, a listed miss; 1.11 times for the variant
    * - overlap at tt, 1.5 V
@@ -462,7 +554,7 @@ The sky130 cell from rodnic
 ---------------------------
 
 The sky130 cell of ``signoff/nic_osc_sky130.toml`` is rodnic's sizing, written by
-``rodnic/rodnic size --kit sky130 --rate 62e6 --cap 258e-15`` into build/sky130 without ``--best``, so a
+``rodnic/rodnic size --kit sky130 --rate 57.65e6 --cap 258e-15`` into build/sky130 without ``--best``, so a
 shortfall at tt stops the build. The two targets are the rate that ``check`` predicts for the first cell
 at 15 uA and that cell's capacitance at the low corner, so the bias stays at 15 uA and C at 12 um for
 the latch margin that rodnic does not check. The sizing equals the first cell's dict except for the
@@ -478,21 +570,31 @@ clean-clone CI run at 85ad501):
    :header-rows: 1
 
    * - figure at tt
-     - rodnic
+     - rodnic, operating-point cgg and 0.6 fF/um drains
+     - rodnic, AC capacitances of the kit tables
      - extracted cell
-     - model row
+     - model row, AC capacitances
    * - rate
      - 62.01 MHz
+     - 57.66 MHz
      - 70.17 MHz
-     - model_rate 11.6 %, at most 25 %
+     - model_rate 17.8 %, at most 25 %
    * - supply current
      - 105.3 uA
+     - 105.4 uA
      - 112.18 uA
-     - model_idd 6.1 %, at most 25 %
+     - model_idd 6.0 %, at most 25 %
+
+The kit tables' AC capacitances (Kit tables) raised C_x from 20.4 fF to 46.3 fF, mostly by the source
+junctions of M3 and M4, which the model had left out, and t_flip from 2.58 ns to 2.74 ns at 15 uA, so
+the rate that the old target of 62 MHz gave at 14.99 uA is now predicted at 57.66 MHz. The target moved
+with it, so that the sizing and the cell stay the same. The model rows compare the new prediction with
+the extracted figures of the run at 85ad501; the cell did not change.
 
 For the low-threshold variant, whose dict is not rodnic's, ``rodnic check`` at 15 uA predicts
-38.82 MHz and 105.8 uA against 55.24 MHz and 117.59 uA extracted, so model_idd is met (10.0 %) and
-model_rate is missed (29.7 %) and stays on ``signoff/pending``.
+36.90 MHz and 105.8 uA (38.82 MHz and 105.8 uA before the AC capacitances) against 55.24 MHz and
+117.59 uA extracted, so model_idd is met (10.0 %) and model_rate is missed (33.2 %, 29.7 % before) and
+stays on ``signoff/pending``.
 
 Schematic and netlist
 ---------------------
@@ -539,7 +641,7 @@ every corner. rodnic/tests/dc.test holds the model to the tt row and to the sign
      - turns, rodnic
    * - cell, tt
      - -15.9
-     - -15.2
+     - -15.6
      - (-9.5, 0.988), (8.5, 0.755)
      - (-9.4, 0.987), (9.3, 0.758)
    * - cell, ss_cold
@@ -549,46 +651,54 @@ every corner. rodnic/tests/dc.test holds the model to the tt row and to the sign
      - none
    * - cell, ss_hot
      - -8.8
-     - -9.7
+     - -9.8
      - (-8.0, 0.855), (8.5, 0.677)
      - (-8.0, 0.856), (8.8, 0.679)
    * - cell, ff_cold
      - -19.3
-     - -18.5
+     - -19.2
      - (-11.5, 1.142), (8.0, 0.834)
-     - (-11.7, 1.138), (8.1, 0.829)
+     - (-11.7, 1.137), (8.2, 0.832)
    * - cell, ff_hot
      - -11.2
-     - -11.4
+     - -12.0
      - (-15.0, 1.252), (25.0, 0.661)
-     - (-14.7, 1.255), (23.2, 0.643)
+     - (-15.7, 1.250); the tables end at 24 uA
    * - mzn0 8 units, tt
      - -0.11
-     - -0.35
+     - -0.34
      - (-0.5), (40.5)
-     - (-1.4), (40.2)
+     - (-1.3), (40.2)
    * - mzn0 16 units, tt
      - +0.44
-     - +0.30
+     - +0.31
      - (4.5), (56.5)
-     - (1.6), (50.4)
+     - (1.7), (50.4)
    * - mzn0 16 units, ff_cold
      - +0.12
-     - -0.17
+     - -0.16
      - not read
      - not read
    * - mzn0 30 units, tt
      - +0.72
-     - +0.62
+     - +0.63
      - (11.0), past 80 uA
-     - (6.7), (72.1)
+     - (6.9), (72.1)
 
-The slope of the cell is within 11 % wherever it has a negative region (``dc.test`` holds tt to 35 %).
-For a starved n Z mirror the first turn comes early, by 1 to 4 uA at tt for 8 to 30 units, and the
-sign at ff_cold is wrong for 16 units; both are listed misses of ``dc.test``. At ff_hot above about
-20 uA Y has three solutions and both the model and the simulation jump, so the second turn there is a
-jump and good to about 1.5 uA. Vgs off the table grid is extrapolated and Vsb past 1.2 V is held at
-the table's top. The sg13g2 curve has not been compared with simulation.
+The rodnic figures are those of the tables with AC capacitances and Vgs to 2.0 V (``dc`` of this
+change); the simulated ones are unchanged. The slope of the cell is within 12 % wherever it has a
+negative region (``dc.test`` holds tt to 35 %). For a starved n Z mirror the first turn comes early, by
+1 to 4 uA at tt for 8 to 30 units, and the sign at ff_cold is wrong for 16 units; both are listed
+misses of ``dc.test``. At ff_hot above about 20 uA Y has three solutions and both the model and the
+simulation jump, so the second turn there is a jump.
+
+The curve runs only where every lookup of a solved point lies inside the tables. The solver's bracket
+searches extend the end intervals to find their side, and each point it returns is evaluated again
+strictly; the first refused point ends the curve, and nic_dc.pred names the refusal at each end in a
+comment line with the range covered (``i_from_ua``, ``i_to_ua``). Far out on the positive-resistance
+branches one of M3 and M4 turns off below the grid's 0.05 V, so the cell's curves at 15 uA run from
+-31.5 to 16.5 uA at tt, -13.5 to 13.5 uA at ss_hot and -18 to 22.5 uA at ff_hot, where the second turn
+is past the end. The sg13g2 curve has not been compared with simulation.
 
 Mirror fault
 ------------
@@ -597,7 +707,7 @@ Halving one Z mirror does not remove the negative resistance: with the n diode a
 through zero is still -4.1 kOhm at tt. The fault of the specification is therefore taken from ``dc``:
 the n Z diode mzn0 is drawn with N units against 3 in its output, and the least N at which the rest
 point leaves the negative slope at every corner of the kit table is the one sought. ``rodnic dc`` on
-the cell's dict with mzn0 changed gives the slope through zero current in kOhm:
+the cell's dict with mzn0 changed gives the slope through zero current in kOhm (``dc`` of this change):
 
 .. list-table::
    :header-rows: 1
@@ -609,29 +719,29 @@ the cell's dict with mzn0 changed gives the slope through zero current in kOhm:
      - ff_cold
      - ff_hot
    * - 8
-     - -0.36
+     - -0.34
      - +47.5
-     - +0.10
-     - -0.78
-     - -0.12
+     - +0.11
+     - -0.73
+     - -0.18
    * - 16
-     - +0.30
+     - +0.31
      - +47.0
      - +0.71
-     - -0.17
-     - +0.52
+     - -0.16
+     - +0.43
    * - 24
-     - +0.53
-     - +46.7
+     - +0.54
+     - +46.6
      - +0.92
-     - +0.06
-     - +0.74
+     - +0.05
+     - +0.66
    * - 32
      - +0.65
      - +46.4
      - +1.02
-     - +0.18
-     - +0.85
+     - +0.17
+     - +0.78
 
 24 units is the least count with a positive slope at every corner, ff_cold turning last. The model
 places the first turn early, so the fault takes 32 units, a third more, which is a ratio of 3/32 where
@@ -659,14 +769,20 @@ summary.
    * - file
      - cases
    * - kits.test
-     - missing, garbled, short, cut-off tables and ones with a bad corner or capacitor entry; interpolation
-       at grid points and between them in Vgs, Vsb and both, at fixed Vds and towards the diode point; no
-       extrapolation in Vgs, Vsb or Vds, lengths and temperatures off the grid; the linear fall below the
-       first fixed Vds; the inverse at and between grid points
+     - missing, garbled, short, cut-off tables and ones with a bad corner or capacitor entry, and tables
+       without csb, cdb, the diffusion geometry, the wells or the isolated p-well, with a well list one
+       voltage short or a negative cgg; interpolation at grid points and between them in Vgs, Vsb and
+       both, at fixed Vds and towards the diode point; a lookup just past each end of Vgs, Vsb and Vds, an L,
+       temperature and process off the grid, refused with the quantity and range named, in the lookups and
+       in the sizing's operating point; the linear fall below the first fixed Vds; the inverse at and
+       between grid points; the well capacitance and its refusals
    * - table.test
-     - one table point per kit against a direct ngspice operating point (sky130 nfet_01v8 at Vsb 0 and
-       0.6 V, sg13g2 sg13_lv_pmos at ss, -40 C), including gm/cgg; the MIM area coefficient at the low
-       corner against each kit's model file
+     - one point per kit and device against direct ngspice runs of its own deck: density and gm/Id against
+       an operating point (within 2 %), cgg against an AC run that feeds the gate a current at 10 MHz
+       (within 10 %), and Vgs at Vsb = -0.4 V against a diode fed at the same density (within 2 mV),
+       nfet_01v8_lvt among them; csb and cdb of nfet_01v8 against the operating point's capbs + cbs and
+       capbd + cbd; the sky130 n-well against the junction formula of its diode card; the MIM area
+       coefficient at the low corner against each kit's model file
    * - size.test
      - every check just inside its limit and each one just past it; rate and current checked at tt only;
        start-up supply results; worst and least choice with unequal values in both orders; what stops
@@ -685,13 +801,15 @@ summary.
      - the table reads against kits::; the cell at tt against the simulated slope (35 %) and turns
        (3 uA); the signs at every corner and for the n Z diode at 16 units at tt; a point against the
        curve; figures of hand-made curves in both orders, with turns between samples and curves that
-       do not span zero; refusals; two listed misses, the sign at ff_cold with 16 units and the first
+       do not span zero; a strict lookup just past each end of Vsb, Vgs, Vds and a diode column, and an
+       L and temperature off the tables, refused with the quantity named; refusals of the command line;
+       the ends of the curve named in nic_dc.pred; two listed misses, the sign at ff_cold with 16 units and the first
        turn with 30 units
    * - compare.test
      - the comparison table above
    * - runner.test
      - the runner itself on passing, failing, listed, crashing and empty cases
 
-The idd limit is bracketed at 106 MHz (141.4 uA) and 107 MHz (158.1 uA), because the Z diodes step
+The idd limit is bracketed at 100 MHz (141.9 uA) and 101 MHz (159.3 uA), because the Z diodes step
 from 2 / 1 to 4 / 2 units between them, where the saturation rules at tt no longer hold with the smaller
 ones, and the current jumps. The case just past each limit by a small margin is in size.test.

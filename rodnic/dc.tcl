@@ -7,6 +7,15 @@ namespace eval dc {
     variable turn_tolerance 1e-3
     variable tables
     array set tables {}
+
+    # the solver's bracket searches step past the tables, where the lookups below extend the end
+    # intervals to give them a side; every point it returns is evaluated again with strict set, where
+    # a lookup outside a table refuses
+    variable strict 0
+}
+
+proc dc::outside {message} {
+    return -code error -errorcode {RODNIC TABLE} $message
 }
 
 # device tables
@@ -41,16 +50,19 @@ proc dc::device {kit device process temp l} {
     }
     set first [lindex $grid 0]
     set step [expr {([lindex $grid end] - $first) / double([llength $grid] - 1)}]
-    set tables($key) [dict create vsb $vsbs first $first step $step count [llength $grid] \
+    set tables($key) [dict create name $device vsb $vsbs first $first step $step count [llength $grid] \
         vds $fixed diode $diode fixed $columns]
     return $tables($key)
 }
 
-# Vsb column index and share. Y, the source of M1, passes the top of the table at the fast corners,
-# so the body effect is held at the top column there.
+# Vsb column index and share, held to the end columns in a search
 proc dc::vsb_share {data vsb} {
+    variable strict
     set vsbs [dict get $data vsb]
     set last [expr {[llength $vsbs] - 1}]
+    if {$strict && ($vsb < [lindex $vsbs 0] - 1e-9 || $vsb > [lindex $vsbs end] + 1e-9)} {
+        outside "[dict get $data name] Vsb [format %.4g $vsb] V is outside the table ([lindex $vsbs 0] to [lindex $vsbs end])"
+    }
     if {$vsb <= [lindex $vsbs 0]} {
         return {0 0.0}
     }
@@ -65,10 +77,22 @@ proc dc::vsb_share {data vsb} {
 }
 
 # log density of one Vsb column, as kits::current: log-linear in Vgs and over the fixed Vds samples and
-# the diode point, linear to zero below the first sample. The DC curve runs past the table, so Vgs off
-# the grid is extrapolated from the end interval (linearly in the current above it, as in strong
-# inversion) and Vds past the last sample is held there.
+# the diode point, linear to zero current at Vds = 0 below the first sample. In a search, Vgs off the
+# grid is extended from the end interval (linearly in the current above it, as in strong inversion)
+# and Vds past the last sample is held there.
 proc dc::log_column {data column vgs vds} {
+    variable strict
+    if {$strict} {
+        set first [dict get $data first]
+        set last [expr {$first + [dict get $data step] * ([dict get $data count] - 1)}]
+        if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
+            outside "[dict get $data name] Vgs [format %.4g $vgs] V is outside the table ([format %.4g $first] to [format %.4g $last])"
+        }
+        set top [lindex [dict get $data vds] end]
+        if {$vds < 0 || $vds > $top + 1e-9} {
+            outside "[dict get $data name] Vds [format %.4g $vds] V is outside the table (0 to $top)"
+        }
+    }
     set position [expr {($vgs - [dict get $data first]) / [dict get $data step]}]
     set index [expr {min([dict get $data count] - 2, max(0, int(floor($position))))}]
     set fraction [expr {$position - $index}]
@@ -136,8 +160,9 @@ proc dc::density {data vsb vgs vds} {
     return [expr {exp($low + $share * ($high - $low))}]
 }
 
-# Vgs of a diode at density j, extrapolated past the grid from the end intervals
+# Vgs of a diode at density j, extended past the grid from the end intervals in a search
 proc dc::diode_vgs {data vsb j} {
+    variable strict
     lassign [vsb_share $data $vsb] column share
     set logs [lindex [dict get $data diode] $column]
     if {$share > 0} {
@@ -146,6 +171,10 @@ proc dc::diode_vgs {data vsb j} {
             lappend blended [expr {$low + $share * ($high - $low)}]
         }
         set logs $blended
+    }
+    if {$strict && !($j > 0 && log($j) >= [lindex $logs 0] - 1e-9 && log($j) <= [lindex $logs end] + 1e-9)} {
+        outside "[dict get $data name] diode density [format %.3g $j] A/um is outside the table\
+([format %.3g [expr {exp([lindex $logs 0])}]] to [format %.3g [expr {exp([lindex $logs end])}]])"
     }
     set target [expr {log($j)}]
     set low 0
@@ -263,8 +292,16 @@ proc dc::cell {kit sizing process temp vdd} {
     set bias_p [device $kit [dict get $sizing p] $process $temp [dict get $sizing bias_l]]
     set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
     set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
+    variable strict
+    set strict 1
+    set failed [catch {list [diode_vgs $bias_n 0 [expr {$ib / $wb_n}]] [diode_vgs $bias_p 0 [expr {$ib / $wb_p}]]} diodes options]
+    set strict 0
+    if {$failed} {
+        return -options $options $diodes
+    }
+    lassign $diodes vgs_sink vsg_source
     set cell [dict create vdd $vdd ib $ib r [size::r_eff $kit $sizing $rc $temp] n $n p $p bias_n $bias_n bias_p $bias_p \
-        wb_n $wb_n wb_p $wb_p vgs_sink [diode_vgs $bias_n 0 [expr {$ib / $wb_n}]] vsg_source [diode_vgs $bias_p 0 [expr {$ib / $wb_p}]]]
+        wb_n $wb_n wb_p $wb_p vgs_sink $vgs_sink vsg_source $vsg_source]
     foreach name {m1 m2 m3 m4 zp zn} key {m1_units m2_units m3_units m4_units zp_units zn_units} {
         dict set cell w_$name [expr {[dict get $sizing $key] * $w}]
     }
@@ -433,8 +470,36 @@ proc dc::point {kit sizing process temp vdd current} {
     return [solve [cell $kit $sizing $process $temp $vdd] $current]
 }
 
-# Newton from a guess where there is one, else Y by regula falsi with X solved inside
+# every lookup of a solved point again, strictly: the gate balances, the M3 and M4 currents with their
+# Z diodes and the currents into Y
+proc dc::verify {cell current point} {
+    variable strict
+    dict with point {}
+    lassign [gates $cell $y] g1 g2
+    set strict 1
+    set failed [catch {
+        g1_balance $cell $y $g1
+        g2_balance $cell $y $g2
+        set i1 [expr {[dict get $cell wb_p] * [density [dict get $cell bias_p] 0 [dict get $cell vsg_source] [expr {[dict get $cell vdd] - $g1}]]}]
+        set i2 [expr {[dict get $cell wb_n] * [density [dict get $cell bias_n] 0 [dict get $cell vgs_sink] $g2]}]
+        m3_trial $cell $g1 $x [expr {log($i3)}]
+        m4_trial $cell $g2 $x [expr {log($i4)}]
+        y_current $cell $y [list $g1 $g2 $i1 $i2] $i3 $i4
+    } message options]
+    set strict 0
+    if {$failed} {
+        return -options $options $message
+    }
+    return $point
+}
+
+# Newton from a guess where there is one, else Y by regula falsi with X solved inside; the point
+# evaluated again strictly
 proc dc::solve {cell current {guess {}}} {
+    return [verify $cell $current [search $cell $current $guess]]
+}
+
+proc dc::search {cell current {guess {}}} {
     variable state
     set vdd [dict get $cell vdd]
     if {$guess ne ""} {
@@ -455,14 +520,30 @@ proc dc::solve {cell current {guess {}}} {
 # the curve over a list of currents at a kit corner, swept in the order given with each point started
 # from the two before it. Y can have three solutions for one current near a fold (at ff_hot above
 # 20 uA), so the sweep keeps to the branch it is on until that ends, as a DC sweep in ngspice does.
-proc dc::curve {kit sizing corner_name vdd currents} {
+# The curve runs over the currents whose points lie inside the tables: it starts at the first such
+# point and ends before the next point that a table refuses; the variable ends names the refusals
+# at both ends.
+proc dc::curve {kit sizing corner_name vdd currents {ends ""}} {
+    if {$ends ne ""} {
+        upvar 1 $ends end_notes
+    }
+    set end_notes {}
     set corner [dict get $kit corners $corner_name]
     set cell [cell $kit $sizing [dict get $corner process] [dict get $corner temp] $vdd]
     set points {}
     set guess {}
     foreach current $currents {
-        if {[catch {solve $cell $current $guess} point]} {
-            error "at $corner_name, [format %.3g [expr {$current * 1e6}]] uA: $point"
+        if {[catch {solve $cell $current $guess} point options]} {
+            set where "at $corner_name, [format %.3g [expr {$current * 1e6}]] uA"
+            if {[dict get $options -errorcode] ne {RODNIC TABLE}} {
+                error "$where: $point"
+            }
+            if {[llength $points] > 0} {
+                lappend end_notes "$where: $point"
+                break
+            }
+            set end_notes [list "$where: $point"]
+            continue
         }
         dict set point i $current
         if {[llength $points] == 0} {
@@ -653,12 +734,18 @@ proc dc::main {arguments} {
         # up and back down, as the nic_dc bench sweeps, with the turns taken from the upward sweep
         set currents [currents $iin]
         if {[catch {
-            set up [figures [curve $kit $sizing $name $supply $currents]]
+            set up_points [curve $kit $sizing $name $supply $currents ends]
+            set up [figures $up_points]
             set down [figures [curve $kit $sizing $name $supply [lreverse $currents]]]
         } message]} {
             puts stderr "rodnic: no DC curve: $message"
             exit 1
         }
+        foreach note $ends {
+            lappend lines "# the tables end $note"
+        }
+        lappend lines "$name.i_from_ua = [format %.4g [expr {[dict get [lindex $up_points 0] i] * 1e6}]]" \
+            "$name.i_to_ua = [format %.4g [expr {[dict get [lindex $up_points end] i] * 1e6}]]"
         set slopes {}
         foreach result [list $up $down] {
             if {[dict get $result negative_at_zero]} {

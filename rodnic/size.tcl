@@ -25,7 +25,6 @@ namespace eval size {
     variable gm_r_margin 2.0
     variable ft_ratio 10.0
     variable wire_ff_um 0.2
-    variable drain_ff_um 0.6
     variable devices {
         sky130 {n nfet_01v8 std pfet_01v8 lvt pfet_01v8_lvt}
         sg13g2 {n sg13_lv_nmos std sg13_lv_pmos}
@@ -113,13 +112,13 @@ proc size::cx_parasitic {sizing window} {
     variable wire_ff_um
     set w3 [expr {[dict get $sizing m3_units] * [dict get $sizing unit_w]}]
     set w4 [expr {[dict get $sizing m4_units] * [dict get $sizing unit_w]}]
-    return [expr {2.0 / 3.0 * ([dict get $window m3 cgg] * $w3 + [dict get $window m4 cgg] * $w4) + $wire_ff_um * 1e-15 * ($w3 + $w4)}]
+    return [expr {2.0 / 3.0 * ([dict get $window m3 cgg] * $w3 + [dict get $window m4 cgg] * $w4) + [dict get $window m3 csb] * $w3
+        + [dict get $window m4 csb] * $w4 + $wire_ff_um * 1e-15 * ($w3 + $w4)}]
 }
 
 # rest point, headroom windows, saturation rules and gate capacitance at one bias current (X = Y = vdd / 2)
 proc size::window {kit sizing process temp vdd ib} {
     variable wire_ff_um
-    variable drain_ff_um
     lassign [pair_devices $sizing] n p w l_n l_p
     set y [expr {$vdd / 2.0}]
     set w1 [expr {[dict get $sizing m1_units] * $w}]
@@ -144,8 +143,8 @@ proc size::window {kit sizing process temp vdd ib} {
     set y_high [expr {$vdd - [dict get $m1 vgs] - [dict get $source vdsat]}]
     set x_low [expr {[dict get $nz vgs] + [dict get $m4 vdsat]}]
     set x_high [expr {$vdd - [dict get $pz vgs] - [dict get $m3 vdsat]}]
-    set cg1 [expr {[dict get $m1 cgg] * $w1 + [dict get $m3 cgg] * $w3 + ($drain_ff_um * $wb_p + $wire_ff_um * ($w1 + $w3 + $wb_p)) * 1e-15}]
-    set cg2 [expr {[dict get $m2 cgg] * $w2 + [dict get $m4 cgg] * $w4 + ($drain_ff_um * $wb_n + $wire_ff_um * ($w2 + $w4 + $wb_n)) * 1e-15}]
+    set cg1 [expr {[dict get $m1 cgg] * $w1 + [dict get $m3 cgg] * $w3 + [dict get $source cdb] * $wb_p + $wire_ff_um * ($w1 + $w3 + $wb_p) * 1e-15}]
+    set cg2 [expr {[dict get $m2 cgg] * $w2 + [dict get $m4 cgg] * $w4 + [dict get $sink cdb] * $wb_n + $wire_ff_um * ($w2 + $w4 + $wb_n) * 1e-15}]
     return [dict create ib $ib i_rest $i_rest vds3 $vds3 vsd4 $vsd4 m1 $m1 m2 $m2 m3 $m3 m4 $m4 pz $pz nz $nz source $source sink $sink \
         y_low $y_low y_high $y_high x_low $x_low x_high $x_high \
         overlap [expr {min($y_high, $x_high) - max($y_low, $x_low)}] \
@@ -164,7 +163,7 @@ proc size::rate {kit sizing corner vdd window {logged 0}} {
     set f [expr {$span > 0 ? 0.5 / (($c + $cp) * $span / $ib + [dict get $window flip]) : 0.0}]
     if {$logged} {
         eq c_plate [expr {$c * 1e15}] fF "C at the corner's capacitance" w_um [dict get $sizing cap_w]
-        eq c_x_parasitic [expr {$cp * 1e15}] fF "2/3 (cgg3 W3 + cgg4 W4) + c_wire (W3 + W4)"
+        eq c_x_parasitic [expr {$cp * 1e15}] fF "2/3 (cgg3 W3 + cgg4 W4) + csb3 W3 + csb4 W4 + c_wire (W3 + W4)"
         eq x_span $span V "x_high - x_low, crossed by X between flips"
         eq t_flip [expr {[dict get $window flip] * 1e9}] ns "max(c_g1, c_g2) (vdd / 2) / ib"
         eq rate [expr {$f * 1e-6}] MHz "1 / (2 ((c_plate + c_x_parasitic) x_span / ib + t_flip))" ib_ua [expr {$ib * 1e6}]
@@ -275,27 +274,40 @@ proc size::rest {kit sizing process temp vdd ib} {
         }
     }
     set current [expr {exp($high)}]
+
+    # the root again with every lookup inside the tables
+    loop_sum $kit $sizing $process $temp $vdd $high 0
     lassign [drains $kit $sizing $process $temp $vdd $current] vds3 vsd4
     return [list $current $vds3 $vsd4]
 }
 
-proc size::drains {kit sizing process temp vdd current} {
+proc size::drains {kit sizing process temp vdd current {bound 0}} {
     set w [dict get $sizing unit_w]
     set y [expr {$vdd / 2.0}]
-    set vds3 [expr {$vdd - [kits::vgs $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / ([dict get $sizing zp_units] * $w)}] 1] - [shift pz] - $y}]
-    set vsd4 [expr {$y - [kits::vgs $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] 0 [expr {$current / ([dict get $sizing zn_units] * $w)}] 1] - [shift nz]}]
+    set vds3 [expr {$vdd - [kits::vgs $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / ([dict get $sizing zp_units] * $w)}] $bound] - [shift pz] - $y}]
+    set vsd4 [expr {$y - [kits::vgs $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] 0 [expr {$current / ([dict get $sizing zn_units] * $w)}] $bound] - [shift nz]}]
     return [list $vds3 $vsd4]
 }
 
-# Vgs3 + Vsg4 that carries exp(log_current) in M3 and M4 at the drain voltages the Z diodes leave
-proc size::loop_sum {kit sizing process temp vdd log_current} {
+# Vgs3 + Vsg4 that carries exp(log_current) in M3 and M4 at the drain voltages the Z diodes leave. The
+# bracket search of the rest point passes bound (see kits::invert): a device with no drain voltage
+# left then gives the top of the grid plus 1 V as its side.
+proc size::loop_sum {kit sizing process temp vdd log_current {bound 1}} {
     set current [expr {exp($log_current)}]
     set w [dict get $sizing unit_w]
-    lassign [drains $kit $sizing $process $temp $vdd $current] vds3 vsd4
+    lassign [drains $kit $sizing $process $temp $vdd $current $bound] vds3 vsd4
     set w3 [expr {[dict get $sizing m3_units] * $w}]
     set w4 [expr {[dict get $sizing m4_units] * $w}]
-    return [expr {[kits::vgs_at $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] [expr {$vdd / 2.0}] [expr {$current / $w3}] $vds3 1] + [shift m3]
-        + [kits::vgs_at $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / $w4}] $vsd4 1] + [shift m4]}]
+    set sum 0.0
+    foreach device [list [dict get $sizing n] [dict get $sizing p]] l [list [dict get $sizing l_n] [dict get $sizing l_p]] \
+            vsb [list [expr {$vdd / 2.0}] 0] j [list [expr {$current / $w3}] [expr {$current / $w4}]] vds [list $vds3 $vsd4] name {m3 m4} {
+        if {$bound && $vds <= 0} {
+            set sum [expr {$sum + [lindex [dict get $kit vgs] end] + 1.0}]
+        } else {
+            set sum [expr {$sum + [kits::vgs_at $kit $device $process $temp $l $vsb $j $vds $bound] + [shift $name]}]
+        }
+    }
+    return $sum
 }
 
 # current gain of the Z outputs over their diodes and their output conductance, with Y at vdd / 2
@@ -391,9 +403,10 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
     set quarter [expr {0.25 / $limit}]
     dict set result slew [expr {$quarter - $flip}]
     if {$logged} {
-        eq c_g1 [expr {$cg1 * 1e15}] fF "cgg1 W1 + cgg3 W3 + c_drain Wb + c_wire (W1 + W3 + Wb)" \
-            c_drain_ff_um $size::drain_ff_um c_wire_ff_um $size::wire_ff_um
-        eq c_g2 [expr {$cg2 * 1e15}] fF "cgg2 W2 + cgg4 W4 + c_drain Wb + c_wire (W2 + W4 + Wb)"
+        eq c_g1 [expr {$cg1 * 1e15}] fF "cgg1 W1 + cgg3 W3 + cdb_source Wb + c_wire (W1 + W3 + Wb)" \
+            cdb_source_ff_um [expr {[dict get $window source cdb] * 1e15}] c_wire_ff_um $size::wire_ff_um
+        eq c_g2 [expr {$cg2 * 1e15}] fF "cgg2 W2 + cgg4 W4 + cdb_sink Wb + c_wire (W2 + W4 + Wb)" \
+            cdb_sink_ff_um [expr {[dict get $window sink cdb] * 1e15}]
         eq slew [expr {$flip * 1e9}] ns "t_flip, against a quarter period at [dict get $kit rows rate_mhz] MHz ([format %.3g [expr {$quarter * 1e9}]] ns)"
     }
     foreach {group data} [list pair_n $m3 pair_p $m4 zmirror_p $pz zmirror_n $nz] {

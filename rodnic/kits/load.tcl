@@ -32,7 +32,7 @@ proc kits::load_file {path} {
     if {[catch {namespace eval ::kits::table [list source $path]} kit]} {
         error "kit table $path is garbled: $kit"
     }
-    foreach key {name supply corners temps processes vgs capacitor resistor devices} {
+    foreach key {name supply corners temps processes vgs capacitor resistor wells devices} {
         if {[catch {dict exists $kit $key} present] || !$present} {
             error "kit table $path is garbled: no $key"
         }
@@ -64,8 +64,41 @@ proc kits::load_file {path} {
             }
         }
     }
+    foreach well {nwell pwell_iso} {
+        if {[catch {dict get $kit wells $well} data]} {
+            error "kit table $path is garbled: no well $well"
+        }
+        foreach key {device to reverse corners} {
+            if {![dict exists $data $key]} {
+                error "kit table $path is garbled: no $key of well $well"
+            }
+        }
+        set reverse [dict get $data reverse]
+        if {[llength $reverse] < 2 || [lsort -real -unique $reverse] ne $reverse} {
+            error "kit table $path is garbled: reverse voltages of well $well"
+        }
+        foreach process [dict get $kit processes] {
+            foreach temp [dict get $kit temps] {
+                foreach field {ca_ff_um2 cp_ff_um c0_ff} {
+                    if {[catch {dict get $data corners $process $temp $field} values] || [llength $values] != [llength $reverse]} {
+                        error "kit table $path is garbled: no $field of well $well at $process $temp"
+                    }
+                    foreach value $values {
+                        if {![apply $number $value]} {
+                            error "kit table $path is garbled: well $well $field $value"
+                        }
+                    }
+                }
+            }
+        }
+    }
     set count [llength [dict get $kit vgs]]
     dict for {device data} [dict get $kit devices] {
+        foreach key {polarity width lengths vsb vds geometry mismatch table} {
+            if {![dict exists $data $key]} {
+                error "kit table $path is garbled: no $key of $device"
+            }
+        }
         foreach process [dict get $kit processes] {
             foreach temp [dict get $kit temps] {
                 foreach l [dict get $data lengths] {
@@ -74,7 +107,7 @@ proc kits::load_file {path} {
                             error "kit table $path is garbled: no $device $process $temp $l $vsb"
                         }
                         set lists {}
-                        foreach quantity {j gm_id cgg vdsat} {
+                        foreach quantity {j gm_id cgg csb cdb vdsat} {
                             if {[catch {dict get $row $quantity} values]} {
                                 error "kit table $path is garbled: no $quantity at $device $process $temp $l $vsb"
                             }
@@ -91,7 +124,7 @@ proc kits::load_file {path} {
                                 error "kit table $path is garbled: $device $process $temp $l $vsb $quantity"
                             }
                             foreach value $values {
-                                if {![string is double -strict $value] || ($quantity ne "cgg" && $value <= 0 && [string match j* $quantity])} {
+                                if {![string is double -strict $value] || ($value <= 0 && $quantity ne "vdsat")} {
                                     error "kit table $path is garbled: $device $process $temp $l $vsb $quantity $value"
                                 }
                             }
@@ -109,21 +142,25 @@ proc kits::row {kit device process temp l vsb} {
         error "no device $device in kit [dict get $kit name]"
     }
     set data [dict get $kit devices $device]
-    if {$process ni [dict get $kit processes] || $temp ni [dict get $kit temps]} {
-        error "$device has no table at $process $temp"
+    if {$process ni [dict get $kit processes]} {
+        error "$device has no table at process $process (tables at [join [dict get $kit processes] {, }])"
     }
+    if {[lsearch -real [dict get $kit temps] $temp] < 0} {
+        error "$device temperature $temp C is outside the table (tables at [join [dict get $kit temps] {, }] C)"
+    }
+    set temp [lindex [dict get $kit temps] [lsearch -real [dict get $kit temps] $temp]]
     if {[lsearch -real [dict get $data lengths] $l] < 0} {
-        error "$device has no table at L = $l"
+        error "$device L $l is outside the table (tables at [join [dict get $data lengths] {, }] um)"
     }
     set l [lindex [dict get $data lengths] [lsearch -real [dict get $data lengths] $l]]
     set vsbs [dict get $data vsb]
     if {$vsb < [lindex $vsbs 0] - 1e-9 || $vsb > [lindex $vsbs end] + 1e-9} {
         error "$device Vsb $vsb is outside the table ([lindex $vsbs 0] to [lindex $vsbs end])"
     }
-    return [list $data $l $vsbs]
+    return [list $data $l $vsbs $temp]
 }
 
-# bracketing index and fraction of x in an ascending list
+# bracketing index and fraction of x in an ascending list that holds it (the callers refuse any other x)
 proc kits::bracket {values x} {
     set last [expr {[llength $values] - 1}]
     for {set index 0} {$index < $last} {incr index} {
@@ -154,7 +191,7 @@ proc kits::column {kit device process temp l vsb quantity {vds ""}} {
     if {[info exists columns($key)]} {
         return $columns($key)
     }
-    lassign [row $kit $device $process $temp $l $vsb] data l vsbs
+    lassign [row $kit $device $process $temp $l $vsb] data l vsbs temp
     lassign [bracket $vsbs $vsb] body share
     set path [list table $process $temp $l]
     set key_low [expr {$vds eq "" ? [list $quantity] : [list jds $vds]}]
@@ -186,31 +223,33 @@ proc kits::grid_index {kit device vgs} {
     return [list $index $fraction]
 }
 
-# quantity (j, gm_id, cgg, vdsat) at Vgs: linear in Vgs and Vsb, log-linear for j, no extrapolation
+# quantity (j, gm_id, cgg, csb, cdb, vdsat) at Vgs: linear in Vgs and Vsb, log-linear for j, no extrapolation
 proc kits::at {kit device process temp l vsb quantity vgs} {
     lassign [grid_index $kit $device $vgs] index fraction
     return [blend [column $kit $device $process $temp $l $vsb $quantity] $index $fraction $quantity]
 }
 
 # Vgs that carries current density j (A/um): grid interval by bisection, then log-linear within it
-proc kits::vgs {kit device process temp l vsb j {clamp 0}} {
+proc kits::vgs {kit device process temp l vsb j {bound 0}} {
     if {!($j > 0)} {
         error "$device current density $j must be positive"
     }
-    return [invert [list at $kit $device $process $temp $l $vsb j] $j $device "at $process $temp L = $l Vsb = $vsb" $clamp]
+    return [invert [list at $kit $device $process $temp $l $vsb j] $j $device "at $process $temp L = $l Vsb = $vsb" $bound]
 }
 
-# Vgs at which the function (a command taking Vgs) reaches j, within the Vgs grid
-proc kits::invert {function j device where {clamp 0}} {
+# Vgs at which the function (a command taking Vgs) reaches j, within the Vgs grid. A bracket search may
+# ask for bound: a density past the table then gives the grid end it passes, or 1 V beyond the top, as
+# a side for the search alone; the caller evaluates its root again without bound, which refuses.
+proc kits::invert {function j device where {bound 0}} {
     set grid [dict get [lindex $function 1] vgs]
     set low 0
     set high [expr {[llength $grid] - 1}]
     set j_low [{*}$function [lindex $grid $low]]
     set j_high [{*}$function [lindex $grid $high]]
-    if {$clamp && $j <= $j_low} {
+    if {$bound && $j <= $j_low} {
         return [lindex $grid 0]
     }
-    if {$clamp && $j >= $j_high} {
+    if {$bound && $j >= $j_high} {
         return [expr {[lindex $grid end] + 1.0}]
     }
     if {$j < $j_low * (1 - 1e-9) || $j > $j_high * (1 + 1e-9)} {
@@ -249,11 +288,11 @@ proc kits::invert {function j device where {clamp 0}} {
     return $v
 }
 
-# device operating point at density j: vgs, gm_id, cgg, vdsat
+# device operating point at density j: vgs, gm_id, cgg, csb, cdb, vdsat
 proc kits::point {kit device process temp l vsb j} {
     set vgs [vgs $kit $device $process $temp $l $vsb $j]
     set result [list vgs $vgs j $j]
-    foreach quantity {gm_id cgg vdsat} {
+    foreach quantity {gm_id cgg csb cdb vdsat} {
         dict set result $quantity [at $kit $device $process $temp $l $vsb $quantity $vgs]
     }
     return $result
@@ -276,9 +315,36 @@ proc kits::resistance {kit corner temp l} {
     }
 }
 
+# junction capacitance (F) of a well of area (um2) and perimeter (um) at a reverse voltage, linear
+# between the table's voltages
+proc kits::well {kit well process temp reverse area perimeter} {
+    if {[catch {dict get $kit wells $well} data]} {
+        error "no well $well in kit [dict get $kit name]"
+    }
+    if {[catch {dict get $data corners $process} rows]} {
+        error "well $well has no table at process $process (tables at [join [dict keys [dict get $data corners]] {, }])"
+    }
+    set temps [dict keys $rows]
+    if {[lsearch -real $temps $temp] < 0} {
+        error "well $well temperature $temp C is outside the table (tables at [join $temps {, }] C)"
+    }
+    set row [dict get $rows [lindex $temps [lsearch -real $temps $temp]]]
+    set voltages [dict get $data reverse]
+    if {$reverse < [lindex $voltages 0] - 1e-9 || $reverse > [lindex $voltages end] + 1e-9} {
+        error "well $well reverse voltage $reverse is outside the table ([lindex $voltages 0] to [lindex $voltages end])"
+    }
+    lassign [bracket $voltages $reverse] index fraction
+    set fF [expr {[blend [dict get $row ca_ff_um2] $index $fraction c] * $area + [blend [dict get $row cp_ff_um] $index $fraction c] * $perimeter
+        + [blend [dict get $row c0_ff] $index $fraction c]}]
+    return [expr {$fF * 1e-15}]
+}
+
 # current density (A/um) at Vgs and Vds: log-linear over the fixed-Vds tables and the diode point at
-# Vds = Vgs, linear to zero below the first fixed Vds
+# Vds = Vgs, linear to zero current at Vds = 0 below the first fixed Vds
 proc kits::current {kit device process temp l vsb vgs vds} {
+    if {$vds < 0} {
+        error "$device Vds $vds is outside the table (0 to [lindex [dict get $kit devices $device vds] end])"
+    }
     lassign [grid_index $kit $device $vgs] index fraction
     set samples [list [list $vgs [blend [column $kit $device $process $temp $l $vsb j] $index $fraction j]]]
     foreach fixed [dict get $kit devices $device vds] {
@@ -305,11 +371,11 @@ proc kits::current {kit device process temp l vsb vgs vds} {
 }
 
 # Vgs that carries density j at a given Vds
-proc kits::vgs_at {kit device process temp l vsb j vds {clamp 0}} {
+proc kits::vgs_at {kit device process temp l vsb j vds {bound 0}} {
     if {!($j > 0)} {
         error "$device current density $j must be positive"
     }
-    return [invert [list current_vgs $kit $device $process $temp $l $vsb $vds] $j $device "at $process $temp L = $l Vsb = $vsb Vds = $vds" $clamp]
+    return [invert [list current_vgs $kit $device $process $temp $l $vsb $vds] $j $device "at $process $temp L = $l Vsb = $vsb Vds = $vds" $bound]
 }
 
 proc kits::current_vgs {kit device process temp l vsb vds vgs} {

@@ -18,14 +18,21 @@ set kits {
             ff_cold {process ff temp -40 vdd 1.98 rc low}
             ff_hot {process ff temp 125 vdd 1.98 rc low}
         }
-        vgs {0.05 1.2 0.05}
-        vds {0.05 0.1 0.2 0.4 0.8 1.2}
+        vgs {0.05 2.0 0.05}
+        vds {0.05 0.1 0.2 0.4 0.8 1.4 2.0}
         width 5
+        geometry {ad 1.45 pd 10.58}
         devices {
-            nfet_01v8 {polarity n lengths {0.15 0.25 0.5 1} vsb {0 0.3 0.6 0.9 1.2}}
-            pfet_01v8 {polarity p lengths {0.15 0.25 0.5 1} vsb {0 0.3 0.6 0.9 1.2}}
-            pfet_01v8_lvt {polarity p lengths {0.35 0.5 1} vsb {0 0.3 0.6 0.9 1.2}}
+            nfet_01v8 {polarity n lengths {0.15 0.25 0.5 1} vsb {-0.6 -0.4 -0.2 0 0.3 0.6 0.9 1.2 1.5 1.8 2.0}}
+            nfet_01v8_lvt {polarity n lengths {0.15 0.25 0.5 1} vsb {-0.6 -0.4 -0.2 0 0.3 0.6 0.9 1.2 1.5 1.8 2.0}}
+            pfet_01v8 {polarity p lengths {0.15 0.25 0.5 1} vsb {-0.6 -0.4 -0.2 0 0.3 0.6 0.9}}
+            pfet_01v8_lvt {polarity p lengths {0.35 0.5 1} vsb {-0.6 -0.4 -0.2 0 0.3 0.6 0.9}}
         }
+        wells {
+            nwell {device sky130_fd_pr__model__parasitic__diode_ps2nw to substrate}
+            pwell_iso {device sky130_fd_pr__model__parasitic__diode_pw2dn to {deep n-well}}
+        }
+        reverse {0 0.3 0.6 0.9 1.2 1.5 1.8 2.0}
         mismatch {length 0.5 density 1e-7 vgs 1.2}
         capacitor {name cap_mim_m3_1 min_w_um 1 sizes {5 10 20}}
         resistor {name res_high_po width_um 0.35 lengths {5 10 20}}
@@ -42,13 +49,19 @@ set kits {
             ff_cold {process ff temp -40 vdd 1.32 rc low}
             ff_hot {process ff temp 125 vdd 1.32 rc low}
         }
-        vgs {0.05 0.9 0.05}
-        vds {0.05 0.1 0.2 0.4 0.8}
+        vgs {0.05 1.35 0.05}
+        vds {0.05 0.1 0.2 0.4 0.8 1.35}
         width 5
+        geometry {}
         devices {
-            sg13_lv_nmos {polarity n lengths {0.13 0.25 0.5 1} vsb {0 0.2 0.4 0.6 0.8}}
-            sg13_lv_pmos {polarity p lengths {0.13 0.25 0.5 1} vsb {0 0.2 0.4 0.6 0.8}}
+            sg13_lv_nmos {polarity n lengths {0.13 0.25 0.5 1} vsb {-0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8 1.0 1.2 1.35}}
+            sg13_lv_pmos {polarity p lengths {0.13 0.25 0.5 1} vsb {-0.6 -0.4 -0.2 0 0.2 0.4 0.6}}
         }
+        wells {
+            nwell {device ddnwpsub to substrate}
+            pwell_iso {device dpwdnw to {n buried layer}}
+        }
+        reverse {0 0.2 0.4 0.6 0.8 1.0 1.2 1.35}
         mismatch {length 0.5 density 1e-7 vgs 0.9}
         capacitor {name cap_cmim min_w_um 1.14 sizes {5 10 20}}
         resistor {name rppd width_um 0.5 lengths {5 10 20}}
@@ -109,10 +122,16 @@ proc osdi {} {
     return [join $lines \n]
 }
 
-proc instance {name device w l} {
+proc instance {name device w l {geometry {}}} {
     global kit
     if {$kit eq "sky130"} {
-        return "$name sky130_fd_pr__$device w=$w l=$l"
+        set line "$name sky130_fd_pr__$device w=$w l=$l"
+        if {[dict size $geometry] > 0} {
+            set ad [dict get $geometry ad]
+            set pd [dict get $geometry pd]
+            append line " ad=$ad as=$ad pd=$pd ps=$pd"
+        }
+        return $line
     }
     return "$name $device w=${w}u l=${l}u"
 }
@@ -129,22 +148,27 @@ proc probe {name device quantity} {
     return "@n.$name.n$device\[$quantity\]"
 }
 
-# device deck: diode-connected units at every L and Vsb, Vgs swept
-proc device_deck {device process temp path data} {
+# device deck: diode-connected units at every L and Vsb, Vgs swept; then at each Vgs one AC run of
+# three more units at the same bias, each with a 1 V AC source in series with one terminal: the gate
+# (its current gives cgg), the source and the drain (the bulk current gives csb and cdb)
+proc device_deck {device process temp path data ac_data} {
     global setting
     set spec [dict get $setting devices $device]
     set w [dict get $setting width]
+    set geometry [dict get $setting geometry]
     lassign [dict get $setting vgs] start stop step
     set sign [expr {[dict get $spec polarity] eq "n" ? 1 : -1}]
     set lines [list "* kit sweep $device $process $temp" [models $process] ".option temp=$temp" "vc c 0 $start"]
     set saves {}
+    set currents {}
+    set branches {}
     set index 0
     foreach l [dict get $spec lengths] {
         foreach vsb [dict get $spec vsb] {
             set name xm$index
             lappend lines "vs$index s$index 0 [expr {$sign * $vsb}]" "e$index g$index s$index c 0 $sign"
             lappend lines "[lindex [instance $name $device $w $l] 0] g$index g$index s$index 0 [lrange [instance $name $device $w $l] 1 end]"
-            foreach quantity {id gm cgg vdsat} {
+            foreach quantity {id gm vdsat} {
                 lappend saves [probe $name $device $quantity]
             }
             foreach vds [dict get $setting vds] {
@@ -154,11 +178,75 @@ proc device_deck {device process temp path data} {
                 lappend lines "[lindex [instance $name $device $w $l] 0] $drain g$index s$index 0 [lrange [instance $name $device $w $l] 1 end]"
                 lappend saves [probe $name $device id]
             }
+            set unit [lrange [instance x $device $w $l $geometry] 1 end]
+            lappend lines "vag$index h$index g$index dc 0 ac 1" "xg$index g$index h$index s$index 0 $unit"
+            lappend lines "vas$index u$index s$index dc 0 ac 1" "vbs$index b$index 0 0" "xs$index g$index g$index u$index b$index $unit"
+            lappend lines "vad$index t$index g$index dc 0 ac 1" "vbd$index e$index 0 0" "xd$index t$index g$index s$index e$index $unit"
+            lappend currents "imag(vag$index#branch)" "imag(vbs$index#branch)" "imag(vbd$index#branch)"
+            lappend branches "vag$index#branch" "vbs$index#branch" "vbd$index#branch"
             incr index
         }
     }
-    lappend lines ".control" [osdi] "save [join $saves]" "dc vc $start $stop $step" \
-        "set wr_singlescale" "set wr_vecnames" "option numdgt=7" "wrdata $data [join $saves]" ".endc" ".end"
+    lappend lines ".control" [osdi] "save [join $saves] [join $branches]" "dc vc $start $stop $step" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=7" "wrdata $data [join $saves]" "set appendwrite"
+    foreach vgs [grid] {
+        lappend lines "alter vc dc = $vgs" "ac lin 1 1e6 1e6" "wrdata $ac_data [join $currents]" "destroy"
+    }
+    lappend lines ".endc" ".end"
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Vgs grid of the tables
+proc grid {} {
+    global setting
+    lassign [dict get $setting vgs] start stop step
+    set vgs {}
+    for {set index 0} {$start + $index * $step <= $stop + 1e-9} {incr index} {
+        lappend vgs [format %.4g [expr {$start + $index * $step}]]
+    }
+    return $vgs
+}
+
+# well deck: drawn square wells of three sizes to their substrate or buried layer, reverse-biased by each voltage in turn
+proc well_deck {process temp path data} {
+    global setting kit pdk
+    set lines [list "* kit wells $process $temp" [models $process] ".option temp=$temp"]
+    if {$kit eq "sg13g2"} {
+        lappend lines ".include $pdk/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
+    }
+    set currents {}
+    set sources {}
+    dict for {well spec} [dict get $setting wells] {
+        set device [dict get $spec device]
+        foreach size [dict get $setting capacitor sizes] {
+            set node ${well}_$size
+            set sign [expr {$well eq "nwell" ? 1 : -1}]
+            lappend sources v$node $sign
+            lappend lines "v$node $node 0 dc 0 ac 1"
+            if {$kit eq "sky130"} {
+                set area [expr {$size * $size}]
+                set perimeter [expr {4 * $size}]
+                if {$well eq "nwell"} {
+                    lappend lines "d$node 0 $node $device area=$area pj=$perimeter"
+                } else {
+                    lappend lines "d$node $node 0 $device area=$area pj=$perimeter"
+                }
+            } else {
+                lappend lines "x$node $node 0 $device w=${size}u l=${size}u"
+            }
+            lappend currents "imag(v$node#branch)"
+        }
+    }
+    lappend lines ".control" [osdi] "set wr_singlescale" "set wr_vecnames" "option numdgt=7" "set appendwrite"
+    foreach reverse [dict get $setting reverse] {
+        foreach {name sign} $sources {
+            lappend lines "alter $name dc = [expr {$sign * $reverse}]"
+        }
+        lappend lines "ac lin 1 1e6 1e6" "wrdata $data [join $currents]" "destroy"
+    }
+    lappend lines ".endc" ".end"
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
@@ -271,13 +359,22 @@ foreach device [dict keys [dict get $setting devices]] {
     foreach process $processes {
         foreach temp $temps {
             set deck [file join $folder dev_${device}_${process}_$temp.sp]
-            device_deck $device $process $temp $deck [file rootname $deck].dat
+            file delete [file rootname $deck].dat [file rootname $deck].ac
+            device_deck $device $process $temp $deck [file rootname $deck].dat [file rootname $deck].ac
             lappend queue $deck
         }
     }
     set deck [file join $folder mm_$device.sp]
     mismatch_deck $device $deck
     lappend queue $deck
+}
+foreach process $processes {
+    foreach temp $temps {
+        set deck [file join $folder well_${process}_$temp.sp]
+        file delete [file rootname $deck].dat
+        well_deck $process $temp $deck [file rootname $deck].dat
+        lappend queue $deck
+    }
 }
 foreach {corner rc} [dict get $setting rc] {
     foreach temp $temps {
@@ -332,6 +429,26 @@ proc fmt {value} {
     return [format %.4g $value]
 }
 
+# rows of an AC data file, one per run, each with the frequency and a given count of values
+proc ac_rows {path count values} {
+    set rows {}
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] eq "" || ![string is double -strict [lindex $line 0]]} {
+            continue
+        }
+        if {[llength $line] != $values + 1} {
+            fail "$path: $values values expected, [expr {[llength $line] - 1}] found"
+        }
+        lappend rows [lrange $line 1 end]
+    }
+    if {[llength $rows] != $count} {
+        fail "$path: $count AC runs expected, [llength $rows] found"
+    }
+    return $rows
+}
+
+set omega [expr {2 * acos(-1) * 1e6}]
+
 # device tables
 set devices {}
 foreach device [dict keys [dict get $setting devices]] {
@@ -347,27 +464,30 @@ foreach device [dict keys [dict get $setting devices]] {
             set rows [split [string trim [read_text $base.dat]] \n]
             set header [lindex $rows 0]
             set vds_list [dict get $setting vds]
-            set stride [expr {4 + [llength $vds_list]}]
+            set stride [expr {3 + [llength $vds_list]}]
             set columns [expr {[llength $lengths] * [llength $vsbs] * $stride + 1}]
             if {[llength $header] != $columns} {
                 fail "$base.dat: $columns columns expected, [llength $header] found"
             }
             set data [lrange $rows 1 end]
+            if {[llength $data] != [llength [grid]]} {
+                fail "$base.dat: [llength [grid]] rows expected, [llength $data] found"
+            }
+            set ac [ac_rows $base.ac [llength [grid]] [expr {3 * [llength $lengths] * [llength $vsbs]}]]
             set index 0
             foreach l $lengths {
                 foreach vsb $vsbs {
-                    set j {}; set gm_id {}; set cgg {}; set vdsat {}
+                    set j {}; set gm_id {}; set cgg {}; set csb {}; set cdb {}; set vdsat {}
                     set fixed {}
-                    foreach row $data {
+                    foreach row $data ac_row $ac {
                         if {[llength $row] != $columns} {
                             fail "$base.dat: unparsed row"
                         }
                         set base_column [expr {1 + $stride * $index}]
                         set id [expr {abs([lindex $row $base_column])}]
                         set gm [expr {abs([lindex $row $base_column+1])}]
-                        set cg [expr {abs([lindex $row $base_column+2])}]
-                        set vd [expr {abs([lindex $row $base_column+3])}]
-                        set column [expr {$base_column + 4}]
+                        set vd [expr {abs([lindex $row $base_column+2])}]
+                        set column [expr {$base_column + 3}]
                         foreach vds $vds_list {
                             set current [expr {max(1e-30, abs([lindex $row $column]))}]
                             dict lappend fixed $vds [fmt [expr {$current / $w}]]
@@ -378,10 +498,12 @@ foreach device [dict keys [dict get $setting devices]] {
                         }
                         lappend j [fmt [expr {$id / $w}]]
                         lappend gm_id [fmt [expr {$gm / $id}]]
-                        lappend cgg [fmt [expr {$cg / $w}]]
+                        foreach name {cgg csb cdb} column [list [expr {3 * $index}] [expr {3 * $index + 1}] [expr {3 * $index + 2}]] {
+                            lappend $name [fmt [expr {abs([lindex $ac_row $column]) / $omega / $w}]]
+                        }
                         lappend vdsat [fmt $vd]
                     }
-                    dict set table $process $temp $l $vsb [list j $j gm_id $gm_id cgg $cgg vdsat $vdsat jds $fixed]
+                    dict set table $process $temp $l $vsb [list j $j gm_id $gm_id cgg $cgg csb $csb cdb $cdb vdsat $vdsat jds $fixed]
                     incr index
                 }
             }
@@ -406,6 +528,7 @@ foreach device [dict keys [dict get $setting devices]] {
     set relative [expr {($sigma_id / $mean_id) ** 2 - ($mean_gm_id * $sigma_vt) ** 2}]
     set abeta [expr {sqrt(2) * sqrt(max(0.0, $relative)) * sqrt($area)}]
     dict set devices $device [list polarity [dict get $spec polarity] width $w lengths $lengths vsb $vsbs vds [dict get $setting vds] \
+        geometry [dict get $setting geometry] \
         mismatch [list avt_mv_um [fmt [expr {$avt * 1e3}]] abeta_pct_um [fmt [expr {$abeta * 100}]]] table $table]
 }
 
@@ -456,12 +579,48 @@ foreach {corner rc} [dict get $setting rc] {
     }
 }
 
-# table file
-set vgs {}
-lassign [dict get $setting vgs] start stop step
-for {set index 0} {$start + $index * $step <= $stop + 1e-9} {incr index} {
-    lappend vgs [fmt [expr {$start + $index * $step}]]
+# wells: C = ca A + cp P + c0 on the three squares at each reverse voltage
+set wells {}
+set reverse [dict get $setting reverse]
+foreach process $processes {
+    foreach temp $temps {
+        set base [file join $folder well_${process}_$temp]
+        check_log $base.out
+        set sizes [dict get $setting capacitor sizes]
+        set names [dict keys [dict get $setting wells]]
+        set rows [ac_rows $base.dat [llength $reverse] [expr {[llength $names] * [llength $sizes]}]]
+        set column 0
+        foreach well $names {
+            set fits {ca_ff_um2 {} cp_ff_um {} c0_ff {}}
+            foreach row $rows {
+                set values {}
+                foreach size $sizes offset {0 1 2} {
+                    lappend values [expr {abs([lindex $row [expr {$column + $offset}]]) / $omega * 1e15}]
+                }
+                lassign $sizes w1 w2 w3
+                lassign $values c1 c2 c3
+                set d1 [expr {($c2 - $c1) / ($w2 - $w1)}]
+                set d2 [expr {($c3 - $c2) / ($w3 - $w2)}]
+                set ca [expr {($d2 - $d1) / ($w3 - $w1)}]
+                set cp [expr {($d1 - $ca * ($w1 + $w2)) / 4}]
+                set c0 [expr {$c1 - $ca * $w1 * $w1 - 4 * $cp * $w1}]
+                # against the drawn square: sg13g2's isolation box takes its inner junction 1.05 um inside,
+                # so its perimeter term may be negative
+                if {$ca <= 0} {
+                    fail "$base.dat: $well has no area term"
+                }
+                dict lappend fits ca_ff_um2 [fmt $ca]
+                dict lappend fits cp_ff_um [fmt $cp]
+                dict lappend fits c0_ff [fmt $c0]
+            }
+            dict set wells $well corners $process $temp $fits
+            incr column [llength $sizes]
+        }
+    }
 }
+
+# table file
+set vgs [grid]
 set out [expr {[llength $argv] > 2 ? [lindex $argv 2] : [file join $here $kit.tcl]}]
 set handle [open $out w]
 puts $handle "# generated by rodnic/kits/sweep.tcl from ngspice runs of the $kit models, do not edit"
@@ -472,10 +631,25 @@ puts $handle "    corners {[dict get $setting corners]} \\"
 puts $handle "    temps {$temps} processes {$processes} vgs {$vgs} \\"
 puts $handle "    capacitor {[dict get $setting capacitor name] {min_w_um [dict get $setting capacitor min_w_um] corners {$capacitor}}} \\"
 puts $handle "    resistor {[dict get $setting resistor name] {width_um [dict get $setting resistor width_um] corners {$resistor}}} \\"
+puts $handle "    wells {"
+dict for {well spec} [dict get $setting wells] {
+    puts $handle "        $well {device [dict get $spec device] to {[dict get $spec to]} reverse {$reverse}"
+    puts $handle "            corners {"
+    dict for {process temps_data} [dict get $wells $well corners] {
+        puts $handle "                $process {"
+        dict for {temp fits} $temps_data {
+            puts $handle "                    $temp {$fits}"
+        }
+        puts $handle "                }"
+    }
+    puts $handle "            }"
+    puts $handle "        }"
+}
+puts $handle "    } \\"
 puts $handle "    devices {"
 dict for {device data} $devices {
     puts $handle "        $device {"
-    foreach key {polarity width lengths vsb vds mismatch} {
+    foreach key {polarity width lengths vsb vds geometry mismatch} {
         puts $handle "            $key {[dict get $data $key]}"
     }
     puts $handle "            table {"

@@ -86,12 +86,12 @@ test inside-cap {C of 210 fF at the low corner is sized} -body {
 } -result {0 0 1}
 
 test past-idd {a target whose current passes 150 uA at tt stops the sizing} -body {
-    lassign [run idd-past size --rate 107e6 --out OUT] status count exists errors
+    lassign [run idd-past size --rate 101e6 --out OUT] status count exists errors
     list $status $count $exists [string match "*idd at tt 1.8 V -*uA*" [lindex $errors 0]]
 } -result {1 1 0 1}
 
 test inside-idd {the last target under 150 uA at tt is sized} -body {
-    lrange [run idd-inside size --rate 106e6 --out OUT] 0 2
+    lrange [run idd-inside size --rate 100e6 --out OUT] 0 2
 } -result {0 0 1}
 
 test past-lvt {the low-threshold variant stops on the M4 rule at tt} -body {
@@ -154,7 +154,7 @@ test views {the log, prediction and sizing dict of the default sizing} -body {
 } -result {1 1 {1 1 1} {capacitor cell groups kit ports resistors} 1 1}
 
 test views-operating {size writes the schematic, the symbol and the bench operating point at the prediction's figures} -body {
-    run operating size --rate 62e6 --cap 258e-15 --out OUT
+    run operating size --rate 57.65e6 --cap 258e-15 --out OUT
     set out [file join $folder operating]
     set prediction [file_text [file join $out nic_osc.pred]]
     regexp -line {^rate_mhz = (\S+)$} $prediction -> rate
@@ -168,7 +168,7 @@ test views-operating {size writes the schematic, the symbol and the bench operat
 test dc-command {rodnic dc runs from the command line and refuses the unknown kit nokit} -body {
     set out [file join $folder dc]
     file delete -force $out
-    run dc-cell size --rate 62e6 --cap 258e-15 --out OUT
+    run dc-cell size --rate 57.65e6 --cap 258e-15 --out OUT
     set cell [file join $folder dc-cell sizing.tcl]
     exec tclsh $rodnic dc --sizing $cell --iin 15e-6 --corner tt --out $out
     set prediction [file_text [file join $out nic_dc.pred]]

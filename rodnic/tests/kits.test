@@ -67,6 +67,34 @@ test load-capacitor {a capacitor corner with no area term fails} -body {
     kits::load_file [variant capacitor {ca_ff_um2 1.8 cp} {ca 1.8 cp}]
 } -returnCodes error -match glob -result {*garbled: capacitor low ca_ff_um2}
 
+test load-no-csb {a table without the source junction capacitance fails} -body {
+    kits::load_file [variant no_csb {csb {5e-17 6e-17 7e-17} } {}]
+} -returnCodes error -match glob -result {*garbled: no csb at nfet_tiny tt 27 0.15 0}
+
+test load-no-cdb {a table without the drain junction capacitance fails} -body {
+    kits::load_file [variant no_cdb {cdb {4e-17 5e-17 6e-17} } {}]
+} -returnCodes error -match glob -result {*garbled: no cdb at nfet_tiny tt 27 0.15 0}
+
+test load-no-geometry {a table without the swept diffusion geometry fails} -body {
+    kits::load_file [variant no_geometry {geometry {ad 1.45 pd 10.58}} {}]
+} -returnCodes error -match glob -result {*garbled: no geometry of nfet_tiny}
+
+test load-no-wells {a table without the wells fails} -body {
+    kits::load_file [variant no_wells "    wells \{" "    cells \{"]
+} -returnCodes error -match glob -result {*garbled: no wells}
+
+test load-no-pwell {a table without the isolated p-well fails} -body {
+    kits::load_file [variant no_pwell "pwell_iso \{" "pwell_other \{"]
+} -returnCodes error -match glob -result {*garbled: no well pwell_iso}
+
+test load-well-short {a well coefficient list one voltage short fails} -body {
+    kits::load_file [variant well_short {cp_ff_um {0.4 0.2}} {cp_ff_um {0.4}}]
+} -returnCodes error -match glob -result {*garbled: no cp_ff_um of well nwell at tt 27}
+
+test load-negative-cgg {a negative gate capacitance fails} -body {
+    kits::load_file [variant negative_cgg {cgg {1e-16 2e-16 3e-16} csb {5e-17 6e-17 7e-17}} {cgg {1e-16 -2e-16 3e-16} csb {5e-17 6e-17 7e-17}}]
+} -returnCodes error -match glob -result {*garbled: nfet_tiny tt 27 0.15 0 cgg -2e-16}
+
 test load-committed {both committed kit tables load} -body {
     list [dict get [kits::load sky130] name] [dict get [kits::load sg13g2] name]
 } -result {sky130 sg13g2}
@@ -90,21 +118,43 @@ test at-between-both {between both grids the blend is bilinear in log j} -body {
     near [kits::at $tiny nfet_tiny tt 27 0.15 0.125 j 0.35] [expr {10 ** ((1 - 0.25) * (-7.5) + 0.25 * (-8.5))}]
 } -result 1
 
-test at-vgs-outside {Vgs past the grid is not extrapolated} -body {
-    kits::at $tiny nfet_tiny tt 27 0.15 0 j 0.41
-} -returnCodes error -match glob -result {*outside the table*}
+test at-vgs-outside {Vgs just past either end of the grid is not extrapolated} -body {
+    list [catch {kits::at $tiny nfet_tiny tt 27 0.15 0 j 0.41} above] $above [catch {kits::at $tiny nfet_tiny tt 27 0.15 0 cgg 0.19} below] $below
+} -result {1 {nfet_tiny Vgs 0.41 is outside the table (0.2 to 0.4)} 1 {nfet_tiny Vgs 0.19 is outside the table (0.2 to 0.4)}}
 
-test at-vsb-outside {Vsb past the grid is not extrapolated} -body {
-    kits::at $tiny nfet_tiny tt 27 0.15 0.51 j 0.3
-} -returnCodes error -match glob -result {*outside the table*}
+test at-vsb-outside {Vsb just past either end of the grid is not extrapolated, nor held at the end column} -body {
+    list [catch {kits::at $tiny nfet_tiny tt 27 0.15 0.51 j 0.3} above] $above [catch {kits::at $tiny nfet_tiny tt 27 0.15 -0.01 csb 0.3} below] $below
+} -result {1 {nfet_tiny Vsb 0.51 is outside the table (0 to 0.5)} 1 {nfet_tiny Vsb -0.01 is outside the table (0 to 0.5)}}
 
 test at-length {a length off the grid is refused} -body {
     kits::at $tiny nfet_tiny tt 27 0.2 0 j 0.3
-} -returnCodes error -match glob -result {*no table at L = 0.2}
+} -returnCodes error -result {nfet_tiny L 0.2 is outside the table (tables at 0.15 um)}
 
-test at-temperature {a temperature off the grid is refused} -body {
-    kits::at $tiny nfet_tiny tt 85 0.15 0 j 0.3
-} -returnCodes error -match glob -result {*no table at tt 85}
+test at-temperature {a temperature just off the grid is refused} -body {
+    kits::at $tiny nfet_tiny tt 28 0.15 0 j 0.3
+} -returnCodes error -result {nfet_tiny temperature 28 C is outside the table (tables at 27 C)}
+
+test at-process {a process with no table is refused} -body {
+    kits::at $tiny nfet_tiny ss 27 0.15 0 j 0.3
+} -returnCodes error -result {nfet_tiny has no table at process ss (tables at tt)}
+
+test at-junction {csb and cdb are linear between Vgs points} -body {
+    list [near [kits::at $tiny nfet_tiny tt 27 0.15 0 csb 0.25] 5.5e-17] [near [kits::at $tiny nfet_tiny tt 27 0.15 0.5 cdb 0.4] 6e-17]
+} -result {1 1}
+
+test point-sizing {the sizing's operating point refuses a density just past the table at Vsb past the grid} -body {
+    list [catch {kits::point $tiny nfet_tiny tt 27 0.15 0 1.01e-7} above] $above [catch {kits::point $tiny nfet_tiny tt 27 0.15 0.51 1e-8} body] $body
+} -result {1 {nfet_tiny density 1.01e-07 A/um is outside the table at tt 27 L = 0.15 Vsb = 0} 1 {nfet_tiny Vsb 0.51 is outside the table (0 to 0.5)}}
+
+test well-at {a well's capacitance is Ca A + Cp P + C0, linear in the reverse voltage} -body {
+    list [near [kits::well $tiny nwell tt 27 0 100 40] [expr {(0.2 * 100 + 0.4 * 40 + 1) * 1e-15}]] \
+        [near [kits::well $tiny pwell_iso tt 27 0.5 100 40] [expr {(0.6 * 100 - 0.15 * 40) * 1e-15}]]
+} -result {1 1}
+
+test well-outside {a reverse voltage just past either end, a forward bias, an unknown well and a temperature off the grid are refused} -body {
+    list [catch {kits::well $tiny nwell tt 27 1.01 100 40} above] $above [catch {kits::well $tiny nwell tt 27 -0.01 100 40} below] $below \
+        [catch {kits::well $tiny dwell tt 27 0.5 100 40}] [catch {kits::well $tiny nwell tt 28 0.5 100 40}]
+} -result {1 {well nwell reverse voltage 1.01 is outside the table (0 to 1)} 1 {well nwell reverse voltage -0.01 is outside the table (0 to 1)} 1 1}
 
 test vgs-grid {the inverse returns the grid Vgs of a grid density} -body {
     near [kits::vgs $tiny nfet_tiny tt 27 0.15 0 1e-8] 0.3 1e-6
@@ -114,7 +164,7 @@ test vgs-between {the inverse of a log-midpoint density is the Vgs midpoint} -bo
     near [kits::vgs $tiny nfet_tiny tt 27 0.15 0 [expr {sqrt(1e-8 * 1e-7)}]] 0.35 1e-6
 } -result 1
 
-test vgs-outside {a density past the table is refused, and clamped on request} -body {
+test vgs-outside {a density past the table is refused, and bounded for a bracket search on request} -body {
     list [catch {kits::vgs $tiny nfet_tiny tt 27 0.15 0 2e-7}] [kits::vgs $tiny nfet_tiny tt 27 0.15 0 2e-7 1] \
         [kits::vgs $tiny nfet_tiny tt 27 0.15 0 1e-10 1]
 } -result {1 1.4 0.2}
@@ -143,9 +193,9 @@ test current-diode-top {Vds at Vgs, above the fixed points, returns the diode cu
     near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.3] 1e-8
 } -result 1
 
-test current-triode {below the first fixed Vds the current falls linearly to zero} -body {
-    list [near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.025] 2.5e-9] [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 -0.1]
-} -result {1 1e-30}
+test current-triode {below the first fixed Vds the current falls linearly to zero, and a negative Vds is refused} -body {
+    list [near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.025] 2.5e-9] [catch {kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 -0.01} message] $message
+} -result {1 1 {nfet_tiny Vds -0.01 is outside the table (0 to 0.1)}}
 
 test capacitance {C = Ca W L + Cp 2 (W + L) + C0} -body {
     near [kits::capacitance $tiny low 10 12] [expr {(1.8 * 120 + 0.1 * 44) * 1e-15}]

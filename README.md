@@ -21,7 +21,7 @@ views/sky130 holds the committed schematic and symbol.
 |---|---|
 | vdd | supply, 1.8 V |
 | vss | ground and substrate |
-| iin | control current, 14.99 uA nominal (rodnic's bias for 62 MHz predicted), 5 uA to 50 uA |
+| iin | control current, 14.99 uA nominal (rodnic's bias for 57.65 MHz predicted), 5 uA to 50 uA |
 | x | timing node |
 | out | full-swing rate output |
 
@@ -81,7 +81,7 @@ views and the layout faults passing and every miss on signoff/pending.
 | rate_span (stretch) | at least 3 | void; 4.46 elsewhere | ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh |
 | rate_sigma (stretch) | at most 0.03 | 0.0333 | tt |
 
-The cell runs at 70.17 MHz and 112.18 uA at tt, where rodnic predicts 62.01 MHz and 105.3 uA. It does
+The cell runs at 70.17 MHz and 112.18 uA at tt, where rodnic predicts 57.66 MHz and 105.4 uA. It does
 not oscillate at ss_cold (1.62 V, -40 C) with pfet_01v8, which four recorded attempts did not change.
 
 The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, same date, verdict SIGNOFF OPEN) meets
