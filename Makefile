@@ -96,8 +96,10 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	tclsh rodnic/tests/all.tcl
 
+# spec_rows stands in for the rows that signoff's spec check leaves unjudged on nic_osc_sky130 (signoff/pending)
 signoff: netlist layout netlist_lvt layout_lvt
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	python3 checks/spec_rows.py signoff/nic_osc_sky130.toml
 
 # osc at a third of the design input current at ss_hot on the extracted cell
 LOW_INPUT := $(BUILD)/low_input

@@ -416,7 +416,7 @@ made after the change as well.
 Results for the default targets
 -------------------------------
 
-``make sizing``, run of 2026-12-25. Times are medians of five runs, whole process, on this machine.
+``make sizing`` with the kit tables of e6a086e, run of 2026-12-25. Times are medians of five runs, whole process, on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -470,9 +470,9 @@ Results for the default targets
      - 18 and the stretch rate sigma
      - 32 and the stretch rate sigma
    * - time of ``rodnic size``
-     - 0.66 s
-     - 1.12 s
-     - 0.58 s
+     - 0.99 s
+     - 1.04 s
+     - 0.56 s
 
 On sky130 every check holds at tt and 1.8 V, the two saturation rules by less than 1 mV. The
 windows close at ss_cold, at ss_hot and at 1.5 V at every corner, the M3 rule fails at ff_cold and the

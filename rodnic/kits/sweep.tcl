@@ -449,6 +449,18 @@ proc ac_rows {path count values} {
 
 set omega [expr {2 * acos(-1) * 1e6}]
 
+# C = ca W L + cp 2 (W + L) + c0 on squares, solved on three sizes
+proc square_fit {sizes values} {
+    lassign $sizes w1 w2 w3
+    lassign $values c1 c2 c3
+    set d1 [expr {($c2 - $c1) / ($w2 - $w1)}]
+    set d2 [expr {($c3 - $c2) / ($w3 - $w2)}]
+    set ca [expr {($d2 - $d1) / ($w3 - $w1)}]
+    set cp [expr {($d1 - $ca * ($w1 + $w2)) / 4}]
+    set c0 [expr {$c1 - $ca * $w1 * $w1 - 4 * $cp * $w1}]
+    return [list $ca $cp $c0]
+}
+
 # device tables
 set devices {}
 foreach device [dict keys [dict get $setting devices]] {
@@ -545,14 +557,7 @@ foreach {corner rc} [dict get $setting rc] {
         foreach size $sizes {
             lappend values [expr {abs([number $text imag(i(vc$size)) $base.out]) / (2 * acos(-1) * 1e6) * 1e15}]
         }
-        # C = ca W L + cp 2 (W + L) + c0 on squares, solved on three sizes
-        lassign $sizes w1 w2 w3
-        lassign $values c1 c2 c3
-        set d1 [expr {($c2 - $c1) / ($w2 - $w1)}]
-        set d2 [expr {($c3 - $c2) / ($w3 - $w2)}]
-        set ca [expr {($d2 - $d1) / ($w3 - $w1)}]
-        set cp [expr {($d1 - $ca * ($w1 + $w2)) / 4}]
-        set c0 [expr {$c1 - $ca * $w1 * $w1 - 4 * $cp * $w1}]
+        lassign [square_fit $sizes $values] ca cp c0
         if {$temp == 27} {
             dict set capacitor $corner [list ca_ff_um2 [fmt $ca] cp_ff_um [fmt $cp] c0_ff [fmt $c0]]
         }
@@ -597,13 +602,7 @@ foreach process $processes {
                 foreach size $sizes offset {0 1 2} {
                     lappend values [expr {abs([lindex $row [expr {$column + $offset}]]) / $omega * 1e15}]
                 }
-                lassign $sizes w1 w2 w3
-                lassign $values c1 c2 c3
-                set d1 [expr {($c2 - $c1) / ($w2 - $w1)}]
-                set d2 [expr {($c3 - $c2) / ($w3 - $w2)}]
-                set ca [expr {($d2 - $d1) / ($w3 - $w1)}]
-                set cp [expr {($d1 - $ca * ($w1 + $w2)) / 4}]
-                set c0 [expr {$c1 - $ca * $w1 * $w1 - 4 * $cp * $w1}]
+                lassign [square_fit $sizes $values] ca cp c0
                 # against the drawn square: sg13g2's isolation box takes its inner junction 1.05 um inside,
                 # so its perimeter term may be negative
                 if {$ca <= 0} {

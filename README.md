@@ -60,6 +60,13 @@ signoff/nic_osc_sky130.toml and signoff/nic_osc_lvt_sky130.toml. Its last line d
 means that everything that failed stands on signoff/pending, which lists every row, cell, view and
 fault of the specification that is not built or not met, with its reason and best figure.
 
+The locked limits of nic_osc_sky130 give the out_of_reach records of four rows as sentences, which
+signoff reads as file paths; on the longest it stops with an OSError and leaves area, model_rate,
+model_idd and the stretch rows unjudged. That item stands on signoff/pending as a 'tool:' row, and
+`checks/spec_rows.py` (in `make signoff`) holds every binding row of the configuration to the status
+in signoff's own table, build/signoff/nic_osc_sky130/spec/table.md, failing a row that is neither met
+nor pending.
+
 ## Results
 
 Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout of the cell regenerated
