@@ -10,7 +10,7 @@ CONFIGS := signoff/nic_osc_sky130.toml signoff/nic_osc_lvt_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all views netlist layout startup_tt low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing
+.PHONY: all views netlist layout startup_tt low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing accuracy
 
 all: sizing netlist layout netlist_lvt layout_lvt
 
@@ -45,7 +45,7 @@ $(DEFAULTS)/sg13g2/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sg13g2.tcl
 	rodnic/rodnic size --kit sg13g2 --best --out $(dir $@)
 
 # the sky130 cell: the rate and the low-corner capacitance that keep the bias at 15 uA and C at 12 um
-SKY_TARGETS := --rate 57.65e6 --cap 258e-15
+SKY_TARGETS := --rate 69.97e6 --cap 258e-15
 
 $(SKY)/sizing.tcl $(SKY)/nic_osc.pred $(SKY)/operating.spice &: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
 	rodnic/rodnic size --kit sky130 $(SKY_TARGETS) --out $(SKY)
@@ -301,3 +301,9 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+
+# rodnic's prediction against the osc bench at tt over the target grid, outside CI
+ACCURACY_JOBS ?= 4
+
+accuracy:
+	python3 benches/accuracy.py benches/accuracy_grid.toml --out $(BUILD)/accuracy -j $(ACCURACY_JOBS)

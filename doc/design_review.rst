@@ -18,7 +18,10 @@ calculations on single device operating points and two runs on its typed netlist
 start, so rows 43 and 44 rest on hand calculation. Rows 47 to 52 come from a review of rodnic's
 sizing plan by a reviewer who had no part in it, worked from rodnic's logs with hand calculations and
 three single-device ngspice decks (Z mirror output conductance, M3 at small Vds at ff and -40 C, the
-first buffer inverter at the z2 levels), without a run of the whole cell. Where the covering test is
+first buffer inverter at the z2 levels), without a run of the whole cell. Rows 53 to 67 come from a
+review of rodnic's reworked prediction by a reviewer who had no part in it, who ran rodnic, the
+accuracy harness and ngspice decks of its own (DC sweeps of the current into X, the AC impedance at X
+with a Nyquist count, current pulses into X) on schematic netlists at tt. Where the covering test is
 not built yet, the row says so and ``signoff/pending`` holds it.
 
 .. list-table::
@@ -442,4 +445,120 @@ not built yet, the row says so and ``signoff/pending`` holds it.
      - None yet. The idd row has room at every corner (201.4 uA worst); the crowbar current is left out
        of the tt prediction, where it is about 1.3 uA.
      - idd row in ``signoff run``; the osc bench's duty figure.
-
+   * - 53
+     - rodnic. Rest or oscillation is decided from the two turns of the DC characteristic alone. The
+       sg13g2 default sizing (150 MHz, 210 fF) is predicted at 189.9 MHz and rests at X = 0.573 V with a
+       slope of -5.16 kOhm, and so do sky130 150 MHz with 210 fF and 1 pF, sg13g2 120 MHz with 210 fF and
+       every sg13g2 target of 200 and 300 MHz, the default sky130 sizing at tt and 1.55 V or 1.58 V, and
+       the same sizing at 100 uA. A Nyquist count of 1 + jwC Zx at the rest point read 2 for six running
+       cells and 0 for five resting ones; no C |R| threshold separates them.
+     - high
+     - None in this change. A small-signal stability check at the DC rest point (the KCL residuals of
+       ``dc`` linearized at x, y, g1 and g2, with their node capacitances) is to decide rest.
+     - ``accuracy.test``, whose void targets are listed misses; ``signoff/pending``
+       (``rodnic:rest_check``).
+   * - 54
+     - rodnic. sky130 150 MHz with 1 pF is bistable: it rests from its operating point, and after a
+       50 uA kick into X it holds a limit cycle at 120.65 MHz and 373.8 uA, where rodnic predicts
+       165.2 MHz.
+     - medium
+     - None in this change; the check of row 53 is to flag a stable rest point as start-up not assured.
+     - ``accuracy-sky130_150mhz_1000ff``, a listed miss; the start-up bench on this sizing was not run.
+   * - 55
+     - rodnic. The predicted rate rises as the swing of X collapses and then drops to zero: the default
+       sky130 sizing at tt reads 185.3 MHz at 1.53 V (swing 11 mV) and rests at 1.52 V, and sg13g2 75 MHz
+       with 210 fF reads 163.9 MHz at ss_cold, where the cell rests.
+     - high
+     - Tried: the flip taken over the gate swings at the turns instead of half the supply. With the
+       terms of row 59 removed it put the signed-off cell at 142 MHz against 87.40 MHz simulated, so it was
+       not kept (rodnic, Prediction). Open with row 53.
+     - None yet; ``signoff/pending`` (``rodnic:rest_check``).
+   * - 56
+     - rodnic. The rate error grows with C: +12 % to +28 % at 450 fF and +18 % to +37 % at 1 pF on sky130,
+       +19 % to +39 % on sg13g2. X overshoots each turn (0.7546 V to 1.0011 V against turns at 0.7808 V and
+       0.9727 V at 60 MHz with 1 pF), about 4 ns of a 9.4 ns half period pass beyond the turn, and the
+       transitions of Y take 7.8 ns and 6.9 ns against a t_flip of 1.8 ns. Integrating C dV / |I| along the
+       simulated branches gives less time than the linear branch, not more.
+     - high
+     - None in this change; a reduced transient of X, Y, g1 and g2 with the table currents is to replace
+       the two-phase form. The integral along the branch was tried and dropped (6 of 11 sky130 schematic
+       targets within 25 % against 7 of 10).
+     - ``accuracy.test`` rows at 450 fF and 1 pF, listed misses where past 25 %; ``signoff/pending``
+       (``rodnic:accuracy_misses``).
+   * - 57
+     - rodnic. On sg13g2 the flip slews g1 and g2 by half the supply, but they swing 0.29 V and 0.27 V on
+       the 75 MHz, 210 fF target, where the model reads -15.5 % on rate.
+     - medium
+     - Not kept, with row 55.
+     - ``accuracy-sg13g2_75mhz_210ff``, a listed miss.
+   * - 58
+     - rodnic. The Z mirror current holds M3 at its turn current while X settles, which carries 21.2 fC
+       against the 79 fC that C x_swing needs on sg13g2 75 MHz with 210 fF; the p mirror draws 4.06 to
+       5.69 times M3's current, not 2 + k; mb4 draws 8.56 uA along the cycle against 12.17 uA at the rest
+       point. The p Z mirror reads 44.5 uA against 80.5 uA there (idd -28.9 %).
+     - high
+     - Tried: M3's charge on its branch held at C x_swing or more. With the model's short cycle it raised
+       the cell's current to 127 uA against 107.53 uA, so it was not kept. Open with row 56.
+     - ``accuracy.test`` current columns; ``signoff/pending`` (``rodnic:accuracy_misses``).
+   * - 59
+     - rodnic. C_x counts the source junction of M4 (15.4 fF on sky130), which M4's well on X shorts, the
+       n-well of M4 to the substrate is missing, and the 0.2 fF/um wiring term stands in the schematic
+       prediction, which has no wiring, and again under the layout's routing.
+     - medium
+     - None in this change. Removing them moves the default sky130 sizing from +1.7 % to about +19 %, so
+       they compensate for the time of row 56 and stay until it is modelled; rodnic, Prediction says so.
+     - ``compare.test`` rate-schematic; the accuracy study.
+   * - 60
+     - rodnic. The routing estimate is constant: c_route_x is 50 fF where the extractions give 47.6 fF,
+       60.4 fF and 88.7 fF for 210 fF, 450 fF and 1 pF, the gates carry 17.9 fF to 28.4 fF, and Y's
+       34 fF to 49 fF is left out. sg13g2 borrows the sky130 figures.
+     - medium
+     - None in this change. A routing term growing with the capacitor area would be read off the
+       study's own extractions, which would then no longer test it.
+     - ``accuracy.test`` extracted rows; ``signoff/pending`` (``rodnic:accuracy_extracted_sg13g2``).
+   * - 61
+     - rodnic. The rate sigma's 1 mV finite difference jumps where the turn crosses a fold of the
+       characteristic: 0.177 for the variant's dict against 0.0514 from Monte Carlo, and 0.038 to 0.045
+       for ib within 0.5 % on the default sizing.
+     - medium
+     - Central differences over threshold shifts of +-5 mV and bias changes of +-2 %: 0.044 for the
+       variant's dict and 0.047 for the first cell's.
+     - ``compare.test`` sigma-monte-carlo and sigma-monte-carlo-lvt.
+   * - 62
+     - rodnic. ``rodnic check --vdd 1.5`` on the default sky130 sizing stopped with a domain error,
+       because the cell rests at tt and the sigma took a logarithm of a zero rate.
+     - medium
+     - Where the cell rests at tt or with a shift, the sigma is not taken and reads Inf; the rate of 0
+       stands as a shortfall at tt.
+     - ``cli.test`` check-rests.
+   * - 63
+     - accuracy harness. With ``--best`` rodnic exits 0 where tt falls short, so the table's note never
+       shows the shortfalls at tt that 16 of 24 targets have.
+     - low
+     - None yet; each target's shortfall.txt lies in its folder under build/accuracy.
+     - None.
+   * - 64
+     - rodnic. The bias units step from 4 to 5 between 77.5 MHz and 80 MHz, which raises ib by 6.6 % for
+       3.2 % of rate.
+     - low
+     - None needed; the units are rounded from the bias current by design.
+     - None.
+   * - 65
+     - rodnic. The log gave t_flip before c_g1 and c_g2, left out the layout's terms, and named two
+       different rest currents alike (i_rest with M1 held at ib, i3_rest at the DC rest point).
+     - low
+     - c_g1 and c_g2 are logged before the rate terms, and t_settle_layout and t_flip_layout are logged.
+       The two rest currents keep their names, with their formulas beside them.
+     - ``compare.test`` section reads.
+   * - 66
+     - rodnic. The documentation's tables were stale against the new log (default targets, the cell's
+       rate target, the placeholders of the prediction table).
+     - low
+     - Regenerated from the runs of this change.
+     - ``compare.test``.
+   * - 67
+     - rodnic. ``rodnic size`` takes 15 s to 37 s against 0.99 s before, which adds up in ``make test``.
+     - low
+     - The walk now starts each solve from the neighbouring point, which made it 3.3 times faster; the
+       solved points are not cached across the secant and sigma steps.
+     - CI time of the clean-clone run.

@@ -12,7 +12,7 @@ X therefore sees a negative resistance, and with the grounded timing capacitor C
 two turning points of its characteristic. A second output of both Z mirrors drives its own node
 ``z2``, which feeds the two-inverter buffer at ``out``.
 
-The cell is rodnic's sizing, ``rodnic/rodnic size --kit sky130 --rate 57.65e6 --cap 258e-15`` (rodnic, The
+The cell is rodnic's sizing, ``rodnic/rodnic size --kit sky130 --rate 69.97e6 --cap 258e-15`` (rodnic, The
 sky130 cell from rodnic), which writes the sizing dict ``build/sky130/sizing.tcl`` and the schematic
 ``build/sky130/nic_osc.sch``. xschem netlists the schematic in ``make netlist``, and ``layout/nic_osc.tcl``
 with the sky130 adapter ``layout/sky130.tcl`` draws the same dict in ``make layout``. The first cell, on
@@ -237,7 +237,7 @@ Rate
    The cell is bias-limited. The rate follows iin (rate_span in the results) while R changes it
    little: on the first sizing, whose X swung 0.24 V at tt, R four times larger lowered the rate by
    7 %. The benches take the design input current and the rate that sizes their first window from
-   rodnic's operating point (build/sky130/operating.spice, 14.99 uA and 57.66 MHz). The studies of the
+   rodnic's operating point (build/sky130/operating.spice, 14.99 uA and 69.98 MHz). The studies of the
    first cell used 15 uA and 70 MHz, which the low-threshold variant keeps
    (``benches/sky130/operating_lvt.spice``).
 
@@ -882,13 +882,12 @@ on ``signoff/pending``.
      - met
    * - model_rate
      - at most 25 %
-     - 17.8 % (57.66 MHz predicted from the AC capacitances of the kit tables, 70.17 MHz; 11.6 % against
-       the 62.01 MHz predicted before them)
+     - 0.3 % (69.98 MHz predicted for the extracted cell, 70.17 MHz; rodnic, The sky130 cell from rodnic)
      - tt
      - met
    * - model_idd
      - at most 25 %
-     - 6.0 % (105.4 uA predicted, 112.18 uA; 6.1 % against the 105.3 uA before)
+     - 6.9 % (104.4 uA predicted, 112.18 uA)
      - tt
      - met
    * - rate_span (stretch)

@@ -38,7 +38,8 @@ Options
      - target rate at tt in Hz
      - 75e6 on sky130, 150e6 on sg13g2
    * - --cap
-     - timing capacitance at the kit's low capacitance corner, in F
+     - timing capacitance at the kit's low capacitance corner, in F; the capacitor is sized for the
+       larger of it and 1.05 times the specification's 200 fF
      - 210e-15
    * - --vdd
      - nominal supply in V, from 1.5 V to 1.8 V on sky130 and 1.0 V to 1.2 V on sg13g2
@@ -93,8 +94,10 @@ Outputs and exit codes
      - sized; corner shortfalls, if any, are in shortfall.txt
      - written
    * - 1
-     - a shortfall at the tt target (tt at the nominal supply, and the timing capacitor), named on one
-       line; with ``--best`` the sizing is written and the exit is 0
+     - a shortfall at the tt target (tt at the nominal supply), named on one line; with ``--best`` the
+       sizing is written and the exit is 0. Also no sizing at all: no bias current that gives the rate
+       at tt, or a cell that rests at tt at every bias current tried, or a table lookup refused on the
+       way, named on one line whatever ``--best`` says
      - nothing written
    * - 2
      - bad input: unknown kit (``nokit``), missing, empty, zero, negative or non-numeric rate or
@@ -173,8 +176,12 @@ from the AC runs. On sky130 the units carry the diffusion geometry of rodnic's s
 W = 5 um (ad = as = 1.45 um^2, pd = ps = 10.58 um), which the junction terms depend on; the sg13g2
 devices compute theirs. Between grid points j is interpolated log-linearly and the other quantities
 linearly in Vgs, Vsb and Vds, with the diode point (Vds = Vgs) taken as one more Vds sample. Below the
-first fixed Vds the current falls linearly to zero at Vds = 0, as in triode. L and temperature are
-taken on the grid only.
+first fixed Vds the current falls linearly to zero at Vds = 0, as in triode. The fixed-Vds currents
+reach further down, to Vgs = -0.2 V (``vgs_fixed``), because at a turning point of the DC characteristic
+M3 or M4 can conduct with its gate below 0.05 V (pfet_01v8_lvt at about 0.03 V in the variant); there a
+current is taken from the fixed-Vds samples alone. In ``dc`` a diode below the first grid point falls
+linearly to zero current at 0 V, where its Vds is zero too, and a Z output below it keeps the ratio to
+its diode that it has there. L and temperature are taken on the grid only.
 
 Every lookup refuses a point outside its table with a message that names the quantity and the range,
 in the sizing and in ``dc`` alike: Vgs, Vsb, Vds, L, temperature, process, a density past the ends of a
@@ -241,8 +248,8 @@ and 20 um, at every process and temperature and at reverse voltages from 0 to 2.
 1.35 V (sg13g2), and looked up linearly between them (``kits::well``). On sg13g2 the isolated p-well's
 perimeter term is negative, because the kit's device takes its inner junction inside the drawn box.
 
-The sweep takes 166 s for sky130 and 16.5 s for sg13g2 with two ngspice runs at once; the tables
-are 6.2 MB and 2.0 MB.
+The sweep takes 236 s for sky130 and 40.7 s for sg13g2 with two ngspice runs at once, with other runs
+on the machine; the tables are 6.6 MB and 2.2 MB.
 
 The mismatch slopes come from one Monte Carlo deck per device with the kit's mismatch models (sky130
 section ``tt_mm``, sg13g2 ``mos_tt_mismatch``, seed 1): 40 units of 5/0.5 um at 100 nA/um give Avt from
@@ -376,47 +383,344 @@ not credited.
 Prediction
 ----------
 
-X crosses its window, x_high - x_low at the rest point, twice a period, driven by about the bias
-current, and each flip slews g1 and g2 by about half the supply with their own bias currents:
+The cell relaxes between the two turning points of its DC characteristic at X, the curve that ``dc``
+computes (DC characteristic below). At each corner rodnic solves that curve outward from zero current
+in steps of ib / 10 on each side, until it has passed each turn by four steps, and places each turn by
+three successive parabolic steps on the extreme sample and its neighbours, each step solved and added
+to the samples. The turn on the negative side is (I_a, V_a) and the other (I_b, V_b), and r_a and r_b
+are the slopes of the branches beyond them over 0.2 ib, read off the samples by linear interpolation.
+After each jump X lies on the far branch at the voltage of the turn it left, and settles along that
+branch towards its zero-current voltage with the time constant (C + C_x) r, until it reaches the other
+turn. Each jump takes the time that the bias current needs to slew g1 or g2 by half the supply:
 
-   rate = 1 / (2 ((C + C_x) (x_high - x_low) / ib + t_flip)),  t_flip = max(c_g1, c_g2) (vdd / 2) / ib
+   t_a = (C + C_x) r_a ln(1 + (V_a - V_b) / (r_a |I_a|)),  t_b likewise
 
-C_x is 2/3 of the gate capacitance of M3 and M4, their source junctions (csb) and 0.2 fF per um of
-their width for wiring. c_g1 and c_g2 hold the gate capacitance of the pair devices on each node, the
-drain junction (cdb) of the bias source or sink at its own density, and the same wiring term. All
-three capacitances are the AC figures of the kit tables. The supply current is the input current, the two bias
-paths, the divider, the Z mirrors at half the bias current each on average (1 + k + 1 branches) and the
-buffer's switching current:
+   rate = 1 / (t_a + t_b + 2 t_flip),  t_flip = max(c_g1, c_g2) (vdd / 2) / ib
 
-   idd = 3 ib + vdd / (8 R_seg) + (2 + k) ib / 2 + C_buffer vdd rate
+Where the characteristic has no two turns inside the tables, or a branch leaves them within 0.2 ib of
+its turn, rodnic takes the cell to rest at that corner and its rate to be zero. C_x is 2/3 of the gate
+capacitance of M3 and M4, their source junctions (csb) and 0.2 fF per um of their width for wiring. c_g1
+and c_g2 hold the gate capacitance of the pair devices on each node, the drain junction (cdb) of the
+bias source or sink, and the same wiring term. All three capacitances are the AC figures of the kit
+tables. The swing V_a - V_b is where the turning points of the characteristic bind, which is before the
+saturation edges of the headroom window wherever the bias source or sink leaves saturation first.
 
-The form of the rate model (the X window as the span, the bias current as the drive, the flip term)
-was chosen after reading one transient run each of the signed-off schematic at 5, 15 and 50 uA at tt
-and at 15 uA at ff_hot, ff_cold and ss_hot. Its wiring and junction constants are estimates, and no
-constant was fitted to those runs. The same runs show where it fails: the drive current into X is
-about twice ib at 5 uA, about ib at 15 uA and half of it at 50 uA at tt, and three times ib at ff_hot,
-so the model follows the rate over the decade and over the corners poorly even where it holds at tt.
-rodnic therefore checks the predicted rate and current at tt alone and logs the corner rates as
-estimates. The accuracy study over the target grid is not built (``rodnic:accuracy_study``).
+The prediction names what it predicts. ``schematic_rate_mhz`` and ``schematic_idd_ua`` are the above.
+``rate_mhz`` and ``idd_ua``, which the model rows compare with the extracted cell, add the routing of the
+layout: 50 fF on X (c_route_x) and 22 fF on each of g1 and g2 (c_route_gate). These are the wiring
+capacitances that the extraction of the signed-off sky130 cell gives those nets (x 50.1 fF, g1 23.2 fF,
+g2 21.9 fF, and y 34.0 fF, nd3 25.1 fF, nd4 19.8 fF and z2 23.6 fF, which the model does not use), so the
+model rows of that cell do not test the routing estimate. The extracted targets of the accuracy study
+do. sg13g2 takes the same figures until its generator exists.
+
+The supply current is the input current, the bias branches at their own drain voltages, the divider,
+the p Z mirror and the buffer:
+
+   idd = ib + I(mb2) + I(mb4) + vdd / (8 R_seg) + (2 + k) I3_mean + (C_buffer + C_load) vdd rate
+
+I(mb2) is mb2 at the Vgs of mb0 and Vds = vdd - Vsg(mb3). I(mb4) is the bias source at the Vsg of mb3
+with its drain on g1 at the DC rest point, the current that M1 carries there. Both Z mirrors conduct all
+the time, so the p Z diode and its two outputs carry 2 + k times M3's mean current,
+I3_mean = (t_a I3(turn a) + t_b I3(turn b) + 2 t_flip I3(rest)) rate. C_buffer is the gate capacitance of
+the second inverter and the drain junctions of both, and C_load the 10 fF on ``out`` of the benches. The
+first inverter's through-current is not modelled.
+
+The review of the model (design review, rows 53 to 67) found that its agreement at the signed-off cell
+rests partly on terms that cancel. C_x counts the source junction of M4, which M4's own well on X
+shorts, and C_x, c_g1 and c_g2 carry the wiring term in the schematic prediction, where the schematic
+has no wiring. Without them the schematic prediction of the cell at 15 uA rises from 92.13 MHz to
+about 117 MHz, and with the flip taken over the gate swings at the turns instead of half the supply, to
+142 MHz against 87.40 MHz simulated. The time the model leaves out is the passage of X past each turn
+(X overshoots each turn by about 30 mV) and the transition of Y, which took 7 ns against a t_flip of
+1.8 ns on one target. Until a reduced transient of X, Y, g1 and g2 replaces the two-phase form, the
+terms stay as they are, and the errors over the target grid (Accuracy study) are those of this form.
+
+The rate sigma is taken with central differences over threshold shifts of +-5 mV and bias current
+changes of +-2 %, because the turns move in steps of the walk where the characteristic folds, and a
+1 mV difference read 0.18 for the variant's dict against 0.0514 from its Monte Carlo run. Where the cell
+rests at tt, or with one shift, the sigma is not taken and reads Inf.
+
+Rate and current of the signed-off cell's dict at tt against the osc bench on its schematic
+(``signoff sim signoff/nic_osc_sky130.toml osc --corner tt --schematic --samples 0 --at iin_nom=...`` on the
+build of the clean-clone run at 2e490cd) and on its extracted layout (the same run), with the model before
+this change (the ramp of X across its headroom window at the bias current, with the AC capacitances)
+for comparison. The first column of rodnic figures is the schematic prediction, the second the
+prediction for the extracted cell. compare.test holds the three schematic points to 25 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - iin
+     - schematic, simulated
+     - schematic, rodnic
+     - extracted, simulated
+     - extracted, rodnic
+     - rodnic before (ramp across the window)
+   * - 5 uA
+     - 45.29 MHz, 62.65 uA
+     - 41.74 MHz, 55.51 uA (-7.8 %, -11.4 %)
+     - not run
+     - 30.24 MHz, 55.73 uA
+     - 14.7 MHz, 50.6 uA
+   * - 15 uA
+     - 87.40 MHz, 107.53 uA
+     - 92.13 MHz, 103.2 uA (+5.4 %, -4.0 %)
+     - 70.17 MHz, 112.18 uA
+     - 70.03 MHz, 104.5 uA (-0.2 %, -6.8 %)
+     - 57.7 MHz, 105.9 uA
+   * - 50 uA
+     - 236.41 MHz, 250.65 uA
+     - 276.8 MHz, 244.7 uA (+17.1 %, -2.4 %)
+     - not run
+     - 213.5 MHz, 246.7 uA
+     - 357.4 MHz, 300.9 uA
 
 The rate sigma/mean is taken through the same model at tt. rodnic shifts the threshold of M1, M2, M3,
-M4 and each Z diode by 1 mV in turn, and the bias current by 1 %, and combines the slopes with the
-single-device threshold sigma Avt / sqrt(2 W L) (the current factor term Abeta / sqrt(2 W L) referred
-to the gate through gm/Id). The bias current error is the mean of the source and sink errors, where
-the sink copies mb0 once and the source copies it through mb2 and the p mirror mb3 to mb4, so its
-variance is 1.5 (gm/Id_n sigma_n)^2 + 0.5 (gm/Id_p sigma_p)^2. The mismatch between a Z diode and its
-outputs changes k only, which this rate does not depend on. The plan's rule of half the combined
-Z-mirror error gave 0.068 for the signed-off cell and took no account of the bias mirrors, which carry
-the largest term. For that cell the bias current term is 0.053 of the 0.061 total, because the model's
-rate rises as ib^1.32 at tt, where the schematic's rate rises as ib^0.6 from 5 to 15 uA and ib^0.8 from
-15 to 50 uA. The rule was replaced after its comparison with the Monte Carlo figure was seen, so that
-comparison is not independent of the change. The comparison of the variant, 0.057 against 0.0514, was
-made after the change as well.
+M4 and each Z diode in turn, and the bias current, and combines the slopes with the single-device
+threshold sigma Avt / sqrt(2 W L) (the current factor term Abeta / sqrt(2 W L) referred to the gate
+through gm/Id). The bias current error is the mean of the source and sink errors, where the sink copies
+mb0 once and the source copies it through mb2 and the p mirror mb3 to mb4, so its variance is
+1.5 (gm/Id_n sigma_n)^2 + 0.5 (gm/Id_p sigma_p)^2. The plan's rule of half the combined Z-mirror error
+took no account of the bias mirrors, which carry the largest term. For the first cell's dict the bias
+current term is 0.035 of the 0.047 total (the model's rate rises as ib^0.88 at tt, the schematic's as
+ib^0.6 to ib^0.8), against 0.0332 from its 30-sample Monte Carlo run (1.40 times), and the variant's
+dict gives 0.044 against its 0.0514 (0.86 times). Both comparisons were seen while the model was
+changed, so they are not independent of it.
+
+Accuracy study
+--------------
+
+``make accuracy`` (benches/accuracy.py, outside CI) sizes each target of benches/accuracy_grid.toml with
+``rodnic/rodnic size --kit KIT --rate R --cap C --best``, netlists its schematic with xschem, and runs the
+osc bench at tt with ``signoff sim benches/accuracy_KIT.toml osc --corner tt --schematic --samples 0``
+at rodnic's input current. Three sky130 targets are also drawn by the layout generator, extracted with
+``signoff extract`` and run the same way. The table compares the schematic prediction
+(``schematic_rate_mhz``, ``schematic_idd_ua``) with the schematic and the prediction for the extracted
+cell (``rate_mhz``, ``idd_ua``) with the extracted one. Errors are 100 (predicted - simulated) /
+simulated. The run of the working tree that became this change took 280 s with four workers; its table
+is committed as tests/cases/rodnic/accuracy_table.txt, where rodnic/tests/accuracy.test holds every
+target to 25 % and lists the misses in rodnic/tests/misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - iin (uA)
+     - schematic, rodnic
+     - schematic, simulated
+     - error rate, current
+     - extracted, rodnic
+     - extracted, simulated
+     - error rate, current
+   * - sky130 37.5 MHz, 210 fF
+     - 5.875
+     - 53.38 MHz, 60.5 uA
+     - 56.93 MHz, 69.75 uA
+     - -6.24 %, -13.26 %
+     - 37.5 MHz, 60.84 uA
+     - not drawn
+     - -
+   * - sky130 37.5 MHz, 450 fF
+     - 8.137
+     - 48.25 MHz, 68.67 uA
+     - 43.03 MHz, 79.15 uA
+     - +12.13 %, -13.24 %
+     - 37.5 MHz, 69.86 uA
+     - not drawn
+     - -
+   * - sky130 37.5 MHz, 1000 fF
+     - 15.6
+     - 42.8 MHz, 96.14 uA
+     - 36.18 MHz, 104.83 uA
+     - +18.31 %, -8.29 %
+     - 37.5 MHz, 98.03 uA
+     - 30.37 MHz, 108.56 uA
+     - +23.46 %, -9.70 %
+   * - sky130 60 MHz, 210 fF
+     - 11.25
+     - 81.89 MHz, 86.72 uA
+     - 83.86 MHz, 92.57 uA
+     - -2.35 %, -6.32 %
+     - 60 MHz, 87.51 uA
+     - 67.23 MHz, 96.92 uA
+     - -10.76 %, -9.71 %
+   * - sky130 60 MHz, 450 fF
+     - 16.15
+     - 74.24 MHz, 104 uA
+     - 64.23 MHz, 110.45 uA
+     - +15.59 %, -5.84 %
+     - 60 MHz, 105.9 uA
+     - not drawn
+     - -
+   * - sky130 60 MHz, 1000 fF
+     - 28.93
+     - 67.46 MHz, 151.1 uA
+     - 50.49 MHz, 163.44 uA
+     - +33.61 %, -7.55 %
+     - 60.01 MHz, 154.2 uA
+     - not drawn
+     - -
+   * - sky130 100 MHz, 210 fF
+     - 22.55
+     - 130.8 MHz, 141.2 uA
+     - 122.57 MHz, 151.72 uA
+     - +6.71 %, -6.93 %
+     - 100 MHz, 142.6 uA
+     - not drawn
+     - -
+   * - sky130 100 MHz, 450 fF
+     - 31.97
+     - 120 MHz, 176.2 uA
+     - 93.71 MHz, 181.45 uA
+     - +28.06 %, -2.89 %
+     - 100 MHz, 179.2 uA
+     - 81.20 MHz, 190.27 uA
+     - +23.15 %, -5.82 %
+   * - sky130 100 MHz, 1000 fF
+     - 55.57
+     - 110.7 MHz, 263.7 uA
+     - 80.82 MHz, 261.71 uA
+     - +36.97 %, +0.76 %
+     - 100 MHz, 267.2 uA
+     - not drawn
+     - -
+   * - sky130 150 MHz, 210 fF
+     - 39.55
+     - 188.2 MHz, 225.2 uA
+     - does not reach full swing
+     - void
+     - 150 MHz, 226.2 uA
+     - not drawn
+     - -
+   * - sky130 150 MHz, 450 fF
+     - 56.59
+     - 175 MHz, 286.1 uA
+     - 154.43 MHz, 290.33 uA
+     - +13.32 %, -1.46 %
+     - 150 MHz, 288.5 uA
+     - not drawn
+     - -
+   * - sky130 150 MHz, 1000 fF
+     - 84.29
+     - 165.2 MHz, 379.6 uA
+     - does not reach full swing
+     - void
+     - 150 MHz, 382.5 uA
+     - not drawn
+     - -
+   * - sg13g2 75 MHz, 210 fF
+     - 11.42
+     - 98.63 MHz, 100.1 uA
+     - 116.72 MHz, 140.80 uA
+     - -15.50 %, -28.91 %
+     - 75.01 MHz, 101.8 uA
+     - not drawn
+     - -
+   * - sg13g2 75 MHz, 450 fF
+     - 16.96
+     - 90.01 MHz, 126.1 uA
+     - 75.73 MHz, 143.85 uA
+     - +18.86 %, -12.34 %
+     - 75.01 MHz, 129.5 uA
+     - not drawn
+     - -
+   * - sg13g2 75 MHz, 1000 fF
+     - 31.48
+     - 82.79 MHz, 190.5 uA
+     - 59.43 MHz, 209.91 uA
+     - +39.30 %, -9.25 %
+     - 75.01 MHz, 195.5 uA
+     - not drawn
+     - -
+   * - sg13g2 120 MHz, 210 fF
+     - 20.95
+     - 153.9 MHz, 161.3 uA
+     - does not reach full swing
+     - void
+     - 120 MHz, 163.8 uA
+     - not drawn
+     - -
+   * - sg13g2 120 MHz, 450 fF
+     - 31.13
+     - 141.5 MHz, 207.1 uA
+     - 135.83 MHz, 269.69 uA
+     - +4.17 %, -23.21 %
+     - 120 MHz, 212.3 uA
+     - not drawn
+     - -
+   * - sg13g2 120 MHz, 1000 fF
+     - 56.24
+     - 131.3 MHz, 313 uA
+     - 96.78 MHz, 336.74 uA
+     - +35.67 %, -7.05 %
+     - 120 MHz, 318.8 uA
+     - not drawn
+     - -
+   * - sg13g2 200 MHz, 210 fF
+     - 40.21
+     - 249.7 MHz, 277.3 uA
+     - does not reach full swing
+     - void
+     - 200 MHz, 280.3 uA
+     - not drawn
+     - -
+   * - sg13g2 200 MHz, 450 fF
+     - 60.83
+     - 230.8 MHz, 365.9 uA
+     - does not reach full swing
+     - void
+     - 200 MHz, 370.9 uA
+     - not drawn
+     - -
+   * - sg13g2 200 MHz, 1000 fF
+     - 95.93
+     - 217.6 MHz, 499.7 uA
+     - does not reach full swing
+     - void
+     - 200 MHz, 504.7 uA
+     - not drawn
+     - -
+   * - sg13g2 300 MHz, 210 fF
+     - 72.99
+     - 359.5 MHz, 463.6 uA
+     - does not reach full swing
+     - void
+     - 300 MHz, 464 uA
+     - not drawn
+     - -
+   * - sg13g2 300 MHz, 450 fF
+     - 99.2
+     - 339.6 MHz, 552.2 uA
+     - does not reach full swing
+     - void
+     - 300 MHz, 554.7 uA
+     - not drawn
+     - -
+   * - sg13g2 300 MHz, 1000 fF
+     - 137.3
+     - 325.7 MHz, 670.3 uA
+     - does not reach full swing
+     - void
+     - 300 MHz, 673.5 uA
+     - not drawn
+     - -
+
+On sky130, 7 of the 12 schematic targets lie within 25 % on both figures and 2 within 10 %, and all
+three extracted targets within 25 %, none within 10 %. The rate error grows with C, from -6 % to +7 %
+at 210 fF, +12 % to +28 % at 450 fF and +18 % to +37 % at 1 pF, and the current error runs from -13 % to +1 %. Two
+targets, 150 MHz with 210 fF and with 1 pF, never reach full swing at their sized currents (39.6 uA and
+84.3 uA), where rodnic predicts oscillation, because rodnic decides rest or oscillation from the turns
+of the DC characteristic alone (design review, row 53). On sg13g2, 2 of 12 targets lie within 25 % and
+7 do not reach full swing, among them every target of 200 MHz and 300 MHz, and the current is predicted
+7 % to 29 % low. No sg13g2 target is drawn, because the sg13g2 generator does not exist, and the grid
+has no ``--body gate`` rows, because that option is not built. Each target past 25 % is a listed miss
+(``accuracy-ID``) and the study's misses stand on signoff/pending.
 
 Results for the default targets
 -------------------------------
 
-``make sizing`` with the kit tables of e6a086e, run of 2026-12-25. Times are medians of five runs, whole process, on this machine.
+``make sizing`` of this change, run of 2026-12-25. Times are of one run each, three at once on one
+core, whole process, on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -434,45 +738,45 @@ Results for the default targets
      - 9.3 um, 40.0 kOhm
      - 19.4 um, 40.0 kOhm
    * - ib, bias units
-     - 17.17 uA, 5
-     - 26.72 uA, 7
-     - 16.06 uA, 4
+     - 15.18 uA, 4
+     - 19.80 uA, 6
+     - 28.19 uA, 8
    * - Z diodes p / n (units)
      - 2 / 1
      - 2 / 4
-     - 2 / 4
-   * - predicted rate, idd at tt
-     - 75.0 MHz, 117.5 uA
-     - 75.0 MHz, 170.2 uA
-     - 150.0 MHz, 104.0 uA
+     - 4 / 4
+   * - predicted rate, idd at tt (extracted, then schematic)
+     - 75.0 MHz, 106.4 uA; 100.6 MHz, 105.4 uA
+     - 75.0 MHz, 158.7 uA; 95.2 MHz, 155.9 uA
+     - 150.0 MHz, 211.1 uA; 189.9 MHz, 208.1 uA
    * - predicted rate sigma/mean
-     - 0.057
-     - 0.047
-     - 0.071
+     - 0.046
+     - 0.036
+     - 0.030
    * - shortfall at the tt target
      - none (exit 0)
-     - saturation_m4 -0.32 V, idd -20 uA (exit 1)
-     - headroom -0.004 V, saturation_m3 -0.085 V, saturation_m4 -0.086 V (exit 1)
+     - saturation_m4 -0.32 V, idd -8.7 uA (exit 1)
+     - headroom -0.066 V, saturation_m3 -0.050 V, saturation_m4 -0.087 V, idd -61 uA (exit 1)
    * - least headroom overlap
-     - -0.50 V at ss_cold, 1.5 V
-     - -0.27 V at ss_hot, 1.5 V
-     - -0.35 V at ss_cold, 1.0 V
+     - -0.49 V at ss_cold, 1.5 V
+     - -0.22 V at ss_hot, 1.5 V
+     - -0.40 V at ss_cold, 1.0 V
    * - least gm R
-     - not credited at ss_cold (M3 in triode); 5.3 at ff_cold, 1.5 V elsewhere
-     - 11.9 at ff_hot, 1.5 V
-     - not credited at tt at 1.0 V and at ss_cold and ss_hot; 13.8 at ff_hot, 1.0 V elsewhere
+     - not credited at ss_cold (M3 in triode); 5.1 at ff_cold, 1.5 V elsewhere
+     - 11.7 at ff_hot, 1.5 V
+     - not credited at tt at 1.0 V and at ss_cold and ss_hot; 14.7 at ff_hot, 1.0 V elsewhere
    * - gm R at tt, nominal supply
-     - 10.2
-     - 19.1
-     - 14.9
+     - 9.8
+     - 18.1
+     - 16.1
    * - shortfalls in shortfall.txt
-     - 19 and the stretch rate sigma
      - 18 and the stretch rate sigma
-     - 32 and the stretch rate sigma
+     - 18 and the stretch rate sigma
+     - 29 and the stretch rate sigma
    * - time of ``rodnic size``
-     - 0.99 s
-     - 1.04 s
-     - 0.56 s
+     - 38.6 s
+     - 57.5 s
+     - 51.1 s
 
 On sky130 every check holds at tt and 1.8 V, the two saturation rules by less than 1 mV. The
 windows close at ss_cold, at ss_hot and at 1.5 V at every corner, the M3 rule fails at ff_cold and the
@@ -480,8 +784,15 @@ M4 rule at ss_hot and ff_hot, as in the headroom table of the signed-off cell. A
 triode at the rest point, gm R is not credited and the fT of every group falls below 0.5 GHz. The
 low-threshold variant fails the M4 rule at every corner, because the n Z diode is taller than the
 low-threshold M2 (design review, row 41). On sg13g2 the p devices are taller than the n devices by more
-than the sky130 ratios allow, and no Z diode of up to four units keeps the saturation rules at tt. The
-sg13g2 cell needs its own ratios, which belong to the sg13g2 cell.
+than the sky130 ratios allow, and no Z diode of up to four units keeps the saturation rules at tt, so
+``rodnic size --kit sg13g2`` stops with exit 1. Three attempts with the window of rodnic at tt did not
+reach a sizing that meets both rules and the headroom overlap at the bias current of 150 MHz: Z diodes
+of up to 32 units each with the first cell's ratios (both rules +0.004 V and +0.013 V with 16 and 32
+units, overlap -0.064 V, at 20 uA), the pair ratio 1 with M2 of one unit (-0.002 V at best, at 16 uA),
+and a search over the pair ratio, the pair, Z and bias units, which met both rules only where the rate
+model then asked 111 uA, with the window closed by 0.25 V. The default sg13g2 sizing rests in the
+schematic at tt (design review, row 53), so it runs with neither M3 nor M4 in saturation there. The
+plan's dynamic-threshold connection (``--body gate``) lowers the stack and is not built.
 
 Comparison with the first sky130 cell
 -------------------------------------
@@ -527,17 +838,17 @@ The comparisons are the tests of ``rodnic/tests/compare.test``.
      - 12.46 uA in M1 (headroom bench)
      - rodnic holds M1 at ib
    * - rate at tt, 15 uA
-     - 57.7 MHz
+     - 70.24 MHz for the extracted cell, 92.46 MHz for the schematic
      - 70.5 MHz extracted, 87.7 MHz schematic
-     - -18 % and -34 %
+     - -0.3 % and +5.4 %
    * - idd at tt, 15 uA
-     - 105.9 uA
+     - 105.0 uA for the extracted cell
      - 112.8 uA extracted
-     - -6 %
+     - -6.9 %
    * - rate sigma/mean
-     - 0.061 (0.057 for the variant's dict)
+     - 0.047 (0.044 for the variant's dict)
      - 0.0332 (30 samples, seed 1), 0.0442 and 0.0451 (seeds 2, 3); variant 0.0514 (seed 1)
-     - 1.8 times the seed-1 figure, a listed miss; 1.11 times for the variant
+     - 1.40 times the seed-1 figure; 0.86 times for the variant
    * - overlap at tt, 1.5 V
      - -0.201 V
      - -0.104 V (headroom bench)
@@ -547,54 +858,56 @@ rodnic's default sizing differs from the signed-off cell in three places. Its ca
 (``--cap 210e-15``), where the cell took one size above its floor for the tracking of X against the
 latch at Y (nic_osc on sky130, Loop gain at Y); rodnic has no check of that latch margin, and the 11 um
 candidate of the repair rested with 40 fF added. Its resistor segment is 9.3 um for 10 kOhm, against
-9.1 um in the cell. Its bias current is 15.86 uA for 75 MHz, against 15 uA in the cell, which runs at
+9.1 um in the cell. Its bias current is 15.18 uA for 75 MHz, against 15 uA in the cell, which runs at
 70.5 MHz after extraction. The units, ratios, bias mirrors and buffer are the same.
 
 The sky130 cell from rodnic
 ---------------------------
 
 The sky130 cell of ``signoff/nic_osc_sky130.toml`` is rodnic's sizing, written by
-``rodnic/rodnic size --kit sky130 --rate 57.65e6 --cap 258e-15`` into build/sky130 without ``--best``, so a
-shortfall at tt stops the build. The two targets are the rate that ``check`` predicts for the first cell
-at 15 uA and that cell's capacitance at the low corner, so the bias stays at 15 uA and C at 12 um for
-the latch margin that rodnic does not check. The sizing equals the first cell's dict except for the
-resistor segment, 9.3 um against 9.1 um, and the bias current, 14.99 uA against 15 uA. It meets tt and
-lists 18 corner shortfalls and the stretch rate sigma in build/sky130/shortfall.txt, the same kinds as
-the default sizing.
+``rodnic/rodnic size --kit sky130 --rate 69.97e6 --cap 258e-15`` into build/sky130 without ``--best``, so a
+shortfall at tt stops the build. The two targets are the rate that rodnic predicts for the extracted cell
+at 14.99 uA and the cell's capacitance at the low corner, so the bias stays at 14.99 uA and C at 12 um for
+the latch margin that rodnic does not check. Each change of the model moves the rate target with it, so
+that the sizing, and the drawn cell, stay the same. The sizing equals the first cell's dict except for
+the resistor segment, 9.3 um against 9.1 um, and the bias current, 14.99 uA against 15 uA. It meets tt
+and lists 18 corner shortfalls and the stretch rate sigma in build/sky130/shortfall.txt.
 
 The benches read the operating point from build/sky130/operating.spice and the osc post script
-compares the settled figures at tt with nic_osc.pred (``signoff run`` on the extracted layout in the
-clean-clone CI run at 85ad501):
+compares the settled figures at tt with nic_osc.pred. The extracted figures are those of ``signoff run``
+in the clean-clone CI run at 2e490cd; the cell has not changed since.
 
 .. list-table::
    :header-rows: 1
 
    * - figure at tt
-     - rodnic, operating-point cgg and 0.6 fF/um drains
-     - rodnic, AC capacitances of the kit tables
+     - rodnic at 2e490cd (X ramps across its window)
+     - rodnic, schematic
+     - rodnic, extracted
      - extracted cell
-     - model row, AC capacitances
+     - model row
    * - rate
-     - 62.01 MHz
      - 57.66 MHz
+     - 92.07 MHz
+     - 69.98 MHz
      - 70.17 MHz
-     - model_rate 17.8 %, at most 25 %
+     - model_rate 0.3 %, at most 25 %
    * - supply current
-     - 105.3 uA
      - 105.4 uA
+     - 103.1 uA
+     - 104.4 uA
      - 112.18 uA
-     - model_idd 6.0 %, at most 25 %
+     - model_idd 6.9 %, at most 25 %
 
-The kit tables' AC capacitances (Kit tables) raised C_x from 20.4 fF to 46.3 fF, mostly by the source
-junctions of M3 and M4, which the model had left out, and t_flip from 2.58 ns to 2.74 ns at 15 uA, so
-the rate that the old target of 62 MHz gave at 14.99 uA is now predicted at 57.66 MHz. The target moved
-with it, so that the sizing and the cell stay the same. The model rows compare the new prediction with
-the extracted figures of the run at 85ad501; the cell did not change.
+Before the AC capacitances of the kit tables (Kit tables) the prediction was 62.01 MHz and 105.3 uA. The
+schematic of the cell runs at 87.40 MHz and 107.53 uA, so the schematic prediction is 5.3 % high on rate
+and 4.1 % low on current, and the extraction slows the cell by 20 %, which the routing estimate takes
+from the same cell (Prediction).
 
-For the low-threshold variant, whose dict is not rodnic's, ``rodnic check`` at 15 uA predicts
-36.90 MHz and 105.8 uA (38.82 MHz and 105.8 uA before the AC capacitances) against 55.24 MHz and
-117.59 uA extracted, so model_idd is met (10.0 %) and model_rate is missed (33.2 %, 29.7 % before) and
-stays on ``signoff/pending``.
+For the low-threshold variant, whose dict is not rodnic's, ``rodnic check`` at 15 uA predicts 57.82 MHz
+and 117.9 uA for the extracted cell (73.48 MHz and 115.0 uA for its schematic) against 55.24 MHz and
+117.59 uA extracted, so model_rate (4.7 %) and model_idd (0.3 %) are both met. Before this model it
+predicted 36.90 MHz (33.2 %).
 
 Schematic and netlist
 ---------------------
@@ -663,7 +976,7 @@ every corner. rodnic/tests/dc.test holds the model to the tt row and to the sign
      - -11.2
      - -12.0
      - (-15.0, 1.252), (25.0, 0.661)
-     - (-15.7, 1.250); the tables end at 24 uA
+     - (-15.7, 1.250), (24.7, 0.646)
    * - mzn0 8 units, tt
      - -0.11
      - -0.34
@@ -696,9 +1009,8 @@ The curve runs only where every lookup of a solved point lies inside the tables.
 searches extend the end intervals to find their side, and each point it returns is evaluated again
 strictly; the first refused point ends the curve, and nic_dc.pred names the refusal at each end in a
 comment line with the range covered (``i_from_ua``, ``i_to_ua``). Far out on the positive-resistance
-branches one of M3 and M4 turns off below the grid's 0.05 V, so the cell's curves at 15 uA run from
--31.5 to 16.5 uA at tt, -13.5 to 13.5 uA at ss_hot and -18 to 22.5 uA at ff_hot, where the second turn
-is past the end. The sg13g2 curve has not been compared with simulation.
+branches one of M3 and M4 turns off below the fixed-Vds grid's -0.2 V, so the cell's curves at 15 uA
+run from -90 to 73.5 uA at tt, -48 to 87 uA at ss_hot and -34.5 to 90 uA at ff_hot. The sg13g2 curve has not been compared with simulation.
 
 Mirror fault
 ------------
@@ -810,6 +1122,5 @@ summary.
    * - runner.test
      - the runner itself on passing, failing, listed, crashing and empty cases
 
-The idd limit is bracketed at 100 MHz (141.9 uA) and 101 MHz (159.3 uA), because the Z diodes step
-from 2 / 1 to 4 / 2 units between them, where the saturation rules at tt no longer hold with the smaller
-ones, and the current jumps. The case just past each limit by a small margin is in size.test.
+The idd limit is bracketed at 105 MHz (148.1 uA) and 106 MHz (152.6 uA). The case just past each limit
+by a small margin is in size.test.

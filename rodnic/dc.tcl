@@ -28,6 +28,7 @@ proc dc::device {kit device process temp l} {
     }
     lassign [kits::row $kit $device $process $temp $l 0] data l vsbs
     set grid [dict get $kit vgs]
+    set fixed_grid [dict get $kit vgs_fixed]
     set fixed [lsort -real [dict get $data vds]]
     set diode {}
     set columns {}
@@ -51,6 +52,7 @@ proc dc::device {kit device process temp l} {
     set first [lindex $grid 0]
     set step [expr {([lindex $grid end] - $first) / double([llength $grid] - 1)}]
     set tables($key) [dict create name $device vsb $vsbs first $first step $step count [llength $grid] \
+        first_fixed [lindex $fixed_grid 0] count_fixed [llength $fixed_grid] \
         vds $fixed diode $diode fixed $columns]
     return $tables($key)
 }
@@ -82,27 +84,33 @@ proc dc::vsb_share {data vsb} {
 # and Vds past the last sample is held there.
 proc dc::log_column {data column vgs vds} {
     variable strict
+    set first [dict get $data first]
+    set step [dict get $data step]
     if {$strict} {
-        set first [dict get $data first]
-        set last [expr {$first + [dict get $data step] * ([dict get $data count] - 1)}]
-        if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
-            outside "[dict get $data name] Vgs [format %.4g $vgs] V is outside the table ([format %.4g $first] to [format %.4g $last])"
+        set last [expr {$first + $step * ([dict get $data count] - 1)}]
+        set bottom [dict get $data first_fixed]
+        if {$vgs < $bottom - 1e-9 || $vgs > $last + 1e-9} {
+            outside "[dict get $data name] Vgs [format %.4g $vgs] V is outside the table ([format %.4g $bottom] to [format %.4g $last])"
         }
         set top [lindex [dict get $data vds] end]
         if {$vds < 0 || $vds > $top + 1e-9} {
             outside "[dict get $data name] Vds [format %.4g $vds] V is outside the table (0 to $top)"
         }
     }
-    set position [expr {($vgs - [dict get $data first]) / [dict get $data step]}]
+    set position [expr {($vgs - $first) / $step}]
     set index [expr {min([dict get $data count] - 2, max(0, int(floor($position))))}]
     set fraction [expr {$position - $index}]
+    set position [expr {($vgs - [dict get $data first_fixed]) / $step}]
+    set fixed_index [expr {min([dict get $data count_fixed] - 2, max(0, int(floor($position))))}]
+    set fixed_fraction [expr {$position - $fixed_index}]
+    set diode [expr {$vgs >= $first - 1e-9}]
 
     # the samples either side of vds, the diode point among them
     set below ""
     set above ""
     set number 0
     foreach fixed [dict get $data vds] {
-        if {abs($fixed - $vgs) > 1e-6} {
+        if {!$diode || abs($fixed - $vgs) > 1e-6} {
             if {$fixed <= $vds} {
                 set below $number
                 set v_below $fixed
@@ -114,10 +122,10 @@ proc dc::log_column {data column vgs vds} {
         }
         incr number
     }
-    if {$vgs <= $vds && ($below eq "" || $vgs > $v_below)} {
+    if {$diode && $vgs <= $vds && ($below eq "" || $vgs > $v_below)} {
         set below diode
         set v_below $vgs
-    } elseif {$vgs > $vds && ($above eq "" || $vgs < $v_above)} {
+    } elseif {$diode && $vgs > $vds && ($above eq "" || $vgs < $v_above)} {
         set above diode
         set v_above $vgs
     }
@@ -129,15 +137,19 @@ proc dc::log_column {data column vgs vds} {
         }
         if {$sample eq "diode"} {
             set logs [lindex [dict get $data diode] $column]
+            set at $index
+            set part $fraction
         } else {
             set logs [lindex [dict get $data fixed] $column $sample]
+            set at $fixed_index
+            set part $fixed_fraction
         }
-        set low [lindex $logs $index]
-        set high [lindex $logs $index+1]
-        if {$fraction > 1} {
-            set value_$side [expr {log(exp($high) + ($fraction - 1) * (exp($high) - exp($low)))}]
+        set low [lindex $logs $at]
+        set high [lindex $logs $at+1]
+        if {$part > 1} {
+            set value_$side [expr {log(exp($high) + ($part - 1) * (exp($high) - exp($low)))}]
         } else {
-            set value_$side [expr {$low + $fraction * ($high - $low)}]
+            set value_$side [expr {$low + $part * ($high - $low)}]
         }
     }
     if {$below eq ""} {
@@ -172,9 +184,14 @@ proc dc::diode_vgs {data vsb j} {
         }
         set logs $blended
     }
-    if {$strict && !($j > 0 && log($j) >= [lindex $logs 0] - 1e-9 && log($j) <= [lindex $logs end] + 1e-9)} {
+    if {$strict && !($j > 0 && log($j) <= [lindex $logs end] + 1e-9)} {
         outside "[dict get $data name] diode density [format %.3g $j] A/um is outside the table\
-([format %.3g [expr {exp([lindex $logs 0])}]] to [format %.3g [expr {exp([lindex $logs end])}]])"
+(0 to [format %.3g [expr {exp([lindex $logs end])}]])"
+    }
+    set first [dict get $data first]
+    if {$j > 0 && log($j) < [lindex $logs 0]} {
+        # below the first grid point the diode's current falls linearly to zero at 0 V, where Vds is zero too
+        return [expr {$first * $j / exp([lindex $logs 0])}]
     }
     set target [expr {log($j)}]
     set low 0
@@ -189,7 +206,6 @@ proc dc::diode_vgs {data vsb j} {
     }
     set a [lindex $logs $low]
     set b [lindex $logs $high]
-    set first [dict get $data first]
     set step [dict get $data step]
     if {$target > $b} {
         return [expr {$first + $step * ($high + ($j - exp($b)) / (exp($b) - exp($a)))}]
@@ -314,12 +330,12 @@ proc dc::cell {kit sizing process temp vdd} {
 # g1 where the bias source (mb4, its Vsd set by g1) and M1 carry the same current, g2 likewise with mb1 and M2
 proc dc::g1_balance {cell y g1} {
     set current [expr {[dict get $cell wb_p] * [density [dict get $cell bias_p] 0 [dict get $cell vsg_source] [expr {[dict get $cell vdd] - $g1}]]}]
-    return [expr {$g1 - $y - [diode_vgs [dict get $cell n] $y [expr {$current / [dict get $cell w_m1]}]]}]
+    return [expr {$g1 - $y - [diode_vgs [dict get $cell n] $y [expr {$current / [dict get $cell w_m1]}]] - [size::shift m1]}]
 }
 
 proc dc::g2_balance {cell y g2} {
     set current [expr {[dict get $cell wb_n] * [density [dict get $cell bias_n] 0 [dict get $cell vgs_sink] $g2]}]
-    return [expr {$g2 - $y + [diode_vgs [dict get $cell p] 0 [expr {$current / [dict get $cell w_m2]}]]}]
+    return [expr {$g2 - $y + [diode_vgs [dict get $cell p] 0 [expr {$current / [dict get $cell w_m2]}]] + [size::shift m2]}]
 }
 
 proc dc::gates {cell y} {
@@ -334,22 +350,22 @@ proc dc::gates {cell y} {
 # M3 and M4
 # Z diode gate voltages, never past their own rail
 proc dc::vsg_zp {cell current} {
-    return [expr {max(0.0, [diode_vgs [dict get $cell p] 0 [expr {max(1e-30, $current) / [dict get $cell w_zp]}]])}]
+    return [expr {max(0.0, [diode_vgs [dict get $cell p] 0 [expr {max(1e-30, $current) / [dict get $cell w_zp]}]] + [size::shift pz])}]
 }
 
 proc dc::vgs_zn {cell current} {
-    return [expr {max(0.0, [diode_vgs [dict get $cell n] 0 [expr {max(1e-30, $current) / [dict get $cell w_zn]}]])}]
+    return [expr {max(0.0, [diode_vgs [dict get $cell n] 0 [expr {max(1e-30, $current) / [dict get $cell w_zn]}]] + [size::shift nz])}]
 }
 
 # M3 current at a trial current through the p Z diode that sets its drain, as a log ratio
 proc dc::m3_trial {cell g1 x log_current} {
     set nd3 [expr {[dict get $cell vdd] - [vsg_zp $cell [expr {exp($log_current)}]]}]
-    return [expr {log([dict get $cell w_m3] * [density [dict get $cell n] $x [expr {$g1 - $x}] [expr {$nd3 - $x}]]) - $log_current}]
+    return [expr {log([dict get $cell w_m3] * [density [dict get $cell n] $x [expr {$g1 - $x - [size::shift m3]}] [expr {$nd3 - $x}]]) - $log_current}]
 }
 
 proc dc::m4_trial {cell g2 x log_current} {
     set nd4 [vgs_zn $cell [expr {exp($log_current)}]]
-    return [expr {log([dict get $cell w_m4] * [density [dict get $cell p] 0 [expr {$x - $g2}] [expr {$x - $nd4}]]) - $log_current}]
+    return [expr {log([dict get $cell w_m4] * [density [dict get $cell p] 0 [expr {$x - $g2 - [size::shift m4]}] [expr {$x - $nd4}]]) - $log_current}]
 }
 
 # the current of a device whose drain is set by its own Z diode: bracketed between the current with the
@@ -388,9 +404,21 @@ proc dc::x_balance {cell g1 g2 current x} {
 proc dc::y_current {cell y gates i3 i4} {
     set vdd [dict get $cell vdd]
     lassign $gates g1 g2 i1 i2
-    set ip [expr {[dict get $cell w_zp_out] * [density [dict get $cell p] 0 [vsg_zp $cell $i3] [expr {$vdd - $y}]]}]
-    set in [expr {[dict get $cell w_zn_out] * [density [dict get $cell n] 0 [vgs_zn $cell $i4] $y]}]
+    set ip [output $cell p [vsg_zp $cell $i3] $i3 [dict get $cell w_zp] [dict get $cell w_zp_out] [expr {$vdd - $y}]]
+    set in [output $cell n [vgs_zn $cell $i4] $i4 [dict get $cell w_zn] [dict get $cell w_zn_out] $y]
     return [expr {$i1 - $i2 + $ip - $in - ($y - $vdd / 2.0) / [dict get $cell r]}]
+}
+
+# a Z output at its diode's gate voltage; with the diode below the first grid point the output keeps the
+# ratio to it that it has there
+proc dc::output {cell side vgs current w_diode w_out vds} {
+    set data [dict get $cell $side]
+    set first [dict get $data first]
+    if {$vgs >= $first} {
+        return [expr {$w_out * [density $data 0 $vgs $vds]}]
+    }
+    set floor [expr {exp([lindex [dict get $data diode] [lsearch -real [dict get $data vsb] 0] 0])}]
+    return [expr {$w_out * [density $data 0 $first $vds] * $current / ($w_diode * $floor)}]
 }
 
 # KCL at Y with X solved inside

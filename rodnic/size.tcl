@@ -24,7 +24,14 @@ namespace eval size {
     variable cap_margin 1.05
     variable gm_r_margin 2.0
     variable ft_ratio 10.0
+    variable load_ff 10
+    variable route_x_ff 50
+    variable route_gate_ff 22
+    variable motion_step 0.1
+    variable motion_past 3
+    variable motion_span 0.2
     variable wire_ff_um 0.2
+    variable sigma_shift 5e-3
     variable devices {
         sky130 {n nfet_01v8 std pfet_01v8 lvt pfet_01v8_lvt}
         sg13g2 {n sg13_lv_nmos std sg13_lv_pmos}
@@ -151,68 +158,305 @@ proc size::window {kit sizing process temp vdd ib} {
         m3_rule [expr {[dict get $m1 vgs] - [dict get $pz vgs] - [dict get $m3 vdsat]}] \
         m4_rule [expr {[dict get $m2 vgs] - [dict get $nz vgs] - [dict get $m4 vdsat]}] \
         span [expr {$x_high - $x_low}] cg1 $cg1 cg2 $cg2 \
-        flip [expr {max($cg1, $cg2) * $vdd / 2.0 / $ib}]]
+        flip [expr {max($cg1, $cg2) * $vdd / 2.0 / $ib}] vdd $vdd]
 }
 
-# rate: the bias current moves X across its window twice a period, and each flip slews g1 and g2 by half the supply
-proc size::rate {kit sizing corner vdd window {logged 0}} {
-    set ib [dict get $window ib]
+# the relaxation at X from the DC characteristic of the cell (rodnic dc): the two turning points, the
+# slope of the branch beyond each, and M3's current at the rest point and at each turn
+proc size::motion {kit sizing corner vdd ib} {
+    variable motion_step
+    variable motion_past
+    variable motion_span
+    set cell [dc::cell $kit [dict replace $sizing ib $ib bias iin] [dict get $corner process] [dict get $corner temp] $vdd]
+    set rest [dc::solve $cell 0.0]
+    set result [dict create rest_y [dict get $rest y] rest_x [dict get $rest x] i_rest [dict get $rest i3] \
+        gates [dc::gates $cell [dict get $rest y]] turns 0]
+
+    # each side walked out from zero current until the branch beyond the turn is read
+    foreach side {a b} direction {-1 1} {
+        set currents [list 0.0]
+        set voltages [list [dict get $rest x]]
+        set inner [list [dict get $rest i3]]
+        set ys [list [dict get $rest y]]
+        set previous [dict filter $rest key x y]
+        set before {}
+        set turn ""
+        for {set step 1} {$step <= 80} {incr step} {
+            set current [expr {$direction * $step * $motion_step * $ib}]
+            set guess $previous
+            if {$before ne ""} {
+                foreach key {x y} {
+                    dict set guess $key [expr {2 * [dict get $previous $key] - [dict get $before $key]}]
+                }
+            }
+            if {[catch {dc::solve $cell $current $guess} point options]} {
+                if {[dict get $options -errorcode] ne {RODNIC TABLE}} {
+                    return -options $options $point
+                }
+                break
+            }
+            lappend currents $current
+            lappend voltages [dict get $point x]
+            lappend inner [dict get $point i3]
+            lappend ys [dict get $point y]
+            set before $previous
+            set previous [dict filter $point key x y]
+
+            # a turn: X stops moving away from its rest value by 1 mV
+            set last [expr {[llength $voltages] - 1}]
+            if {$turn eq ""} {
+                set extreme [expr {$direction < 0 ? [tcl::mathfunc::max {*}$voltages] : [tcl::mathfunc::min {*}$voltages]}]
+                set at [lsearch -exact $voltages $extreme]
+                if {$at > 0 && $at < $last && abs([dict get $point x] - $extreme) > $dc::turn_tolerance} {
+                    set turn $at
+                }
+            }
+            if {$turn ne "" && $last - $turn > $motion_past} {
+                break
+            }
+        }
+        if {$turn eq "" || [llength $currents] - 1 - $turn < 2} {
+            return $result
+        }
+
+        # the turn by successive parabolic steps from the extreme and its neighbours, each step solved and
+        # added to the samples; the branch slope over 0.2 ib beyond it and M3's current there are read off
+        # the samples by linear interpolation in the current
+        set sign [expr {-$direction}]
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set turn [extreme $voltages $sign]
+            set triple [lrange $currents $turn-1 $turn+1]
+            set values [lrange $voltages $turn-1 $turn+1]
+            if {$direction < 0} {
+                set triple [lreverse $triple]
+                set values [lreverse $values]
+            }
+            lassign [dc::vertex $triple $values 1] turn_ua turn_v
+            set turn_i [expr {$turn_ua * 1e-6}]
+            if {abs($turn_i - [lindex $currents $turn]) < 1e-3 * $motion_step * $ib} {
+                break
+            }
+            set guess [dict create x [lindex $voltages $turn] y [lindex $ys $turn]]
+            if {[catch {dc::solve $cell $turn_i $guess} point]} {
+                break
+            }
+            set at [expr {abs($turn_i) > abs([lindex $currents $turn]) ? $turn + 1 : $turn}]
+            set currents [linsert $currents $at $turn_i]
+            set voltages [linsert $voltages $at [dict get $point x]]
+            set inner [linsert $inner $at [dict get $point i3]]
+            set ys [linsert $ys $at [dict get $point y]]
+        }
+        set beyond [expr {$turn_i + $direction * $motion_span * $ib}]
+        if {abs($beyond) > abs([lindex $currents end])} {
+            return $result
+        }
+        dict set result i_$side $turn_i
+        dict set result v_$side $turn_v
+        dict set result r_$side [expr {([sample $currents $voltages $beyond] - $turn_v) / ($beyond - $turn_i)}]
+        dict set result i3_$side [sample $currents $inner $turn_i]
+    }
+    dict set result turns 2
+    return $result
+}
+
+# index of the greatest (sign 1) or least (sign -1) value, away from the ends
+proc size::extreme {values sign} {
+    set best 1
+    for {set index 1} {$index < [llength $values] - 1} {incr index} {
+        if {$sign * ([lindex $values $index] - [lindex $values $best]) > 0} {
+            set best $index
+        }
+    }
+    return $best
+}
+
+# value at a current on a sampled curve whose currents run monotonically away from zero
+proc size::sample {currents values current} {
+    for {set index 1} {$index < [llength $currents]} {incr index} {
+        set low [lindex $currents $index-1]
+        set high [lindex $currents $index]
+        if {($current - $low) * ($current - $high) <= 0} {
+            set share [expr {($current - $low) / double($high - $low)}]
+            return [expr {[lindex $values $index-1] + $share * ([lindex $values $index] - [lindex $values $index-1])}]
+        }
+    }
+    error "current [format %.4g $current] A is off the sampled curve"
+}
+
+# rate: after each jump X settles along the branch beyond a turn towards that branch's zero-current
+# voltage, with the time constant (C + C_x) r, until it reaches the turn; then the gates g1 and g2 flip
+proc size::timing {kit sizing corner window motion {layout 0}} {
+    variable route_x_ff
+    variable route_gate_ff
     set c [kits::capacitance $kit [dict get $corner rc] [dict get $sizing cap_w] [dict get $sizing cap_w]]
     set cp [cx_parasitic $sizing $window]
-    set span [dict get $window span]
-    set f [expr {$span > 0 ? 0.5 / (($c + $cp) * $span / $ib + [dict get $window flip]) : 0.0}]
+    set route [expr {$layout ? $route_gate_ff * 1e-15 : 0.0}]
+    if {$layout} {
+        set cp [expr {$cp + $route_x_ff * 1e-15}]
+    }
+    set flip [expr {(max([dict get $window cg1], [dict get $window cg2]) + $route) * [dict get $window vdd] / 2.0 / [dict get $window ib]}]
+    set result [dict create c $c cp $cp flip $flip swing 0.0 settle Inf f 0.0]
+    if {[dict get $motion turns] < 2} {
+        return $result
+    }
+    set swing [expr {[dict get $motion v_a] - [dict get $motion v_b]}]
+    dict set result swing $swing
+    set settle 0.0
+    foreach side {a b} {
+        set r [dict get $motion r_$side]
+        set i [expr {abs([dict get $motion i_$side])}]
+        if {$swing <= 0 || $r <= 0} {
+            return $result
+        }
+        dict set result t_$side [expr {($c + $cp) * $r * log(1 + $swing / ($r * $i))}]
+        set settle [expr {$settle + [dict get $result t_$side]}]
+    }
+    dict set result settle $settle
+    dict set result f [expr {1.0 / ($settle + 2 * $flip)}]
+    return $result
+}
+
+proc size::rate {kit sizing corner vdd window motion {logged 0}} {
+    variable route_x_ff
+    variable route_gate_ff
+    set ib [dict get $window ib]
+    set schematic [timing $kit $sizing $corner $window $motion]
+    set timing [timing $kit $sizing $corner $window $motion 1]
+    dict with schematic {}
     if {$logged} {
         eq c_plate [expr {$c * 1e15}] fF "C at the corner's capacitance" w_um [dict get $sizing cap_w]
-        eq c_x_parasitic [expr {$cp * 1e15}] fF "2/3 (cgg3 W3 + cgg4 W4) + csb3 W3 + csb4 W4 + c_wire (W3 + W4)"
-        eq x_span $span V "x_high - x_low, crossed by X between flips"
-        eq t_flip [expr {[dict get $window flip] * 1e9}] ns "max(c_g1, c_g2) (vdd / 2) / ib"
-        eq rate [expr {$f * 1e-6}] MHz "1 / (2 ((c_plate + c_x_parasitic) x_span / ib + t_flip))" ib_ua [expr {$ib * 1e6}]
+        eq c_x_parasitic [expr {$cp * 1e15}] fF "2/3 (cgg3 W3 + cgg4 W4) + csb3 W3 + csb4 W4 + c_wire (W3 + W4)" c_wire_ff_um $size::wire_ff_um
+        eq c_g1 [expr {[dict get $window cg1] * 1e15}] fF "cgg1 W1 + cgg3 W3 + cdb_source Wb + c_wire (W1 + W3 + Wb)" \
+            cdb_source_ff_um [expr {[dict get $window source cdb] * 1e15}]
+        eq c_g2 [expr {[dict get $window cg2] * 1e15}] fF "cgg2 W2 + cgg4 W4 + cdb_sink Wb + c_wire (W2 + W4 + Wb)" \
+            cdb_sink_ff_um [expr {[dict get $window sink cdb] * 1e15}]
+        if {[dict get $motion turns] < 2} {
+            note "the DC characteristic at X has no two turning points inside the tables, so the cell is taken to rest"
+        } else {
+            eq turn_a_ua [expr {[dict get $motion i_a] * 1e6}] uA "current into X at the upper turning point of the DC characteristic"
+            eq turn_a_v [dict get $motion v_a] V "X there"
+            eq turn_b_ua [expr {[dict get $motion i_b] * 1e6}] uA "current into X at the lower turning point"
+            eq turn_b_v [dict get $motion v_b] V "X there"
+            eq x_swing $swing V "turn_a_v - turn_b_v, the swing of X"
+            eq r_branch_a [expr {[dict get $motion r_a] * 1e-3}] kOhm "dV/dI of the branch beyond the upper turn"
+            eq r_branch_b [expr {[dict get $motion r_b] * 1e-3}] kOhm "dV/dI of the branch beyond the lower turn"
+            if {$settle < Inf} {
+                eq t_settle_a [expr {$t_a * 1e9}] ns "(c_plate + c_x_parasitic) r_branch_a ln(1 + x_swing / (r_branch_a |turn_a|))"
+                eq t_settle_b [expr {$t_b * 1e9}] ns "the same on the lower branch"
+            }
+        }
+        eq t_flip [expr {$flip * 1e9}] ns "max(c_g1, c_g2) (vdd / 2) / ib"
+        eq rate_schematic [expr {$f * 1e-6}] MHz "1 / (t_settle_a + t_settle_b + 2 t_flip), the schematic" ib_ua [expr {$ib * 1e6}]
+        if {[dict get $timing settle] < Inf} {
+            eq t_settle_layout [expr {([dict get $timing t_a] + [dict get $timing t_b]) * 1e9}] ns "t_settle_a + t_settle_b with c_route_x on X" \
+                c_route_x_ff $route_x_ff
+            eq t_flip_layout [expr {[dict get $timing flip] * 1e9}] ns "t_flip with c_route_gate on g1 and g2" c_route_gate_ff $route_gate_ff
+        }
+        eq rate [expr {[dict get $timing f] * 1e-6}] MHz "1 / (t_settle_layout + 2 t_flip_layout), with the layout's routing"
     }
-    return $f
+    return [list [dict get $timing f] $f]
 }
 
 # bias current that gives the target rate at tt, by secant steps on log rate against log current
 proc size::bias_for_rate {kit sizing corner vdd target} {
     set ib 10e-6
     set previous {}
+    set low ""
+    set high ""
     for {set step 0} {$step < 40} {incr step} {
         set window [window $kit $sizing [dict get $corner process] [dict get $corner temp] $vdd $ib]
-        set f [rate $kit $sizing $corner $vdd $window]
-        if {$f <= 0} {
-            error "X has no window at tt with [format %.3g [expr {$ib * 1e6}]] uA"
-        }
-        if {abs(log($f / $target)) < 1e-6} {
+        set f [lindex [rate $kit $sizing $corner $vdd $window [motion $kit $sizing $corner $vdd $ib]] 0]
+        if {$f > 0 && abs(log($f / $target)) < 1e-6} {
             return [expr {$ib * 1.0001}]
         }
-        set slope 1.0
-        if {$previous ne ""} {
-            lassign $previous ib_before f_before
-            if {abs(log($ib / $ib_before)) > 1e-12} {
-                set slope [expr {log($f / $f_before) / log($ib / $ib_before)}]
+
+        # bracket: a resting cell counts as past the target, as the window closes with a rising current
+        if {$f > 0 && $f < $target} {
+            if {$low eq "" || $ib > $low} {
+                set low $ib
             }
+        } elseif {$high eq "" || $ib < $high} {
+            set high $ib
         }
-        set slope [expr {max(0.2, min(2.0, $slope))}]
-        set previous [list $ib $f]
-        set next [expr {$ib * exp(log($target / $f) / $slope)}]
-        set ib [expr {max($ib / 4, min($next, 4 * $ib))}]
+        if {$low ne "" && $high ne "" && $high / $low < 1 + 1e-5} {
+            return [expr {$high * 1.0001}]
+        }
+
+        # secant steps on log rate against log current, then bisection of the bracket
+        set next [expr {$ib / 4}]
+        if {$f > 0} {
+            set slope 1.0
+            if {$previous ne ""} {
+                lassign $previous ib_before f_before
+                if {abs(log($ib / $ib_before)) > 1e-12} {
+                    set slope [expr {log($f / $f_before) / log($ib / $ib_before)}]
+                }
+            }
+            set slope [expr {max(0.2, min(2.0, $slope))}]
+            set previous [list $ib $f]
+            set next [expr {max($ib / 4, min($ib * exp(log($target / $f) / $slope), 4 * $ib))}]
+        }
+        if {$low ne "" && $high ne "" && ($step >= 12 || $next <= $low || $next >= $high)} {
+            set next [expr {sqrt($low * $high)}]
+        }
+        set ib $next
+    }
+    if {$low eq ""} {
+        error "the cell rests at tt at every bias current tried, down to [format %.3g [expr {$ib * 1e6}]] uA"
     }
     error "no bias current gives [format %.4g [expr {$target * 1e-6}]] MHz at tt"
 }
 
-# supply current: iin, the two bias paths, the divider, the Z branches at half the drive current, the buffer
-proc size::idd {kit sizing corner vdd ib f {logged 0}} {
+# supply current: iin, the two bias paths at their own drain voltages, the divider, the p Z mirror at
+# M3's mean current over the cycle, and the buffer's switched capacitance with the load on out
+proc size::idd {kit sizing corner vdd ib window motion layout {logged 0}} {
+    variable load_ff
     set process [dict get $corner process]
     set temp [dict get $corner temp]
     set rc [dict get $corner rc]
     set segment [kits::resistance $kit $rc $temp [dict get $sizing r_l]]
     set divider [expr {$vdd / (2 * [dict get $sizing r_divider] * $segment)}]
-    set z [expr {1 + [dict get $sizing z_gain] + 1}]
-    set buffer [expr {[dict get $sizing buffer_cap] * $vdd * $f}]
-    set total [expr {3 * $ib + $divider + $z * $ib / 2.0 + $buffer}]
-    if {$logged} {
+
+    # bias: mb2 into the p diode mb3, and the source mb4 with its drain on g1 at the rest point
+    set n [dict get $sizing n]
+    set p [dict get $sizing p]
+    set bias_l [dict get $sizing bias_l]
+    set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
+    set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
+    set vgs_mb0 [dict get [point $kit $n $process $temp $bias_l 0 [expr {$ib / $wb_n}]] vgs]
+    set vsg_mb3 [dict get [point $kit $p $process $temp $bias_l 0 [expr {$ib / $wb_p}]] vgs]
+    set mb2 [expr {$wb_n * [kits::current $kit $n $process $temp $bias_l 0 $vgs_mb0 [expr {$vdd - $vsg_mb3}]]}]
+    lassign [dict get $motion gates] g1 g2 mb4
+
+    # Z mirrors: M3's current at the rest point through the flips and at each turn while X settles
+    set timing [timing $kit $sizing $corner $window $motion $layout]
+    set f [dict get $timing f]
+    set i3 [dict get $motion i_rest]
+    if {$f > 0} {
+        set i3 [expr {([dict get $timing t_a] * [dict get $motion i3_a] + [dict get $timing t_b] * [dict get $motion i3_b]
+            + 2 * [dict get $timing flip] * [dict get $motion i_rest]) * $f}]
+    }
+    set k [dict get $sizing z_gain]
+    set z [expr {(2 + $k) * $i3}]
+    set switched [expr {[dict get $sizing buffer_cap] + $load_ff * 1e-15}]
+    set buffer [expr {$switched * $vdd * $f}]
+    set total [expr {$ib + $mb2 + $mb4 + $divider + $z + $buffer}]
+    if {$logged && $layout} {
+        eq idd [expr {$total * 1e6}] uA "the same at the layout's rate" i3_mean_ua [expr {$i3 * 1e6}] i_buffer_ua [expr {$buffer * 1e6}]
+    } elseif {$logged} {
+        eq i_mb2 [expr {$mb2 * 1e6}] uA "mb2 at Vgs(mb0) and Vds = vdd - Vsg(mb3)" vsg_mb3 $vsg_mb3
+        eq i_mb4 [expr {$mb4 * 1e6}] uA "mb4 at Vsg(mb3) with its drain on g1 at the rest point" g1_v $g1
         eq i_divider [expr {$divider * 1e6}] uA "vdd / (2 n_div R_seg)" R_seg $segment
-        eq i_buffer [expr {$buffer * 1e6}] uA "C_buffer vdd f" C_buffer_ff [expr {[dict get $sizing buffer_cap] * 1e15}]
-        eq idd [expr {$total * 1e6}] uA "3 ib + i_divider + (2 + k) ib / 2 + i_buffer" ib_ua [expr {$ib * 1e6}] k [dict get $sizing z_gain]
+        if {$f > 0} {
+            eq i3_mean [expr {$i3 * 1e6}] uA "(t_settle_a I3_a + t_settle_b I3_b + 2 t_flip I3_rest) rate" \
+                i3_a_ua [expr {[dict get $motion i3_a] * 1e6}] i3_b_ua [expr {[dict get $motion i3_b] * 1e6}] \
+                i3_rest_ua [expr {[dict get $motion i_rest] * 1e6}]
+        } else {
+            eq i3_mean [expr {$i3 * 1e6}] uA "M3's current at the rest point, where the cell rests"
+        }
+        eq i_z [expr {$z * 1e6}] uA "(2 + k) i3_mean, the p Z diode and its two outputs" k $k
+        eq i_buffer [expr {$buffer * 1e6}] uA "(C_buffer + C_load) vdd rate" C_buffer_ff [expr {[dict get $sizing buffer_cap] * 1e15}] C_load_ff $load_ff
+        eq idd_schematic [expr {$total * 1e6}] uA "ib + i_mb2 + i_mb4 + i_divider + i_z + i_buffer" ib_ua [expr {$ib * 1e6}]
     }
     return $total
 }
@@ -395,19 +639,19 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
     }
 
     # rate, current, gate slew and fT at the corner's own supply
-    set f [rate $kit $sizing $corner $vdd $window $logged]
-    set current [idd $kit $sizing $corner $vdd $ib $f $logged]
+    set motion [motion $kit $sizing $corner $vdd $ib]
+    lassign [rate $kit $sizing $corner $vdd $window $motion $logged] f f_schematic
+    set current_schematic [idd $kit $sizing $corner $vdd $ib $window $motion 0 $logged]
+    set current [idd $kit $sizing $corner $vdd $ib $window $motion 1 $logged]
+    dict set result rate_schematic $f_schematic
+    dict set result idd_schematic $current_schematic
     dict set result rate $f
     dict set result idd $current
     set limit [expr {[dict get $kit rows rate_mhz] * 1e6}]
     set quarter [expr {0.25 / $limit}]
     dict set result slew [expr {$quarter - $flip}]
     if {$logged} {
-        eq c_g1 [expr {$cg1 * 1e15}] fF "cgg1 W1 + cgg3 W3 + cdb_source Wb + c_wire (W1 + W3 + Wb)" \
-            cdb_source_ff_um [expr {[dict get $window source cdb] * 1e15}] c_wire_ff_um $size::wire_ff_um
-        eq c_g2 [expr {$cg2 * 1e15}] fF "cgg2 W2 + cgg4 W4 + cdb_sink Wb + c_wire (W2 + W4 + Wb)" \
-            cdb_sink_ff_um [expr {[dict get $window sink cdb] * 1e15}]
-        eq slew [expr {$flip * 1e9}] ns "t_flip, against a quarter period at [dict get $kit rows rate_mhz] MHz ([format %.3g [expr {$quarter * 1e9}]] ns)"
+        eq slew [expr {$flip * 1e9}] ns "max(c_g1, c_g2) (vdd / 2) / ib, against a quarter period at [dict get $kit rows rate_mhz] MHz ([format %.3g [expr {$quarter * 1e9}]] ns)"
     }
     foreach {group data} [list pair_n $m3 pair_p $m4 zmirror_p $pz zmirror_n $nz] {
         set ft [expr {[dict get $data gm_id] * [dict get $data j] / (2 * acos(-1) * [dict get $data cgg])}]
@@ -424,12 +668,12 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
 # and to the bias current, times their mismatch from the kit's slopes
 proc size::sigma {kit sizing {logged 0}} {
     variable offsets
+    variable sigma_shift
     set corner [dict get $kit corners tt]
     set vdd [dict get $corner vdd]
     set ib [dict get $sizing ib]
     set w [dict get $sizing unit_w]
     set window [window $kit $sizing tt 27 $vdd $ib]
-    set base [rate $kit $sizing $corner $vdd $window]
     set i_rest [dict get $window i_rest]
     set total 0.0
     foreach {name device l units current} [list \
@@ -439,20 +683,38 @@ proc size::sigma {kit sizing {logged 0}} {
             m4 [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing m4_units] $i_rest \
             pz [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing zp_units] $i_rest \
             nz [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing zn_units] $i_rest] {
-        set offsets [list $name 1e-3]
-        set shifted [rate $kit $sizing $corner $vdd [window $kit $sizing tt 27 $vdd $ib]]
+        set rates {}
+        foreach shift [list $sigma_shift -$sigma_shift] {
+            set offsets [list $name $shift]
+            lappend rates [lindex [rate $kit $sizing $corner $vdd [window $kit $sizing tt 27 $vdd $ib] [motion $kit $sizing $corner $vdd $ib]] 0]
+        }
         set offsets {}
-        set slope [expr {log($shifted / $base) / 1e-3}]
+        lassign $rates up down
+        if {!($up > 0 && $down > 0)} {
+            if {$logged} {
+                note "the cell rests at tt with $name shifted by [expr {$sigma_shift * 1e3}] mV, so the rate sigma is not taken"
+            }
+            return Inf
+        }
+        set slope [expr {log($up / $down) / (2 * $sigma_shift)}]
         set vt [threshold_sigma $kit $device tt $l [expr {$units * $w}] [expr {$current / ($units * $w)}]]
         set total [expr {$total + ($slope * $vt) ** 2}]
         if {$logged} {
-            eq sens_$name $slope 1/V "d ln(rate) / dVt of $name at tt" sigma_vt_mv [expr {$vt * 1e3}]
+            eq sens_$name $slope 1/V "d ln(rate) / dVt of $name at tt, central difference over +-[expr {$sigma_shift * 1e3}] mV" sigma_vt_mv [expr {$vt * 1e3}]
         }
     }
 
     # bias current: the sink copies mb0 once, the source through mb2 and the p mirror mb3 to mb4
-    set shifted [rate $kit $sizing $corner $vdd [window $kit $sizing tt 27 $vdd [expr {$ib * 1.01}]]]
-    set slope_ib [expr {log($shifted / $base) / log(1.01)}]
+    set rates {}
+    foreach factor {1.02 0.98} {
+        set trial [expr {$ib * $factor}]
+        lappend rates [lindex [rate $kit $sizing $corner $vdd [window $kit $sizing tt 27 $vdd $trial] [motion $kit $sizing $corner $vdd $trial]] 0]
+    }
+    lassign $rates up down
+    if {!($up > 0 && $down > 0)} {
+        return Inf
+    }
+    set slope_ib [expr {log($up / $down) / log(1.02 / 0.98)}]
     set bias_l [dict get $sizing bias_l]
     set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
     set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
@@ -464,7 +726,7 @@ proc size::sigma {kit sizing {logged 0}} {
     set total [expr {$total + ($slope_ib * $bias) ** 2}]
     set result [expr {sqrt($total)}]
     if {$logged} {
-        eq sens_ib $slope_ib "" "d ln(rate) / d ln(ib) at tt"
+        eq sens_ib $slope_ib "" "d ln(rate) / d ln(ib) at tt, central difference over +-2 %"
         eq sigma_ib $bias "" "sqrt(1.5 (gm/Id_n sigma_n)^2 + 0.5 (gm/Id_p sigma_p)^2), the mean of source and sink errors"
         eq rate_sigma $result "" "sqrt(sum (sens_i sigma_vt_i)^2 + (sens_ib sigma_ib)^2)"
     }
@@ -620,13 +882,17 @@ proc size::run {options} {
     dict set sizing zp_out [expr {$z_gain * [dict get $sizing zp_units]}]
     dict set sizing zn_out [expr {$z_gain * $m1_units}]
 
-    # timing capacitor
-    set side [capacitor $kit $cap]
+    # timing capacitor, with the margin of the capacitance row at the low corner
+    variable cap_margin
+    set held [expr {max($cap, $cap_margin * [dict get $kit rows cap_ff] * 1e-15)}]
+    set side [capacitor $kit $held]
     dict set sizing cap_w $side
     set c_low [kits::capacitance $kit low $side $side]
     dict set sizing c_low $c_low
     set row [dict get [lindex [dict get $kit capacitor] 1] corners low]
-    eq cap_w $side um "least square side on a 0.1 um grid with C(low) >= cap" cap_ff [expr {$cap * 1e15}]
+    eq cap_held [expr {$held * 1e15}] fF "max(cap, cap_margin C_row)" cap_ff [expr {$cap * 1e15}] cap_margin $cap_margin \
+        C_row_ff [dict get $kit rows cap_ff]
+    eq cap_w $side um "least square side on a 0.1 um grid with C(low) >= cap_held"
     eq c_low [expr {$c_low * 1e15}] fF "Ca W L + Cp 2 (W + L) + C0 at the low corner" \
         Ca [dict get $row ca_ff_um2] Cp [dict get $row cp_ff_um] C0 [dict get $row c0_ff]
     eq c_typical [expr {[kits::capacitance $kit typical $side $side] * 1e15}] fF "the same at the typical corner"
@@ -681,7 +947,7 @@ proc size::run {options} {
     set w_min [expr {$kit_name eq "sky130" ? 0.5 : 0.3}]
     dict set sizing buffer [list inverter_n $w_min inverter_p [expr {2 * $w_min}] buffer_n [expr {2 * $w_min}] buffer_p [expr {4 * $w_min}]]
     dict set sizing buffer_cap [buffer_cap $kit $sizing]
-    eq buffer_cap [expr {[dict get $sizing buffer_cap] * 1e15}] fF "cgg of both inverters, switched once a period"
+    eq buffer_cap [expr {[dict get $sizing buffer_cap] * 1e15}] fF "cgg of the second inverter and cdb of both, switched once a period"
 
     # R_bias from vdd into the iin diode
     if {$bias eq "rbias"} {
@@ -724,6 +990,8 @@ proc size::evaluate {kit sizing} {
     set tt_figures [lindex $figures 0]
     dict set sizing rate [dict get $tt_figures rate]
     dict set sizing idd [dict get $tt_figures idd]
+    dict set sizing rate_schematic [dict get $tt_figures rate_schematic]
+    dict set sizing idd_schematic [dict get $tt_figures idd_schematic]
     dict set sizing rate_sigma [sigma $kit $sizing 1]
     dict set sizing figures $figures
     set margins [margins $kit $sizing $figures]
@@ -766,12 +1034,14 @@ proc size::from_dict {layout ib vdd target} {
     return $sizing
 }
 
-# buffer gate capacitance, switched once a period
+# buffer capacitance switched rail to rail once a period: the second inverter's gates and the drains of both
 proc size::buffer_cap {kit sizing} {
-    set cn [dict get [point $kit [dict get $sizing n] tt 27 [dict get $sizing l_n] 0 1e-6] cgg]
-    set cp [dict get [point $kit [dict get $sizing p] tt 27 [dict get $sizing l_p] 0 1e-6] cgg]
+    set n [point $kit [dict get $sizing n] tt 27 [dict get $sizing l_n] 0 1e-6]
+    set p [point $kit [dict get $sizing p] tt 27 [dict get $sizing l_p] 0 1e-6]
     set b [dict get $sizing buffer]
-    return [expr {$cn * ([dict get $b inverter_n] + [dict get $b buffer_n]) + $cp * ([dict get $b inverter_p] + [dict get $b buffer_p])}]
+    set gates [expr {[dict get $n cgg] * [dict get $b buffer_n] + [dict get $p cgg] * [dict get $b buffer_p]}]
+    set drains [expr {[dict get $n cdb] * ([dict get $b inverter_n] + [dict get $b buffer_n]) + [dict get $p cdb] * ([dict get $b inverter_p] + [dict get $b buffer_p])}]
+    return [expr {$gates + $drains}]
 }
 
 # the figures of an existing sizing dict at a bias current
@@ -784,6 +1054,8 @@ proc size::check {layout ib vdd target} {
     dict set sizing c_low $c_low
     eq c_low [expr {$c_low * 1e15}] fF "Ca W L + Cp 2 (W + L) + C0 at the low corner" w_um [dict get $sizing cap_w]
     dict set sizing buffer_cap [buffer_cap $kit $sizing]
-    eq buffer_cap [expr {[dict get $sizing buffer_cap] * 1e15}] fF "cgg of both inverters"
+    eq buffer_cap [expr {[dict get $sizing buffer_cap] * 1e15}] fF "cgg of the second inverter and cdb of both"
     return [evaluate $kit $sizing]
 }
+
+source [file join [file dirname [file normalize [info script]]] dc.tcl]

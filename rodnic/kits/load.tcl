@@ -32,7 +32,7 @@ proc kits::load_file {path} {
     if {[catch {namespace eval ::kits::table [list source $path]} kit]} {
         error "kit table $path is garbled: $kit"
     }
-    foreach key {name supply corners temps processes vgs capacitor resistor wells devices} {
+    foreach key {name supply corners temps processes vgs vgs_fixed capacitor resistor wells devices} {
         if {[catch {dict exists $kit $key} present] || !$present} {
             error "kit table $path is garbled: no $key"
         }
@@ -93,6 +93,24 @@ proc kits::load_file {path} {
         }
     }
     set count [llength [dict get $kit vgs]]
+    set fixed_count [llength [dict get $kit vgs_fixed]]
+    foreach key {vgs vgs_fixed} {
+        set grid [dict get $kit $key]
+        if {[llength $grid] < 2 || ![string is list $grid]} {
+            error "kit table $path is garbled: $key"
+        }
+        foreach value $grid {
+            if {![apply $number $value]} {
+                error "kit table $path is garbled: $key $value"
+            }
+        }
+    }
+    set step [expr {[lindex [dict get $kit vgs] 1] - [lindex [dict get $kit vgs] 0]}]
+    set offset [expr {$fixed_count - $count}]
+    if {$offset < 0 || abs([lindex [dict get $kit vgs_fixed] $offset] - [lindex [dict get $kit vgs] 0]) > 1e-9
+            || abs([lindex [dict get $kit vgs_fixed] 1] - [lindex [dict get $kit vgs_fixed] 0] - $step) > 1e-9} {
+        error "kit table $path is garbled: vgs_fixed does not extend the Vgs grid downwards"
+    }
     dict for {device data} [dict get $kit devices] {
         foreach key {polarity width lengths vsb vds geometry mismatch table} {
             if {![dict exists $data $key]} {
@@ -120,7 +138,7 @@ proc kits::load_file {path} {
                             lappend lists "j at Vds $vds" $values
                         }
                         foreach {quantity values} $lists {
-                            if {[llength $values] != $count} {
+                            if {[llength $values] != ([string match "j at Vds*" $quantity] ? $fixed_count : $count)} {
                                 error "kit table $path is garbled: $device $process $temp $l $vsb $quantity"
                             }
                             foreach value $values {
@@ -209,9 +227,9 @@ proc kits::column {kit device process temp l vsb quantity {vds ""}} {
     return $result
 }
 
-# index and fraction of vgs on the uniform Vgs grid
-proc kits::grid_index {kit device vgs} {
-    set grid [dict get $kit vgs]
+# index and fraction of vgs on the uniform Vgs grid, or on the longer grid of the fixed-Vds currents
+proc kits::grid_index {kit device vgs {key vgs}} {
+    set grid [dict get $kit $key]
     set first [lindex $grid 0]
     set last [lindex $grid end]
     if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
@@ -237,11 +255,11 @@ proc kits::vgs {kit device process temp l vsb j {bound 0}} {
     return [invert [list at $kit $device $process $temp $l $vsb j] $j $device "at $process $temp L = $l Vsb = $vsb" $bound]
 }
 
-# Vgs at which the function (a command taking Vgs) reaches j, within the Vgs grid. A bracket search may
+# Vgs at which the function (a command taking Vgs) reaches j, within a Vgs grid. A bracket search may
 # ask for bound: a density past the table then gives the grid end it passes, or 1 V beyond the top, as
 # a side for the search alone; the caller evaluates its root again without bound, which refuses.
-proc kits::invert {function j device where {bound 0}} {
-    set grid [dict get [lindex $function 1] vgs]
+proc kits::invert {function j device where {bound 0} {key vgs}} {
+    set grid [dict get [lindex $function 1] $key]
     set low 0
     set high [expr {[llength $grid] - 1}]
     set j_low [{*}$function [lindex $grid $low]]
@@ -339,16 +357,22 @@ proc kits::well {kit well process temp reverse area perimeter} {
     return [expr {$fF * 1e-15}]
 }
 
-# current density (A/um) at Vgs and Vds: log-linear over the fixed-Vds tables and the diode point at
-# Vds = Vgs, linear to zero current at Vds = 0 below the first fixed Vds
+# current density (A/um) at Vgs and Vds: log-linear over the fixed-Vds tables, whose grid reaches below
+# the diode's, and the diode point at Vds = Vgs where the diode's grid holds Vgs; linear to zero current
+# at Vds = 0 below the first sample
 proc kits::current {kit device process temp l vsb vgs vds} {
     if {$vds < 0} {
         error "$device Vds $vds is outside the table (0 to [lindex [dict get $kit devices $device vds] end])"
     }
-    lassign [grid_index $kit $device $vgs] index fraction
-    set samples [list [list $vgs [blend [column $kit $device $process $temp $l $vsb j] $index $fraction j]]]
+    lassign [grid_index $kit $device $vgs vgs_fixed] index fraction
+    set samples {}
+    set diode_point [expr {$vgs >= [lindex [dict get $kit vgs] 0] - 1e-9}]
+    if {$diode_point} {
+        lassign [grid_index $kit $device $vgs] diode diode_fraction
+        lappend samples [list $vgs [blend [column $kit $device $process $temp $l $vsb j] $diode $diode_fraction j]]
+    }
     foreach fixed [dict get $kit devices $device vds] {
-        if {abs($fixed - $vgs) > 1e-6} {
+        if {!$diode_point || abs($fixed - $vgs) > 1e-6} {
             lappend samples [list $fixed [blend [column $kit $device $process $temp $l $vsb j $fixed] $index $fraction j]]
         }
     }
@@ -375,7 +399,7 @@ proc kits::vgs_at {kit device process temp l vsb j vds {bound 0}} {
     if {!($j > 0)} {
         error "$device current density $j must be positive"
     }
-    return [invert [list current_vgs $kit $device $process $temp $l $vsb $vds] $j $device "at $process $temp L = $l Vsb = $vsb Vds = $vds" $bound]
+    return [invert [list current_vgs $kit $device $process $temp $l $vsb $vds] $j $device "at $process $temp L = $l Vsb = $vsb Vds = $vds" $bound vgs_fixed]
 }
 
 proc kits::current_vgs {kit device process temp l vsb vds vgs} {

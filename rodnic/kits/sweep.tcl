@@ -19,6 +19,7 @@ set kits {
             ff_hot {process ff temp 125 vdd 1.98 rc low}
         }
         vgs {0.05 2.0 0.05}
+        vgs_fixed_from -0.2
         vds {0.05 0.1 0.2 0.4 0.8 1.4 2.0}
         width 5
         geometry {ad 1.45 pd 10.58}
@@ -50,6 +51,7 @@ set kits {
             ff_hot {process ff temp 125 vdd 1.32 rc low}
         }
         vgs {0.05 1.35 0.05}
+        vgs_fixed_from -0.2
         vds {0.05 0.1 0.2 0.4 0.8 1.35}
         width 5
         geometry {}
@@ -157,6 +159,7 @@ proc device_deck {device process temp path data ac_data} {
     set w [dict get $setting width]
     set geometry [dict get $setting geometry]
     lassign [dict get $setting vgs] start stop step
+    set start [dict get $setting vgs_fixed_from]
     set sign [expr {[dict get $spec polarity] eq "n" ? 1 : -1}]
     set lines [list "* kit sweep $device $process $temp" [models $process] ".option temp=$temp" "vc c 0 $start"]
     set saves {}
@@ -198,13 +201,16 @@ proc device_deck {device process temp path data ac_data} {
     close $handle
 }
 
-# Vgs grid of the tables
-proc grid {} {
+# Vgs grid of the tables, and the longer one of the fixed-Vds currents, which reaches below the diode's
+proc grid {{fixed 0}} {
     global setting
     lassign [dict get $setting vgs] start stop step
+    if {$fixed} {
+        set start [dict get $setting vgs_fixed_from]
+    }
     set vgs {}
     for {set index 0} {$start + $index * $step <= $stop + 1e-9} {incr index} {
-        lappend vgs [format %.4g [expr {$start + $index * $step}]]
+        lappend vgs [format %.4g [expr {round(($start + $index * $step) * 1e6) / 1e6}]]
     }
     return $vgs
 }
@@ -329,7 +335,8 @@ proc launch {} {
     while {$running < $jobs && [llength $queue] > 0} {
         set deck [lindex $queue 0]
         set queue [lrange $queue 1 end]
-        set pipe [open "|ngspice -b $deck 2>@1" r]
+        # in the run folder, where the models write their parameter warnings
+        set pipe [open "|[list sh -c {cd "$1" && exec ngspice -b "$2"} sh [file dirname $deck] $deck] 2>@1" r]
         set logs($pipe) [open [file rootname $deck].out w]
         fconfigure $pipe -blocking 0
         fileevent $pipe readable [list finish $pipe $deck]
@@ -482,29 +489,32 @@ foreach device [dict keys [dict get $setting devices]] {
                 fail "$base.dat: $columns columns expected, [llength $header] found"
             }
             set data [lrange $rows 1 end]
-            if {[llength $data] != [llength [grid]]} {
-                fail "$base.dat: [llength [grid]] rows expected, [llength $data] found"
+            if {[llength $data] != [llength [grid 1]]} {
+                fail "$base.dat: [llength [grid 1]] rows expected, [llength $data] found"
             }
+            set below [expr {[llength [grid 1]] - [llength [grid]]}]
             set ac [ac_rows $base.ac [llength [grid]] [expr {3 * [llength $lengths] * [llength $vsbs]}]]
             set index 0
             foreach l $lengths {
                 foreach vsb $vsbs {
                     set j {}; set gm_id {}; set cgg {}; set csb {}; set cdb {}; set vdsat {}
                     set fixed {}
-                    foreach row $data ac_row $ac {
+                    set base_column [expr {1 + $stride * $index}]
+                    foreach row $data {
                         if {[llength $row] != $columns} {
                             fail "$base.dat: unparsed row"
                         }
-                        set base_column [expr {1 + $stride * $index}]
-                        set id [expr {abs([lindex $row $base_column])}]
-                        set gm [expr {abs([lindex $row $base_column+1])}]
-                        set vd [expr {abs([lindex $row $base_column+2])}]
                         set column [expr {$base_column + 3}]
                         foreach vds $vds_list {
                             set current [expr {max(1e-30, abs([lindex $row $column]))}]
                             dict lappend fixed $vds [fmt [expr {$current / $w}]]
                             incr column
                         }
+                    }
+                    foreach row [lrange $data $below end] ac_row $ac {
+                        set id [expr {abs([lindex $row $base_column])}]
+                        set gm [expr {abs([lindex $row $base_column+1])}]
+                        set vd [expr {abs([lindex $row $base_column+2])}]
                         if {$id <= 0} {
                             fail "$base.dat: no current at $l $vsb"
                         }
@@ -627,7 +637,7 @@ puts $handle "dict create \\"
 puts $handle "    name $kit pdk [dict get $setting pdk] \\"
 puts $handle "    supply {[dict get $setting supply]} rows {[dict get $setting rows]} \\"
 puts $handle "    corners {[dict get $setting corners]} \\"
-puts $handle "    temps {$temps} processes {$processes} vgs {$vgs} \\"
+puts $handle "    temps {$temps} processes {$processes} vgs {$vgs} vgs_fixed {[grid 1]} \\"
 puts $handle "    capacitor {[dict get $setting capacitor name] {min_w_um [dict get $setting capacitor min_w_um] corners {$capacitor}}} \\"
 puts $handle "    resistor {[dict get $setting resistor name] {width_um [dict get $setting resistor width_um] corners {$resistor}}} \\"
 puts $handle "    wells {"

@@ -64,7 +64,7 @@ foreach {name arguments} {
 
 # just inside the refusals
 test inside-cap-unit {a capacitance just above the smallest unit is not refused} -body {
-    lindex [run cap-unit size --cap 1.98e-15 --out OUT] 0
+    expr {[lindex [run cap-unit size --cap 1.98e-15 --out OUT] 0] != 2}
 } -result 1
 
 test inside-vdd-top {the top of the supply range is sized} -body {
@@ -76,22 +76,24 @@ test inside-vdd-bottom {the bottom of the supply range is not refused} -body {
 } -result 1
 
 # shortfalls at the tt target: exit 1, one line, nothing written
-test past-cap {C just under 1.05 x 200 fF at the low corner stops the sizing} -body {
-    lassign [run cap-past size --cap 209e-15 --out OUT] status count exists errors
-    list $status $count $exists [string match "*timing_cap at low*" [lindex $errors 0]]
-} -result {1 1 0 1}
+test past-cap {C just under 1.05 x 200 fF at the low corner is sized up to it, not stopped} -body {
+    lassign [run cap-past size --cap 209e-15 --out OUT] status count exists
+    set log [file_text [file join $folder cap-past nic_osc.log]]
+    regexp -line {^\s*\d+\s+c_low\s+=\s+(\S+)} $log -> c_low
+    list $status $exists [expr {$c_low >= 210 && $c_low < 215}] [regexp -line {^\s*\d+\s+cap_held\s+=\s+210 } $log]
+} -result {0 1 1 1}
 
 test inside-cap {C of 210 fF at the low corner is sized} -body {
     lrange [run cap-inside size --cap 210e-15 --out OUT] 0 2
 } -result {0 0 1}
 
 test past-idd {a target whose current passes 150 uA at tt stops the sizing} -body {
-    lassign [run idd-past size --rate 101e6 --out OUT] status count exists errors
+    lassign [run idd-past size --rate 106e6 --out OUT] status count exists errors
     list $status $count $exists [string match "*idd at tt 1.8 V -*uA*" [lindex $errors 0]]
 } -result {1 1 0 1}
 
 test inside-idd {the last target under 150 uA at tt is sized} -body {
-    lrange [run idd-inside size --rate 100e6 --out OUT] 0 2
+    lrange [run idd-inside size --rate 105e6 --out OUT] 0 2
 } -result {0 0 1}
 
 test past-lvt {the low-threshold variant stops on the M4 rule at tt} -body {
@@ -100,10 +102,10 @@ test past-lvt {the low-threshold variant stops on the M4 rule at tt} -body {
 } -result {1 1 0 1}
 
 # --best writes the sizing where plain sizing stops
-test best-cap {--best writes shortfall.txt with the timing capacitor} -body {
-    lassign [run cap-best size --cap 209e-15 --best --out OUT] status count exists
-    set text [file_text [file join $folder cap-best shortfall.txt]]
-    list $status $exists [regexp -line {^timing_cap\s+low\s+1.8\s+-0.5} $text] [file exists [file join $folder cap-best sizing.tcl]]
+test best-idd {--best writes shortfall.txt with the current at tt} -body {
+    lassign [run idd-best size --rate 106e6 --best --out OUT] status count exists
+    set text [file_text [file join $folder idd-best shortfall.txt]]
+    list $status $exists [regexp -line {^idd\s+tt\s+1.8\s+-} $text] [file exists [file join $folder idd-best sizing.tcl]]
 } -result {0 1 1 1}
 
 test best-lvt {--best writes the variant with its M4 shortfall at tt} -body {
@@ -154,7 +156,7 @@ test views {the log, prediction and sizing dict of the default sizing} -body {
 } -result {1 1 {1 1 1} {capacitor cell groups kit ports resistors} 1 1}
 
 test views-operating {size writes the schematic, the symbol and the bench operating point at the prediction's figures} -body {
-    run operating size --rate 57.65e6 --cap 258e-15 --out OUT
+    run operating size --rate 69.97e6 --cap 258e-15 --out OUT
     set out [file join $folder operating]
     set prediction [file_text [file join $out nic_osc.pred]]
     regexp -line {^rate_mhz = (\S+)$} $prediction -> rate
@@ -165,10 +167,19 @@ test views-operating {size writes the schematic, the symbol and the bench operat
         [file exists [file join $out nic_osc.sch]] [file exists [file join $out nic_osc.sym]] $iin
 } -result {1 1 1 1 1 14.99}
 
+test check-rests {check on a sizing that rests at tt writes a rate of 0 and no rate sigma instead of stopping} -body {
+    set out [file join $folder check-rests]
+    file delete -force $out
+    exec tclsh $rodnic check --sizing tests/cases/rodnic/cell_sky130.tcl --iin 15e-6 --vdd 1.5 --out $out
+    set prediction [file_text [file join $out nic_osc.pred]]
+    list [regexp -line {^rate_mhz = 0$} $prediction] [regexp -line {^rate_sigma = inf$} $prediction] \
+        [regexp -line {^rate\s+tt\s+1.5\s+-} [file_text [file join $out shortfall.txt]]]
+} -result {1 1 1}
+
 test dc-command {rodnic dc runs from the command line and refuses the unknown kit nokit} -body {
     set out [file join $folder dc]
     file delete -force $out
-    run dc-cell size --rate 57.65e6 --cap 258e-15 --out OUT
+    run dc-cell size --rate 69.97e6 --cap 258e-15 --out OUT
     set cell [file join $folder dc-cell sizing.tcl]
     exec tclsh $rodnic dc --sizing $cell --iin 15e-6 --corner tt --out $out
     set prediction [file_text [file join $out nic_dc.pred]]

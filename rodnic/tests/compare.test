@@ -116,12 +116,50 @@ test slew {the flip time is max(c_g1, c_g2) x 0.9 V / 15 uA} -body {
     within [dict get $values slew] [expr {$c * 0.9 / 15e-6 * 1e9}] 0.01
 } -result 1
 
-test rate-formula {the rate is 1 / (2 ((C + C_x) x_span / ib + t_flip)) of the logged inputs} -body {
+test settle-formula {each settling time is (C + C_x) r ln(1 + swing / (r |I_turn|)) of the logged inputs} -body {
     set values [section tt 1.8]
     set c [expr {([dict get $values c_plate] + [dict get $values c_x_parasitic]) * 1e-15}]
-    set period [expr {2 * ($c * [dict get $values x_span] / 15e-6 + [dict get $values t_flip] * 1e-9)}]
-    within [dict get $values rate] [expr {1e-6 / $period}] 0.1
+    set swing [expr {[dict get $values turn_a_v] - [dict get $values turn_b_v]}]
+    set result [within $swing [dict get $values x_swing] 1e-3]
+    foreach side {a b} {
+        set r [expr {[dict get $values r_branch_$side] * 1e3}]
+        set i [expr {abs([dict get $values turn_${side}_ua]) * 1e-6}]
+        lappend result [within [dict get $values t_settle_$side] [expr {$c * $r * log(1 + $swing / ($r * $i)) * 1e9}] 0.01]
+    }
+    set result
+} -result {1 1 1}
+
+test rate-formula {the schematic rate is 1 / (t_settle_a + t_settle_b + 2 t_flip) of the logged inputs} -body {
+    set values [section tt 1.8]
+    set period [expr {([dict get $values t_settle_a] + [dict get $values t_settle_b] + 2 * [dict get $values t_flip]) * 1e-9}]
+    within [dict get $values rate_schematic] [expr {1e-6 / $period}] 0.1
 } -result 1
+
+test idd-sum {the schematic supply current is the sum of its logged branches} -body {
+    set values [section tt 1.8]
+    set sum [expr {15 + [dict get $values i_mb2] + [dict get $values i_mb4] + [dict get $values i_divider] + [dict get $values i_z] + [dict get $values i_buffer]}]
+    list [within [dict get $values idd_schematic] $sum 0.1] [within [dict get $values i_z] [expr {5 * [dict get $values i3_mean]}] 0.01]
+} -result {1 1}
+
+test mb4-bench {mb4's current at the rest point within 10 % of M1's current in the headroom bench at tt} -body {
+    within [expr {[dict get [section tt 1.8] i_mb4] / [dict get $row i_m1_unit_ua]}] 1.0 0.1
+} -result 1
+
+# schematic runs of the cell rodnic sized for the build (signoff sim signoff/nic_osc_sky130.toml osc --corner tt --schematic,
+# iin_nom 5, 15 and 50 uA, on the build of the clean-clone run at 2e490cd): 45.29, 87.40 and 236.41 MHz; 62.65, 107.53 and
+# 250.65 uA
+test rate-schematic {the schematic rate and current over the input decade within 25 % of the osc bench} -body {
+    set result {}
+    foreach iin {5e-6 15e-6 50e-6} rate {45.29 87.40 236.41} idd {62.65 107.53 250.65} {
+        set folder [file join $::folder check_$iin]
+        exec tclsh rodnic/rodnic check --sizing tests/cases/rodnic/cell_sky130.tcl --iin $iin --out $folder
+        set text [file_text [file join $folder nic_osc.pred]]
+        regexp -line {^schematic_rate_mhz = (\S+)$} $text -> predicted_rate
+        regexp -line {^schematic_idd_ua = (\S+)$} $text -> predicted_idd
+        lappend result [within [expr {$predicted_rate / $rate}] 1.0 0.25] [within [expr {$predicted_idd / $idd}] 1.0 0.25]
+    }
+    set result
+} -result {1 1 1 1 1 1}
 
 test least-gm-r {the least gm R is at ss_cold, where M3 is in triode at ib / 3 and gm R is not credited} -body {
     set text [file_text [file join $out nic_osc.log]]
@@ -130,8 +168,8 @@ test least-gm-r {the least gm R is at ss_cold, where M3 is in triode at ib / 3 a
     list $corner $supply $margin [dict get [section ss_cold 1.62] gm_r] [regexp {corner ss_cold at 1.62 V[^\n]*\n[^\n]*\n(.*\n)*?\s+M3 or M4 is in triode} $text]
 } -result {ss_cold 1.62 -2 0 1}
 
-test ft-floor {fT is held against 10 times the rate row where the rate estimate is below it (ff_hot, 34 MHz)} -body {
-    set text [lindex [regexp -inline {corner ff_hot at 1.98 V.*?corner ff_hot at 1.5 V} [file_text [file join $out nic_osc.log]]] 0]
+test ft-floor {fT is held against 10 times the rate row where the rate estimate is below it (ss_cold, where the cell rests)} -body {
+    set text [lindex [regexp -inline {corner ss_cold at 1.62 V.*?corner ss_cold at 1.5 V} [file_text [file join $out nic_osc.log]]] 0]
     regexp -line {ft_pair_n .*= ([0-9.]+) GHz} $text -> floor
     regexp -line {^\s*\d+\s+rate\s+=\s+(\S+)} $text -> rate
     list [expr {$rate < 50}] $floor

@@ -45,7 +45,7 @@ test load-short {a list one point short fails} -body {
 } -returnCodes error -match glob -result {*garbled*}
 
 test load-vds {missing fixed-Vds currents fail} -body {
-    kits::load_file [variant vds { jds {0.05 {5e-10 5e-9 5e-8} 0.1 {8e-10 8e-9 8e-8}}} {}]
+    kits::load_file [variant vds { jds {0.05 {5e-11 5e-10 5e-9 5e-8} 0.1 {8e-11 8e-10 8e-9 8e-8}}} {}]
 } -returnCodes error -match glob -result {*garbled: no j at Vds 0.05*}
 
 test load-cut {a table cut off inside the devices fails} -body {
@@ -184,6 +184,23 @@ test current-between-fixed {between two fixed Vds j is log-linear} -body {
 test current-diode {between the last fixed Vds and Vds = Vgs the diode point is used} -body {
     near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.2] [expr {sqrt(8e-9 * 1e-8)}]
 } -result 1
+
+test current-below {below the diode's grid the fixed-Vds currents carry on, log-linear in Vgs} -body {
+    list [near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.15 0.1] [expr {sqrt(8e-11 * 8e-10)}]] \
+        [near [kits::current $tiny nfet_tiny tt 27 0.15 0 0.1 0.075] [expr {sqrt(5e-11 * 8e-11)}]]
+} -result {1 1}
+
+test current-below-outside {a Vgs just below the fixed-Vds grid is refused} -body {
+    kits::current $tiny nfet_tiny tt 27 0.15 0 0.09 0.1
+} -returnCodes error -result {nfet_tiny Vgs 0.09 is outside the table (0.1 to 0.4)}
+
+test load-fixed-grid {a fixed-Vds grid that does not extend the Vgs grid downwards fails} -body {
+    kits::load_file [variant fixed_grid {vgs_fixed {0.1 0.2 0.3 0.4}} {vgs_fixed {0.15 0.25 0.35 0.45}}]
+} -returnCodes error -match glob -result {*garbled: vgs_fixed does not extend the Vgs grid downwards}
+
+test load-fixed-short {fixed-Vds currents on the diode's grid alone fail} -body {
+    kits::load_file [variant fixed_short {0.1 {8e-11 8e-10 8e-9 8e-8}} {0.1 {8e-10 8e-9 8e-8}}]
+} -returnCodes error -match glob -result {*garbled: nfet_tiny tt 27 0.15 0 j at Vds 0.1}
 
 test current-past {Vds past both the fixed points and the diode point is not extrapolated} -body {
     kits::current $tiny nfet_tiny tt 27 0.15 0 0.3 0.35

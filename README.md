@@ -21,7 +21,7 @@ views/sky130 holds the committed schematic and symbol.
 |---|---|
 | vdd | supply, 1.8 V |
 | vss | ground and substrate |
-| iin | control current, 14.99 uA nominal (rodnic's bias for 57.65 MHz predicted), 5 uA to 50 uA |
+| iin | control current, 14.99 uA nominal (rodnic's bias for 69.97 MHz predicted), 5 uA to 50 uA |
 | x | timing node |
 | out | full-swing rate output |
 
@@ -48,6 +48,7 @@ run outside CI and feed the sizing document:
 | `make candidates` | candidate sizings of the crossing repair, drawn, extracted and run with 0 and 40 fF |
 | `make low_vdd` | the drawn attempts at 1.5 V |
 | `make crossing` | crossing study with slow ramps, and the extraction with wire resistance |
+| `make accuracy` | rodnic's accuracy study: the target grid of benches/accuracy_grid.toml sized, netlisted and run with osc at tt, three sky130 targets drawn and extracted |
 | `make pending` | prints signoff/pending |
 
 Built files go to build/.
@@ -88,27 +89,27 @@ views and the layout faults passing and every miss on signoff/pending.
 | rate_span (stretch) | at least 3 | void; 4.46 elsewhere | ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh |
 | rate_sigma (stretch) | at most 0.03 | 0.0333 | tt |
 
-The cell runs at 70.17 MHz and 112.18 uA at tt, where rodnic predicts 57.66 MHz and 105.4 uA. It does
+The cell runs at 70.17 MHz and 112.18 uA at tt, where rodnic predicts 69.98 MHz and 104.4 uA. It does
 not oscillate at ss_cold (1.62 V, -40 C) with pfet_01v8, which four recorded attempts did not change.
 
 The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, same date, verdict SIGNOFF OPEN) meets
 rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), and misses rate at ss_hot (47.1 MHz),
-startup_low_vdd at ss_cold and ss_hot_rlow, and model_rate (29.7 %, rodnic check of its dict). Its other figures are in doc/nic_osc.rst.
+and startup_low_vdd at ss_cold and ss_hot_rlow. rodnic check of its dict predicts 57.82 MHz against its 55.24 MHz extracted (4.7 %). Its other figures are in doc/nic_osc.rst.
 
 ## rodnic benchmark
 
-Medians of five runs, whole process, on this machine (8 cores), 2026-12-25.
+Whole process on this machine (8 cores), 2026-12-25, with other runs on the machine except the first row.
 
 | command | time |
 |---|---|
-| `rodnic/rodnic size --kit sky130` | 0.66 s; 0.86 s with the schematic and symbol (farm-bench at 85ad501) |
-| `rodnic/rodnic dc --sizing build/sky130/sizing.tcl --iin 14.99e-6 --corner all` | 11.1 s (farm-bench at 85ad501) |
-| `rodnic/rodnic size --kit sky130 --pfet lvt --best` | 1.12 s |
-| `rodnic/rodnic size --kit sg13g2 --best` | 0.58 s |
-| `tclsh rodnic/kits/sweep.tcl sky130 2` (three devices, 45 device decks, 3 mismatch decks, 9 passive decks) | 46.2 s |
-| `tclsh rodnic/kits/sweep.tcl sg13g2 2` (two devices) | 5.5 s |
+| `rodnic/rodnic size --kit sky130` | 14.8 s (farm-bench, median of three, one pinned core) |
+| `rodnic/rodnic size --kit sky130 --pfet lvt --best` | 57.5 s (one run, three at once on one core) |
+| `rodnic/rodnic size --kit sg13g2 --best` | 51.1 s (one run, three at once on one core) |
+| `tclsh rodnic/kits/sweep.tcl sky130 2` (four devices, 36 device decks, 4 mismatch decks, 9 well decks, 9 passive decks) | 236 s |
+| `tclsh rodnic/kits/sweep.tcl sg13g2 2` (two devices) | 40.7 s |
 
-The predicted figures of the default targets, from `make sizing`: 75.0 MHz and 110.2 uA at tt on sky130
-(15.86 uA input, no shortfall at tt), 75.0 MHz and 164.9 uA for the low-threshold variant (stops at tt
-on the M4 rule and the current target), and 150.0 MHz and 81.7 uA on sg13g2 (stops at tt on both
-saturation rules). Every shortfall is in the build's shortfall.txt and on signoff/pending.
+The predicted figures of the default targets, from `make sizing`: 75.0 MHz and 106.4 uA at tt on sky130
+(15.18 uA input, no shortfall at tt), 75.0 MHz and 158.7 uA for the low-threshold variant (stops at tt
+on the M4 rule and the current target), and 150.0 MHz and 211.1 uA on sg13g2 (stops at tt on the
+headroom overlap, both saturation rules and the current target). Every shortfall is in the build's
+shortfall.txt and on signoff/pending.
