@@ -789,11 +789,11 @@ Results
         - layout
         - met
       * - model_rate
-        - 29.7 % (``rodnic check`` at 15 uA predicts 38.82 MHz, 55.24 MHz extracted)
+        - 4.66 % (``rodnic check`` at 15 uA predicts 57.82 MHz, clean-clone run at a6da407)
         - tt
-        - pending
+        - met
       * - model_idd
-        - 10.0 % (105.8 uA predicted, 117.59 uA extracted)
+        - 0.27 % (117.9 uA predicted, same run)
         - tt
         - met
       * - rate_span (stretch)
@@ -882,12 +882,13 @@ on ``signoff/pending``.
      - met
    * - model_rate
      - at most 25 %
-     - 0.3 % (69.98 MHz predicted for the extracted cell, 70.17 MHz; rodnic, The sky130 cell from rodnic)
+     - 0.25 % (69.98 MHz predicted for the extracted cell, measured in the clean-clone run at a6da407;
+       rodnic, The sky130 cell from rodnic)
      - tt
      - met
    * - model_idd
      - at most 25 %
-     - 6.9 % (104.4 uA predicted, 112.18 uA)
+     - 6.94 % (104.4 uA predicted, same run)
      - tt
      - met
    * - rate_span (stretch)

@@ -875,7 +875,8 @@ and lists 18 corner shortfalls and the stretch rate sigma in build/sky130/shortf
 
 The benches read the operating point from build/sky130/operating.spice and the osc post script
 compares the settled figures at tt with nic_osc.pred. The extracted figures are those of ``signoff run``
-in the clean-clone CI run at 2e490cd; the cell has not changed since.
+in the clean-clone CI run at 2e490cd, and the model rows were measured in the clean-clone run at a6da407;
+the cell has not changed between them.
 
 .. list-table::
    :header-rows: 1
@@ -891,13 +892,13 @@ in the clean-clone CI run at 2e490cd; the cell has not changed since.
      - 92.07 MHz
      - 69.98 MHz
      - 70.17 MHz
-     - model_rate 0.3 %, at most 25 %
+     - model_rate 0.25 %, at most 25 %
    * - supply current
      - 105.4 uA
      - 103.1 uA
      - 104.4 uA
      - 112.18 uA
-     - model_idd 6.9 %, at most 25 %
+     - model_idd 6.94 %, at most 25 %
 
 Before the AC capacitances of the kit tables (Kit tables) the prediction was 62.01 MHz and 105.3 uA. The
 schematic of the cell runs at 87.40 MHz and 107.53 uA, so the schematic prediction is 5.3 % high on rate
@@ -906,8 +907,8 @@ from the same cell (Prediction).
 
 For the low-threshold variant, whose dict is not rodnic's, ``rodnic check`` at 15 uA predicts 57.82 MHz
 and 117.9 uA for the extracted cell (73.48 MHz and 115.0 uA for its schematic) against 55.24 MHz and
-117.59 uA extracted, so model_rate (4.7 %) and model_idd (0.3 %) are both met. Before this model it
-predicted 36.90 MHz (33.2 %).
+117.59 uA extracted, so model_rate (4.66 %) and model_idd (0.27 %) are both met in the run at a6da407.
+Before this model it predicted 36.90 MHz (33.2 %).
 
 Schematic and netlist
 ---------------------

@@ -84,8 +84,8 @@ views and the layout faults passing and every miss on signoff/pending.
 | startup_mc | at most 20 cycles, 30 samples | 1 cycle | tt |
 | startup_low_vdd | at most 20 cycles at 1.5 V | void at six corners; 2 cycles | ff_hot |
 | area | at most 10000 um^2 | 4662.1 um^2 | |
-| model_rate | at most 25 % | 11.6 % | tt |
-| model_idd | at most 25 % | 6.1 % | tt |
+| model_rate | at most 25 % | 0.25 % (run at a6da407) | tt |
+| model_idd | at most 25 % | 6.94 % (run at a6da407) | tt |
 | rate_span (stretch) | at least 3 | void; 4.46 elsewhere | ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh |
 | rate_sigma (stretch) | at most 0.03 | 0.0333 | tt |
 
