@@ -453,16 +453,22 @@ not built yet, the row says so and ``signoff/pending`` holds it.
        the same sizing at 100 uA. A Nyquist count of 1 + jwC Zx at the rest point read 2 for six running
        cells and 0 for five resting ones; no C |R| threshold separates them.
      - high
-     - None in this change. A small-signal stability check at the DC rest point (the KCL residuals of
-       ``dc`` linearized at x, y, g1 and g2, with their node capacitances) is to decide rest.
-     - ``accuracy.test``, whose void targets are listed misses; ``signoff/pending``
-       (``rodnic:rest_check``).
+     - Partly. rodnic now takes the cell to rest where the Routh array of det(s C - J) over x, y, g1,
+       g2, nd3 and nd4 at the DC rest point shows a stable rest point. On the grid it finds sky130
+       150 MHz with 1 pF and sg13g2 300 MHz with 450 fF and 1 pF at rest and no running cell, and the
+       signed-off cell unstable at tt and stable at ss_cold, as simulated. It misses the other six
+       resting targets and the default sky130 sizing at 100 uA, so the node capacitances or poles of
+       the model are still short (the output Miller capacitance, Y's routing, M2's well).
+     - ``dc.test`` stable-cell; ``size.test`` routh, linear and determinant cases; ``accuracy.test``,
+       whose void targets are listed misses; ``signoff/pending`` (``rodnic:rest_check``).
    * - 54
      - rodnic. sky130 150 MHz with 1 pF is bistable: it rests from its operating point, and after a
        50 uA kick into X it holds a limit cycle at 120.65 MHz and 373.8 uA, where rodnic predicts
        165.2 MHz.
      - medium
-     - None in this change; the check of row 53 is to flag a stable rest point as start-up not assured.
+     - The check of row 53 finds its rest point stable at 84.3 uA, so rodnic now sizes it at the fastest
+       current with an unstable rest point, 77.6 uA, where the schematic runs at 108.6 MHz against
+       148 MHz predicted, with the rate shortfall at tt listed.
      - ``accuracy-sky130_150mhz_1000ff``, a listed miss; the start-up bench on this sizing was not run.
    * - 55
      - rodnic. The predicted rate rises as the swing of X collapses and then drops to zero: the default

@@ -398,7 +398,15 @@ turn. Each jump takes the time that the bias current needs to slew g1 or g2 by h
    rate = 1 / (t_a + t_b + 2 t_flip),  t_flip = max(c_g1, c_g2) (vdd / 2) / ib
 
 Where the characteristic has no two turns inside the tables, or a branch leaves them within 0.2 ib of
-its turn, rodnic takes the cell to rest at that corner and its rate to be zero. C_x is 2/3 of the gate
+its turn, rodnic takes the cell to rest at that corner and its rate to be zero. It also takes the cell
+to rest where its rest point is stable. The currents into X, Y, g1, g2, nd3 and nd4 are differentiated
+at the DC rest point into a conductance matrix J, the capacitances of those nodes form C (2/3 of each
+device's cgg between its gate and source, the rest of cgg, the drain junctions, the source junctions
+of M1 and M3 and the timing capacitor to ground), and the rest point is stable when the Routh array of
+det(s C - J) has no sign change. A negative slope at X is not enough for oscillation, because the
+poles of the gate and Z-mirror nodes turn the negative resistance with frequency. ``bias_for_rate``
+counts a resting cell as past the target, and where the target lies beyond the fastest running
+current it takes that current and lists the rate shortfall. C_x is 2/3 of the gate
 capacitance of M3 and M4, their source junctions (csb) and 0.2 fF per um of their width for wiring. c_g1
 and c_g2 hold the gate capacitance of the pair devices on each node, the drain junction (cdb) of the
 bias source or sink, and the same wiring term. All three capacitances are the AC figures of the kit
@@ -497,7 +505,7 @@ at rodnic's input current. Three sky130 targets are also drawn by the layout gen
 ``signoff extract`` and run the same way. The table compares the schematic prediction
 (``schematic_rate_mhz``, ``schematic_idd_ua``) with the schematic and the prediction for the extracted
 cell (``rate_mhz``, ``idd_ua``) with the extracted one. Errors are 100 (predicted - simulated) /
-simulated. The run of the working tree that became this change took 280 s with four workers; its table
+simulated. The run of the working tree that became this change took 270 s with four workers; its table
 is committed as tests/cases/rodnic/accuracy_table.txt, where rodnic/tests/accuracy.test holds every
 target to 25 % and lists the misses in rodnic/tests/misses.
 
@@ -601,11 +609,11 @@ target to 25 % and lists the misses in rodnic/tests/misses.
      - not drawn
      - -
    * - sky130 150 MHz, 1000 fF
-     - 84.29
-     - 165.2 MHz, 379.6 uA
-     - does not reach full swing
-     - void
-     - 150 MHz, 382.5 uA
+     - 77.61
+     - 148 MHz, 357.4 uA
+     - 108.60 MHz, 346.04 uA
+     - +36.28 %, +3.28 %
+     - 134.6 MHz, 360.4 uA
      - not drawn
      - -
    * - sg13g2 75 MHz, 210 fF
@@ -681,46 +689,48 @@ target to 25 % and lists the misses in rodnic/tests/misses.
      - not drawn
      - -
    * - sg13g2 300 MHz, 210 fF
-     - 72.99
-     - 359.5 MHz, 463.6 uA
+     - 70.22
+     - 362.6 MHz, 443.5 uA
      - does not reach full swing
      - void
-     - 300 MHz, 464 uA
+     - 300 MHz, 444.5 uA
      - not drawn
      - -
    * - sg13g2 300 MHz, 450 fF
-     - 99.2
-     - 339.6 MHz, 552.2 uA
+     - 83.11
+     - 280 MHz, 488.6 uA
      - does not reach full swing
      - void
-     - 300 MHz, 554.7 uA
+     - 247.1 MHz, 491.5 uA
      - not drawn
      - -
    * - sg13g2 300 MHz, 1000 fF
-     - 137.3
-     - 325.7 MHz, 670.3 uA
+     - 95.74
+     - 212.6 MHz, 504.3 uA
      - does not reach full swing
      - void
-     - 300 MHz, 673.5 uA
+     - 195.8 MHz, 508.9 uA
      - not drawn
      - -
 
 On sky130, 7 of the 12 schematic targets lie within 25 % on both figures and 2 within 10 %, and all
 three extracted targets within 25 %, none within 10 %. The rate error grows with C, from -6 % to +7 %
-at 210 fF, +12 % to +28 % at 450 fF and +18 % to +37 % at 1 pF, and the current error runs from -13 % to +1 %. Two
-targets, 150 MHz with 210 fF and with 1 pF, never reach full swing at their sized currents (39.6 uA and
-84.3 uA), where rodnic predicts oscillation, because rodnic decides rest or oscillation from the turns
-of the DC characteristic alone (design review, row 53). On sg13g2, 2 of 12 targets lie within 25 % and
-7 do not reach full swing, among them every target of 200 MHz and 300 MHz, and the current is predicted
-7 % to 29 % low. No sg13g2 target is drawn, because the sg13g2 generator does not exist, and the grid
-has no ``--body gate`` rows, because that option is not built. Each target past 25 % is a listed miss
-(``accuracy-ID``) and the study's misses stand on signoff/pending.
+at 210 fF, +12 % to +28 % at 450 fF and +18 % to +37 % at 1 pF, and the current error runs from -13 %
+to +3 %. 150 MHz with 1 pF lies past the fastest current at which rodnic finds the rest point unstable,
+so it is sized at that current (77.6 uA, 134.6 MHz predicted for the extracted cell, a rate shortfall at
+tt) and runs at 108.6 MHz in the schematic. 150 MHz with 210 fF never reaches full swing at its sized
+39.6 uA, where the stability check finds the rest point unstable (design review, row 53). On sg13g2,
+2 of 12 targets lie within 25 % and 7 do not reach full swing, among them every target of 200 MHz and
+300 MHz, and the current is predicted 7 % to 29 % low. No sg13g2 target is drawn, because the sg13g2
+generator does not exist, and the grid has no ``--body gate`` rows, because that option is not built.
+Each target past 25 % is a listed miss (``accuracy-ID``) and the study's misses stand on
+signoff/pending.
 
 Results for the default targets
 -------------------------------
 
-``make sizing`` of this change, run of 2026-12-25. Times are of one run each, three at once on one
-core, whole process, on this machine.
+``make sizing`` of this change, run of 2026-12-25. Times are of one run each, each on its own core
+with other runs on the machine, whole process.
 
 .. list-table::
    :header-rows: 1
@@ -774,9 +784,9 @@ core, whole process, on this machine.
      - 18 and the stretch rate sigma
      - 29 and the stretch rate sigma
    * - time of ``rodnic size``
-     - 38.6 s
-     - 57.5 s
-     - 51.1 s
+     - 13.5 s
+     - 25.9 s
+     - 21.5 s
 
 On sky130 every check holds at tt and 1.8 V, the two saturation rules by less than 1 mV. The
 windows close at ss_cold, at ss_hot and at 1.5 V at every corner, the M3 rule fails at ff_cold and the

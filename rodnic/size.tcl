@@ -170,7 +170,14 @@ proc size::motion {kit sizing corner vdd ib} {
     set cell [dc::cell $kit [dict replace $sizing ib $ib bias iin] [dict get $corner process] [dict get $corner temp] $vdd]
     set rest [dc::solve $cell 0.0]
     set result [dict create rest_y [dict get $rest y] rest_x [dict get $rest x] i_rest [dict get $rest i3] \
-        gates [dc::gates $cell [dict get $rest y]] turns 0]
+        gates [dc::gates $cell [dict get $rest y]] turns 0 stable 0]
+
+    # a stable rest point rests, whatever the characteristic's turns
+    set window [window $kit $sizing [dict get $corner process] [dict get $corner temp] $vdd $ib]
+    if {[stable $kit $sizing $corner $cell $rest $window]} {
+        dict set result stable 1
+        return $result
+    }
 
     # each side walked out from zero current until the branch beyond the turn is read
     foreach side {a b} direction {-1 1} {
@@ -259,6 +266,185 @@ proc size::motion {kit sizing corner vdd ib} {
     return $result
 }
 
+# whether the rest point is stable: the Routh array of det(s C - J) over X, Y, g1, g2, nd3 and nd4, with
+# J the conductances at the rest point and C the capacitances of the schematic: 2/3 of cgg between a
+# gate and its source, the rest of it, the drains and the junctions to ground
+proc size::stable {kit sizing corner cell rest window} {
+    set w [dict get $sizing unit_w]
+    foreach name {m1 m2 m3 m4} {
+        set width_$name [expr {[dict get $sizing ${name}_units] * $w}]
+        set gate_$name [expr {[dict get $window $name cgg] * [set width_$name]}]
+    }
+    set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
+    set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
+    set zp [expr {[dict get $sizing zp_units] * $w}]
+    set zn [expr {[dict get $sizing zn_units] * $w}]
+    set zp_out [expr {[dict get $sizing zp_out] * $w}]
+    set zn_out [expr {[dict get $sizing zn_out] * $w}]
+    set plate [kits::capacitance $kit [dict get $corner rc] [dict get $sizing cap_w] [dict get $sizing cap_w]]
+
+    # nodes x y g1 g2 nd3 nd4: to ground, then between pairs
+    set ground [list \
+        [expr {$plate + [dict get $window m3 csb] * $width_m3}] \
+        [expr {[dict get $window pz cdb] * $zp_out + [dict get $window nz cdb] * $zn_out + [dict get $window m1 csb] * $width_m1}] \
+        [expr {[dict get $window source cdb] * $wb_p + ($gate_m1 + $gate_m3) / 3.0}] \
+        [expr {[dict get $window sink cdb] * $wb_n + ($gate_m2 + $gate_m4) / 3.0}] \
+        [expr {[dict get $window pz cgg] * (2 * $zp + $zp_out) + [dict get $window pz cdb] * $zp + [dict get $window m3 cdb] * $width_m3}] \
+        [expr {[dict get $window nz cgg] * (2 * $zn + $zn_out) + [dict get $window nz cdb] * $zn + [dict get $window m4 cdb] * $width_m4}]]
+    set count [llength $ground]
+    set c [lrepeat $count [lrepeat $count 0.0]]
+    for {set i 0} {$i < $count} {incr i} {
+        lset c $i $i [lindex $ground $i]
+    }
+    foreach {i j value} [list 2 0 [expr {2 * $gate_m3 / 3.0}] 3 0 [expr {2 * $gate_m4 / 3.0}] \
+            2 1 [expr {2 * $gate_m1 / 3.0}] 3 1 [expr {2 * $gate_m2 / 3.0}]] {
+        lset c $i $i [expr {[lindex $c $i $i] + $value}]
+        lset c $j $j [expr {[lindex $c $j $j] + $value}]
+        lset c $i $j [expr {[lindex $c $i $j] - $value}]
+        lset c $j $i [expr {[lindex $c $j $i] - $value}]
+    }
+
+    # conductances by central differences
+    set x [dict get $rest x]
+    set y [dict get $rest y]
+    lassign [dc::gates $cell $y] g1 g2
+    set nd3 [expr {[dict get $cell vdd] - [dc::vsg_zp $cell [dict get $rest i3]]}]
+    set nd4 [dc::vgs_zn $cell [dict get $rest i4]]
+    set point [list $x $y $g1 $g2 $nd3 $nd4]
+    set step 1e-4
+    set j [lrepeat $count [lrepeat $count 0.0]]
+    for {set column 0} {$column < $count} {incr column} {
+        set up $point
+        set down $point
+        lset up $column [expr {[lindex $point $column] + $step}]
+        lset down $column [expr {[lindex $point $column] - $step}]
+        set plus [dc::node_currents_z $cell {*}$up]
+        set minus [dc::node_currents_z $cell {*}$down]
+        for {set row 0} {$row < $count} {incr row} {
+            lset j $row $column [expr {([lindex $plus $row] - [lindex $minus $row]) / (2 * $step)}]
+        }
+    }
+
+    # det(s C - J) at count + 1 points of s = u / 1 ns, its polynomial in u, and the Routh array
+    set rows {}
+    set values {}
+    for {set u [expr {-$count / 2}]} {[llength $values] <= $count} {incr u} {
+        set m {}
+        for {set row 0} {$row < $count} {incr row} {
+            set line {}
+            for {set column 0} {$column < $count} {incr column} {
+                lappend line [expr {$u * 1e9 * [lindex $c $row $column] - [lindex $j $row $column]}]
+            }
+            lappend m $line
+        }
+        lappend values [determinant $m]
+        set powers {}
+        for {set k 0} {$k <= $count} {incr k} {
+            lappend powers [expr {double($u) ** $k}]
+        }
+        lappend rows $powers
+    }
+    set coefficients [lreverse [linear $rows $values]]
+    return [routh $coefficients]
+}
+
+# solution of a square linear system by Gaussian elimination with partial pivoting
+proc size::linear {matrix vector} {
+    set n [llength $vector]
+    for {set row 0} {$row < $n} {incr row} {
+        lset matrix $row [concat [lindex $matrix $row] [lindex $vector $row]]
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set row [expr {$k + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $row
+            }
+        }
+        set line [lindex $matrix $k]
+        lset matrix $k [lindex $matrix $pivot]
+        lset matrix $pivot $line
+        for {set row 0} {$row < $n} {incr row} {
+            if {$row == $k} {
+                continue
+            }
+            set factor [expr {double([lindex $matrix $row $k]) / [lindex $matrix $k $k]}]
+            for {set column $k} {$column <= $n} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $k $column]}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $n} {incr row} {
+        lappend result [expr {double([lindex $matrix $row $n]) / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# whether every root of the polynomial (coefficients from the highest power) lies in the left half-plane
+proc size::routh {coefficients} {
+    if {[lindex $coefficients 0] < 0} {
+        set coefficients [lmap value $coefficients {expr {-$value}}]
+    }
+    set first {}
+    set second {}
+    foreach {a b} $coefficients {
+        lappend first $a
+        lappend second [expr {$b eq "" ? 0.0 : $b}]
+    }
+    set column [list [lindex $first 0]]
+    while {[llength $second] > 0 && [lindex $second 0] != 0} {
+        lappend column [lindex $second 0]
+        set next {}
+        for {set k 0} {$k < [llength $first] - 1} {incr k} {
+            set b [expr {$k + 1 < [llength $second] ? [lindex $second $k+1] : 0.0}]
+            lappend next [expr {double([lindex $second 0] * [lindex $first $k+1] - [lindex $first 0] * $b) / [lindex $second 0]}]
+        }
+        set first $second
+        set second $next
+    }
+    if {[llength $column] < [llength $coefficients]} {
+        return 0
+    }
+    foreach value $column {
+        if {$value <= 0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# determinant by Gaussian elimination with partial pivoting
+proc size::determinant {m} {
+    set n [llength $m]
+    set result 1.0
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set row [expr {$k + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $m $row $k]) > abs([lindex $m $pivot $k])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $m $pivot $k] == 0} {
+            return 0.0
+        }
+        if {$pivot != $k} {
+            set line [lindex $m $k]
+            lset m $k [lindex $m $pivot]
+            lset m $pivot $line
+            set result [expr {-$result}]
+        }
+        set result [expr {$result * [lindex $m $k $k]}]
+        for {set row [expr {$k + 1}]} {$row < $n} {incr row} {
+            set factor [expr {double([lindex $m $row $k]) / [lindex $m $k $k]}]
+            for {set column $k} {$column < $n} {incr column} {
+                lset m $row $column [expr {[lindex $m $row $column] - $factor * [lindex $m $k $column]}]
+            }
+        }
+    }
+    return $result
+}
+
 # index of the greatest (sign 1) or least (sign -1) value, away from the ends
 proc size::extreme {values sign} {
     set best 1
@@ -330,7 +516,9 @@ proc size::rate {kit sizing corner vdd window motion {logged 0}} {
             cdb_source_ff_um [expr {[dict get $window source cdb] * 1e15}]
         eq c_g2 [expr {[dict get $window cg2] * 1e15}] fF "cgg2 W2 + cgg4 W4 + cdb_sink Wb + c_wire (W2 + W4 + Wb)" \
             cdb_sink_ff_um [expr {[dict get $window sink cdb] * 1e15}]
-        if {[dict get $motion turns] < 2} {
+        if {[dict get $motion stable]} {
+            note "the rest point is stable (Routh array of det(s C - J) over x, y, g1, g2, nd3 and nd4), so the cell is taken to rest"
+        } elseif {[dict get $motion turns] < 2} {
             note "the DC characteristic at X has no two turning points inside the tables, so the cell is taken to rest"
         } else {
             eq turn_a_ua [expr {[dict get $motion i_a] * 1e6}] uA "current into X at the upper turning point of the DC characteristic"
@@ -370,16 +558,19 @@ proc size::bias_for_rate {kit sizing corner vdd target} {
             return [expr {$ib * 1.0001}]
         }
 
-        # bracket: a resting cell counts as past the target, as the window closes with a rising current
+        # bracket: a resting cell counts as past the target, as the window closes with a rising current;
+        # where the bracket closes on a cell that rests, the target is out of reach and the fastest
+        # running current below it is taken
         if {$f > 0 && $f < $target} {
             if {$low eq "" || $ib > $low} {
                 set low $ib
             }
         } elseif {$high eq "" || $ib < $high} {
             set high $ib
+            set high_rests [expr {$f <= 0}]
         }
         if {$low ne "" && $high ne "" && $high / $low < 1 + 1e-5} {
-            return [expr {$high * 1.0001}]
+            return [expr {$high_rests ? $low : $high * 1.0001}]
         }
 
         # secant steps on log rate against log current, then bisection of the bracket

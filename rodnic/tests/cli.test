@@ -172,7 +172,7 @@ test check-rests {check on a sizing that rests at tt writes a rate of 0 and no r
     file delete -force $out
     exec tclsh $rodnic check --sizing tests/cases/rodnic/cell_sky130.tcl --iin 15e-6 --vdd 1.5 --out $out
     set prediction [file_text [file join $out nic_osc.pred]]
-    list [regexp -line {^rate_mhz = 0$} $prediction] [regexp -line {^rate_sigma = inf$} $prediction] \
+    list [regexp -line {^rate_mhz = 0$} $prediction] [regexp -line {^# rate_sigma not taken} $prediction] \
         [regexp -line {^rate\s+tt\s+1.5\s+-} [file_text [file join $out shortfall.txt]]]
 } -result {1 1 1}
 

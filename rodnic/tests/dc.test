@@ -148,6 +148,36 @@ test mzn0-30-turn {with an n Z diode of 30 units the first turn at tt lies withi
     close_to [lindex [dict get [traced $variant] turns] 0 0] 11.0 3
 } -result 1
 
+# the osc bench oscillates on the cell's schematic at tt and 15 uA (87.40 MHz) and nowhere at ss_cold
+# (signoff/pending, the rate row)
+test stable-cell {the rest point is unstable at tt and stable at ss_cold, as the osc bench finds} -body {
+    set result {}
+    foreach corner {tt ss_cold} {
+        set data [dict get $kit corners $corner]
+        set vdd [dict get $data vdd]
+        set sizing [size::from_dict $layout 15e-6 $vdd 0]
+        set cell [dc::cell $kit $sizing [dict get $data process] [dict get $data temp] $vdd]
+        set rest [dc::solve $cell 0.0]
+        set window [size::window $kit $sizing [dict get $data process] [dict get $data temp] $vdd 15e-6]
+        lappend result $corner [size::stable $kit $sizing $data $cell $rest $window]
+    }
+    set result
+} -result {tt 0 ss_cold 1}
+
+test node-currents {the currents into the six nodes vanish at the solved rest point} -body {
+    set sizing [size::from_dict $layout 15e-6 1.8 0]
+    set cell [dc::cell $kit $sizing tt 27 1.8]
+    set rest [dc::solve $cell 0.0]
+    lassign [dc::gates $cell [dict get $rest y]] g1 g2
+    set nd3 [expr {1.8 - [dc::vsg_zp $cell [dict get $rest i3]]}]
+    set nd4 [dc::vgs_zn $cell [dict get $rest i4]]
+    set result {}
+    foreach current [dc::node_currents_z $cell [dict get $rest x] [dict get $rest y] $g1 $g2 $nd3 $nd4] {
+        lappend result [expr {abs($current) < 1e-9}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
 test point-kcl {a point solved on its own meets KCL at X and matches the traced curve} -body {
     set sizing [size::from_dict $layout 15e-6 1.8 0]
     set point [dc::point $kit $sizing tt 27 1.8 4.5e-6]

@@ -112,4 +112,25 @@ test segment {the segment length for 10 kOhm at tt and 27 C} -body {
     size::segment $kit
 } -result 9.5
 
+# stability of the rest point
+test routh-stable {the roots of (s + 1)(s + 2)(s + 3) and of (s + 1)^4 lie in the left half-plane, with either sign} -body {
+    list [size::routh {1 6 11 6}] [size::routh {-1 -6 -11 -6}] [size::routh {1 4 6 4 1}]
+} -result {1 1 1}
+
+test routh-unstable {a root at s = 1, a complex pair at 0.5 +- j0.87 and a pair on the imaginary axis are not stable} -body {
+    list [size::routh {1 4 1 -6}] [size::routh {1 -1 1}] [size::routh {1 0 1}]
+} -result {0 0 0}
+
+test routh-just-stable {a complex pair just inside and just outside the imaginary axis} -body {
+    list [size::routh {1 0.001 1}] [size::routh {1 -0.001 1}]
+} -result {1 0}
+
+test linear-pivot {a linear system whose first pivot is zero, in both row orders} -body {
+    list [size::linear {{0 1} {2 1}} {3 5}] [size::linear {{2 1} {0 1}} {5 3}]
+} -result {{1.0 3.0} {1.0 3.0}}
+
+test determinant-pivot {a 3 x 3 determinant with a zero first pivot and a row swap} -body {
+    size::determinant {{0 2 1} {1 1 1} {2 0 3}}
+} -result -4.0
+
 cleanupTests

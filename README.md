@@ -102,9 +102,9 @@ Whole process on this machine (8 cores), 2026-12-25, with other runs on the mach
 
 | command | time |
 |---|---|
-| `rodnic/rodnic size --kit sky130` | 14.8 s (farm-bench, median of three, one pinned core) |
-| `rodnic/rodnic size --kit sky130 --pfet lvt --best` | 57.5 s (one run, three at once on one core) |
-| `rodnic/rodnic size --kit sg13g2 --best` | 51.1 s (one run, three at once on one core) |
+| `rodnic/rodnic size --kit sky130` | 14.8 s (farm-bench at a6da407, median of three, one pinned core) |
+| `rodnic/rodnic size --kit sky130 --pfet lvt --best` | 25.9 s (one run on its own core) |
+| `rodnic/rodnic size --kit sg13g2 --best` | 21.5 s (one run on its own core) |
 | `tclsh rodnic/kits/sweep.tcl sky130 2` (four devices, 36 device decks, 4 mismatch decks, 9 well decks, 9 passive decks) | 236 s |
 | `tclsh rodnic/kits/sweep.tcl sg13g2 2` (two devices) | 40.7 s |
 
