@@ -444,23 +444,8 @@ proc dc::y_balance {cell current y} {
     return [y_current $cell $y $gates $i3 $i4]
 }
 
-# currents into X, Y, g1 and g2 at given node voltages, with nd3 and nd4 set by their Z diodes
-proc dc::node_currents {cell x y g1 g2} {
-    set vdd [dict get $cell vdd]
-    set i3 [i3 $cell $g1 $x]
-    set i4 [i4 $cell $g2 $x]
-    set m1 [expr {[dict get $cell w_m1] * [density [dict get $cell n] $y [expr {$g1 - $y - [size::shift m1]}] [expr {$g1 - $y}]]}]
-    set m2 [expr {[dict get $cell w_m2] * [density [dict get $cell p] 0 [expr {$y - $g2 - [size::shift m2]}] [expr {$y - $g2}]]}]
-    set source [expr {[dict get $cell wb_p] * [density [dict get $cell bias_p] 0 [dict get $cell vsg_source] [expr {$vdd - $g1}]]}]
-    set sink [expr {[dict get $cell wb_n] * [density [dict get $cell bias_n] 0 [dict get $cell vgs_sink] $g2]}]
-    set ip [output $cell p [vsg_zp $cell $i3] $i3 [dict get $cell w_zp] [dict get $cell w_zp_out] [expr {$vdd - $y}]]
-    set in [output $cell n [vgs_zn $cell $i4] $i4 [dict get $cell w_zn] [dict get $cell w_zn_out] $y]
-    return [list [expr {$i3 - $i4}] [expr {$m1 - $m2 + $ip - $in - ($y - $vdd / 2.0) / [dict get $cell r]}] \
-        [expr {$source - $m1}] [expr {$m2 - $sink}]]
-}
-
 # currents into X, Y, g1, g2, nd3 and nd4 at given node voltages
-proc dc::node_currents_z {cell x y g1 g2 nd3 nd4} {
+proc dc::node_currents {cell x y g1 g2 nd3 nd4} {
     set vdd [dict get $cell vdd]
     set n [dict get $cell n]
     set p [dict get $cell p]

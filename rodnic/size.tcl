@@ -318,8 +318,8 @@ proc size::stable {kit sizing corner cell rest window} {
         set down $point
         lset up $column [expr {[lindex $point $column] + $step}]
         lset down $column [expr {[lindex $point $column] - $step}]
-        set plus [dc::node_currents_z $cell {*}$up]
-        set minus [dc::node_currents_z $cell {*}$down]
+        set plus [dc::node_currents $cell {*}$up]
+        set minus [dc::node_currents $cell {*}$down]
         for {set row 0} {$row < $count} {incr row} {
             lset j $row $column [expr {([lindex $plus $row] - [lindex $minus $row]) / (2 * $step)}]
         }

@@ -172,7 +172,7 @@ test node-currents {the currents into the six nodes vanish at the solved rest po
     set nd3 [expr {1.8 - [dc::vsg_zp $cell [dict get $rest i3]]}]
     set nd4 [dc::vgs_zn $cell [dict get $rest i4]]
     set result {}
-    foreach current [dc::node_currents_z $cell [dict get $rest x] [dict get $rest y] $g1 $g2 $nd3 $nd4] {
+    foreach current [dc::node_currents $cell [dict get $rest x] [dict get $rest y] $g1 $g2 $nd3 $nd4] {
         lappend result [expr {abs($current) < 1e-9}]
     }
     set result
