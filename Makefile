@@ -45,7 +45,7 @@ $(DEFAULTS)/sg13g2/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sg13g2.tcl
 	rodnic/rodnic size --kit sg13g2 --best --out $(dir $@)
 
 # the sky130 cell: the rate and the low-corner capacitance that keep the bias at 15 uA and C at 12 um
-SKY_TARGETS := --rate 69.97e6 --cap 258e-15
+SKY_TARGETS := --rate 70.23e6 --cap 258e-15
 
 $(SKY)/sizing.tcl $(SKY)/nic_osc.pred $(SKY)/operating.spice &: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
 	rodnic/rodnic size --kit sky130 $(SKY_TARGETS) --out $(SKY)

@@ -186,7 +186,7 @@ def bench_input(folder, predicted):
 
 
 def blank(target):
-    return {"target": target, "exit": None, "predicted": None, "shortfall": None,
+    return {"target": target, "exit": None, "predicted": None, "shortfall": None, "junctions": [],
             "schematic": None, "extracted": None, "void": None, "seconds": None}
 
 
@@ -258,6 +258,9 @@ def target_row(result):
         note = f"shortfall at tt: {result['shortfall']}"
     else:
         note = ""
+    if result["junctions"]:
+        added = ", ".join(f"{node} {value}" for node, value in result["junctions"])
+        note = "; ".join(part for part in (note, f"junctions added in the cell: {added}") if part)
     return [
         target["id"], target["kit"], option_label(target),
         cell_text(target["rate"] / 1e6, ".4g"), cell_text(target["cap"] * 1e15, ".4g"),
@@ -396,6 +399,43 @@ def netlist(target, folder):
     return path
 
 
+JUNCTION = re.compile(r"^c_well_(\w+) (\w+) (vss|vdd) ([0-9.eE+-]+)f$")
+
+
+def add_junctions(folder, cell):
+    """A copy of the cell with the well junctions that rodnic wrote for want of a kit device
+    (junctions.spice) inside its subcircuit, and those junctions as (node, capacitance) pairs; the cell
+    itself where there are none."""
+    path = os.path.join(folder, "junctions.spice")
+    if not os.path.isfile(path):
+        return cell, []
+    added = []
+    cards = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if not line or line.startswith("*"):
+                continue
+            match = JUNCTION.match(line)
+            if not match or match.group(1) != match.group(2):
+                raise waveform.Void(f"{path}: garbled line {line!r}")
+            added.append((match.group(1), f"{float(match.group(4)):.4g} fF to {match.group(3)}"))
+            cards.append(line)
+    if not cards:
+        raise waveform.Void(f"{path} holds no junction")
+    with open(cell) as handle:
+        text = handle.read()
+    ends = re.search(r"^\.ends\b", text, re.IGNORECASE | re.MULTILINE)
+    if not ends:
+        raise waveform.Void(f"{cell} has no .ends")
+    text = (text[:ends.start()] + "* well junctions with no kit device, added by benches/accuracy.py\n"
+            + "\n".join(cards) + "\n" + text[ends.start():])
+    copy = os.path.join(folder, "nic_osc_junctions.spice")
+    with open(copy, "w") as handle:
+        handle.write(text)
+    return copy, added
+
+
 def simulate(target, folder, cell, name, predicted):
     out = os.path.join(folder, name)
     command = ["signoff", "sim", KITS[target["kit"]]["config"], "osc", "--corner", CORNER, "--schematic",
@@ -450,7 +490,8 @@ def run_target(target, out):
         size(target, folder, result)
         result["predicted"] = osc.read_prediction(prediction)
         cell = netlist(target, folder)
-        schematic_text = simulate(target, folder, cell, "osc", result["predicted"])
+        simulated, result["junctions"] = add_junctions(folder, cell)
+        schematic_text = simulate(target, folder, simulated, "osc", result["predicted"])
         if target["extract"]:
             extracted_text = simulate(target, folder, extract(target, folder, cell), "osc_extracted",
                                       result["predicted"])

@@ -21,8 +21,12 @@ three single-device ngspice decks (Z mirror output conductance, M3 at small Vds 
 first buffer inverter at the z2 levels), without a run of the whole cell. Rows 53 to 67 come from a
 review of rodnic's reworked prediction by a reviewer who had no part in it, who ran rodnic, the
 accuracy harness and ngspice decks of its own (DC sweeps of the current into X, the AC impedance at X
-with a Nyquist count, current pulses into X) on schematic netlists at tt. Where the covering test is
-not built yet, the row says so and ``signoff/pending`` holds it.
+with a Nyquist count, current pulses into X) on schematic netlists at tt. Rows 68 to 81 come
+from a review of the dynamic-threshold connection, the saturation rules with the bias devices' Vds
+credited, the bias chain at its own drain voltages and the topology search, by a reviewer who had no part
+in them and worked from the specification, the plan and a description of the new equations with hand
+calculations, without a simulation. Where the covering test is not built yet, the row says so and
+``signoff/pending`` holds it.
 
 .. list-table::
    :header-rows: 1
@@ -568,3 +572,121 @@ not built yet, the row says so and ``signoff/pending`` holds it.
      - The walk now starts each solve from the neighbouring point, which made it 3.3 times faster; the
        solved points are not cached across the secant and sigma steps.
      - CI time of the clean-clone run.
+   * - 68
+     - rodnic. With Vds(source) and Vds(sink) taken at Y = vdd / 2, Vgs(M1) and Vsg(M2) drop out of the
+       saturation rules, which then only ask that vdd / 2 lie in the X window. At ss_cold and 1.08 V a
+       pair at 100 nA/um with the p Z diode at 1 uA/um passes such a rule by 7 mV and fails the plan's
+       rule by 59 mV, so M3 leaves saturation at Y = 0.547 V while the source holds to 0.606 V, the
+       latch of the sky130 quick run (hand calculation).
+     - high
+     - The rules credit each bias device with its Vdsat, the least Vds it has while saturated: Vgs(M1) +
+       Vdsat(source) - Vsg(p Z diode) - Vdsat(M3) = x_high - y_high, and the same for M4 with the sink.
+       M3 and M4 then stay saturated wherever the source and sink are, and the low-threshold variant
+       still stops on the M4 rule at tt, as before.
+     - ``compare.test`` headroom-bench (x_high - y_high and y_low - x_low of the headroom bench within
+       30 mV), ``cli.test`` past-lvt.
+   * - 69
+     - rodnic. At ss_cold and 1.0 V the Y window of an sg13g2 sizing at 100 nA/um opens by 38 mV while
+       the sink keeps 12 mV at rest, so start-up at 1.0 V rests on the source and sink running in triode
+       at a reduced current that rodnic never solves; in triode the source loads g1 and X follows Y with
+       a gain of about 0.7 (estimate), which the gm R check overstates.
+     - high
+     - None yet. rodnic holds ib at every corner (Rest point and checks); the triode operating point at
+       the start-up supply is not solved.
+     - Not built: startup at 1.0 V waits for the sg13g2 cell (nic_osc_sg13g2:cell).
+   * - 70
+     - rodnic. On sg13g2 the flip time wants the pair near 3.4 uA/um at 150 MHz (estimate from 5.2 fF/um
+       on g1) while the Y window at ss_cold closes above 0.93 uA/um, and the tt run of the default
+       sizing shows g1 at the vdd rail and g2 at 12 mV in every cycle, with Y swinging 0.36 V to 0.89 V.
+       The rate model, a relaxation between the turning points of the DC characteristic, does not
+       describe that cycle.
+     - high
+     - None yet. The default sg13g2 sizing runs at tt (141.4 MHz against 198.5 MHz predicted for its
+       schematic); the clipped cycle is not modelled and the density bound of the flip time is not
+       logged.
+     - Accuracy study, sg13g2 rows with the bodies on the gates (listed misses accuracy-sg13g2_gate_*).
+   * - 71
+     - rodnic. The default sg13g2 prediction of 150 MHz for the extracted cell is 1.32 times below its
+       schematic prediction, so an extraction that slows the cell as the model assumes would run near
+       107 MHz (estimate), outside the 25 % model_rate row.
+     - high
+     - None yet; the sg13g2 cell is not drawn, so its extracted rate is not measured.
+     - Not built: the model rows of nic_osc_sg13g2 wait for the cell.
+   * - 72
+     - benches. The n-wells on g2 and nd3 on sg13g2, and every well on sky130, are added only by the
+       accuracy harness, so a signed-off run would miss them; with the bodies on the sources on sky130,
+       M4's well sits on X and M2's on Y, to the substrate, and no bench adds it. A fixed capacitance at
+       tt also misses about 20 % of the n-well's variation over the swing of g2 (estimate).
+     - high
+     - None yet. The kits' LVS decks know no n-well device, so the junction stays a computed
+       capacitance; the signed-off sky130 cells keep their wells as drawn and extracted.
+     - Not built: a bench check that the schematic and extracted netlists carry the same wells (pending,
+       rodnic:body_gate).
+   * - 73
+     - rodnic. mb2's gain of 1.45 to 1.5 ib on sg13g2 comes from its excess Vds, which moves by 0.24 V
+       between the ss and ff supplies, while mb4 and mb1 are taken as ideal copies; 5 % of 32 uA of
+       source-sink difference through R and the divider moves Y by 48 mV, more than the 38 mV overlap at
+       1.0 V (estimate).
+     - medium
+     - mb2 is now solved at its own drain voltage and drives mb3's Vsg (Bias current); mb4 at its own
+       Vsd is in the DC model. The sink at its own Vds and a longer bias L are not done.
+     - ``size.test`` bias-chain (32.10 uA in ngspice against rodnic within 2 %).
+   * - 74
+     - rodnic. The topology search ranks only by the least voltage margin at tt, so it keeps a topology
+       that meets tt and fails a corner while another would meet both, and the margin grows as density
+       falls, towards the candidate with the most gate capacitance.
+     - medium
+     - None yet. The search runs at tt alone, to hold the time of ``rodnic size`` (Sizing).
+     - ``size.test`` choose-standard, choose-greatest and choose-short test the rule as it stands.
+   * - 75
+     - rodnic. The tables stop at Vsb = -0.6 V and the junction current was judged at DC, while the
+       extremes of the tt run (g2 at 12 mV, Y up to 0.89 V) could forward-bias a source junction past
+       0.6 V during a flip, passing 1.5 % to 57 % of ib at the hot corners (extrapolation of 8.6 nA at
+       0.351 V, estimate).
+     - medium
+     - None yet.
+     - Not built: osc at ss_hot and ff_hot with the body currents measured waits for the sg13g2 cell.
+   * - 76
+     - layout. The p Z mirror's sources on vdd in an n-well held at nd3 keep its vertical pnp to the
+       substrate on, and each isolated p-well forms a vertical npn with its sources and the buried layer
+       on vdd, which the MOS models do not carry.
+     - medium
+     - None yet; the sg13g2 layout generator does not exist. Each such well needs a p+ ring on vss.
+     - Not built: the ring check (rodnic:ring_check) and the sg13g2 cell.
+   * - 77
+     - rodnic. With the Z mirrors' wells on nd3 and nd4 the output drain junctions couple z2 and Y into
+       the diode nodes; a 1.2 V edge on z2 moves nd3 by 36 to 72 mV (estimate).
+     - medium
+     - The Y couplings are in the stability check; z2 is not modelled.
+     - None.
+   * - 78
+     - rodnic. The well estimate leaves out the dummies, a closed tap ring and the spacing between wells
+       on different nets; for 8 units of 3 / 0.13 um the estimate gives 27 um2 and 36 fF of p-well
+       against 47 um2 and 58 fF with dummies and a ring (estimate), about 0.6 ns more per flip at 21.6
+       uA.
+     - medium
+     - None yet; the well outlines are to be compared with the drawn sg13g2 cell.
+     - Not built: waits for the sg13g2 layout generator (rodnic:accuracy_extracted_sg13g2).
+   * - 79
+     - rodnic. Charging C over the swing of X each cycle, mirrored k times into Y, needs at least (1 +
+       k) C dV f of supply current, above 300 uA at twice the default rate with 1 pF on both kits, and
+       112 uA to 150 uA at half the rate with 1 pF on sg13g2 before the bias chain (estimate).
+     - medium
+     - None; the prediction's own current already exceeds 150 uA there and stops the sizing at tt
+       without --best.
+     - Accuracy study, the 1 pF targets.
+   * - 80
+     - rodnic. Where the gate nodes stay in their windows, the turning points are the window edges, so
+       the swing of X is the overlap and the rate follows the supply through it (118 mV at 1.08 V
+       against 38 mV at 1.0 V at ss_cold, estimate), and a 38 mV swing at X passes the start-up count
+       whether or not out toggles.
+     - medium
+     - None yet.
+     - Not built: nic_dc against rodnic's turning points (rodnic:nic_dc).
+   * - 81
+     - rodnic. The tables with the body on the gate were checked for Vgs at ss and -40 C at three
+       densities only; gm/Id from the diagonal slope and the capacitances per unit width were not
+       checked, nor the hot corners or other widths.
+     - low
+     - Partly: the diagonal is also checked at tt against the base table at Vsb = -Vgs.
+     - ``kits.test`` gate-diodes (the plan's ngspice diodes within 3 mV) and gate-diagonal.

@@ -12,7 +12,7 @@ X therefore sees a negative resistance, and with the grounded timing capacitor C
 two turning points of its characteristic. A second output of both Z mirrors drives its own node
 ``z2``, which feeds the two-inverter buffer at ``out``.
 
-The cell is rodnic's sizing, ``rodnic/rodnic size --kit sky130 --rate 69.97e6 --cap 258e-15`` (rodnic, The
+The cell is rodnic's sizing, ``rodnic/rodnic size --kit sky130 --rate 70.23e6 --cap 258e-15`` (rodnic, The
 sky130 cell from rodnic), which writes the sizing dict ``build/sky130/sizing.tcl`` and the schematic
 ``build/sky130/nic_osc.sch``. xschem netlists the schematic in ``make netlist``, and ``layout/nic_osc.tcl``
 with the sky130 adapter ``layout/sky130.tcl`` draws the same dict in ``make layout``. The first cell, on
@@ -237,7 +237,7 @@ Rate
    The cell is bias-limited. The rate follows iin (rate_span in the results) while R changes it
    little: on the first sizing, whose X swung 0.24 V at tt, R four times larger lowered the rate by
    7 %. The benches take the design input current and the rate that sizes their first window from
-   rodnic's operating point (build/sky130/operating.spice, 14.99 uA and 69.98 MHz). The studies of the
+   rodnic's operating point (build/sky130/operating.spice, 14.99 uA and 70.24 MHz). The studies of the
    first cell used 15 uA and 70 MHz, which the low-threshold variant keeps
    (``benches/sky130/operating_lvt.spice``).
 

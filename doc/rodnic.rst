@@ -11,7 +11,7 @@ program, ``rodnic/rodnic``, run from the project's root.
 ::
 
     rodnic/rodnic size [--kit sky130|sg13g2] [--rate HZ] [--cap F] [--vdd V] [--bias iin|rbias]
-                       [--pfet std|lvt] [--best] [--out DIR]
+                       [--pfet std|lvt] [--body source|gate] [--best] [--out DIR]
     rodnic/rodnic check --sizing FILE --iin A [--vdd V] --out DIR
     rodnic/rodnic views --sizing FILE --out DIR
     rodnic/rodnic dc --sizing FILE --iin A [--vdd V] [--corner NAME|all] --out DIR
@@ -50,6 +50,10 @@ Options
    * - --pfet
      - std, or lvt on sky130 for the low-threshold variant (pfet_01v8_lvt)
      - std
+   * - --body
+     - source, or gate for the dynamic-threshold connection of the translinear pair and both Z mirrors
+       (Bodies on the gates)
+     - source on sky130, gate on sg13g2
    * - --best
      - write the sizing even when the tt target falls short
      - off
@@ -281,10 +285,10 @@ strings of 5, 10 and 20 um, at the typical, low and high passive corners and at 
 Sizing
 ------
 
-The topology and its ratios are those of the signed-off sky130 cell (nic_osc on sky130, Sizing): pair
-units of 5 um at the device's least L in the table, M1 one unit, M3 = A M1, M2 two units, M4 = A M2 in
-two wells, with A = 2, and Z mirrors of gain k = 3 into Y with a 1:1 second output to z2. The steps are
-logged in this order.
+The standard topology is that of the signed-off sky130 cell (nic_osc on sky130, Sizing): pair units of
+5 um at the device's least L in the table, M1 one unit, M3 = A M1, M2 two units, M4 = A M2 in two
+wells, with A = 2, Z mirrors of gain k = 3 into Y with a 1:1 second output to z2, and a reference
+divider of four 10 kOhm segments on each side. The steps are logged in this order.
 
 Timing capacitor
    The least square on a 0.1 um grid whose capacitance at the low corner is at least ``--cap``.
@@ -297,7 +301,9 @@ Resistors
 Bias current
    The current ib at which the predicted tt rate equals the target, found by secant steps on log rate.
    The bias mirrors are units of 4 um (n) and 8 um (p) at L = 0.5 um, as many as keep the nfets near
-   3 uA/um at the top of the decade (10 ib / 3). Their count and ib are solved together.
+   3 uA/um at the top of the decade (10 ib / 3). Their count and ib are solved together. mb2 copies mb0
+   at its own drain voltage, vdd - Vsg(mb3), and mb3's Vsg is taken at mb2's current (bisection in log
+   current), because on sg13g2 mb2 gives 1.45 to 1.5 ib there. The source mb4 is driven from that Vsg.
 
 Z diodes
    The smallest p and n Z diodes, in units of M3 and of M1, that keep both saturation rules at tt; if
@@ -310,12 +316,90 @@ R_bias
 Buffer
    Two inverters, n 0.5 um and p 1 um on sky130 (0.3 and 0.6 um on sg13g2), the second twice the first.
 
+Where the standard topology falls short at tt and the nominal supply on the headroom, a saturation
+rule or the current, rodnic sizes three alternatives with lower gains, a divider of eight segments a side
+and narrower units, which relieve those checks, and takes the one that meets every tt check with the
+largest least voltage margin (the smallest of the headroom overlap
+and the two saturation rules). Where none meets tt, the standard one is kept with its shortfalls. An
+alternative that cannot be sized is logged with its reason. The log lists every topology tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - topology
+     - A
+     - k
+     - unit W
+     - divider segments a side
+   * - standard
+     - 2
+     - 3
+     - 5 um
+     - 4
+   * - first alternative
+     - 1
+     - 2
+     - 5 um
+     - 8
+   * - second alternative
+     - 1
+     - 2
+     - 3 um
+     - 8
+   * - third alternative
+     - 1
+     - 2
+     - 2 um
+     - 8
+
+The choice looks at tt alone, so an alternative that meets tt can fall shorter at a corner than the
+standard topology (design review, row 74).
+
+Bodies on the gates
+~~~~~~~~~~~~~~~~~~~
+
+With ``--body gate`` M1 and M3 share one isolated p-well on g1, M2 and M4 one n-well on g2, the p Z
+mirror sits in an n-well on nd3 and the n Z mirror in an isolated p-well on nd4. Each source junction of
+those devices is forward-biased by the device's own Vgs, which lowers the threshold. rodnic looks such a
+device up in a table of its own (DEVICE@gate, built when the kit is loaded) that holds, at each grid
+Vgs, the kit table at Vsb = -Vgs, with gm/Id from the slope of that diode column, because the body moves
+with the gate. The table ends at the most forward Vsb column, -0.6 V, and refuses any Vgs above 0.6 V,
+so the connection cannot be used where a loop device needs more (every sky130 sizing). The forward
+junction current is left out of the model, because it stays below 1 % of the device current at
+Vgs below 0.55 V (the plan, Headroom).
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - junction added to the node
+   * - g1
+     - csb1 W1 + (csb3 + cdb3) W3 at Vsb = -Vgs, and the isolated p-well to the buried layer at vdd - V(g1)
+   * - g2
+     - csb2 W2 + (csb4 + cdb4) W4, and the n-well to the substrate at V(g2)
+   * - nd3, nd4
+     - the source junctions of the Z mirror and its well; the output drains couple the node to Y
+       (stability check only)
+
+Each well is estimated as a row of its units: length units (L + 0.5 um) + 0.5 um + 2 e, width
+W + 2 e + 0.8 um for the tap, with the well enclosure e of 0.31 um on sg13g2 and 0.18 um on sky130. The
+kit's well tables (Kit tables) give its capacitance at the rest voltage of the node. The junctions enter
+c_g1 and c_g2, so the flip time, and the capacitance matrix of the stability check, where the source
+and drain junctions couple X, Y and nd3 or nd4 to the gate node instead of to ground.
+
+The schematic ties each body to its gate node and ties the dummies of each group to its well. On
+sg13g2 each isolated p-well is the kit's isolbox (isosub on the node, its n ring and buried layer on
+vdd, the substrate on vss) at the estimated p-well plus 2.1 um, because the kit's LVS deck extracts that
+device. The n-wells, and every sky130 well, have no kit device that the LVS deck knows, so rodnic writes
+their capacitance at tt into junctions.spice and the accuracy harness adds them inside the cell and
+names them in its table. The signed-off benches do not add them (design review, row 72).
+
 Rest point and checks
 ---------------------
 
 At each corner and at the start-up supply rodnic puts X and Y at vdd / 2, where the equal divider holds
-ref, and M1 and M2 at ib. M1's body is on vss, so its Vsb is vdd / 2; M2, M4 and the Z diodes have
-their bodies on their sources. The rest current of M3 and M4 solves the translinear loop
+ref, M1 and the source at mb2's current (Bias current) and M2 at ib. M1's body is on vss, so its Vsb is
+vdd / 2; M2, M4 and the Z diodes have their bodies on their sources (on their gates with ``--body gate``). The rest current of M3 and M4 solves the translinear loop
 Vgs(M1) + Vsg(M2) = Vgs(M3) + Vsg(M4) with the drain voltages that the Z diodes leave them,
 Vds(M3) = vdd - Vsg(p Z diode) - vdd / 2 and Vsd(M4) = vdd / 2 - Vgs(n Z diode). At the sky130 tt rest
 point this gives 11.6 uA in M3 against 2 ib = 30 uA for equal drain voltages, the loss to drain-induced
@@ -332,7 +416,9 @@ barrier lowering that the sizing document describes.
        (Vgs(n Z diode) + Vdsat(M4) to vdd - Vsg(p Z diode) - Vdsat(M3)), at least 0 V
      - every corner and the start-up supply
    * - saturation_m3, saturation_m4
-     - Vgs(M1) - Vsg(p Z diode) - Vdsat(M3) and Vsg(M2) - Vgs(n Z diode) - Vdsat(M4), at least 0 V
+     - Vgs(M1) + Vdsat(source) - Vsg(p Z diode) - Vdsat(M3) = x_high - y_high and
+       Vsg(M2) + Vdsat(sink) - Vgs(n Z diode) - Vdsat(M4) = y_low - x_low, at least 0 V, so that M3 and
+       M4 stay saturated while the source and the sink do
      - every corner and the start-up supply
    * - gm_r
      - k_eff R_load (gm3 + gm4) at the rest current of ib / 3, at least 2. R_load is R_eff in parallel
@@ -499,13 +585,16 @@ Accuracy study
 --------------
 
 ``make accuracy`` (benches/accuracy.py, outside CI) sizes each target of benches/accuracy_grid.toml with
-``rodnic/rodnic size --kit KIT --rate R --cap C --best``, netlists its schematic with xschem, and runs the
+``rodnic/rodnic size --kit KIT --rate R --cap C --best`` and the target's options (``--body source`` and
+``--body gate`` for the two sg13g2 sets), netlists its schematic with xschem, and runs the
 osc bench at tt with ``signoff sim benches/accuracy_KIT.toml osc --corner tt --schematic --samples 0``
 at rodnic's input current. Three sky130 targets are also drawn by the layout generator, extracted with
 ``signoff extract`` and run the same way. The table compares the schematic prediction
 (``schematic_rate_mhz``, ``schematic_idd_ua``) with the schematic and the prediction for the extracted
 cell (``rate_mhz``, ``idd_ua``) with the extracted one. Errors are 100 (predicted - simulated) /
-simulated. The run of the working tree that became this change took 270 s with four workers; its table
+simulated. The harness adds the well junctions of junctions.spice inside a copy of the cell and names
+them in the table's note. The run of the working tree that became this change took 437 s with five
+workers; its table
 is committed as tests/cases/rodnic/accuracy_table.txt, where rodnic/tests/accuracy.test holds every
 target to 25 % and lists the misses in rodnic/tests/misses.
 
@@ -521,216 +610,318 @@ target to 25 % and lists the misses in rodnic/tests/misses.
      - extracted, simulated
      - error rate, current
    * - sky130 37.5 MHz, 210 fF
-     - 5.875
-     - 53.38 MHz, 60.5 uA
-     - 56.93 MHz, 69.75 uA
-     - -6.24 %, -13.26 %
-     - 37.5 MHz, 60.84 uA
+     - 5.766
+     - 53.61 MHz, 59.79 uA
+     - 59.48 MHz, 67.79 uA
+     - -9.88 %, -11.80 %
+     - 37.5 MHz, 60.05 uA
      - not drawn
      - -
    * - sky130 37.5 MHz, 450 fF
-     - 8.137
-     - 48.25 MHz, 68.67 uA
-     - 43.03 MHz, 79.15 uA
-     - +12.13 %, -13.24 %
-     - 37.5 MHz, 69.86 uA
+     - 7.999
+     - 48.41 MHz, 67.68 uA
+     - 45.03 MHz, 77.09 uA
+     - +7.51 %, -12.20 %
+     - 37.5 MHz, 68.79 uA
      - not drawn
      - -
    * - sky130 37.5 MHz, 1000 fF
-     - 15.6
-     - 42.8 MHz, 96.14 uA
-     - 36.18 MHz, 104.83 uA
-     - +18.31 %, -8.29 %
-     - 37.5 MHz, 98.03 uA
-     - 30.37 MHz, 108.56 uA
-     - +23.46 %, -9.70 %
+     - 15.49
+     - 42.83 MHz, 96.04 uA
+     - 36.00 MHz, 104.54 uA
+     - +18.96 %, -8.13 %
+     - 37.5 MHz, 97.93 uA
+     - 30.24 MHz, 108.24 uA
+     - +24.02 %, -9.53 %
    * - sky130 60 MHz, 210 fF
-     - 11.25
-     - 81.89 MHz, 86.72 uA
-     - 83.86 MHz, 92.57 uA
-     - -2.35 %, -6.32 %
-     - 60 MHz, 87.51 uA
-     - 67.23 MHz, 96.92 uA
-     - -10.76 %, -9.71 %
+     - 11.22
+     - 81.93 MHz, 86.96 uA
+     - 83.73 MHz, 92.46 uA
+     - -2.15 %, -5.95 %
+     - 60.01 MHz, 87.76 uA
+     - 67.12 MHz, 96.76 uA
+     - -10.59 %, -9.30 %
    * - sky130 60 MHz, 450 fF
-     - 16.15
-     - 74.24 MHz, 104 uA
-     - 64.23 MHz, 110.45 uA
-     - +15.59 %, -5.84 %
-     - 60 MHz, 105.9 uA
+     - 16.05
+     - 74.31 MHz, 103.9 uA
+     - 63.98 MHz, 110.05 uA
+     - +16.15 %, -5.59 %
+     - 60.01 MHz, 105.8 uA
      - not drawn
      - -
    * - sky130 60 MHz, 1000 fF
-     - 28.93
-     - 67.46 MHz, 151.1 uA
-     - 50.49 MHz, 163.44 uA
-     - +33.61 %, -7.55 %
-     - 60.01 MHz, 154.2 uA
+     - 18.54
+     - 71.02 MHz, 87.59 uA
+     - 41.89 MHz, 88.66 uA
+     - +69.54 %, -1.20 %
+     - 60.01 MHz, 87.77 uA
      - not drawn
      - -
    * - sky130 100 MHz, 210 fF
-     - 22.55
-     - 130.8 MHz, 141.2 uA
-     - 122.57 MHz, 151.72 uA
-     - +6.71 %, -6.93 %
-     - 100 MHz, 142.6 uA
+     - 22.04
+     - 131.2 MHz, 139.2 uA
+     - 123.79 MHz, 138.06 uA
+     - +5.99 %, +0.83 %
+     - 100 MHz, 140.3 uA
      - not drawn
      - -
    * - sky130 100 MHz, 450 fF
-     - 31.97
-     - 120 MHz, 176.2 uA
-     - 93.71 MHz, 181.45 uA
-     - +28.06 %, -2.89 %
-     - 100 MHz, 179.2 uA
-     - 81.20 MHz, 190.27 uA
-     - +23.15 %, -5.82 %
+     - 20.44
+     - 130.1 MHz, 96.92 uA
+     - 75.00 MHz, 97.25 uA
+     - +73.46 %, -0.34 %
+     - 100 MHz, 96.75 uA
+     - 60.27 MHz, 101.27 uA
+     - +65.91 %, -4.46 %
    * - sky130 100 MHz, 1000 fF
-     - 55.57
-     - 110.7 MHz, 263.7 uA
-     - 80.82 MHz, 261.71 uA
-     - +36.97 %, +0.76 %
-     - 100 MHz, 267.2 uA
+     - 53.43
+     - 111 MHz, 256.4 uA
+     - 79.74 MHz, 240.33 uA
+     - +39.21 %, +6.69 %
+     - 100 MHz, 259.2 uA
      - not drawn
      - -
    * - sky130 150 MHz, 210 fF
-     - 39.55
-     - 188.2 MHz, 225.2 uA
-     - does not reach full swing
-     - void
-     - 150 MHz, 226.2 uA
+     - 25.55
+     - 207.4 MHz, 120.2 uA
+     - 136.75 MHz, 121.23 uA
+     - +51.66 %, -0.85 %
+     - 150 MHz, 119 uA
      - not drawn
      - -
    * - sky130 150 MHz, 450 fF
-     - 56.59
-     - 175 MHz, 286.1 uA
-     - 154.43 MHz, 290.33 uA
-     - +13.32 %, -1.46 %
-     - 150 MHz, 288.5 uA
+     - 54.9
+     - 175.4 MHz, 277.5 uA
+     - 149.20 MHz, 261.72 uA
+     - +17.56 %, +6.03 %
+     - 150 MHz, 279.4 uA
      - not drawn
      - -
    * - sky130 150 MHz, 1000 fF
-     - 77.61
-     - 148 MHz, 357.4 uA
-     - 108.60 MHz, 346.04 uA
-     - +36.28 %, +3.28 %
-     - 134.6 MHz, 360.4 uA
-     - not drawn
-     - -
-   * - sg13g2 75 MHz, 210 fF
-     - 11.42
-     - 98.63 MHz, 100.1 uA
-     - 116.72 MHz, 140.80 uA
-     - -15.50 %, -28.91 %
-     - 75.01 MHz, 101.8 uA
-     - not drawn
-     - -
-   * - sg13g2 75 MHz, 450 fF
-     - 16.96
-     - 90.01 MHz, 126.1 uA
-     - 75.73 MHz, 143.85 uA
-     - +18.86 %, -12.34 %
-     - 75.01 MHz, 129.5 uA
-     - not drawn
-     - -
-   * - sg13g2 75 MHz, 1000 fF
-     - 31.48
-     - 82.79 MHz, 190.5 uA
-     - 59.43 MHz, 209.91 uA
-     - +39.30 %, -9.25 %
-     - 75.01 MHz, 195.5 uA
-     - not drawn
-     - -
-   * - sg13g2 120 MHz, 210 fF
-     - 20.95
-     - 153.9 MHz, 161.3 uA
+     - 78.73
+     - 163 MHz, 361.5 uA
      - does not reach full swing
      - void
-     - 120 MHz, 163.8 uA
+     - 147.6 MHz, 363.7 uA
      - not drawn
      - -
-   * - sg13g2 120 MHz, 450 fF
-     - 31.13
-     - 141.5 MHz, 207.1 uA
-     - 135.83 MHz, 269.69 uA
-     - +4.17 %, -23.21 %
-     - 120 MHz, 212.3 uA
+   * - sg13g2 75 MHz, 210 fF, --body source
+     - 10.52
+     - 99.65 MHz, 105.2 uA
+     - 104.45 MHz, 111.21 uA
+     - -4.60 %, -5.40 %
+     - 75.01 MHz, 107 uA
      - not drawn
      - -
-   * - sg13g2 120 MHz, 1000 fF
-     - 56.24
-     - 131.3 MHz, 313 uA
-     - 96.78 MHz, 336.74 uA
-     - +35.67 %, -7.05 %
-     - 120 MHz, 318.8 uA
+   * - sg13g2 75 MHz, 450 fF, --body source
+     - 10.09
+     - 98.57 MHz, 68.53 uA
+     - 60.77 MHz, 68.83 uA
+     - +62.19 %, -0.43 %
+     - 75.01 MHz, 68.68 uA
      - not drawn
      - -
-   * - sg13g2 200 MHz, 210 fF
-     - 40.21
-     - 249.7 MHz, 277.3 uA
+   * - sg13g2 75 MHz, 1000 fF, --body source
+     - 26.64
+     - 83.71 MHz, 179.9 uA
+     - 56.94 MHz, 171.47 uA
+     - +47.00 %, +4.92 %
+     - 75.01 MHz, 184.7 uA
+     - not drawn
+     - -
+   * - sg13g2 120 MHz, 210 fF, --body source
+     - 19.22
+     - 155.6 MHz, 161.3 uA
+     - 170.14 MHz, 189.85 uA
+     - -8.55 %, -15.04 %
+     - 120 MHz, 163.9 uA
+     - not drawn
+     - -
+   * - sg13g2 120 MHz, 450 fF, --body source
+     - 27.18
+     - 143.4 MHz, 199.4 uA
+     - 104.47 MHz, 186.91 uA
+     - +37.26 %, +6.68 %
+     - 120 MHz, 204.2 uA
+     - not drawn
+     - -
+   * - sg13g2 120 MHz, 1000 fF, --body source
+     - 48.5
+     - 132.5 MHz, 289.3 uA
+     - 86.39 MHz, 271.09 uA
+     - +53.37 %, +6.72 %
+     - 120 MHz, 295.2 uA
+     - not drawn
+     - -
+   * - sg13g2 200 MHz, 210 fF, --body source
+     - 35.93
+     - 252.5 MHz, 270.1 uA
      - does not reach full swing
      - void
-     - 200 MHz, 280.3 uA
+     - 200 MHz, 272.8 uA
      - not drawn
      - -
-   * - sg13g2 200 MHz, 450 fF
-     - 60.83
-     - 230.8 MHz, 365.9 uA
+   * - sg13g2 200 MHz, 450 fF, --body source
+     - 52.91
+     - 233.6 MHz, 338.2 uA
      - does not reach full swing
      - void
-     - 200 MHz, 370.9 uA
+     - 200 MHz, 343.3 uA
      - not drawn
      - -
-   * - sg13g2 200 MHz, 1000 fF
-     - 95.93
-     - 217.6 MHz, 499.7 uA
+   * - sg13g2 200 MHz, 1000 fF, --body source
+     - 79.61
+     - 220 MHz, 444 uA
      - does not reach full swing
      - void
-     - 200 MHz, 504.7 uA
+     - 200 MHz, 449.3 uA
      - not drawn
      - -
-   * - sg13g2 300 MHz, 210 fF
-     - 70.22
-     - 362.6 MHz, 443.5 uA
+   * - sg13g2 300 MHz, 210 fF, --body source
+     - 61.56
+     - 367.4 MHz, 408.7 uA
      - does not reach full swing
      - void
-     - 300 MHz, 444.5 uA
+     - 300 MHz, 410 uA
      - not drawn
      - -
-   * - sg13g2 300 MHz, 450 fF
-     - 83.11
-     - 280 MHz, 488.6 uA
+   * - sg13g2 300 MHz, 450 fF, --body source
+     - 79.65
+     - 347.8 MHz, 467.5 uA
      - does not reach full swing
      - void
-     - 247.1 MHz, 491.5 uA
+     - 300 MHz, 471.5 uA
      - not drawn
      - -
-   * - sg13g2 300 MHz, 1000 fF
-     - 95.74
-     - 212.6 MHz, 504.3 uA
+   * - sg13g2 300 MHz, 1000 fF, --body source
+     - 94.82
+     - 261.6 MHz, 522.7 uA
      - does not reach full swing
      - void
-     - 195.8 MHz, 508.9 uA
+     - 238.6 MHz, 526.9 uA
+     - not drawn
+     - -
+   * - sg13g2 75 MHz, 210 fF, --body gate
+     - 15.29
+     - 91.19 MHz, 183.5 uA
+     - does not reach full swing
+     - void
+     - 75.01 MHz, 184.4 uA
+     - not drawn
+     - -
+   * - sg13g2 75 MHz, 450 fF, --body gate
+     - 13.04
+     - 93.43 MHz, 94.35 uA
+     - 61.70 MHz, 93.42 uA
+     - +51.42 %, +0.99 %
+     - 75.01 MHz, 95.44 uA
+     - not drawn
+     - -
+   * - sg13g2 75 MHz, 1000 fF, --body gate
+     - 21.94
+     - 85.36 MHz, 132.7 uA
+     - 50.90 MHz, 124.43 uA
+     - +67.70 %, +6.65 %
+     - 75.01 MHz, 134.4 uA
+     - not drawn
+     - -
+   * - sg13g2 120 MHz, 210 fF, --body gate
+     - 16.72
+     - 160.8 MHz, 117.5 uA
+     - 112.03 MHz, 120.07 uA
+     - +43.53 %, -2.14 %
+     - 120 MHz, 118.1 uA
+     - not drawn
+     - -
+   * - sg13g2 120 MHz, 450 fF, --body gate
+     - 21.75
+     - 149.2 MHz, 137.5 uA
+     - 85.42 MHz, 127.54 uA
+     - +74.67 %, +7.81 %
+     - 120 MHz, 139.1 uA
+     - not drawn
+     - -
+   * - sg13g2 120 MHz, 1000 fF, --body gate
+     - -
+     - no sizing
+     - -
+     - void
+     - -
+     - not drawn
+     - -
+   * - sg13g2 200 MHz, 210 fF, --body gate
+     - 54.18
+     - 235.5 MHz, 527 uA
+     - does not reach full swing
+     - void
+     - 200 MHz, 526.8 uA
+     - not drawn
+     - -
+   * - sg13g2 200 MHz, 450 fF, --body gate
+     - -
+     - no sizing
+     - -
+     - void
+     - -
+     - not drawn
+     - -
+   * - sg13g2 200 MHz, 1000 fF, --body gate
+     - -
+     - no sizing
+     - -
+     - void
+     - -
+     - not drawn
+     - -
+   * - sg13g2 300 MHz, 210 fF, --body gate
+     - 56.52
+     - 212.3 MHz, 593.9 uA
+     - does not reach full swing
+     - void
+     - 184.3 MHz, 591.5 uA
+     - not drawn
+     - -
+   * - sg13g2 300 MHz, 450 fF, --body gate
+     - -
+     - no sizing
+     - -
+     - void
+     - -
+     - not drawn
+     - -
+   * - sg13g2 300 MHz, 1000 fF, --body gate
+     - -
+     - no sizing
+     - -
+     - void
+     - -
      - not drawn
      - -
 
-On sky130, 7 of the 12 schematic targets lie within 25 % on both figures and 2 within 10 %, and all
-three extracted targets within 25 %, none within 10 %. The rate error grows with C, from -6 % to +7 %
-at 210 fF, +12 % to +28 % at 450 fF and +18 % to +37 % at 1 pF, and the current error runs from -13 %
-to +3 %. 150 MHz with 1 pF lies past the fastest current at which rodnic finds the rest point unstable,
-so it is sized at that current (77.6 uA, 134.6 MHz predicted for the extracted cell, a rate shortfall at
-tt) and runs at 108.6 MHz in the schematic. 150 MHz with 210 fF never reaches full swing at its sized
-39.6 uA, where the stability check finds the rest point unstable (design review, row 53). On sg13g2,
-2 of 12 targets lie within 25 % and 7 do not reach full swing, among them every target of 200 MHz and
-300 MHz, and the current is predicted 7 % to 29 % low. No sg13g2 target is drawn, because the sg13g2
-generator does not exist, and the grid has no ``--body gate`` rows, because that option is not built.
-Each target past 25 % is a listed miss (``accuracy-ID``) and the study's misses stand on
-signoff/pending.
+On sky130, 7 of the 12 schematic targets lie within 25 % on both figures and 2 within 10 %, and two of
+the three extracted targets within 25 %, none within 10 %. Nine sky130 targets keep the standard
+topology, and on them the rate error grows with C as before the topology search, from -10 % to +6 % at
+210 fF, +8 % to +18 % at 450 fF and +19 % to +39 % at 1 pF, with the current from -12 % to +7 %. The three
+that take the first alternative (A = 1, k = 2, 60 MHz with 1 pF, 100 MHz with 450 fF and 150 MHz with
+210 fF) have their rates predicted 52 % to 73 % high, and the extracted 100 MHz, 450 fF target
+65.9 % high. 150 MHz with 1 pF does not reach full swing at 78.7 uA. On sg13g2 with the bodies on their
+sources, 2 of 12 targets lie within 25 % (one within 10 %) and 6 do not reach full swing, every target
+of 200 MHz and 300 MHz. With the bodies on the gates none lies within 25 %: five targets find no sizing,
+because a loop device passes Vgs = 0.6 V or its table's Vds at ss_cold, three do not reach full swing,
+and the four that run, each in an alternative topology, have their rates predicted 44 % to 75 % high,
+with the current within 8 %. The rate model, a relaxation between the turning points, therefore fails for the
+alternatives, whose cells run with the gate nodes clipped at the rails (design review, row 70). The
+default sg13g2 sizing, run alone the same way (``python3 benches/accuracy.py GRID`` on one target with
+``--body gate`` at 150 MHz and 210 fF), runs at 129.99 MHz and 131.06 uA against 205.7 MHz and 132.3 uA
+predicted for its schematic (+58.2 %, +1.0 %). No sg13g2 target is drawn, because the sg13g2 generator
+does not exist. Each target past 25 % is a listed miss (``accuracy-ID``, ``accuracy-ID-extracted``) and
+the study's misses stand on signoff/pending.
 
 Results for the default targets
 -------------------------------
 
-``make sizing`` of this change, run of 2026-12-25. Times are of one run each, each on its own core
-with other runs on the machine, whole process.
+``rodnic/rodnic size --kit KIT --best`` (as ``make sizing``) of this change, run of 2026-12-25. Times
+are of one run each, on a core of its own, whole process.
 
 .. list-table::
    :header-rows: 1
@@ -738,7 +929,11 @@ with other runs on the machine, whole process.
    * - figure
      - sky130
      - sky130, --pfet lvt
-     - sg13g2
+     - sg13g2 (bodies on the gates)
+   * - topology (A, k, unit W, divider segments a side)
+     - standard (2, 3, 5 um, 4)
+     - standard; no alternative meets tt
+     - third alternative (1, 2, 2 um, 8)
    * - C side, C at low / typical corner
      - 10.9 um, 213.3 / 244.8 fF
      - 10.9 um, 213.3 / 244.8 fF
@@ -746,63 +941,58 @@ with other runs on the machine, whole process.
    * - R segment, R_eff
      - 9.3 um, 40.0 kOhm
      - 9.3 um, 40.0 kOhm
-     - 19.4 um, 40.0 kOhm
+     - 19.4 um, 60.0 kOhm
    * - ib, bias units
-     - 15.18 uA, 4
-     - 19.80 uA, 6
-     - 28.19 uA, 8
+     - 15.13 uA, 4
+     - 19.47 uA, 6
+     - 19.77 uA, 5
    * - Z diodes p / n (units)
      - 2 / 1
      - 2 / 4
-     - 4 / 4
+     - 1 / 3
    * - predicted rate, idd at tt (extracted, then schematic)
-     - 75.0 MHz, 106.4 uA; 100.6 MHz, 105.4 uA
-     - 75.0 MHz, 158.7 uA; 95.2 MHz, 155.9 uA
-     - 150.0 MHz, 211.1 uA; 189.9 MHz, 208.1 uA
+     - 75.0 MHz, 106.6 uA; 100.6 MHz, 105.6 uA
+     - 75.0 MHz, 160.5 uA; 95.4 MHz, 157.7 uA
+     - 150.0 MHz, 133.0 uA; 205.7 MHz, 132.3 uA
    * - predicted rate sigma/mean
-     - 0.046
-     - 0.036
-     - 0.030
+     - 0.045
+     - 0.031
+     - 0.049
    * - shortfall at the tt target
      - none (exit 0)
-     - saturation_m4 -0.32 V, idd -8.7 uA (exit 1)
-     - headroom -0.066 V, saturation_m3 -0.050 V, saturation_m4 -0.087 V, idd -61 uA (exit 1)
+     - saturation_m4 -0.25 V, idd -10.5 uA (exit 1)
+     - none (exit 0)
    * - least headroom overlap
-     - -0.49 V at ss_cold, 1.5 V
+     - -0.48 V at ss_cold, 1.5 V
      - -0.22 V at ss_hot, 1.5 V
-     - -0.40 V at ss_cold, 1.0 V
-   * - least gm R
-     - not credited at ss_cold (M3 in triode); 5.1 at ff_cold, 1.5 V elsewhere
-     - 11.7 at ff_hot, 1.5 V
-     - not credited at tt at 1.0 V and at ss_cold and ss_hot; 14.7 at ff_hot, 1.0 V elsewhere
-   * - gm R at tt, nominal supply
-     - 9.8
-     - 18.1
-     - 16.1
+     - -0.28 V at ss_cold, 1.0 V
+   * - gm R at tt, nominal supply, and where it is not credited
+     - 9.8; ss_cold
+     - 18.1; credited everywhere, least 11.7 at ff_hot, 1.5 V
+     - 15.1; ss_cold, ss_hot and 1.0 V at tt
    * - shortfalls in shortfall.txt
-     - 18 and the stretch rate sigma
-     - 18 and the stretch rate sigma
-     - 29 and the stretch rate sigma
+     - 17 and the stretch rate sigma
+     - 19 and the stretch rate sigma
+     - 15 and the stretch rate sigma
    * - time of ``rodnic size``
-     - 13.5 s
-     - 25.9 s
-     - 21.5 s
+     - 17.6 s
+     - 52.6 s (four topologies)
+     - 31.6 s (four topologies)
 
-On sky130 every check holds at tt and 1.8 V, the two saturation rules by less than 1 mV. The
-windows close at ss_cold, at ss_hot and at 1.5 V at every corner, the M3 rule fails at ff_cold and the
-M4 rule at ss_hot and ff_hot, as in the headroom table of the signed-off cell. At ss_cold M3 is in
-triode at the rest point, gm R is not credited and the fT of every group falls below 0.5 GHz. The
-low-threshold variant fails the M4 rule at every corner, because the n Z diode is taller than the
-low-threshold M2 (design review, row 41). On sg13g2 the p devices are taller than the n devices by more
-than the sky130 ratios allow, and no Z diode of up to four units keeps the saturation rules at tt, so
-``rodnic size --kit sg13g2`` stops with exit 1. Three attempts with the window of rodnic at tt did not
-reach a sizing that meets both rules and the headroom overlap at the bias current of 150 MHz: Z diodes
-of up to 32 units each with the first cell's ratios (both rules +0.004 V and +0.013 V with 16 and 32
-units, overlap -0.064 V, at 20 uA), the pair ratio 1 with M2 of one unit (-0.002 V at best, at 16 uA),
-and a search over the pair ratio, the pair, Z and bias units, which met both rules only where the rate
-model then asked 111 uA, with the window closed by 0.25 V. The default sg13g2 sizing rests in the
-schematic at tt (design review, row 53), so it runs with neither M3 nor M4 in saturation there. The
-plan's dynamic-threshold connection (``--body gate``) lowers the stack and is not built.
+On sky130 every check holds at tt and 1.8 V. The windows close at ss_cold, at ss_hot and at 1.5 V, the
+M4 rule fails at ss_hot and ff_hot, and at ss_cold M3 is in triode at the rest point, so gm R is not
+credited. The low-threshold variant fails the M4 rule at tt in every topology, because the n Z diode
+is taller than the low-threshold M2 (design review, row 41).
+
+On sg13g2 the standard topology meets neither the current target (388 uA for 150 MHz) nor the M4 rule
+at tt, and with the bodies on their sources no topology opens the headroom window at tt (-0.06 V to
+-0.12 V), which is why ``--body gate`` is sg13g2's default. The third alternative meets every tt check,
+with 4.7 mV of least voltage margin, and its schematic runs at 129.99 MHz and 131.06 uA at tt (Accuracy
+study), with g1 and g2 clipped at the rails in every cycle, so the rate is predicted 58 % high (design
+review, row 70). Its corners fall short on the headroom at ss_cold, ss_hot and 1.0 V, and on the M4 rule
+at ff_cold and ff_hot. The three recorded attempts of the bodies on their sources (Z diodes of up to 32
+units, the pair ratio 1 with M2 of one unit, a search over pair, Z and bias units) met both rules only
+with the window closed by 0.064 V or more.
 
 Comparison with the first sky130 cell
 -------------------------------------
@@ -875,13 +1065,14 @@ The sky130 cell from rodnic
 ---------------------------
 
 The sky130 cell of ``signoff/nic_osc_sky130.toml`` is rodnic's sizing, written by
-``rodnic/rodnic size --kit sky130 --rate 69.97e6 --cap 258e-15`` into build/sky130 without ``--best``, so a
+``rodnic/rodnic size --kit sky130 --rate 70.23e6 --cap 258e-15`` into build/sky130 without ``--best``, so a
 shortfall at tt stops the build. The two targets are the rate that rodnic predicts for the extracted cell
 at 14.99 uA and the cell's capacitance at the low corner, so the bias stays at 14.99 uA and C at 12 um for
 the latch margin that rodnic does not check. Each change of the model moves the rate target with it, so
 that the sizing, and the drawn cell, stay the same. The sizing equals the first cell's dict except for
 the resistor segment, 9.3 um against 9.1 um, and the bias current, 14.99 uA against 15 uA. It meets tt
-and lists 18 corner shortfalls and the stretch rate sigma in build/sky130/shortfall.txt.
+and lists 16 corner shortfalls and the stretch rate sigma in build/sky130/shortfall.txt. The bias chain
+at its own drain voltages (Sizing) moved the target from 69.97e6 to 70.23e6.
 
 The benches read the operating point from build/sky130/operating.spice and the osc post script
 compares the settled figures at tt with nic_osc.pred. The extracted figures are those of ``signoff run``

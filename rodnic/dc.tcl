@@ -51,8 +51,19 @@ proc dc::device {kit device process temp l} {
     }
     set first [lindex $grid 0]
     set step [expr {([lindex $grid end] - $first) / double([llength $grid] - 1)}]
-    set tables($key) [dict create name $device vsb $vsbs first $first step $step count [llength $grid] \
-        first_fixed [lindex $fixed_grid 0] count_fixed [llength $fixed_grid] \
+
+    # a device with its body on its gate ends at the most forward Vsb of its table
+    set count [llength $grid]
+    set count_fixed [llength $fixed_grid]
+    if {[dict exists $data vgs_max]} {
+        set top [dict get $data vgs_max]
+        set count [llength [lmap value $grid {expr {$value <= $top + 1e-9 ? 1 : [continue]}}]]
+        set count_fixed [llength [lmap value $fixed_grid {expr {$value <= $top + 1e-9 ? 1 : [continue]}}]]
+        set diode [lmap logs $diode {lrange $logs 0 $count-1}]
+        set columns [lmap lists $columns {lmap logs $lists {lrange $logs 0 $count_fixed-1}}]
+    }
+    set tables($key) [dict create name $device vsb $vsbs first $first step $step count $count \
+        first_fixed [lindex $fixed_grid 0] count_fixed $count_fixed \
         vds $fixed diode $diode fixed $columns]
     return $tables($key)
 }
@@ -302,22 +313,23 @@ proc dc::cell {kit sizing process temp vdd} {
     set rc [passive $kit $process $temp]
     set corner [dict create process $process temp $temp rc $rc]
     set ib [size::bias_at $kit $sizing $corner $vdd]
-    set n [device $kit [dict get $sizing n] $process $temp [dict get $sizing l_n]]
-    set p [device $kit [dict get $sizing p] $process $temp [dict get $sizing l_p]]
+    set n [device $kit [size::loop_device $sizing n] $process $temp [dict get $sizing l_n]]
+    set p [device $kit [size::loop_device $sizing p] $process $temp [dict get $sizing l_p]]
     set bias_n [device $kit [dict get $sizing n] $process $temp [dict get $sizing bias_l]]
     set bias_p [device $kit [dict get $sizing p] $process $temp [dict get $sizing bias_l]]
     set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
     set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
     variable strict
     set strict 1
-    set failed [catch {list [diode_vgs $bias_n 0 [expr {$ib / $wb_n}]] [diode_vgs $bias_p 0 [expr {$ib / $wb_p}]]} diodes options]
+    set failed [catch {size::bias_chain $kit $sizing $process $temp $vdd $ib} diodes options]
     set strict 0
     if {$failed} {
         return -options $options $diodes
     }
     lassign $diodes vgs_sink vsg_source
     set cell [dict create vdd $vdd ib $ib r [size::r_eff $kit $sizing $rc $temp] n $n p $p bias_n $bias_n bias_p $bias_p \
-        wb_n $wb_n wb_p $wb_p vgs_sink $vgs_sink vsg_source $vsg_source]
+        wb_n $wb_n wb_p $wb_p vgs_sink $vgs_sink vsg_source $vsg_source \
+        body_n [expr {[size::n_vsb $sizing 1.0] != 0 ? 1.0 : 0.0}]]
     foreach name {m1 m2 m3 m4 zp zn} key {m1_units m2_units m3_units m4_units zp_units zn_units} {
         dict set cell w_$name [expr {[dict get $sizing $key] * $w}]
     }
@@ -330,7 +342,7 @@ proc dc::cell {kit sizing process temp vdd} {
 # g1 where the bias source (mb4, its Vsd set by g1) and M1 carry the same current, g2 likewise with mb1 and M2
 proc dc::g1_balance {cell y g1} {
     set current [expr {[dict get $cell wb_p] * [density [dict get $cell bias_p] 0 [dict get $cell vsg_source] [expr {[dict get $cell vdd] - $g1}]]}]
-    return [expr {$g1 - $y - [diode_vgs [dict get $cell n] $y [expr {$current / [dict get $cell w_m1]}]] - [size::shift m1]}]
+    return [expr {$g1 - $y - [diode_vgs [dict get $cell n] [expr {[dict get $cell body_n] * $y}] [expr {$current / [dict get $cell w_m1]}]] - [size::shift m1]}]
 }
 
 proc dc::g2_balance {cell y g2} {
@@ -340,8 +352,21 @@ proc dc::g2_balance {cell y g2} {
 
 proc dc::gates {cell y} {
     set vdd [dict get $cell vdd]
-    set g1 [root [list g1_balance $cell $y] $y $vdd 1e-7]
-    set g2 [root [list g2_balance $cell $y] 0.0 $y 1e-7]
+    # a shifted threshold can leave no root next to a rail, where the gate then sits on Y
+    set g1 $y
+    if {[g1_balance $cell $y $y] < 0} {
+        set g1 $vdd
+        if {[g1_balance $cell $y $vdd] > 0} {
+            set g1 [root [list g1_balance $cell $y] $y $vdd 1e-7]
+        }
+    }
+    set g2 $y
+    if {[g2_balance $cell $y $y] > 0} {
+        set g2 0.0
+        if {[g2_balance $cell $y 0.0] < 0} {
+            set g2 [root [list g2_balance $cell $y] 0.0 $y 1e-7]
+        }
+    }
     set i1 [expr {[dict get $cell wb_p] * [density [dict get $cell bias_p] 0 [dict get $cell vsg_source] [expr {$vdd - $g1}]]}]
     set i2 [expr {[dict get $cell wb_n] * [density [dict get $cell bias_n] 0 [dict get $cell vgs_sink] $g2]}]
     return [list $g1 $g2 $i1 $i2]
@@ -360,7 +385,7 @@ proc dc::vgs_zn {cell current} {
 # M3 current at a trial current through the p Z diode that sets its drain, as a log ratio
 proc dc::m3_trial {cell g1 x log_current} {
     set nd3 [expr {[dict get $cell vdd] - [vsg_zp $cell [expr {exp($log_current)}]]}]
-    return [expr {log([dict get $cell w_m3] * [density [dict get $cell n] $x [expr {$g1 - $x - [size::shift m3]}] [expr {$nd3 - $x}]]) - $log_current}]
+    return [expr {log([dict get $cell w_m3] * [density [dict get $cell n] [expr {[dict get $cell body_n] * $x}] [expr {$g1 - $x - [size::shift m3]}] [expr {$nd3 - $x}]]) - $log_current}]
 }
 
 proc dc::m4_trial {cell g2 x log_current} {
@@ -449,13 +474,13 @@ proc dc::node_currents {cell x y g1 g2 nd3 nd4} {
     set vdd [dict get $cell vdd]
     set n [dict get $cell n]
     set p [dict get $cell p]
-    set i3 [expr {[dict get $cell w_m3] * [density $n $x [expr {$g1 - $x - [size::shift m3]}] [expr {max(0.0, $nd3 - $x)}]]}]
+    set i3 [expr {[dict get $cell w_m3] * [density $n [expr {[dict get $cell body_n] * $x}] [expr {$g1 - $x - [size::shift m3]}] [expr {max(0.0, $nd3 - $x)}]]}]
     set i4 [expr {[dict get $cell w_m4] * [density $p 0 [expr {$x - $g2 - [size::shift m4]}] [expr {max(0.0, $x - $nd4)}]]}]
     set pz [expr {[dict get $cell w_zp] * [density $p 0 [expr {$vdd - $nd3 - [size::shift pz]}] [expr {max(0.0, $vdd - $nd3)}]]}]
     set nz [expr {[dict get $cell w_zn] * [density $n 0 [expr {$nd4 - [size::shift nz]}] [expr {max(0.0, $nd4)}]]}]
     set ip [expr {[dict get $cell w_zp_out] * [density $p 0 [expr {$vdd - $nd3}] [expr {max(0.0, $vdd - $y)}]]}]
     set in [expr {[dict get $cell w_zn_out] * [density $n 0 $nd4 [expr {max(0.0, $y)}]]}]
-    set m1 [expr {[dict get $cell w_m1] * [density $n $y [expr {$g1 - $y - [size::shift m1]}] [expr {max(0.0, $g1 - $y)}]]}]
+    set m1 [expr {[dict get $cell w_m1] * [density $n [expr {[dict get $cell body_n] * $y}] [expr {$g1 - $y - [size::shift m1]}] [expr {max(0.0, $g1 - $y)}]]}]
     set m2 [expr {[dict get $cell w_m2] * [density $p 0 [expr {$y - $g2 - [size::shift m2]}] [expr {max(0.0, $y - $g2)}]]}]
     set source [expr {[dict get $cell wb_p] * [density [dict get $cell bias_p] 0 [dict get $cell vsg_source] [expr {$vdd - $g1}]]}]
     set sink [expr {[dict get $cell wb_n] * [density [dict get $cell bias_n] 0 [dict get $cell vgs_sink] $g2]}]

@@ -4,10 +4,14 @@ namespace eval size {
     variable log {}
     variable count 0
 
-    # topology, from the sizing of the first sky130 cell
-    variable pair_ratio 2
-    variable z_gain 3
-    variable unit_w 5
+    # topologies in the order tried: the standard one of the first sky130 cell, then lower gains, a
+    # larger divider and narrower units
+    variable topologies {
+        {pair_ratio 2 z_gain 3 unit_w 5 r_divider 4}
+        {pair_ratio 1 z_gain 2 unit_w 5 r_divider 8}
+        {pair_ratio 1 z_gain 2 unit_w 3 r_divider 8}
+        {pair_ratio 1 z_gain 2 unit_w 2 r_divider 8}
+    }
     variable m1_units 1
     variable m2_units 2
     variable bias_l 0.5
@@ -17,7 +21,6 @@ namespace eval size {
     variable decade 3.3333333333
     variable r_unit 10e3
     variable r_string 2
-    variable r_divider 4
 
     # grids, margins and estimates
     variable cap_step 0.1
@@ -32,6 +35,13 @@ namespace eval size {
     variable motion_span 0.2
     variable wire_ff_um 0.2
     variable sigma_shift 5e-3
+
+    # drawn well of a row of units, an estimate: source and drain length per unit, well enclosure of the
+    # diffusion, and the tap strip inside the well
+    variable well_rules {
+        sky130 {diffusion 0.5 enclosure 0.18 tap 0.8}
+        sg13g2 {diffusion 0.5 enclosure 0.31 tap 0.8}
+    }
     variable devices {
         sky130 {n nfet_01v8 std pfet_01v8 lvt pfet_01v8_lvt}
         sg13g2 {n sg13_lv_nmos std sg13_lv_pmos}
@@ -109,9 +119,60 @@ proc size::r_eff {kit sizing rc temp} {
     return [expr {$segment * ([dict get $sizing r_string] + [dict get $sizing r_divider] / 2.0)}]
 }
 
-# pair device names, unit width and lengths
+# pair device names (the tables with the body on the gate for --body gate), unit width and lengths
 proc size::pair_devices {sizing} {
-    return [list [dict get $sizing n] [dict get $sizing p] [dict get $sizing unit_w] [dict get $sizing l_n] [dict get $sizing l_p]]
+    return [list [loop_device $sizing n] [loop_device $sizing p] [dict get $sizing unit_w] [dict get $sizing l_n] [dict get $sizing l_p]]
+}
+
+# table of a device of the translinear loop or a Z mirror: with --body gate its body sits on its gate
+proc size::loop_device {sizing side} {
+    set device [dict get $sizing $side]
+    if {[dict exists $sizing body] && [dict get $sizing body] eq "gate"} {
+        return $device@gate
+    }
+    return $device
+}
+
+# Vsb of a loop n device whose body is on vss with its source at v, or 0 with its body on its gate
+proc size::n_vsb {sizing v} {
+    if {[dict exists $sizing body] && [dict get $sizing body] eq "gate"} {
+        return 0
+    }
+    return $v
+}
+
+# area (um2) and perimeter (um) of the well under a row of units of width w and length l
+proc size::well_shape {kit_name units w l} {
+    variable well_rules
+    dict with well_rules $kit_name {}
+    set length [expr {$units * ($l + $diffusion) + $diffusion + 2 * $enclosure}]
+    set width [expr {$w + 2 * $enclosure + $tap}]
+    return [list [expr {$length * $width}] [expr {2 * ($length + $width)}] $length $width]
+}
+
+# with --body gate, the wells on the gate nodes: g1 (the isolated p-well of M1 and M3 to the buried layer
+# at vdd), g2 (the n-well of M2 and M4 to the substrate), nd3 (the p Z mirror's n-well) and nd4 (the n Z
+# mirror's isolated p-well), each with its area, perimeter and junction capacitance at the rest voltage
+proc size::wells {kit sizing process temp vdd g1 g2 nd3 nd4} {
+    set w [dict get $sizing unit_w]
+    set kit_name [dict get $sizing kit]
+    set result {}
+    foreach {node well units l reverse} [list \
+            g1 pwell_iso [expr {[dict get $sizing m1_units] + [dict get $sizing m3_units]}] [dict get $sizing l_n] [expr {$vdd - $g1}] \
+            g2 nwell [expr {[dict get $sizing m2_units] + [dict get $sizing m4_units]}] [dict get $sizing l_p] $g2 \
+            nd3 nwell [expr {2 * [dict get $sizing zp_units] + [dict get $sizing zp_out]}] [dict get $sizing l_p] $nd3 \
+            nd4 pwell_iso [expr {2 * [dict get $sizing zn_units] + [dict get $sizing zn_out]}] [dict get $sizing l_n] [expr {$vdd - $nd4}]] {
+        lassign [well_shape $kit_name $units $w $l] area perimeter length width
+        set reverse [expr {max(0.0, $reverse)}]
+        dict set result $node [dict create well $well area $area perimeter $perimeter length $length width $width reverse $reverse \
+            c [kits::well $kit $well $process $temp $reverse $area $perimeter]]
+    }
+    return $result
+}
+
+# whether the loop devices and Z mirrors have their bodies on their gates
+proc size::body_gate {sizing} {
+    return [expr {[dict exists $sizing body] && [dict get $sizing body] eq "gate"}]
 }
 
 # device and wiring capacitance on X, as added to the timing capacitor
@@ -134,15 +195,17 @@ proc size::window {kit sizing process temp vdd ib} {
     set w4 [expr {[dict get $sizing m4_units] * $w}]
     set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
     set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
-    set m1 [point $kit $n $process $temp $l_n $y [expr {$ib / $w1}]]
+    # M1 and the source carry what mb3 copies from mb2 at mb2's own drain voltage
+    set i_source [lindex [bias_chain $kit $sizing $process $temp $vdd $ib] 2]
+    set m1 [point $kit $n $process $temp $l_n [n_vsb $sizing $y] [expr {$i_source / $w1}]]
     set m2 [point $kit $p $process $temp $l_p 0 [expr {$ib / $w2}]]
     lassign [rest $kit $sizing $process $temp $vdd $ib] i_rest vds3 vsd4
-    set m3 [point $kit $n $process $temp $l_n $y [expr {$i_rest / $w3}]]
+    set m3 [point $kit $n $process $temp $l_n [n_vsb $sizing $y] [expr {$i_rest / $w3}]]
     set m4 [point $kit $p $process $temp $l_p 0 [expr {$i_rest / $w4}]]
     set pz [point $kit $p $process $temp $l_p 0 [expr {$i_rest / ([dict get $sizing zp_units] * $w)}]]
     set nz [point $kit $n $process $temp $l_n 0 [expr {$i_rest / ([dict get $sizing zn_units] * $w)}]]
-    set source [point $kit $p $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_p}]]
-    set sink [point $kit $n $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_n}]]
+    set source [point $kit [dict get $sizing p] $process $temp [dict get $sizing bias_l] 0 [expr {$i_source / $wb_p}]]
+    set sink [point $kit [dict get $sizing n] $process $temp [dict get $sizing bias_l] 0 [expr {$ib / $wb_n}]]
     foreach name {m1 m2 m3 m4 pz nz} {
         dict set $name vgs [expr {[dict get [set $name] vgs] + [shift $name]}]
     }
@@ -152,12 +215,26 @@ proc size::window {kit sizing process temp vdd ib} {
     set x_high [expr {$vdd - [dict get $pz vgs] - [dict get $m3 vdsat]}]
     set cg1 [expr {[dict get $m1 cgg] * $w1 + [dict get $m3 cgg] * $w3 + [dict get $source cdb] * $wb_p + $wire_ff_um * ($w1 + $w3 + $wb_p) * 1e-15}]
     set cg2 [expr {[dict get $m2 cgg] * $w2 + [dict get $m4 cgg] * $w4 + [dict get $sink cdb] * $wb_n + $wire_ff_um * ($w2 + $w4 + $wb_n) * 1e-15}]
-    return [dict create ib $ib i_rest $i_rest vds3 $vds3 vsd4 $vsd4 m1 $m1 m2 $m2 m3 $m3 m4 $m4 pz $pz nz $nz source $source sink $sink \
+
+    # with the bodies on the gates, the wells and the source and drain junctions of the loop load g1 and g2
+    set wells {}
+    set junction_g1 0.0
+    set junction_g2 0.0
+    if {[body_gate $sizing]} {
+        set g1 [expr {$y + [dict get $m1 vgs]}]
+        set g2 [expr {$y - [dict get $m2 vgs]}]
+        set wells [wells $kit $sizing $process $temp $vdd $g1 $g2 [expr {$vdd - [dict get $pz vgs]}] [dict get $nz vgs]]
+        set junction_g1 [expr {[dict get $m1 csb] * $w1 + ([dict get $m3 csb] + [dict get $m3 cdb]) * $w3 + [dict get $wells g1 c]}]
+        set junction_g2 [expr {[dict get $m2 csb] * $w2 + ([dict get $m4 csb] + [dict get $m4 cdb]) * $w4 + [dict get $wells g2 c]}]
+        set cg1 [expr {$cg1 + $junction_g1}]
+        set cg2 [expr {$cg2 + $junction_g2}]
+    }
+    return [dict create ib $ib i_source $i_source i_rest $i_rest vds3 $vds3 vsd4 $vsd4 m1 $m1 m2 $m2 m3 $m3 m4 $m4 pz $pz nz $nz source $source sink $sink \
         y_low $y_low y_high $y_high x_low $x_low x_high $x_high \
         overlap [expr {min($y_high, $x_high) - max($y_low, $x_low)}] \
-        m3_rule [expr {[dict get $m1 vgs] - [dict get $pz vgs] - [dict get $m3 vdsat]}] \
-        m4_rule [expr {[dict get $m2 vgs] - [dict get $nz vgs] - [dict get $m4 vdsat]}] \
-        span [expr {$x_high - $x_low}] cg1 $cg1 cg2 $cg2 \
+        m3_rule [expr {$x_high - $y_high}] \
+        m4_rule [expr {$y_low - $x_low}] \
+        span [expr {$x_high - $x_low}] cg1 $cg1 cg2 $cg2 wells $wells junction_g1 $junction_g1 junction_g2 $junction_g2 \
         flip [expr {max($cg1, $cg2) * $vdd / 2.0 / $ib}] vdd $vdd]
 }
 
@@ -296,8 +373,26 @@ proc size::stable {kit sizing corner cell rest window} {
     for {set i 0} {$i < $count} {incr i} {
         lset c $i $i [lindex $ground $i]
     }
-    foreach {i j value} [list 2 0 [expr {2 * $gate_m3 / 3.0}] 3 0 [expr {2 * $gate_m4 / 3.0}] \
-            2 1 [expr {2 * $gate_m1 / 3.0}] 3 1 [expr {2 * $gate_m2 / 3.0}]] {
+    set couplings [list 2 0 [expr {2 * $gate_m3 / 3.0}] 3 0 [expr {2 * $gate_m4 / 3.0}] \
+            2 1 [expr {2 * $gate_m1 / 3.0}] 3 1 [expr {2 * $gate_m2 / 3.0}]]
+
+    # with the bodies on the gates the source and drain junctions of the loop and the Z mirrors couple to
+    # their gate nodes instead of ground, and each well adds its junction to ground (vdd or vss)
+    if {[body_gate $sizing]} {
+        set wells [dict get $window wells]
+        foreach {node junction} [list 0 [expr {-[dict get $window m3 csb] * $width_m3}] \
+                1 [expr {-[dict get $window m1 csb] * $width_m1 - [dict get $window pz cdb] * $zp_out - [dict get $window nz cdb] * $zn_out}] \
+                2 [dict get $wells g1 c] 3 [dict get $wells g2 c] \
+                4 [expr {[dict get $wells nd3 c] + [dict get $window pz csb] * (2 * $zp + $zp_out) - [dict get $window pz cdb] * $zp}] \
+                5 [expr {[dict get $wells nd4 c] + [dict get $window nz csb] * (2 * $zn + $zn_out) - [dict get $window nz cdb] * $zn}]] {
+            lset c $node $node [expr {[lindex $c $node $node] + $junction}]
+        }
+        lappend couplings 2 0 [expr {[dict get $window m3 csb] * $width_m3}] 2 1 [expr {[dict get $window m1 csb] * $width_m1}] \
+            2 4 [expr {[dict get $window m3 cdb] * $width_m3}] 3 0 [expr {[dict get $window m4 csb] * $width_m4}] \
+            3 1 [expr {[dict get $window m2 csb] * $width_m2}] 3 5 [expr {[dict get $window m4 cdb] * $width_m4}] \
+            4 1 [expr {[dict get $window pz cdb] * $zp_out}] 5 1 [expr {[dict get $window nz cdb] * $zn_out}]
+    }
+    foreach {i j value} $couplings {
         lset c $i $i [expr {[lindex $c $i $i] + $value}]
         lset c $j $j [expr {[lindex $c $j $j] + $value}]
         lset c $i $j [expr {[lindex $c $i $j] - $value}]
@@ -512,10 +607,17 @@ proc size::rate {kit sizing corner vdd window motion {logged 0}} {
     if {$logged} {
         eq c_plate [expr {$c * 1e15}] fF "C at the corner's capacitance" w_um [dict get $sizing cap_w]
         eq c_x_parasitic [expr {$cp * 1e15}] fF "2/3 (cgg3 W3 + cgg4 W4) + csb3 W3 + csb4 W4 + c_wire (W3 + W4)" c_wire_ff_um $size::wire_ff_um
-        eq c_g1 [expr {[dict get $window cg1] * 1e15}] fF "cgg1 W1 + cgg3 W3 + cdb_source Wb + c_wire (W1 + W3 + Wb)" \
-            cdb_source_ff_um [expr {[dict get $window source cdb] * 1e15}]
-        eq c_g2 [expr {[dict get $window cg2] * 1e15}] fF "cgg2 W2 + cgg4 W4 + cdb_sink Wb + c_wire (W2 + W4 + Wb)" \
-            cdb_sink_ff_um [expr {[dict get $window sink cdb] * 1e15}]
+        if {[body_gate $sizing]} {
+            eq c_g1 [expr {[dict get $window cg1] * 1e15}] fF "cgg1 W1 + cgg3 W3 + cdb_source Wb + c_wire (W1 + W3 + Wb) + c_junction_g1" \
+                cdb_source_ff_um [expr {[dict get $window source cdb] * 1e15}] c_junction_g1_ff [expr {[dict get $window junction_g1] * 1e15}]
+            eq c_g2 [expr {[dict get $window cg2] * 1e15}] fF "cgg2 W2 + cgg4 W4 + cdb_sink Wb + c_wire (W2 + W4 + Wb) + c_junction_g2" \
+                cdb_sink_ff_um [expr {[dict get $window sink cdb] * 1e15}] c_junction_g2_ff [expr {[dict get $window junction_g2] * 1e15}]
+        } else {
+            eq c_g1 [expr {[dict get $window cg1] * 1e15}] fF "cgg1 W1 + cgg3 W3 + cdb_source Wb + c_wire (W1 + W3 + Wb)" \
+                cdb_source_ff_um [expr {[dict get $window source cdb] * 1e15}]
+            eq c_g2 [expr {[dict get $window cg2] * 1e15}] fF "cgg2 W2 + cgg4 W4 + cdb_sink Wb + c_wire (W2 + W4 + Wb)" \
+                cdb_sink_ff_um [expr {[dict get $window sink cdb] * 1e15}]
+        }
         if {[dict get $motion stable]} {
             note "the rest point is stable (Routh array of det(s C - J) over x, y, g1, g2, nd3 and nd4), so the cell is taken to rest"
         } elseif {[dict get $motion turns] < 2} {
@@ -551,7 +653,7 @@ proc size::bias_for_rate {kit sizing corner vdd target} {
     set previous {}
     set low ""
     set high ""
-    for {set step 0} {$step < 40} {incr step} {
+    for {set step 0} {$step < 40 && $ib >= 10e-9} {incr step} {
         set window [window $kit $sizing [dict get $corner process] [dict get $corner temp] $vdd $ib]
         set f [lindex [rate $kit $sizing $corner $vdd $window [motion $kit $sizing $corner $vdd $ib]] 0]
         if {$f > 0 && abs(log($f / $target)) < 1e-6} {
@@ -614,9 +716,7 @@ proc size::idd {kit sizing corner vdd ib window motion layout {logged 0}} {
     set bias_l [dict get $sizing bias_l]
     set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
     set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
-    set vgs_mb0 [dict get [point $kit $n $process $temp $bias_l 0 [expr {$ib / $wb_n}]] vgs]
-    set vsg_mb3 [dict get [point $kit $p $process $temp $bias_l 0 [expr {$ib / $wb_p}]] vgs]
-    set mb2 [expr {$wb_n * [kits::current $kit $n $process $temp $bias_l 0 $vgs_mb0 [expr {$vdd - $vsg_mb3}]]}]
+    lassign [bias_chain $kit $sizing $process $temp $vdd $ib] vgs_mb0 vsg_mb3 mb2
     lassign [dict get $motion gates] g1 g2 mb4
 
     # Z mirrors: M3's current at the rest point through the flips and at each turn while X settles
@@ -635,7 +735,7 @@ proc size::idd {kit sizing corner vdd ib window motion layout {logged 0}} {
     if {$logged && $layout} {
         eq idd [expr {$total * 1e6}] uA "the same at the layout's rate" i3_mean_ua [expr {$i3 * 1e6}] i_buffer_ua [expr {$buffer * 1e6}]
     } elseif {$logged} {
-        eq i_mb2 [expr {$mb2 * 1e6}] uA "mb2 at Vgs(mb0) and Vds = vdd - Vsg(mb3)" vsg_mb3 $vsg_mb3
+        eq i_mb2 [expr {$mb2 * 1e6}] uA "mb2 at Vgs(mb0) and Vds = vdd - Vsg(mb3), Vsg(mb3) at i_mb2" vsg_mb3 $vsg_mb3
         eq i_mb4 [expr {$mb4 * 1e6}] uA "mb4 at Vsg(mb3) with its drain on g1 at the rest point" g1_v $g1
         eq i_divider [expr {$divider * 1e6}] uA "vdd / (2 n_div R_seg)" R_seg $segment
         if {$f > 0} {
@@ -650,6 +750,34 @@ proc size::idd {kit sizing corner vdd ib window motion layout {logged 0}} {
         eq idd_schematic [expr {$total * 1e6}] uA "ib + i_mb2 + i_mb4 + i_divider + i_z + i_buffer" ib_ua [expr {$ib * 1e6}]
     }
     return $total
+}
+
+# the bias chain: mb0 takes ib, mb2 copies it at Vds = vdd - Vsg(mb3) into the p diode mb3, whose Vsg
+# then drives the source mb4; returns Vgs(mb0), Vsg(mb3) and mb2's current, the current by bisection
+# in its logarithm between ib / 100 and 4 ib
+proc size::bias_chain {kit sizing process temp vdd ib} {
+    set n [dict get $sizing n]
+    set p [dict get $sizing p]
+    set bias_l [dict get $sizing bias_l]
+    set wb_n [expr {[dict get $sizing bias_units] * [dict get $sizing bias_n_w]}]
+    set wb_p [expr {[dict get $sizing bias_units] * [dict get $sizing bias_p_w]}]
+    set vgs_mb0 [kits::vgs $kit $n $process $temp $bias_l 0 [expr {$ib / $wb_n}]]
+    set low [expr {log($ib / 100.0)}]
+    set high [expr {log(4.0 * $ib)}]
+    for {set step 0} {$step < 60 && $high - $low > 1e-7} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        set vsg [kits::vgs $kit $p $process $temp $bias_l 0 [expr {exp($middle) / $wb_p}] 1]
+        set vds [expr {$vdd - $vsg}]
+        set copy [expr {$vds > 0 ? $wb_n * [kits::current $kit $n $process $temp $bias_l 0 $vgs_mb0 $vds] : 0.0}]
+        if {$copy > exp($middle)} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set mb2 [expr {exp(($low + $high) / 2)}]
+    set vsg_mb3 [kits::vgs $kit $p $process $temp $bias_l 0 [expr {$mb2 / $wb_p}]]
+    return [list $vgs_mb0 $vsg_mb3 $mb2]
 }
 
 # bias current at a corner: iin is fixed, R_bias sets it through the iin diode
@@ -677,7 +805,7 @@ proc size::bias_at {kit sizing corner vdd} {
 proc size::rest {kit sizing process temp vdd ib} {
     lassign [pair_devices $sizing] n p w l_n l_p
     set y [expr {$vdd / 2.0}]
-    set loop [expr {[kits::vgs $kit $n $process $temp $l_n $y [expr {$ib / ([dict get $sizing m1_units] * $w)}]] + [shift m1]
+    set loop [expr {[kits::vgs $kit $n $process $temp $l_n [n_vsb $sizing $y] [expr {$ib / ([dict get $sizing m1_units] * $w)}]] + [shift m1]
         + [kits::vgs $kit $p $process $temp $l_p 0 [expr {$ib / ([dict get $sizing m2_units] * $w)}]] + [shift m2]}]
     set low [expr {log($ib * 1e-3)}]
     set high [expr {log($ib * 2 * [dict get $sizing pair_ratio])}]
@@ -719,8 +847,8 @@ proc size::rest {kit sizing process temp vdd ib} {
 proc size::drains {kit sizing process temp vdd current {bound 0}} {
     set w [dict get $sizing unit_w]
     set y [expr {$vdd / 2.0}]
-    set vds3 [expr {$vdd - [kits::vgs $kit [dict get $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / ([dict get $sizing zp_units] * $w)}] $bound] - [shift pz] - $y}]
-    set vsd4 [expr {$y - [kits::vgs $kit [dict get $sizing n] $process $temp [dict get $sizing l_n] 0 [expr {$current / ([dict get $sizing zn_units] * $w)}] $bound] - [shift nz]}]
+    set vds3 [expr {$vdd - [kits::vgs $kit [loop_device $sizing p] $process $temp [dict get $sizing l_p] 0 [expr {$current / ([dict get $sizing zp_units] * $w)}] $bound] - [shift pz] - $y}]
+    set vsd4 [expr {$y - [kits::vgs $kit [loop_device $sizing n] $process $temp [dict get $sizing l_n] 0 [expr {$current / ([dict get $sizing zn_units] * $w)}] $bound] - [shift nz]}]
     return [list $vds3 $vsd4]
 }
 
@@ -734,8 +862,8 @@ proc size::loop_sum {kit sizing process temp vdd log_current {bound 1}} {
     set w3 [expr {[dict get $sizing m3_units] * $w}]
     set w4 [expr {[dict get $sizing m4_units] * $w}]
     set sum 0.0
-    foreach device [list [dict get $sizing n] [dict get $sizing p]] l [list [dict get $sizing l_n] [dict get $sizing l_p]] \
-            vsb [list [expr {$vdd / 2.0}] 0] j [list [expr {$current / $w3}] [expr {$current / $w4}]] vds [list $vds3 $vsd4] name {m3 m4} {
+    foreach device [list [loop_device $sizing n] [loop_device $sizing p]] l [list [dict get $sizing l_n] [dict get $sizing l_p]] \
+            vsb [list [n_vsb $sizing [expr {$vdd / 2.0}]] 0] j [list [expr {$current / $w3}] [expr {$current / $w4}]] vds [list $vds3 $vsd4] name {m3 m4} {
         if {$bound && $vds <= 0} {
             set sum [expr {$sum + [lindex [dict get $kit vgs] end] + 1.0}]
         } else {
@@ -751,8 +879,8 @@ proc size::z_outputs {kit sizing process temp vdd window} {
     set vds [expr {$vdd / 2.0}]
     set result {}
     set g_out 0.0
-    foreach {device l diode out} [list [dict get $sizing p] [dict get $sizing l_p] pz [dict get $sizing zp_out] \
-            [dict get $sizing n] [dict get $sizing l_n] nz [dict get $sizing zn_out]] {
+    foreach {device l diode out} [list [loop_device $sizing p] [dict get $sizing l_p] pz [dict get $sizing zp_out] \
+            [loop_device $sizing n] [dict get $sizing l_n] nz [dict get $sizing zn_out]] {
         set point [dict get $window $diode]
         set vgs [dict get $point vgs]
         set j [kits::current $kit $device $process $temp $l 0 $vgs $vds]
@@ -781,8 +909,9 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
     if {$logged} {
         note "corner $name at [format %.3g $vdd] V ($process, $temp C, [dict get $corner rc] R and C)"
         eq ib [expr {$ib * 1e6}] uA "bias current at the corner"
-        eq vgs_m1 [dict get $m1 vgs] V "Vgs of M1 at ib / W1, Vsb = vdd / 2" j_ua_um [expr {[dict get $m1 j] * 1e6}]
-        eq vsg_m2 [dict get $m2 vgs] V "Vsg of M2 at ib / W2, well on its source" j_ua_um [expr {[dict get $m2 j] * 1e6}]
+        eq i_source [expr {$i_source * 1e6}] uA "mb2's current at its own drain voltage, which mb3 and the source mb4 copy"
+        eq vgs_m1 [dict get $m1 vgs] V "Vgs of M1 at i_source / W1, [expr {[body_gate $sizing] ? {body on g1} : {Vsb = vdd / 2}}]" j_ua_um [expr {[dict get $m1 j] * 1e6}]
+        eq vsg_m2 [dict get $m2 vgs] V "Vsg of M2 at ib / W2, well on [expr {[body_gate $sizing] ? {g2} : {its source}}]" j_ua_um [expr {[dict get $m2 j] * 1e6}]
         eq i_rest [expr {$i_rest * 1e6}] uA "I3 = I4 with vgs_m1 + vsg_m2 = Vgs3(I3, Vds3) + Vsg4(I4, Vsd4), X = Y"
         eq vsg_pz [dict get $pz vgs] V "Vsg of the p Z diode at i_rest / (zp W)" j_ua_um [expr {[dict get $pz j] * 1e6}]
         eq vgs_nz [dict get $nz vgs] V "Vgs of the n Z diode at i_rest / (zn W)" j_ua_um [expr {[dict get $nz j] * 1e6}]
@@ -793,8 +922,17 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
         eq x_low $x_low V "vgs_nz + Vdsat(M4)"
         eq x_high $x_high V "vdd - vsg_pz - Vdsat(M3)"
         eq overlap $overlap V "min(y_high, x_high) - max(y_low, x_low)"
-        eq m3_rule $m3_rule V "vgs_m1 - vsg_pz - Vdsat(M3)"
-        eq m4_rule $m4_rule V "vsg_m2 - vgs_nz - Vdsat(M4)"
+        eq m3_rule $m3_rule V "vgs_m1 + Vdsat(source) - vsg_pz - Vdsat(M3) = x_high - y_high, M3 saturated while the source is"
+        eq m4_rule $m4_rule V "vsg_m2 + Vdsat(sink) - vgs_nz - Vdsat(M4) = y_low - x_low, M4 saturated while the sink is"
+        if {[body_gate $sizing]} {
+            note "bodies on the gates: Vgs and Vsg above with Vsb = -Vgs; the forward source junctions carry no current in the model"
+            dict for {node well} $wells {
+                eq well_$node [expr {[dict get $well c] * 1e15}] fF "Ca(Vr) A + Cp(Vr) P + C0(Vr) of the [dict get $well well] on $node, A and P of a row of units (estimate)" \
+                    area_um2 [dict get $well area] perimeter_um [dict get $well perimeter] reverse_v [dict get $well reverse]
+            }
+            eq c_junction_g1 [expr {$junction_g1 * 1e15}] fF "csb1 W1 + (csb3 + cdb3) W3 + well_g1, at Vsb = -Vgs"
+            eq c_junction_g2 [expr {$junction_g2 * 1e15}] fF "csb2 W2 + (csb4 + cdb4) W4 + well_g2, at Vsb = -Vsg"
+        }
     }
 
     # gm R and regime at the bottom of the input decade, with the Z outputs at Vds = vdd / 2 loading Y
@@ -868,12 +1006,12 @@ proc size::sigma {kit sizing {logged 0}} {
     set i_rest [dict get $window i_rest]
     set total 0.0
     foreach {name device l units current} [list \
-            m1 [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing m1_units] $ib \
-            m2 [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing m2_units] $ib \
-            m3 [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing m3_units] $i_rest \
-            m4 [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing m4_units] $i_rest \
-            pz [dict get $sizing p] [dict get $sizing l_p] [dict get $sizing zp_units] $i_rest \
-            nz [dict get $sizing n] [dict get $sizing l_n] [dict get $sizing zn_units] $i_rest] {
+            m1 [loop_device $sizing n] [dict get $sizing l_n] [dict get $sizing m1_units] $ib \
+            m2 [loop_device $sizing p] [dict get $sizing l_p] [dict get $sizing m2_units] $ib \
+            m3 [loop_device $sizing n] [dict get $sizing l_n] [dict get $sizing m3_units] $i_rest \
+            m4 [loop_device $sizing p] [dict get $sizing l_p] [dict get $sizing m4_units] $i_rest \
+            pz [loop_device $sizing p] [dict get $sizing l_p] [dict get $sizing zp_units] $i_rest \
+            nz [loop_device $sizing n] [dict get $sizing l_n] [dict get $sizing zn_units] $i_rest] {
         set rates {}
         foreach shift [list $sigma_shift -$sigma_shift] {
             set offsets [list $name $shift]
@@ -1037,11 +1175,73 @@ proc size::z_candidates {sizing} {
     return $result
 }
 
-# the whole sizing from the targets
+# the whole sizing from the targets: the standard topology, and where it falls short at tt on the
+# headroom, a saturation rule or the current the alternatives, of which the one with the most voltage
+# margin at tt among those that meet every tt check
 proc size::run {options} {
-    variable pair_ratio
-    variable z_gain
-    variable unit_w
+    variable topologies
+    variable log
+    variable count
+    set attempts {}
+    foreach topology $topologies {
+        # an alternative that cannot be sized is reported, the standard one stops rodnic
+        if {[llength $attempts] == 0} {
+            set result [attempt $options $topology]
+        } elseif {[catch {attempt $options $topology} result]} {
+            lappend attempts [dict create topology $topology failed $result]
+            continue
+        }
+        lassign $result kit sizing
+        set figures [corner $kit $sizing tt [dict get $options vdd] 1]
+        set stops [stops [shortfalls [margins $kit [dict replace $sizing rate_sigma 0.0] [list $figures]]] [dict get $options vdd]]
+        set margin [expr {min([dict get $figures overlap], [dict get $figures m3_rule], [dict get $figures m4_rule])}]
+        lappend attempts [dict create topology $topology sizing $sizing log $log count $count stops $stops margin $margin \
+            idd [dict get $figures idd]]
+        set relieved [lmap entry $stops {expr {[lindex $entry 0] in {headroom saturation_m3 saturation_m4 idd} ? 1 : [continue]}}]
+        if {[llength $attempts] == 1 && [llength $relieved] == 0} {
+            break
+        }
+    }
+    set chosen [choose $attempts]
+    set log [dict get $chosen log]
+    set count [dict get $chosen count]
+    if {[llength $attempts] > 1} {
+        note "the standard topology falls short at tt on the headroom, a saturation rule or the current, so the alternatives were sized (A, k, unit W, divider units):"
+        foreach attempt $attempts {
+            if {[dict exists $attempt failed]} {
+                note [format "  %-44s no sizing: %s" [join [lmap key {pair_ratio z_gain unit_w r_divider} {dict get [dict get $attempt topology] $key}] {, }] \
+                    [dict get $attempt failed]]
+                continue
+            }
+            set short [lsort -unique [lmap entry [dict get $attempt stops] {lindex $entry 0}]]
+            note [format "  %-44s least voltage margin %+.4f V, idd %.4g uA at tt, short at tt: %s" \
+                [join [lmap key {pair_ratio z_gain unit_w r_divider} {dict get [dict get $attempt topology] $key}] {, }] \
+                [dict get $attempt margin] [expr {[dict get $attempt idd] * 1e6}] [expr {[llength $short] ? [join $short {, }] : "none"}]]
+        }
+        note "taken: [join [lmap key {pair_ratio z_gain unit_w r_divider} {dict get [dict get $chosen topology] $key}] {, }]"
+    }
+    return [evaluate $kit [dict get $chosen sizing]]
+}
+
+# the first attempt, or where it falls short at tt the alternative that meets tt with the most voltage margin
+proc size::choose {attempts} {
+    set chosen [lindex $attempts 0]
+    if {[llength [dict get $chosen stops]] == 0} {
+        return $chosen
+    }
+    foreach attempt [lrange $attempts 1 end] {
+        if {[dict exists $attempt failed]} {
+            continue
+        }
+        if {[llength [dict get $attempt stops]] == 0 && ([llength [dict get $chosen stops]] > 0 || [dict get $attempt margin] > [dict get $chosen margin])} {
+            set chosen $attempt
+        }
+    }
+    return $chosen
+}
+
+# one sizing of a topology: mirror ratios, unit width and divider, the rest from the kit
+proc size::attempt {options topology} {
     variable m1_units
     variable m2_units
     variable bias_l
@@ -1050,22 +1250,25 @@ proc size::run {options} {
     variable bias_density
     variable decade
     variable r_string
-    variable r_divider
     variable devices
     reset
     dict with options {}
+    dict with topology {}
     set kit [scaled [kits::load $kit_name] $vdd]
     set n [dict get $devices $kit_name n]
     set p [dict get $devices $kit_name $pfet]
+    if {$body eq "gate"} {
+        set kit [kits::with_gate [kits::with_gate $kit $n] $p]
+    }
     set l_n [lindex [dict get $kit devices $n lengths] 0]
     set l_p [lindex [dict get $kit devices $p lengths] 0]
-    note "rodnic size --kit $kit_name --rate $rate --cap $cap --vdd $vdd --bias $bias --pfet $pfet"
+    note "rodnic size --kit $kit_name --rate $rate --cap $cap --vdd $vdd --bias $bias --pfet $pfet --body $body"
     note "devices $n (L = $l_n um) and $p (L = $l_p um), kit table [dict get $kit name]"
 
     # topology
     set sizing [dict create kit $kit_name n $n p $p l_n $l_n l_p $l_p unit_w $unit_w pair_ratio $pair_ratio z_gain $z_gain \
         m1_units $m1_units m2_units $m2_units bias $bias bias_l $bias_l bias_n_w $bias_n_w bias_p_w $bias_p_w \
-        r_string $r_string r_divider $r_divider target $rate vdd $vdd]
+        r_string $r_string r_divider $r_divider target $rate vdd $vdd body $body]
     dict set sizing m3_units [eq m3_units [expr {$pair_ratio * $m1_units}] units "A u1" A $pair_ratio u1 $m1_units]
     dict set sizing m4_units [eq m4_units [expr {$pair_ratio * $m2_units}] units "A u2" u2 $m2_units]
     dict set sizing zp_units [dict get $sizing m3_units]
@@ -1126,7 +1329,7 @@ proc size::run {options} {
         }
     }
     lassign $best zp zn margin
-    dict set sizing zp_units [eq zp_units $zp units "least p Z diode with vgs_m1 >= vsg_pz + Vdsat(M3) and vsg_m2 >= vgs_nz + Vdsat(M4) at tt" worst_rule_v $margin]
+    dict set sizing zp_units [eq zp_units $zp units "least p Z diode with m3_rule and m4_rule at least 0 at tt" worst_rule_v $margin]
     dict set sizing zn_units [eq zn_units $zn units "least n Z diode for the same rules"]
     dict set sizing zp_out [eq zp_out [expr {$z_gain * $zp}] units "k zp_units" k $z_gain]
     dict set sizing zn_out [eq zn_out [expr {$z_gain * $zn}] units "k zn_units"]
@@ -1150,7 +1353,7 @@ proc size::run {options} {
         eq ib [expr {[dict get $sizing ib] * 1e6}] uA "bias current through rbias_units segments at tt"
     }
 
-    return [evaluate $kit $sizing]
+    return [list $kit $sizing]
 }
 
 # corner supplies scaled with the nominal supply
@@ -1179,6 +1382,10 @@ proc size::evaluate {kit sizing} {
         }
     }
     set tt_figures [lindex $figures 0]
+    if {[body_gate $sizing]} {
+        set tt [dict get $kit corners tt]
+        dict set sizing wells [dict get [window $kit $sizing [dict get $tt process] [dict get $tt temp] [dict get $tt vdd] [dict get $tt_figures ib]] wells]
+    }
     dict set sizing rate [dict get $tt_figures rate]
     dict set sizing idd [dict get $tt_figures idd]
     dict set sizing rate_schematic [dict get $tt_figures rate_schematic]
@@ -1193,8 +1400,6 @@ proc size::evaluate {kit sizing} {
 
 # rodnic's sizing fields from a layout sizing dict and a bias current
 proc size::from_dict {layout ib vdd target} {
-    variable pair_ratio
-    variable z_gain
     set groups [dict get $layout groups]
     set units {}
     dict for {group data} $groups {

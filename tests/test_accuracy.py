@@ -199,10 +199,14 @@ class Judge(unittest.TestCase):
 class Grid(unittest.TestCase):
     def test_project_grid(self):
         targets = accuracy.load_grid(os.path.join(ROOT, "benches", "accuracy_grid.toml"))
-        self.assertEqual(len(targets), 24)
-        for kit, rates in (("sky130", {37.5e6, 60e6, 100e6, 150e6}), ("sg13g2", {75e6, 120e6, 200e6, 300e6})):
-            points = {(entry["rate"], entry["cap"]) for entry in targets if entry["kit"] == kit}
-            self.assertEqual(points, {(rate, cap) for rate in rates for cap in (210e-15, 450e-15, 1e-12)})
+        self.assertEqual(len(targets), 36)
+        for kit, body, rates in (("sky130", None, {37.5e6, 60e6, 100e6, 150e6}),
+                                 ("sg13g2", "source", {75e6, 120e6, 200e6, 300e6}),
+                                 ("sg13g2", "gate", {75e6, 120e6, 200e6, 300e6})):
+            points = [(entry["rate"], entry["cap"]) for entry in targets if entry["kit"] == kit
+                      and (body is None or entry["options"] == ["--body", body])]
+            self.assertEqual(len(points), 12)
+            self.assertEqual(set(points), {(rate, cap) for rate in rates for cap in (210e-15, 450e-15, 1e-12)})
         extracted = {(entry["kit"], entry["rate"], entry["cap"]) for entry in targets if entry["extract"]}
         self.assertEqual(extracted, {("sky130", 60e6, 210e-15), ("sky130", 100e6, 450e-15), ("sky130", 37.5e6, 1e-12)})
 
@@ -266,3 +270,54 @@ class Main(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Junctions(unittest.TestCase):
+    def cell(self, folder, junctions):
+        path = os.path.join(folder, "nic_osc.spice")
+        with open(os.path.join(CASES, "netlist_sg13g2.spice")) as source, open(path, "w") as handle:
+            handle.write(source.read())
+        if junctions:
+            with open(os.path.join(CASES, junctions)) as source, \
+                    open(os.path.join(folder, "junctions.spice"), "w") as handle:
+                handle.write(source.read())
+        return path
+
+    def test_added_inside_the_cell(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cell = self.cell(folder, "junctions.spice")
+            copy, added = accuracy.add_junctions(folder, cell)
+            with open(copy) as handle:
+                text = handle.read()
+            self.assertEqual(added, [("g2", "13.19 fF to vss"), ("nd3", "12.4 fF to vss")])
+            self.assertLess(text.index("c_well_nd3 nd3 vss 12.4f"), text.lower().index(".ends"))
+            self.assertGreater(text.index("c_well_g2"), text.lower().index(".subckt nic_osc"))
+            with open(cell) as handle:
+                self.assertNotIn("c_well", handle.read())
+
+    def test_none_written(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cell = self.cell(folder, None)
+            self.assertEqual(accuracy.add_junctions(folder, cell), (cell, []))
+
+    def test_garbled_or_empty_fails(self):
+        for name in ("junctions_garbled.spice", "junctions_empty.spice"):
+            with tempfile.TemporaryDirectory() as folder:
+                cell = self.cell(folder, name)
+                with self.assertRaises(waveform.Void):
+                    accuracy.add_junctions(folder, cell)
+
+    def test_cell_without_ends_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cell = self.cell(folder, "junctions.spice")
+            with open(cell) as handle:
+                text = handle.read()
+            with open(cell, "w") as handle:
+                handle.write("\n".join(line for line in text.splitlines() if not line.lower().startswith(".ends")))
+            with self.assertRaises(waveform.Void):
+                accuracy.add_junctions(folder, cell)
+
+    def test_note_names_them(self):
+        result = accuracy.blank({"id": "t", "kit": "sg13g2", "rate": 1e8, "cap": 2.1e-13, "options": [], "extract": False})
+        result["junctions"] = [("g2", "13.19 fF to vss")]
+        self.assertIn("junctions added in the cell: g2 13.19 fF to vss", accuracy.target_row(result)[-1])

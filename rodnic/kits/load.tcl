@@ -232,6 +232,9 @@ proc kits::grid_index {kit device vgs {key vgs}} {
     set grid [dict get $kit $key]
     set first [lindex $grid 0]
     set last [lindex $grid end]
+    if {[dict exists $kit devices $device vgs_max]} {
+        set last [dict get $kit devices $device vgs_max]
+    }
     if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
         error "$device Vgs $vgs is outside the table ($first to $last)"
     }
@@ -260,6 +263,10 @@ proc kits::vgs {kit device process temp l vsb j {bound 0}} {
 # a side for the search alone; the caller evaluates its root again without bound, which refuses.
 proc kits::invert {function j device where {bound 0} {key vgs}} {
     set grid [dict get [lindex $function 1] $key]
+    if {[dict exists [lindex $function 1] devices $device vgs_max]} {
+        set top [dict get [lindex $function 1] devices $device vgs_max]
+        set grid [lmap value $grid {expr {$value <= $top + 1e-9 ? $value : [continue]}}]
+    }
     set low 0
     set high [expr {[llength $grid] - 1}]
     set j_low [{*}$function [lindex $grid $low]]
@@ -404,4 +411,77 @@ proc kits::vgs_at {kit device process temp l vsb j vds {bound 0}} {
 
 proc kits::current_vgs {kit device process temp l vsb vds vgs} {
     return [current $kit $device $process $temp $l $vsb $vgs $vds]
+}
+
+# a device with its body on its gate, as a table of its own (DEVICE@gate): at each grid Vgs the values of
+# the table at Vsb = -Vgs, blended between the Vsb columns as every lookup blends them, and gm/Id from the
+# slope of that diode column, since the body moves with the gate. It has one body column, Vsb = 0 (held
+# twice so that a lookup can bracket it), and refuses Vgs above the most forward Vsb of its table.
+proc kits::with_gate {kit device} {
+    set name $device@gate
+    if {[dict exists $kit devices $name]} {
+        return $kit
+    }
+    set data [dict get $kit devices $device]
+    set vsbs [dict get $data vsb]
+    set top [expr {-[lindex $vsbs 0]}]
+    set grid [dict get $kit vgs]
+    set fixed_grid [dict get $kit vgs_fixed]
+    set table {}
+    foreach process [dict get $kit processes] {
+        foreach temp [dict get $kit temps] {
+            foreach l [dict get $data lengths] {
+                set rows [dict get $data table $process $temp $l]
+                set row {}
+                foreach quantity {j gm_id cgg csb cdb vdsat} {
+                    set values {}
+                    foreach vgs $grid {
+                        lappend values [gate_value $vsbs $rows $quantity {} $grid [expr {min($vgs, $top)}]]
+                    }
+                    dict set row $quantity $values
+                }
+                set logs [lmap value [dict get $row j] {expr {log($value)}}]
+                set last [expr {[llength $grid] - 1}]
+                set gm_id {}
+                for {set index 0} {$index <= $last} {incr index} {
+                    set before [expr {max(0, $index - 1)}]
+                    set after [expr {min($last, $index + 1)}]
+                    if {[lindex $grid $after] > $top} {
+                        set after $index
+                        set before [expr {max(0, $index - 1)}]
+                    }
+                    set slope [expr {([lindex $logs $after] - [lindex $logs $before]) / ([lindex $grid $after] - [lindex $grid $before])}]
+                    lappend gm_id [expr {max(1e-3, $slope)}]
+                }
+                dict set row gm_id $gm_id
+                foreach vds [dict get $data vds] {
+                    set values {}
+                    foreach vgs $fixed_grid {
+                        lappend values [gate_value $vsbs $rows jds $vds $fixed_grid [expr {min($vgs, $top)}]]
+                    }
+                    dict set row jds $vds $values
+                }
+                dict set table $process $temp $l 0 $row
+                dict set table $process $temp $l 1 $row
+            }
+        }
+    }
+    dict set kit devices $name [dict create polarity [dict get $data polarity] width [dict get $data width] \
+        lengths [dict get $data lengths] vsb {0 1} vds [dict get $data vds] geometry [dict get $data geometry] \
+        mismatch [dict get $data mismatch] table $table vgs_max $top body_of $device]
+    return $kit
+}
+
+# one value of a Vsb row set at Vsb = -vgs, at the grid point of vgs (the lists' index), log-linear in
+# Vsb for currents
+proc kits::gate_value {vsbs rows quantity vds grid vgs} {
+    lassign [bracket $vsbs [expr {-$vgs}]] index share
+    set index_vgs [lsearch -real $grid $vgs]
+    if {$index_vgs < 0} {
+        error "Vgs $vgs is not a point of the grid"
+    }
+    set path [expr {$vds eq "" ? [list $quantity] : [list jds $vds]}]
+    set low [lindex [dict get $rows [lindex $vsbs $index] {*}$path] $index_vgs]
+    set high [lindex [dict get $rows [lindex $vsbs $index+1] {*}$path] $index_vgs]
+    return [blend [list $low $high] 0 $share [expr {$vds eq "" ? $quantity : "j"}]]
 }

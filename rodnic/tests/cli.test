@@ -87,14 +87,22 @@ test inside-cap {C of 210 fF at the low corner is sized} -body {
     lrange [run cap-inside size --cap 210e-15 --out OUT] 0 2
 } -result {0 0 1}
 
-test past-idd {a target whose current passes 150 uA at tt stops the sizing} -body {
-    lassign [run idd-past size --rate 106e6 --out OUT] status count exists errors
+test past-idd {a target whose current passes 150 uA at tt in every topology stops the sizing} -body {
+    lassign [run idd-past size --rate 170e6 --out OUT] status count exists errors
     list $status $count $exists [string match "*idd at tt 1.8 V -*uA*" [lindex $errors 0]]
 } -result {1 1 0 1}
 
-test inside-idd {the last target under 150 uA at tt is sized} -body {
-    lrange [run idd-inside size --rate 105e6 --out OUT] 0 2
-} -result {0 0 1}
+test inside-idd {a target that the standard topology meets at tt is sized in it} -body {
+    lassign [run idd-inside size --rate 105e6 --out OUT] status count exists
+    set log [file_text [file join $folder idd-inside nic_osc.log]]
+    list $status $count $exists [string match "*A u1 with A = 2*" $log] [string match "*alternatives were sized*" $log]
+} -result {0 0 1 1 0}
+
+test alternative-idd {a target past 150 uA in the standard topology is sized in an alternative} -body {
+    lassign [run idd-alternative size --rate 106e6 --out OUT] status count exists
+    set log [file_text [file join $folder idd-alternative nic_osc.log]]
+    list $status $count $exists [regexp -line {^\s+2, 3, 5, 4 .* short at tt: idd$} $log] [string match "*taken: 1, 2,*" $log]
+} -result {0 0 1 1 1}
 
 test past-lvt {the low-threshold variant stops on the M4 rule at tt} -body {
     lassign [run lvt size --pfet lvt --out OUT] status count exists errors
@@ -103,7 +111,7 @@ test past-lvt {the low-threshold variant stops on the M4 rule at tt} -body {
 
 # --best writes the sizing where plain sizing stops
 test best-idd {--best writes shortfall.txt with the current at tt} -body {
-    lassign [run idd-best size --rate 106e6 --best --out OUT] status count exists
+    lassign [run idd-best size --rate 170e6 --best --out OUT] status count exists
     set text [file_text [file join $folder idd-best shortfall.txt]]
     list $status $exists [regexp -line {^idd\s+tt\s+1.8\s+-} $text] [file exists [file join $folder idd-best sizing.tcl]]
 } -result {0 1 1 1}
@@ -156,7 +164,7 @@ test views {the log, prediction and sizing dict of the default sizing} -body {
 } -result {1 1 {1 1 1} {capacitor cell groups kit ports resistors} 1 1}
 
 test views-operating {size writes the schematic, the symbol and the bench operating point at the prediction's figures} -body {
-    run operating size --rate 69.97e6 --cap 258e-15 --out OUT
+    run operating size --rate 70.23e6 --cap 258e-15 --out OUT
     set out [file join $folder operating]
     set prediction [file_text [file join $out nic_osc.pred]]
     regexp -line {^rate_mhz = (\S+)$} $prediction -> rate
@@ -179,7 +187,7 @@ test check-rests {check on a sizing that rests at tt writes a rate of 0 and no r
 test dc-command {rodnic dc runs from the command line and refuses the unknown kit nokit} -body {
     set out [file join $folder dc]
     file delete -force $out
-    run dc-cell size --rate 69.97e6 --cap 258e-15 --out OUT
+    run dc-cell size --rate 70.23e6 --cap 258e-15 --out OUT
     set cell [file join $folder dc-cell sizing.tcl]
     exec tclsh $rodnic dc --sizing $cell --iin 15e-6 --corner tt --out $out
     set prediction [file_text [file join $out nic_dc.pred]]
@@ -202,5 +210,24 @@ test rbias {the free-running cell gets an R_bias string from vdd into iin} -body
     set string [dict get [dict get $mine resistors] strings rbias]
     list [dict get $string from] [dict get $string to] [expr {[dict get $string units] >= 1}]
 } -result {vdd iin 1}
+
+# body connection
+test body-garbled {an unknown body connection is refused} -body {
+    lrange [run body-bad size --body well --out OUT] 0 2
+} -result {2 1 0}
+
+test body-sg13g2 {sg13g2's default sizing has the bodies on the gates, meets tt and writes its wells} -body {
+    lassign [run sg13g2-default size --kit sg13g2 --out OUT] status count exists
+    set out [file join $folder sg13g2-default]
+    set schematic [file_text [file join $out nic_osc.sch]]
+    list $status $count [string match "*--body gate*" [file_text [file join $out nic_osc.log]]] \
+        [regexp -all {sg13g2_pr/isolbox.sym} $schematic] [regexp -all -line {^c_well_\w+ } [file_text [file join $out junctions.spice]]] \
+        [string match "*m1 \{d g1 g g1 s y b g1*" [file_text [file join $out sizing.tcl]]]
+} -result {0 0 1 2 2 1}
+
+test body-source-sg13g2 {sg13g2 with the bodies on their sources stops on the headroom at tt} -body {
+    lassign [run sg13g2-source size --kit sg13g2 --body source --out OUT] status count exists errors
+    list $status $count $exists [string match "*headroom at tt 1.2 V -*" [lindex $errors 0]]
+} -result {1 1 0 1}
 
 cleanupTests

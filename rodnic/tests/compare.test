@@ -62,8 +62,10 @@ foreach line [split $bench \n] {
 test headroom-bench {rodnic's windows and rules at tt within 30 mV of the headroom bench} -body {
     set mine [section tt 1.8]
     set result {}
-    foreach name {y_low y_high x_low x_high overlap m3_rule m4_rule} {
-        lappend result [within [dict get $mine $name] [dict get $row $name] 0.03]
+    dict set row m3_edge [expr {[dict get $row x_high] - [dict get $row y_high]}]
+    dict set row m4_edge [expr {[dict get $row y_low] - [dict get $row x_low]}]
+    foreach name {y_low y_high x_low x_high overlap m3_rule m4_rule} bench {y_low y_high x_low x_high overlap m3_edge m4_edge} {
+        lappend result [within [dict get $mine $name] [dict get $row $bench] 0.03]
     }
     set result
 } -result {1 1 1 1 1 1 1}

@@ -7,7 +7,7 @@ set kit [size::scaled [kits::load sky130] 1.8]
 
 # the sky130 cell as the build sizes it
 set cell_folder [makeDirectory dc_cell]
-exec tclsh [file normalize rodnic/rodnic] size --kit sky130 --rate 69.97e6 --cap 258e-15 --out $cell_folder
+exec tclsh [file normalize rodnic/rodnic] size --kit sky130 --rate 70.23e6 --cap 258e-15 --out $cell_folder
 set cell_path [file join $cell_folder sizing.tcl]
 set layout [namespace eval ::sizing_file [list source $cell_path]]
 

@@ -222,4 +222,29 @@ test resistance {R = R_length L + R_end} -body {
     near [kits::resistance $tiny high 27 9] 10400.0
 } -result 1
 
+# bodies on the gates: ngspice diode voltages of W 5 / L 0.13 um devices at ss and -40 C with the body on
+# the gate, 10 nA, 100 nA and 1 uA per um (the plan, Headroom, sg13g2 table)
+test gate-diodes {the body-on-gate tables within 3 mV of the ngspice diodes} -body {
+    set kit [kits::with_gate [kits::with_gate [kits::load sg13g2] sg13_lv_nmos] sg13_lv_pmos]
+    set result {}
+    foreach {device measured} {sg13_lv_nmos {0.334 0.387 0.447} sg13_lv_pmos {0.346 0.401 0.463}} {
+        foreach j {10e-9 100e-9 1e-6} volts $measured {
+            lappend result [expr {abs([kits::vgs $kit $device@gate ss -40 0.13 0 $j] - $volts) < 3e-3}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test gate-diagonal {a body-on-gate lookup at a grid point is the table at Vsb = -Vgs} -body {
+    set kit [kits::with_gate [kits::load sg13g2] sg13_lv_nmos]
+    list [near [kits::at $kit sg13_lv_nmos@gate tt 27 0.13 0 j 0.4] [kits::at $kit sg13_lv_nmos tt 27 0.13 -0.4 j 0.4] 1e-9] \
+        [near [kits::at $kit sg13_lv_nmos@gate tt 27 0.13 0 cgg 0.2] [kits::at $kit sg13_lv_nmos tt 27 0.13 -0.2 cgg 0.2] 1e-9]
+} -result {1 1}
+
+test gate-refuses {a body-on-gate lookup above the most forward Vsb of the table refuses} -body {
+    set kit [kits::with_gate [kits::load sg13g2] sg13_lv_nmos]
+    list [catch {kits::at $kit sg13_lv_nmos@gate tt 27 0.13 0 j 0.65} message] $message \
+        [catch {kits::at $kit sg13_lv_nmos@gate tt 27 0.13 0 j 0.6}]
+} -result {1 {sg13_lv_nmos@gate Vgs 0.65 is outside the table (0.05 to 0.6)} 0}
+
 cleanupTests

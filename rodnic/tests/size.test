@@ -133,4 +133,41 @@ test determinant-pivot {a 3 x 3 determinant with a zero first pivot and a row sw
     size::determinant {{0 2 1} {1 1 1} {2 0 3}}
 } -result -4.0
 
+
+# topology choice
+proc attempt {name margin {stops {}}} {
+    return [dict create name $name margin $margin stops $stops]
+}
+
+test choose-standard {a standard topology that meets tt is kept against a larger margin} -body {
+    dict get [size::choose [list [attempt standard 0.01] [attempt wide 0.05]]] name
+} -result standard
+
+test choose-greatest {of the alternatives that meet tt the one with the most margin is taken, in either order} -body {
+    set short [attempt standard -0.02 {{idd tt 1.2 -5 uA}}]
+    list [dict get [size::choose [list $short [attempt a 0.01] [attempt b 0.02]]] name] \
+        [dict get [size::choose [list $short [attempt b 0.02] [attempt a 0.01]]] name]
+} -result {b b}
+
+test choose-short {an alternative that misses tt is never taken, and the standard one stays when none meets it} -body {
+    set short [attempt standard -0.02 {{idd tt 1.2 -5 uA}}]
+    list [dict get [size::choose [list $short [attempt a 0.05 {{headroom tt 1.2 -0.01 V}}] [attempt b 0.01]]] name] \
+        [dict get [size::choose [list $short [attempt a 0.05 {{headroom tt 1.2 -0.01 V}}]]] name] \
+        [dict get [size::choose [list $short [dict create topology {} failed "no root"] [attempt b 0.01]]] name]
+} -result {b standard b}
+
+# well estimate, by hand: 3 units of 3 / 0.13 um on sg13g2 give a row 3 (0.13 + 0.5) + 0.5 + 2 0.31 =
+# 3.01 um long and 3 + 2 0.31 + 0.8 = 4.42 um wide
+test well-shape {a row of units against the hand figures} -body {
+    lmap value [size::well_shape sg13g2 3 3 0.13] {format %.4f $value}
+} -result {13.3042 14.8600 3.0100 4.4200}
+
+# bias chain against ngspice: tests/cases/rodnic/bias_chain_sg13g2.sp gives 32.10 uA in mb2 and
+# Vsg(mb3) 0.4307 V from 21.56 uA
+test bias-chain {mb2's current and mb3's Vsg within 2 % and 2 mV of ngspice} -body {
+    set chain [size::bias_chain [kits::load sg13g2] [dict create n sg13_lv_nmos p sg13_lv_pmos bias_l 0.5 bias_units 6 \
+        bias_n_w 4 bias_p_w 8] tt 27 1.2 21.56e-6]
+    list [expr {abs([lindex $chain 2] / 32.10e-6 - 1) < 0.02}] [expr {abs([lindex $chain 1] - 0.4307) < 2e-3}]
+} -result {1 1}
+
 cleanupTests
