@@ -443,6 +443,10 @@ barrier lowering that the sizing document describes.
      - predicted sigma/mean at most 0.03 (stretch row, listed but never stops the sizing)
      - tt
 
+A corner other than tt at the nominal supply at which a lookup leaves the tables (a Vgs past 0.6 V with
+``--body gate``, a density past the grid) is logged with the refusal and listed as the shortfall
+``tables`` of that corner, so that the other corners are still judged. At tt the refusal stops rodnic.
+
 The regime is logged for every corner. The cell is bias-limited when k_eff R_load ib / 3 is larger
 than the span of X at ib / 3, because Y then leaves its window before X crosses its span, and the slope
 of X is set by the bias current. Otherwise R and C set it. With the Z outputs loading Y (R_load
@@ -593,7 +597,7 @@ at rodnic's input current. Three sky130 targets are also drawn by the layout gen
 (``schematic_rate_mhz``, ``schematic_idd_ua``) with the schematic and the prediction for the extracted
 cell (``rate_mhz``, ``idd_ua``) with the extracted one. Errors are 100 (predicted - simulated) /
 simulated. The harness adds the well junctions of junctions.spice inside a copy of the cell and names
-them in the table's note. The run of the working tree that became this change took 437 s with five
+them in the table's note. The run of the working tree that became this change took 521 s with five
 workers; its table
 is committed as tests/cases/rodnic/accuracy_table.txt, where rodnic/tests/accuracy.test holds every
 target to 25 % and lists the misses in rodnic/tests/misses.
@@ -842,11 +846,11 @@ target to 25 % and lists the misses in rodnic/tests/misses.
      - not drawn
      - -
    * - sg13g2 120 MHz, 1000 fF, --body gate
-     - -
-     - no sizing
-     - -
-     - void
-     - -
+     - 64.64
+     - 129.9 MHz, 486.8 uA
+     - 91.19 MHz, 421.27 uA
+     - +42.46 %, +15.56 %
+     - 120 MHz, 496.2 uA
      - not drawn
      - -
    * - sg13g2 200 MHz, 210 fF, --body gate
@@ -858,19 +862,19 @@ target to 25 % and lists the misses in rodnic/tests/misses.
      - not drawn
      - -
    * - sg13g2 200 MHz, 450 fF, --body gate
-     - -
-     - no sizing
-     - -
+     - 73.47
+     - 225.3 MHz, 613 uA
+     - does not reach full swing
      - void
-     - -
+     - 200 MHz, 619.2 uA
      - not drawn
      - -
    * - sg13g2 200 MHz, 1000 fF, --body gate
-     - -
-     - no sizing
-     - -
+     - 128.7
+     - 214.1 MHz, 872.9 uA
+     - does not reach full swing
      - void
-     - -
+     - 200 MHz, 881.2 uA
      - not drawn
      - -
    * - sg13g2 300 MHz, 210 fF, --body gate
@@ -882,11 +886,11 @@ target to 25 % and lists the misses in rodnic/tests/misses.
      - not drawn
      - -
    * - sg13g2 300 MHz, 450 fF, --body gate
-     - -
-     - no sizing
-     - -
+     - 137.2
+     - 330.5 MHz, 1027 uA
+     - does not reach full swing
      - void
-     - -
+     - 300 MHz, 1029 uA
      - not drawn
      - -
    * - sg13g2 300 MHz, 1000 fF, --body gate
@@ -906,10 +910,9 @@ that take the first alternative (A = 1, k = 2, 60 MHz with 1 pF, 100 MHz with 45
 210 fF) have their rates predicted 52 % to 73 % high, and the extracted 100 MHz, 450 fF target
 65.9 % high. 150 MHz with 1 pF does not reach full swing at 78.7 uA. On sg13g2 with the bodies on their
 sources, 2 of 12 targets lie within 25 % (one within 10 %) and 6 do not reach full swing, every target
-of 200 MHz and 300 MHz. With the bodies on the gates none lies within 25 %: five targets find no sizing,
-because a loop device passes Vgs = 0.6 V or its table's Vds at ss_cold, three do not reach full swing,
-and the four that run, each in an alternative topology, have their rates predicted 44 % to 75 % high,
-with the current within 8 %. The rate model, a relaxation between the turning points, therefore fails for the
+of 200 MHz and 300 MHz. With the bodies on the gates none lies within 25 %: one target finds no sizing, because a loop
+device passes Vgs = 0.6 V at tt, six do not reach full swing, and the five that run have their rates
+predicted 42 % to 75 % high, four of them in an alternative topology, with the current within 16 %. The rate model, a relaxation between the turning points, therefore fails for the
 alternatives, whose cells run with the gate nodes clipped at the rails (design review, row 70). The
 default sg13g2 sizing, run alone the same way (``python3 benches/accuracy.py GRID`` on one target with
 ``--body gate`` at 150 MHz and 210 fF), runs at 129.99 MHz and 131.06 uA against 205.7 MHz and 132.3 uA

@@ -1106,6 +1106,10 @@ proc size::margins {kit sizing figures} {
     foreach result $figures {
         set name [dict get $result corner]
         set vdd [dict get $result vdd]
+        if {[dict exists $result unevaluated]} {
+            lappend entries [list tables $name $vdd -1 ""]
+            continue
+        }
         lappend entries [list headroom $name $vdd [dict get $result overlap] V] \
             [list saturation_m3 $name $vdd [dict get $result m3_rule] V] \
             [list saturation_m4 $name $vdd [dict get $result m4_rule] V] \
@@ -1375,8 +1379,13 @@ proc size::evaluate {kit sizing} {
             if {!$full && $supply == [dict get $corner vdd]} {
                 continue
             }
+            # a corner that the tables cannot follow is a shortfall of its own, except at tt
             if {[catch {corner $kit $sizing $name $supply $full 1} result]} {
-                error "at $name, [format %.3g $supply] V: $result"
+                if {[llength $figures] == 0} {
+                    error "at $name, [format %.3g $supply] V: $result"
+                }
+                note "corner $name at [format %.3g $supply] V not evaluated: $result"
+                set result [dict create corner $name vdd $supply unevaluated $result]
             }
             lappend figures $result
         }

@@ -170,4 +170,9 @@ test bias-chain {mb2's current and mb3's Vsg within 2 % and 2 mV of ngspice} -bo
     list [expr {abs([lindex $chain 2] / 32.10e-6 - 1) < 0.02}] [expr {abs([lindex $chain 1] - 0.4307) < 2e-3}]
 } -result {1 1}
 
+# a corner that the tables cannot follow
+test unevaluated {a corner outside the tables is one shortfall and never a pass} -body {
+    rows [short $kit $sizing [list [inside] [dict create corner ss_cold vdd 1.62 unevaluated "outside the table"]]]
+} -result {{tables ss_cold}}
+
 cleanupTests
