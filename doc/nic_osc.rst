@@ -789,11 +789,11 @@ Results
         - layout
         - met
       * - model_rate
-        - 4.66 % (``rodnic check`` at 15 uA predicts 57.82 MHz, clean-clone run at a6da407)
+        - 4.88 % (``rodnic check`` at 15 uA predicts 57.94 MHz, clean-clone run at 5b7b56c)
         - tt
         - met
       * - model_idd
-        - 0.27 % (117.9 uA predicted, same run)
+        - 1.20 % (119.0 uA predicted, same run)
         - tt
         - met
       * - rate_span (stretch)
@@ -882,13 +882,13 @@ on ``signoff/pending``.
      - met
    * - model_rate
      - at most 25 %
-     - 0.25 % (69.98 MHz predicted for the extracted cell, measured in the clean-clone run at a6da407;
+     - 0.11 % (70.24 MHz predicted for the extracted cell, measured in the clean-clone run at 5b7b56c;
        rodnic, The sky130 cell from rodnic)
      - tt
      - met
    * - model_idd
      - at most 25 %
-     - 6.94 % (104.4 uA predicted, same run)
+     - 6.59 % (104.8 uA predicted, same run)
      - tt
      - met
    * - rate_span (stretch)

@@ -1079,8 +1079,8 @@ at its own drain voltages (Sizing) moved the target from 69.97e6 to 70.23e6.
 
 The benches read the operating point from build/sky130/operating.spice and the osc post script
 compares the settled figures at tt with nic_osc.pred. The extracted figures are those of ``signoff run``
-in the clean-clone CI run at 2e490cd, and the model rows were measured in the clean-clone run at a6da407;
-the cell has not changed between them.
+in the clean-clone CI run at 5b7b56c, where the model rows were measured; the cell has not changed since
+the run at 2e490cd.
 
 .. list-table::
    :header-rows: 1
@@ -1093,25 +1093,25 @@ the cell has not changed between them.
      - model row
    * - rate
      - 57.66 MHz
-     - 92.07 MHz
-     - 69.98 MHz
-     - 70.17 MHz
-     - model_rate 0.25 %, at most 25 %
+     - 92.46 MHz
+     - 70.24 MHz
+     - 70.16 MHz
+     - model_rate 0.11 %, at most 25 %
    * - supply current
      - 105.4 uA
-     - 103.1 uA
-     - 104.4 uA
-     - 112.18 uA
-     - model_idd 6.94 %, at most 25 %
+     - 103.5 uA
+     - 104.8 uA
+     - 112.19 uA
+     - model_idd 6.59 %, at most 25 %
 
 Before the AC capacitances of the kit tables (Kit tables) the prediction was 62.01 MHz and 105.3 uA. The
-schematic of the cell runs at 87.40 MHz and 107.53 uA, so the schematic prediction is 5.3 % high on rate
-and 4.1 % low on current, and the extraction slows the cell by 20 %, which the routing estimate takes
+schematic of the cell runs at 87.40 MHz and 107.53 uA, so the schematic prediction is 5.8 % high on rate
+and 3.7 % low on current, and the extraction slows the cell by 20 %, which the routing estimate takes
 from the same cell (Prediction).
 
-For the low-threshold variant, whose dict is not rodnic's, ``rodnic check`` at 15 uA predicts 57.82 MHz
-and 117.9 uA for the extracted cell (73.48 MHz and 115.0 uA for its schematic) against 55.24 MHz and
-117.59 uA extracted, so model_rate (4.66 %) and model_idd (0.27 %) are both met in the run at a6da407.
+For the low-threshold variant, whose dict is not rodnic's, ``rodnic check`` at 15 uA predicts 57.94 MHz
+and 119.0 uA for the extracted cell (73.65 MHz and 116.1 uA for its schematic) against 55.24 MHz and
+117.59 uA extracted, so model_rate (4.88 %) and model_idd (1.20 %) are both met in the run at 5b7b56c.
 Before this model it predicted 36.90 MHz (33.2 %).
 
 Schematic and netlist

@@ -94,22 +94,23 @@ not oscillate at ss_cold (1.62 V, -40 C) with pfet_01v8, which four recorded att
 
 The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, same date, verdict SIGNOFF OPEN) meets
 rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), and misses rate at ss_hot (47.1 MHz),
-and startup_low_vdd at ss_cold and ss_hot_rlow. rodnic check of its dict predicts 57.82 MHz against its 55.24 MHz extracted (4.7 %). Its other figures are in doc/nic_osc.rst.
+and startup_low_vdd at ss_cold and ss_hot_rlow. rodnic check of its dict predicts 57.94 MHz against its 55.24 MHz extracted (4.9 %, clean-clone run at 5b7b56c). Its other figures are in doc/nic_osc.rst.
 
 ## rodnic benchmark
 
-Whole process on this machine (8 cores), 2026-12-25, with other runs on the machine except the first row.
+Whole process on this machine (8 cores), 2026-12-25, farm-bench medians of three runs at 5b7b56c, each on a
+pinned core with other runs on the machine.
 
 | command | time |
 |---|---|
-| `rodnic/rodnic size --kit sky130` | 14.8 s (farm-bench at a6da407, median of three, one pinned core) |
-| `rodnic/rodnic size --kit sky130 --pfet lvt --best` | 25.9 s (one run on its own core) |
-| `rodnic/rodnic size --kit sg13g2 --best` | 21.5 s (one run on its own core) |
+| `rodnic/rodnic size --kit sky130` | 16.1 s |
+| `rodnic/rodnic size --kit sky130 --pfet lvt --best` (four topologies) | 49.6 s (two runs; the third passed farm-bench's 100 s bound) |
+| `rodnic/rodnic size --kit sg13g2 --best` (four topologies) | 28.2 s |
 | `tclsh rodnic/kits/sweep.tcl sky130 2` (four devices, 36 device decks, 4 mismatch decks, 9 well decks, 9 passive decks) | 236 s |
 | `tclsh rodnic/kits/sweep.tcl sg13g2 2` (two devices) | 40.7 s |
 
-The predicted figures of the default targets, from `make sizing`: 75.0 MHz and 106.4 uA at tt on sky130
-(15.18 uA input, no shortfall at tt), 75.0 MHz and 158.7 uA for the low-threshold variant (stops at tt
-on the M4 rule and the current target), and 150.0 MHz and 211.1 uA on sg13g2 (stops at tt on the
-headroom overlap, both saturation rules and the current target). Every shortfall is in the build's
+The predicted figures of the default targets, from `make sizing`: 75.0 MHz and 106.6 uA at tt on sky130
+(15.13 uA input, no shortfall at tt), 75.0 MHz and 160.5 uA for the low-threshold variant (stops at tt
+on the M4 rule and the current target), and 150.0 MHz and 133.0 uA on sg13g2 with the bodies on the
+gates (19.77 uA input, no shortfall at tt; its schematic runs at 130.0 MHz and 131.1 uA at tt). Every shortfall is in the build's
 shortfall.txt and on signoff/pending.
