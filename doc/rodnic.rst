@@ -11,7 +11,7 @@ program, ``rodnic/rodnic``, run from the project's root.
 ::
 
     rodnic/rodnic size [--kit sky130|sg13g2] [--rate HZ] [--cap F] [--vdd V] [--bias iin|rbias]
-                       [--pfet std|lvt] [--body source|gate] [--best] [--out DIR]
+                       [--pfet std|lvt] [--nfet std|lvt] [--body source|gate] [--best] [--out DIR]
     rodnic/rodnic check --sizing FILE --iin A [--vdd V] --out DIR
     rodnic/rodnic views --sizing FILE --out DIR
     rodnic/rodnic dc --sizing FILE --iin A [--vdd V] [--corner NAME|all] --out DIR
@@ -49,6 +49,10 @@ Options
      - iin
    * - --pfet
      - std, or lvt on sky130 for the low-threshold variant (pfet_01v8_lvt)
+     - std
+   * - --nfet
+     - std, or lvt on sky130 for nfet_01v8_lvt in the translinear pair and the n Z mirror; the bias
+       mirrors and the buffer keep nfet_01v8
      - std
    * - --body
      - source, or gate for the dynamic-threshold connection of the translinear pair and both Z mirrors

@@ -43,7 +43,7 @@ namespace eval size {
         sg13g2 {diffusion 0.5 enclosure 0.31 tap 0.8}
     }
     variable devices {
-        sky130 {n nfet_01v8 std pfet_01v8 lvt pfet_01v8_lvt}
+        sky130 {n nfet_01v8 n_lvt nfet_01v8_lvt std pfet_01v8 lvt pfet_01v8_lvt}
         sg13g2 {n sg13_lv_nmos std sg13_lv_pmos}
     }
 }
@@ -127,6 +127,9 @@ proc size::pair_devices {sizing} {
 # table of a device of the translinear loop or a Z mirror: with --body gate its body sits on its gate
 proc size::loop_device {sizing side} {
     set device [dict get $sizing $side]
+    if {$side eq "n" && [dict exists $sizing n_pair]} {
+        set device [dict get $sizing n_pair]
+    }
     if {[dict exists $sizing body] && [dict get $sizing body] eq "gate"} {
         return $device@gate
     }
@@ -1261,18 +1264,19 @@ proc size::attempt {options topology} {
     set kit [scaled [kits::load $kit_name] $vdd]
     set n [dict get $devices $kit_name n]
     set p [dict get $devices $kit_name $pfet]
+    set n_pair [expr {$nfet eq "lvt" ? [dict get $devices $kit_name n_lvt] : $n}]
     if {$body eq "gate"} {
-        set kit [kits::with_gate [kits::with_gate $kit $n] $p]
+        set kit [kits::with_gate [kits::with_gate $kit $n_pair] $p]
     }
     set l_n [lindex [dict get $kit devices $n lengths] 0]
     set l_p [lindex [dict get $kit devices $p lengths] 0]
-    note "rodnic size --kit $kit_name --rate $rate --cap $cap --vdd $vdd --bias $bias --pfet $pfet --body $body"
-    note "devices $n (L = $l_n um) and $p (L = $l_p um), kit table [dict get $kit name]"
+    note "rodnic size --kit $kit_name --rate $rate --cap $cap --vdd $vdd --bias $bias --pfet $pfet --nfet $nfet --body $body"
+    note "devices $n_pair for the pair and the n Z mirror, $n for the other nfets (L = $l_n um) and $p (L = $l_p um), kit table [dict get $kit name]"
 
     # topology
     set sizing [dict create kit $kit_name n $n p $p l_n $l_n l_p $l_p unit_w $unit_w pair_ratio $pair_ratio z_gain $z_gain \
         m1_units $m1_units m2_units $m2_units bias $bias bias_l $bias_l bias_n_w $bias_n_w bias_p_w $bias_p_w \
-        r_string $r_string r_divider $r_divider target $rate vdd $vdd body $body]
+        r_string $r_string r_divider $r_divider target $rate vdd $vdd body $body n_pair $n_pair]
     dict set sizing m3_units [eq m3_units [expr {$pair_ratio * $m1_units}] units "A u1" A $pair_ratio u1 $m1_units]
     dict set sizing m4_units [eq m4_units [expr {$pair_ratio * $m2_units}] units "A u2" u2 $m2_units]
     dict set sizing zp_units [dict get $sizing m3_units]

@@ -230,4 +230,19 @@ test body-source-sg13g2 {sg13g2 with the bodies on their sources stops on the he
     list $status $count $exists [string match "*headroom at tt 1.2 V -*" [lindex $errors 0]]
 } -result {1 1 0 1}
 
+# low-threshold n devices for the pair and the n Z mirror
+test nfet-sg13g2 {--nfet lvt is refused on sg13g2} -body {
+    lrange [run nfet-sg13g2 size --kit sg13g2 --nfet lvt --out OUT] 0 2
+} -result {2 1 0}
+
+test nfet-groups {--nfet lvt puts the low-threshold nfet on the pair and the n Z mirror alone} -body {
+    run nfet-lvt size --pfet lvt --nfet lvt --best --out OUT
+    set mine [eval [file_text [file join $folder nfet-lvt sizing.tcl]]]
+    set result {}
+    foreach group {pair_n zmirror_n bias_n buffer_n} {
+        lappend result [dict get $mine groups $group model]
+    }
+    set result
+} -result {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8 nfet_01v8}
+
 cleanupTests
