@@ -3,6 +3,7 @@ PDK ?= sky130A
 BUILD := build
 SKY := $(BUILD)/sky130
 LVT := $(BUILD)/sky130_lvt
+PFET_LVT := tests/cases/rodnic/pfet_lvt_variant.tcl
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOLHOME := $(abspath $(BUILD)/home)
@@ -10,7 +11,7 @@ CONFIGS := signoff/nic_osc_sky130.toml signoff/nic_osc_lvt_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all views netlist layout startup_tt low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing accuracy
+.PHONY: all views netlist layout startup_tt low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts lvt_candidates test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing accuracy
 
 all: sizing netlist layout netlist_lvt layout_lvt
 
@@ -39,7 +40,7 @@ $(DEFAULTS)/sky130/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
 	rodnic/rodnic size --kit sky130 --best --out $(dir $@)
 
 $(DEFAULTS)/sky130_lvt/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
-	rodnic/rodnic size --kit sky130 --pfet lvt --best --out $(dir $@)
+	rodnic/rodnic size --kit sky130 --pfet lvt --nfet lvt --best --out $(dir $@)
 
 $(DEFAULTS)/sg13g2/nic_osc.pred: $(RODNIC_SOURCES) rodnic/kits/sg13g2.tcl
 	rodnic/rodnic size --kit sg13g2 --best --out $(dir $@)
@@ -68,27 +69,63 @@ $(SKY)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl $(SKY)/sizing.tcl
 	test -s $@
 
 # committed views, refreshed from the build
-views: $(SKY)/nic_osc.sch $(SKY)/nic_osc.sym
-	mkdir -p views/sky130
+views: $(SKY)/nic_osc.sch $(SKY)/nic_osc.sym $(LVT)/nic_osc.sch $(LVT)/nic_osc.sym
+	mkdir -p views/sky130 views/sky130_lvt
 	cp $(SKY)/nic_osc.sch $(SKY)/nic_osc.sym views/sky130/
+	cp $(LVT)/nic_osc.sch $(LVT)/nic_osc.sym views/sky130_lvt/
 
-# low-threshold variant: netlist typed from its own sizing dict, layout by the same generator, and rodnic's
-# prediction of that dict at the benches' 15 uA
-netlist_lvt: $(LVT)/nic_osc.spice $(LVT)/check/nic_osc.pred
+# low-threshold variant: rodnic's sizing with the low-threshold nfet on the pair and the n Z mirror and
+# pfet_01v8_lvt for every pfet; of the candidates (make lvt_candidates) the 66 MHz target keeps the rate
+# row at ss_hot and starts at 1.5 V at every corner
+LVT_TARGETS := --pfet lvt --nfet lvt --rate 66e6
 
-$(LVT)/check/nic_osc.pred: layout/sky130_lvt/sizing.tcl $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
-	rodnic/rodnic check --sizing layout/sky130_lvt/sizing.tcl --iin 15e-6 --out $(LVT)/check
+$(LVT)/sizing.tcl $(LVT)/nic_osc.pred $(LVT)/operating.spice &: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl
+	rodnic/rodnic size --kit sky130 $(LVT_TARGETS) --out $(LVT)
 
-$(LVT)/nic_osc.spice: layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/load.tcl schematic/sky130/attempts/baseline.tcl
-	mkdir -p $(LVT)
-	tclsh schematic/sky130/attempts/netlist.tcl layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/baseline.tcl > $@
+$(LVT)/nic_osc.sch $(LVT)/nic_osc.sym &: $(LVT)/sizing.tcl rodnic/views.tcl
+	rodnic/rodnic views --sizing $(LVT)/sizing.tcl --out $(LVT)
+
+netlist_lvt: $(LVT)/nic_osc.spice $(LVT)/nic_osc.sym $(LVT)/operating.spice
+
+$(LVT)/nic_osc.spice: $(LVT)/nic_osc.sch
+	mkdir -p $(TOOLHOME)/.xschem
+	HOME=$(TOOLHOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
+	    -o $(LVT) --netlist_filename nic_osc.spice $<
+	test -s $@
 
 layout_lvt: $(LVT)/nic_osc.gds
 
-$(LVT)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl layout/sky130_lvt/sizing.tcl
-	mkdir -p $(LVT)
-	NIC_SIZING=layout/sky130_lvt/sizing.tcl NIC_BUILD=$(LVT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl < /dev/null
+$(LVT)/nic_osc.gds: layout/nic_osc.tcl layout/sky130.tcl $(LVT)/sizing.tcl
+	NIC_SIZING=$(LVT)/sizing.tcl NIC_BUILD=$(LVT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl < /dev/null
 	test -s $@
+
+# candidates of the variant: rodnic's options, each drawn, extracted and run with 0 to 40 fF on y, g1 and g2,
+# start-up at 1.5 V included
+LVT_CANDIDATES := default cap258 rate66 rate62 rate58
+LVT_OPTIONS_default :=
+LVT_OPTIONS_cap258 := --rate 70.23e6 --cap 258e-15
+LVT_OPTIONS_rate66 := --rate 66e6
+LVT_OPTIONS_rate62 := --rate 62e6
+LVT_OPTIONS_rate58 := --rate 58e6
+CANDIDATE_DIR := $(BUILD)/lvt_candidates
+
+$(CANDIDATE_DIR)/%/nic_osc.spice: $(RODNIC_SOURCES) rodnic/kits/sky130.tcl layout/nic_osc.tcl layout/sky130.tcl
+	rm -rf $(dir $@) && mkdir -p $(dir $@) $(TOOLHOME)/.xschem
+	rodnic/rodnic size --kit sky130 --pfet lvt --nfet lvt $(LVT_OPTIONS_$*) --best --out $(dir $@) > $(dir $@)rodnic.txt
+	HOME=$(TOOLHOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
+	    -o $(dir $@) --netlist_filename schematic.spice $(dir $@)nic_osc.sch > $(dir $@)xschem.txt 2>&1
+	NIC_SIZING=$(dir $@)sizing.tcl NIC_BUILD=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_osc.tcl \
+	    < /dev/null > $(dir $@)magic.txt
+	signoff extract signoff/nic_osc_lvt_sky130.toml -D netlist=$(dir $@)schematic.spice -D layout=$(dir $@)nic_osc.gds \
+	    -D operating=$(dir $@)operating.spice -D pred=$(dir $@)nic_osc.pred --out $(dir $@)extract --to $(dir $@)
+
+lvt_candidates: $(foreach name,$(LVT_CANDIDATES),$(CANDIDATE_DIR)/$(name)/nic_osc.spice)
+	@for name in $(LVT_CANDIDATES); do \
+	    folder=$(CANDIDATE_DIR)/$$name; \
+	    python3 benches/margin.py $$folder/nic_osc.spice --config signoff/nic_osc_lvt_sky130.toml --ladder 0,10,20,40 \
+	        --startup -D operating=$$folder/operating.spice -D pred=$$folder/nic_osc.pred --out $$folder/margin -j $(MARGIN_JOBS) > $$folder/margin.txt || exit 1; \
+	    echo "== $$name: $$(cat $$folder/rodnic.txt)"; cat $$folder/margin.txt; \
+	done
 
 test: unit kits_check sizing signoff startup_tt low_input mirror_fault
 
@@ -179,26 +216,30 @@ margin: netlist layout
 	python3 benches/margin.py $(BUILD)/margin/nic_osc.spice --config signoff/nic_osc_sky130.toml \
 	    --out $(BUILD)/margin -j $(MARGIN_JOBS) | tee $(BUILD)/margin/table.txt
 
-headroom_lvt: netlist_lvt
+$(LVT)/typed.spice: $(LVT)/sizing.tcl schematic/sky130/attempts/netlist.tcl schematic/sky130/attempts/load.tcl schematic/sky130/attempts/baseline.tcl
+	tclsh schematic/sky130/attempts/netlist.tcl $(LVT)/sizing.tcl schematic/sky130/attempts/baseline.tcl > $@
+
+headroom_lvt: $(LVT)/typed.spice
 	mkdir -p $(BUILD)/headroom
-	python3 benches/headroom.py $(LVT)/nic_osc.spice --pfet lvt --config signoff/nic_osc_lvt_sky130.toml --iin 15u | tee $(BUILD)/headroom/lvt.txt
+	python3 benches/headroom.py $(LVT)/typed.spice --pfet lvt --nfet lvt --config signoff/nic_osc_lvt_sky130.toml \
+	    --iin $$(awk '$$1 == "iin_ua" {print $$3 "u"}' $(LVT)/nic_osc.pred) | tee $(BUILD)/headroom/lvt.txt
 
 margin_lvt: netlist_lvt layout_lvt
 	mkdir -p $(BUILD)/margin_lvt
 	signoff extract signoff/nic_osc_lvt_sky130.toml --out $(BUILD)/margin_lvt/extract --to $(BUILD)/margin_lvt
-	python3 benches/margin.py $(BUILD)/margin_lvt/nic_osc.spice --config signoff/nic_osc_lvt_sky130.toml \
-	    --out $(BUILD)/margin_lvt -j $(MARGIN_JOBS) | tee $(BUILD)/margin_lvt/table.txt
+	python3 benches/margin.py $(BUILD)/margin_lvt/nic_osc.spice --config signoff/nic_osc_lvt_sky130.toml --ladder 0,10,20,40,80 \
+	    --startup --out $(BUILD)/margin_lvt -j $(MARGIN_JOBS) | tee $(BUILD)/margin_lvt/table.txt
 
 # the generator draws no deep n-well, so an isolated n pair ties the bodies of the g1 nfets to their sources in
 # the extracted netlist and adds 15 fF of estimated p-well junction on each of y and x
 ISOLATE := '$$1 ~ /^X/ && $$6 ~ /nfet_01v8$$/ && $$3 == "g1" { $$5 = $$4 } \
     /^\.ends/ { print "Cwell_y y vss 15f"; print "Cwell_x x vss 15f" } { print }'
 
-# the variant's n pair on vss and in isolated p-wells, typed netlists at every corner
-lvt_isolation: $(LVT)/check/nic_osc.pred
+# the earlier pfet-lvt variant's n pair on vss and in isolated p-wells, typed netlists at every corner
+lvt_isolation: $(PFET_LVT)
 	@for attempt in baseline isolated; do \
 	    folder=$(BUILD)/lvt_isolation/$$attempt; mkdir -p $$folder; \
-	    tclsh schematic/sky130/attempts/netlist.tcl layout/sky130_lvt/sizing.tcl schematic/sky130/attempts/$$attempt.tcl \
+	    tclsh schematic/sky130/attempts/netlist.tcl $(PFET_LVT) schematic/sky130/attempts/$$attempt.tcl \
 	        > $$folder/nic_osc.spice || exit 1; \
 	    signoff sim signoff/nic_osc_lvt_sky130.toml osc startup --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
 	        -j $(MARGIN_JOBS) --out $$folder/runs > $$folder/runs.txt 2>&1; \
@@ -242,13 +283,13 @@ $(BUILD)/drawn/isolated/nic_osc.spice: $(BUILD)/drawn/baseline_isolated/nic_osc.
 	mkdir -p $(dir $@)
 	cp $(dir $<)* $(dir $@)
 
-# attempts on the low-threshold variant, drawn from its own dict
+# attempts on the earlier pfet-lvt variant (nfet_01v8 throughout), drawn from its own dict
 LVT_ATTEMPTS := lvt_bias lvt_cap lvt_ppair lvt_zgain
 
-$(BUILD)/drawn_lvt/%/nic_osc.spice: layout/sky130_lvt/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
-	$(call draw,layout/sky130_lvt/sizing.tcl,signoff/nic_osc_lvt_sky130.toml)
+$(BUILD)/drawn_lvt/%/nic_osc.spice: $(PFET_LVT) $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
+	$(call draw,$(PFET_LVT),signoff/nic_osc_lvt_sky130.toml)
 
-lvt_attempts: $(LVT)/check/nic_osc.pred $(foreach name,$(LVT_ATTEMPTS),$(BUILD)/drawn_lvt/$(name)/nic_osc.spice)
+lvt_attempts: $(foreach name,$(LVT_ATTEMPTS),$(BUILD)/drawn_lvt/$(name)/nic_osc.spice)
 	@for name in $(LVT_ATTEMPTS); do \
 	    folder=$(BUILD)/drawn_lvt/$$name; \
 	    python3 benches/margin.py $$folder/nic_osc.spice --config signoff/nic_osc_lvt_sky130.toml --ladder 0,40 \

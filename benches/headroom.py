@@ -43,14 +43,21 @@ class HeadroomError(Exception):
 INSTANCES = {"m4": "m4a"}
 
 
-# pfet model of the variant, set by --pfet
+# models of the variant, set by --pfet for every pfet and by --nfet for the pair and the n Z mirror
 PFET = {"std": "pfet_01v8", "lvt": "pfet_01v8_lvt"}
+NFET = {"std": "nfet_01v8", "lvt": "nfet_01v8_lvt"}
+NFET_GROUP = ("m1", "m3", "mzn0")
 pfet = PFET["std"]
+nfet = NFET["std"]
 
 
 def probe(device, quantity):
     instance = INSTANCES.get(device, device)
-    model = pfet if DEVICES[device] == "pfet_01v8" else DEVICES[device]
+    model = DEVICES[device]
+    if model == "pfet_01v8":
+        model = pfet
+    elif device in NFET_GROUP:
+        model = nfet
     return f"@m.xdut.x{instance}_0.msky130_fd_pr__{model}[{quantity}]"
 
 
@@ -168,9 +175,11 @@ def main(argv=None):
     parser.add_argument("--iin", default="15u")
     parser.add_argument("--low-vdd", type=float, default=1.5)
     parser.add_argument("--pfet", choices=sorted(PFET), default="std")
+    parser.add_argument("--nfet", choices=sorted(NFET), default="std")
     args = parser.parse_args(argv)
-    global pfet
+    global pfet, nfet
     pfet = PFET[args.pfet]
+    nfet = NFET[args.nfet]
     if not os.path.isfile(args.netlist):
         raise HeadroomError(f"no netlist {args.netlist}")
     rows = []

@@ -21,6 +21,11 @@ POINTS = (
 )
 LINE = re.compile(r"^osc (\S+) (\S+): (.*)$")
 RATE = re.compile(r"^rate_mhz=([-+0-9.eE]+),")
+# start-up at the lowest supply: signoff sim's label, and the row's limit in cycles
+STARTUP_AT = "vdd=1.5"
+STARTUP_LINE = re.compile(r"^startup (\S+) (\S+): (.*)$")
+CYCLES = re.compile(r"^cycles=([0-9]+)(,|$)")
+STARTUP_MAX = 20
 
 
 class MarginError(Exception):
@@ -99,12 +104,63 @@ def table(results, names, ladder, aim=AIM_FF):
     return "\n".join(lines)
 
 
-def simulate(config, netlist, names, out, jobs):
+def parse_startup(text, names):
+    """{corner: cycles, or None when void} of the start-up runs at the lowest supply, or MarginError."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("startup "):
+            continue
+        match = STARTUP_LINE.match(line)
+        if not match or match.group(2) != STARTUP_AT or match.group(1) not in names:
+            raise MarginError(f"unparsed line: {line}")
+        if match.group(1) in found:
+            raise MarginError(f"repeated line: {line}")
+        cycles = CYCLES.match(match.group(3))
+        if cycles:
+            found[match.group(1)] = int(cycles.group(1))
+        elif "void" in match.group(3):
+            found[match.group(1)] = None
+        else:
+            raise MarginError(f"neither cycles nor void: {line}")
+    missing = [corner for corner in names if corner not in found]
+    if missing:
+        raise MarginError(f"no start-up result at {', '.join(missing)}")
+    return found
+
+
+def startup_table(results, names, ladder, aim=AIM_FF):
+    """Text table: largest added fF per corner at which start-up at the lowest supply stays within the row,
+    the cycles at each step, and the corners below aim."""
+    lines = ["corner start_ff " + " ".join(f"cycles_{added}ff" for added in ladder)]
+    below = []
+    for corner in names:
+        starts = {added: results[added][corner] is not None and results[added][corner] <= STARTUP_MAX for added in ladder}
+        best = largest(starts)
+        cycles = ["void" if results[added][corner] is None else str(results[added][corner]) for added in ladder]
+        lines.append(f"{corner} {'none' if best is None else best} " + " ".join(cycles))
+        if best is None or best < aim:
+            below.append(f"{corner} {'none' if best is None else best}")
+    lines.append(f"start-up at 1.5 V below {aim} fF: {len(below)}" + (": " + ", ".join(below) if below else ""))
+    return "\n".join(lines)
+
+
+def defines(pairs):
+    """signoff sim's -D arguments for each NAME=VALUE."""
+    return [item for pair in pairs for item in ("-D", pair)]
+
+
+def simulate_startup(config, netlist, names, out, jobs, extra=()):
+    command = ["signoff", "sim", config, "startup", "--schematic", "--samples", "0", "-D", f"netlist={netlist}", *defines(extra),
+               "--corner", ",".join(names), "--at", STARTUP_AT, "-j", str(jobs), "--out", os.path.join(out, "startup")]
+    return subprocess.run(command, capture_output=True, text=True, timeout=3600).stdout
+
+
+def simulate(config, netlist, names, out, jobs, extra=()):
     text = ""
     for _, at, _ in POINTS:
         if at is None:
             continue
-        command = ["signoff", "sim", config, "osc", "--schematic", "--samples", "0", "-D", f"netlist={netlist}",
+        command = ["signoff", "sim", config, "osc", "--schematic", "--samples", "0", "-D", f"netlist={netlist}", *defines(extra),
                    "--corner", ",".join(names), "--at", at, "-j", str(jobs),
                    "--out", os.path.join(out, at.split("=")[0])]
         done = subprocess.run(command, capture_output=True, text=True, timeout=3600)
@@ -119,6 +175,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build/margin")
     parser.add_argument("--ladder", default=",".join(str(c) for c in LADDER_FF))
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--startup", action="store_true", help="start-up at 1.5 V at each step as well")
+    parser.add_argument("-D", dest="defines", action="append", default=[], metavar="NAME=VALUE",
+                        help="a variable of the configuration, passed to signoff sim")
     args = parser.parse_args(argv)
     try:
         ladder = sorted(int(c) for c in args.ladder.split(","))
@@ -130,18 +189,27 @@ def main(argv=None):
         extracted = handle.read()
     names = [corner["name"] for corner in corners(args.config)]
     results = {}
+    starts = {}
     for added in ladder:
         folder = os.path.join(args.out, f"c{added}")
         os.makedirs(folder, exist_ok=True)
         netlist = os.path.join(folder, "nic_osc.spice")
         with open(netlist, "w") as handle:
             handle.write(add_caps(extracted, added))
-        text = simulate(args.config, netlist, names, folder, args.jobs)
+        text = simulate(args.config, netlist, names, folder, args.jobs, args.defines)
         with open(os.path.join(folder, "osc.txt"), "w") as handle:
             handle.write(text)
         results[added] = parse(text, names)
+        if args.startup:
+            text = simulate_startup(args.config, netlist, names, folder, args.jobs, args.defines)
+            with open(os.path.join(folder, "startup.txt"), "w") as handle:
+                handle.write(text)
+            starts[added] = parse_startup(text, names)
     print(f"added capacitance on each of {', '.join(NETS)} (fF) and rate at 0 fF (MHz), ladder {args.ladder}")
     print(table(results, names, ladder))
+    if args.startup:
+        print(f"start-up at 1.5 V within {STARTUP_MAX} cycles: largest added capacitance (fF) and cycles at each step")
+        print(startup_table(starts, names, ladder))
     return 0
 
 

@@ -25,7 +25,11 @@ with a Nyquist count, current pulses into X) on schematic netlists at tt. Rows 6
 from a review of the dynamic-threshold connection, the saturation rules with the bias devices' Vds
 credited, the bias chain at its own drain voltages and the topology search, by a reviewer who had no part
 in them and worked from the specification, the plan and a description of the new equations with hand
-calculations, without a simulation. Where the covering test is not built yet, the row says so and
+calculations, without a simulation. Rows 82 to 88 come from a review of the variant with low-threshold
+n devices, rodnic's sizing at 66 MHz, by a reviewer who had no part in it and ran its extracted netlist
+with ngspice decks of its own (rest points, swing ends, single devices) and with ``signoff sim`` (start-up
+with 0 to 40 fF added, Monte Carlo with seeds 1226 and 1, osc at every corner). Its fixes were reasoned,
+not run. Where the covering test is not built yet, the row says so and
 ``signoff/pending`` holds it.
 
 .. list-table::
@@ -69,8 +73,9 @@ calculations, without a simulation. Where the covering test is not built yet, th
        at every corner (rodnic, Mirror fault).
      - ``make mirror_fault`` in ``make test``: nic_dc on the faulted copy at the nine corners of the
        configuration fails when any negative slope crosses zero current; the first turn lies 6.0 uA or
-       more above zero. The [[fault]] mirror_ratio on spec:startup stands pending, because the cell does
-       not start at ss_cold without the fault; mirror_ratio_tt (``make startup_tt``) catches it at tt.
+       more above zero. On the named cell mirror_ratio_tt (``make startup_tt``) catches it at tt, because
+       the cell does not start at ss_cold without the fault, and the variant's [[fault]] mirror_ratio
+       fails spec:startup at every corner.
    * - 5
      - The locked rows need about 90 runs per configuration, which at 60 s a run does not fit CI.
      - high
@@ -108,15 +113,14 @@ calculations, without a simulation. Where the covering test is not built yet, th
        are tabled at every corner in the sizing document.
      - ``startup`` and ``startup_low_vdd`` rows, and ``make ss_cold``. rodnic checks both inequalities at
        every corner and at the start-up supply and chooses the Z diodes from them at tt (``size.test``
-       past-saturation_m3 and past-saturation_m4, ``cli.test`` past-lvt, ``compare.test`` headroom-bench).
+       past-saturation_m3 and past-saturation_m4, ``cli.test`` lvt-m4-rest, ``compare.test`` headroom-bench).
    * - 10
      - A refusing rodnic stops ``make`` when every sizing fails a corner, and the rival has no top cell
        that the locked area row can read.
      - high
      - Exit 1 only at the tt target, ``--best`` with shortfall.txt, and the rival's top cell also named
        nic_osc.
-     - ``cli.test`` past-cap, past-idd and past-lvt (exit 1, nothing written), best-cap, best-lvt and
-       best-corner; ``size.test`` stops cases; ``make sizing`` writes the shortfall.txt files that
+     - ``cli.test`` past-cap and past-idd (exit 1, nothing written), best-cap and best-corner; ``size.test`` stops cases; ``make sizing`` writes the shortfall.txt files that
        ``signoff/pending`` cites. The rival's top cell is nic_osc in build/sky130_lvt.
    * - 11
      - Windows counted in floor cycles void runs that meet their rows at slow corners and at iin/3.
@@ -196,7 +200,8 @@ calculations, without a simulation. Where the covering test is not built yet, th
        57 cycles, and with a ramp one took 11 cycles. startup_mc runs at tt only.
      - medium
      - Z mirror gain 3 into Y.
-     - ``startup_mc_hot``, a stretch row of the project at ss_hot and ff_hot with 30 samples each.
+     - ``startup_mc_corners``, a binding row of the project with 30 samples each, at ss_hot, ff_cold and
+       ff_hot on the named cell and at ss_cold too on the variant.
    * - 22
      - The supply current at ff_hot was 273 uA, and mean plus three sigma over six mismatch samples
        reached 301 uA.
@@ -582,9 +587,9 @@ calculations, without a simulation. Where the covering test is not built yet, th
      - The rules credit each bias device with its Vdsat, the least Vds it has while saturated: Vgs(M1) +
        Vdsat(source) - Vsg(p Z diode) - Vdsat(M3) = x_high - y_high, and the same for M4 with the sink.
        M3 and M4 then stay saturated wherever the source and sink are, and the low-threshold variant
-       still stops on the M4 rule at tt, as before.
-     - ``compare.test`` headroom-bench (x_high - y_high and y_low - x_low of the headroom bench within
-       30 mV), ``cli.test`` past-lvt.
+       still stopped on the M4 rule at tt. The M4 rule has since moved to the rest point (row 83).
+     - ``compare.test`` headroom-bench (x_high - y_high of the headroom bench, and the M4 rule against the
+       bench's Vsd(M4) - Vdsat, within 30 mV), ``cli.test`` lvt-m4-rest.
    * - 69
      - rodnic. At ss_cold and 1.0 V the Y window of an sg13g2 sizing at 100 nA/um opens by 38 mV while
        the sink keeps 12 mV at rest, so start-up at 1.0 V rests on the source and sink running in triode
@@ -690,3 +695,64 @@ calculations, without a simulation. Where the covering test is not built yet, th
      - low
      - Partly: the diagonal is also checked at tt against the base table at Vsb = -Vgs.
      - ``kits.test`` gate-diodes (the plan's ngspice diodes within 3 mV) and gate-diagonal.
+   * - 82
+     - variant. At ss_cold and 1.5 V the cell starts in 1 cycle with nothing added, in 2 and 4 cycles
+       with 10 and 20 fF on each of y, g1 and g2, and rests with 30 and 40 fF. With nothing added it
+       rests at 1.48 V. At the rest point the bias stack is Vsd(mb4) 0.080 + Vgs(M1) 0.728 + Vsg(M2)
+       0.625 + Vds(mb1) 0.066 = 1.50 V, with the source giving 6.9 of its 15.2 uA, and the output stack
+       Vsg(mzp0) 0.580 + Vds(M3) 0.226 + Vsd(M4) 0.044 + Vgs(mzn0) 0.651 = 1.50 V puts M4 in triode.
+     - high
+     - None in this change. The candidates that keep the rate row differ only in the design current, and
+       the one at 12.0 uA that holds 40 fF there misses the rate at ss_hot (49.6 MHz). About 50 mV has
+       to come back in the output stack (row 83).
+     - ``make margin_lvt`` (start-up at 1.5 V with 0 to 80 fF), ``make lvt_candidates``;
+       ``rodnic:margin_lvt`` on ``signoff/pending``.
+   * - 83
+     - rodnic. The M4 rule with Vds(sink) = vdd/2 - Vsg(M2) reduces to vdd/2 - Vgs(n Z diode) - Vdsat(M4),
+       so it places Y at vdd/2. Y rests 50 to 60 mV lower at ss_cold, where the source leaves
+       saturation before the sink and the surplus of the sink is drawn through R from ref. The rule
+       logs +55.6 and +10.5 mV at ss_cold at 1.62 V and 1.5 V against +2.2 and -41.8 mV simulated, and
+       -20.8 mV at ss_hot and 1.5 V, where the cell has -10.3 mV and starts with 40 fF.
+     - high
+     - None yet. M4 is to be judged at the solved rest point, X(rest) - Vgs(n Z diode), with the source
+       at its own Vsd and the divider's source resistance counted.
+     - ``compare.test`` headroom-bench holds the rule to the bench at tt; ``rodnic:m4_rest`` on
+       ``signoff/pending``.
+   * - 84
+     - variant. With seed 1226 one sample of 30 at ss_cold and 1.62 V rests (12260003: X 23.5 mV above
+       Y, M4 at Vsd 45 mV against a Vdsat of 105 mV), and at ss_cold and 1.5 V 15 of 30 rest. Seed 1
+       starts every sample within 2 cycles. The rate sigma/mean is 7.1 % at ss_cold, and at ss_hot
+       the samples run 51.3 to 61.3 MHz (mean 55.9 MHz, mean less 3 sigma 49.0 MHz).
+     - high
+     - None in this change. The M4 margin must cover about 25 mV of mismatch offset on top of the error
+       of row 83.
+     - ``startup_mc_corners`` (signoff's own seeds, 30 samples at ss_cold, ss_hot, ff_cold and ff_hot);
+       the seed-1226 draw is not in CI and stands as ``rodnic:lvt_mismatch_cold`` on ``signoff/pending``.
+   * - 85
+     - variant. One pfet_01v8_lvt unit at ff and 125 C leaks 1.79 uA at 1.0 V and 3.04 uA at 1.98 V
+       (3.6 and 6.0 nA at tt), and a p Z output unit carries 5.7 uA at Vsg 71 mV, so the six units into
+       Y keep at least 34 uA while M3 is off. idd is 140 uA at 5 uA input (82 uA at tt) and a stalled
+       cell at ff_hot would draw 495 uA.
+     - low
+     - None. ff_hot runs at 94.5 MHz and 231 uA and ff_hot_low at 89.3 MHz and 177 uA. L = 0.5 um on
+       the p Z mirror would lower the floor if the idd margin has to grow.
+     - idd and ``idd_mc_hot`` at ff_hot.
+   * - 86
+     - variant. At 3 iin and at 50 uA, ss_cold and ss_hot_rlow never reach full swing, and at 40 uA
+       ss_cold swings 1.42 V with a duty of 0.22, so the rate ratio has no value there.
+     - medium
+     - None in this change; the bias stack has no room at the top of the decade at ss and 1.62 V.
+     - ``rate_span`` (stretch), ``rodnic:lvt_rate_span`` on ``signoff/pending``.
+   * - 87
+     - variant. With 40 fF on each of y, g1 and g2 the cell runs at 47.8 MHz at ss_hot, under the rate
+       row, while the margin table counts 40 fF as held, because it judges oscillation.
+     - medium
+     - None. The margin aim is oscillation against added parasitics, and the rate row is judged on the
+       extracted netlist. The rate with 40 fF is given in the variant's margin section.
+     - ``make margin_lvt``.
+   * - 88
+     - rodnic. At ff_hot and 1.98 V the DC model finds no two turning points and takes the cell to rest
+       (0 MHz, 293.9 uA), but shortfall.txt did not list the corner. The cell runs there at 94.5 MHz.
+     - low
+     - A corner that the model takes to rest is now a shortfall of its own (row ``rest``).
+     - ``size.test`` rest-corner.

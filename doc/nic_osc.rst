@@ -238,8 +238,8 @@ Rate
    little: on the first sizing, whose X swung 0.24 V at tt, R four times larger lowered the rate by
    7 %. The benches take the design input current and the rate that sizes their first window from
    rodnic's operating point (build/sky130/operating.spice, 14.99 uA and 70.24 MHz). The studies of the
-   first cell used 15 uA and 70 MHz, which the low-threshold variant keeps
-   (``benches/sky130/operating_lvt.spice``).
+   first cell used 15 uA and 70 MHz. The low-threshold variant takes its own from rodnic
+   (build/sky130_lvt/operating.spice, 14.9 uA and 66.01 MHz).
 
 Saturation inequalities
    M3 stays saturated while Vgs(M1) >= Vsg(p diode) + Vdsat(M3), and M4 while Vsg(M2) >= Vgs(n diode)
@@ -612,11 +612,16 @@ the machine with others, so the times are a guide), so sign-off keeps the capaci
 Low-threshold variant
 ---------------------
 
-``nic_osc`` in ``build/sky130_lvt/`` is the rival of the cell for the slow corners. Its sizing dict is
-``layout/sky130_lvt/sizing.tcl`` and its LVS netlist is typed from that dict by
-``schematic/sky130/attempts/netlist.tcl`` (``make netlist_lvt``). The same generator draws it
+``nic_osc`` in ``build/sky130_lvt/`` is the rival of the cell for the slow corners. rodnic sizes it
+(``rodnic size --kit sky130 --pfet lvt --nfet lvt --rate 66e6``, ``make netlist_lvt``) with
+nfet_01v8_lvt for the translinear pair and the n Z mirror, pfet_01v8_lvt for every pfet, and nfet_01v8
+for the bias mirrors and the buffer. Its schematic and symbol are committed in ``views/sky130_lvt`` and
+held to the built ones by [[rebuilt]] entries, xschem writes its netlist, the same generator draws it
 (``make layout_lvt``), and ``signoff/nic_osc_lvt_sky130.toml`` signs it off against the same rows, the
-four crossing corners and both layout faults. The changes from the pfet_01v8 cell are these:
+four crossing corners, both layout faults and the mirror fault. rodnic's prediction sits beside it in
+build/sky130_lvt (66.01 MHz and 146.3 uA at 14.9 uA), so model_rate and model_idd measure rodnic. The
+earlier variant, with nfet_01v8 throughout, is kept as ``tests/cases/rodnic/pfet_lvt_variant.tcl`` for
+``make lvt_isolation`` and ``make lvt_attempts``.
 
 .. list-table::
    :header-rows: 1
@@ -624,6 +629,9 @@ four crossing corners and both layout faults. The changes from the pfet_01v8 cel
    * - group
      - pfet_01v8 cell
      - variant
+   * - pair_n, zmirror_n
+     - nfet_01v8, 5 / 0.15
+     - nfet_01v8_lvt, 5 / 0.15
    * - pair_p2, pair_p4a, pair_p4b, zmirror_p
      - pfet_01v8, 5 / 0.15
      - pfet_01v8_lvt, 5 / 0.35
@@ -633,125 +641,148 @@ four crossing corners and both layout faults. The changes from the pfet_01v8 cel
    * - bias_p
      - pfet_01v8, 8 / 0.5
      - pfet_01v8_lvt, 8 / 0.5
+   * - capacitor
+     - 12 um (258 fF at the low corner)
+     - 10.9 um (213.3 fF at the low corner)
 
-0.35 um is the shortest length of pfet_01v8_lvt. Units, nfets, R, the reference and C are unchanged.
-The cell measures 76.3 um by 63.2 um (4824.4 um^2).
+0.35 um is the shortest length of pfet_01v8_lvt. Units, bias_n, the inverter and buffer nfets, R and
+the reference are those of the cell. The variant measures 4769.9 um^2. The n pair stays on vss, because
+the isolated p-wells bought no row on the earlier variant (``make lvt_isolation``) and a body tie on M1
+alone unbalances the translinear loop.
 
-Isolated n pair
-   With the low-threshold pfets the n devices are the taller ones, so the n pair in isolated p-wells
-   was run as the other choice (``make lvt_isolation``, run of 2026-12-25). On the typed netlists the
-   pair on vss misses only start-up at ss_cold and 1.5 V, where it stops after 1 cycle, and the
-   isolated pair meets every row, with rates 8 % to 14 % higher. On the extracted netlist, with the
-   bodies of the g1 nfets tied to their sources and 15 fF of estimated p-well junction on each of y
-   and x, the isolated pair still rests at ss_cold and 1.5 V, and it raises the supply current at
-   ff_hot to 315.4 uA, over the 300 uA of the idd row. The deep n-well therefore buys no row and
-   costs one, and the n pair stays on vss.
-
-Headroom
-   ``make headroom_lvt`` (run of 2026-12-25) gives the windows with the variant's devices at 15 uA.
-   The Y window is open at every corner and supply but ss_cold at 1.5 V, and at ss_cold and 1.62 V
-   it is open by 0.020 V, where the pfet_01v8 cell was closed by 0.130 V. The M4 inequality,
-   Vsg(M2) >= Vgs(n diode) + Vdsat, is now negative at every corner (-0.384 V at tt), because the n Z
-   diode is taller than the low-threshold M2. M4 stays saturated through the Vds of the bias sink at
-   tt and the ff corners, and is in triode by up to 0.096 V at ss_cold and the ss_hot corners at both
-   supplies and at tt and ff_cold at 1.5 V. The bias source is out of saturation at every point but
-   ff_cold, ff_cold_rhigh and ff_hot at 1.98 V, by 0.021 V at tt. The overlap of the two windows is
-   closed at ss_cold, ss_hot and ss_hot_rlow at 1.62 V, by 0.095 V, and at every corner at 1.5 V,
-   because both of its edges are now set by nfets (design review, row 41).
-
-=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
-corner         vdd (V)  Y      X      Y window        X window        overlap  M3 rule  M4 rule  source  sink    M3      M4
-=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
-tt             1.80     0.944  0.923  0.509 to 0.923  0.821 to 1.288  +0.102   +0.261   -0.384   -0.021  +0.435  +0.364  +0.102
-tt             1.50     0.733  0.720  0.505 to 0.669  0.785 to 1.053  -0.117   +0.282   -0.351   -0.065  +0.228  +0.333  -0.065
-ss_cold        1.62     0.729  0.741  0.696 to 0.716  0.811 to 1.007  -0.095   +0.216   -0.171   -0.013  +0.033  +0.266  -0.070
-ss_cold        1.50     0.652  0.685  0.674 to 0.617  0.772 to 0.943  -0.155   +0.252   -0.155   -0.035  -0.022  +0.259  -0.087
-ss_hot         1.62     0.837  0.809  0.491 to 0.744  0.839 to 1.154  -0.095   +0.272   -0.444   -0.093  +0.346  +0.345  -0.029
-ss_hot         1.50     0.744  0.726  0.489 to 0.643  0.822 to 1.070  -0.179   +0.289   -0.429   -0.100  +0.255  +0.344  -0.096
-ff_cold        1.98     1.029  1.015  0.491 to 1.130  0.797 to 1.471  +0.333   +0.258   -0.360   +0.101  +0.537  +0.456  +0.218
-ff_cold        1.50     0.744  0.727  0.487 to 0.703  0.755 to 1.060  -0.052   +0.277   -0.322   -0.041  +0.257  +0.333  -0.027
-ff_hot         1.98     1.122  1.100  0.295 to 1.124  0.852 to 1.604  +0.271   +0.329   -0.650   +0.002  +0.827  +0.503  +0.248
-ff_hot         1.50     0.857  0.803  0.291 to 0.737  0.780 to 1.209  -0.043   +0.324   -0.582   -0.120  +0.566  +0.407  +0.022
-ff_hot_low     1.62     0.928  0.884  0.292 to 0.826  0.803 to 1.302  +0.023   +0.327   -0.604   -0.102  +0.636  +0.418  +0.080
-ss_hot_rlow    1.62     0.836  0.809  0.491 to 0.743  0.839 to 1.154  -0.096   +0.273   -0.444   -0.093  +0.345  +0.345  -0.030
-ss_hot_rlow    1.50     0.744  0.727  0.489 to 0.644  0.822 to 1.070  -0.178   +0.289   -0.429   -0.100  +0.255  +0.343  -0.096
-ff_cold_rhigh  1.98     1.030  1.017  0.491 to 1.130  0.797 to 1.471  +0.333   +0.258   -0.360   +0.100  +0.539  +0.455  +0.220
-ff_cold_rhigh  1.50     0.744  0.727  0.487 to 0.702  0.755 to 1.060  -0.052   +0.277   -0.323   -0.041  +0.257  +0.333  -0.028
-ff_hot_rhigh   1.98     1.126  1.103  0.295 to 1.124  0.852 to 1.604  +0.272   +0.329   -0.650   -0.002  +0.831  +0.501  +0.252
-ff_hot_rhigh   1.50     0.861  0.804  0.291 to 0.739  0.778 to 1.210  -0.039   +0.323   -0.580   -0.121  +0.570  +0.406  +0.026
-=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
-
-Margin
-   ``make margin_lvt`` (run of 2026-12-25, with 3 jobs), in the form of ``make margin``:
-
-   =============  ===================  ===================  ===================  ===================
-   corner         5 uA                 15 uA                50 uA                15 uA, 1.5 V
-   =============  ===================  ===================  ===================  ===================
-   tt             160 or more (31.6)   80 fF (55.2)         40 fF (132.2)        10 fF (66.4)
-   ss_cold        80 fF (24.8)         40 fF (52.4)         none                 none
-   ss_hot         80 fF (25.4)         80 fF (47.1)         none                 10 fF (54.4)
-   ff_cold        160 or more (40.8)   160 or more (71.4)   80 fF (150.3)        40 fF (69.4)
-   ff_hot         80 fF (43.5)         80 fF (73.6)         40 fF (147.6)        20 fF (77.9)
-   ff_hot_low     80 fF (40.3)         40 fF (73.1)         none                 20 fF (77.9)
-   ss_hot_rlow    80 fF (33.0)         40 fF (62.7)         none                 none
-   ff_cold_rhigh  160 or more (33.8)   160 or more (59.4)   160 or more (127.4)  80 fF (52.0)
-   ff_hot_rhigh   160 or more (36.1)   160 or more (61.2)   80 fF (123.7)        40 fF (59.7)
-   =============  ===================  ===================  ===================  ===================
-
-   The aim of 40 fF is met at 5 and 15 uA at every corner. At 50 uA the variant rests at ss_cold,
-   ss_hot, ss_hot_rlow and ff_hot_low, and at 1.5 V it rests at ss_cold and ss_hot_rlow and holds
-   only 10 fF at tt and ss_hot and 20 fF at ff_hot and ff_hot_low.
-
-Rate at ss_hot
-   The extracted variant runs at 47.1 MHz at ss_hot, under the 50 MHz of the rate row, while its typed
-   netlist runs at 56.6 MHz. The p devices at 0.35 um put 2.3 times the gate area of the pfet_01v8
-   cell on g2 and nd3. Four attempts were drawn, extracted and run with 0 and 40 fF added and with the
-   startup bench (``make lvt_attempts``, run of 2026-12-25, 10 min 14 s with 3 jobs):
+Candidates
+   ``make lvt_candidates`` (run of 2026-12-25) sizes five sets of rodnic targets, draws and extracts
+   each, and runs the margin ladder with start-up at 1.5 V (0, 10, 20 and 40 fF on y, g1 and g2). The
+   three at 66, 62 and 58 MHz are the same cell at different design currents.
 
    .. list-table::
       :header-rows: 1
 
-      * - attempt
-        - change from the variant
+      * - candidate
+        - rodnic targets
+        - topology, design current
         - rate at ss_hot
-        - least rate
-        - 15 uA with 40 fF added
-        - start-up at 1.5 V
-      * - lvt_bias
-        - bias source and sink 5 units on the 4-unit diodes (1.25 Ib)
-        - 55.5 MHz
-        - 55.5 MHz at ss_hot
-        - rests at ss_cold and ss_hot_rlow
-        - void at tt, ss_cold, ss_hot and ss_hot_rlow
-      * - lvt_cap
-        - C 11 um (217.5 fF at the low corner)
-        - 53.7 MHz
-        - 53.7 MHz at ss_hot
-        - rests at ss_cold and ss_hot_rlow
-        - void at tt, ss_cold, ss_hot and ss_hot_rlow
-      * - lvt_ppair
-        - p pair at twice its units
-        - 45.4 MHz
-        - 44.7 MHz at ss_cold
-        - runs at every corner
-        - void at ss_cold and ss_hot_rlow
-      * - lvt_zgain
-        - Z gain into Y 4 (mzp1 8, mzn1 4 units)
-        - 40.6 MHz
-        - 40.6 MHz at ss_hot
-        - runs at every corner
-        - void at ss_cold
+        - start-up at ss_cold, 1.5 V (0, 10, 20, 40 fF)
+        - points under 40 fF
+      * - default
+        - 75 MHz, 210 fF
+        - first alternative (1, 2, 5 um, 8), 14.63 uA
+        - 56.1 MHz at 15 uA
+        - rests at every step
+        - 9
+      * - cap258
+        - 70.23 MHz, 258 fF
+        - first alternative, 14.64 uA
+        - 51.1 MHz at 15 uA
+        - rests at every step
+        - 6
+      * - rate66
+        - 66 MHz, 210 fF
+        - standard (2, 3, 5 um, 4), 14.9 uA
+        - 56.6 MHz
+        - 1, 2, 4 cycles, rests
+        - 8
+      * - rate62
+        - 62 MHz, 210 fF
+        - standard, 13.44 uA
+        - 53.1 MHz
+        - 1, 1, 2 cycles, rests
+        - 6
+      * - rate58
+        - 58 MHz, 210 fF
+        - standard, 12.01 uA
+        - 49.6 MHz
+        - 1, 1, 1, 2 cycles
+        - 4
 
-   A faster X (more bias or less C) lifts the rate at ss_hot over the row, but the rest point at
-   ss_cold and ss_hot_rlow then holds less than 10 fF of added capacitance (lvt_bias stops at ss_cold
-   with 10 fF added, in a run of ``benches/margin.py --ladder 0,10,20`` on its extracted netlist) and the cell rests at tt and ss_hot at 1.5 V. A
-   stronger latch at Y (more Z gain or a wider p pair) keeps the margin and start-up but slows X further.
-   Rate and the stability of the rest point trade against each other at ss_hot, so the variant keeps
-   its sizing and the rate row stays on ``signoff/pending`` with 47.1 MHz.
+   Only rate58 starts at ss_cold and 1.5 V with 40 fF, and it misses the rate row at ss_hot. rate66
+   keeps 6.6 MHz above the row there and starts at every corner at 1.5 V with 20 fF, so it is the
+   variant. The first alternative, which rodnic takes for its default targets because the standard
+   topology needs 168.7 uA there, rests at ss_cold and 1.5 V with nothing added.
+
+Headroom
+   ``make headroom_lvt`` (run of 2026-12-25) gives the windows of the typed netlist at 14.9 uA. The
+   overlap of the Y and X windows is open at every corner at its own supply, by 0.031 V at ss_hot and
+   ss_hot_rlow and 0.047 V at ss_cold, where the earlier variant was closed by 0.095 V. At 1.5 V it is
+   closed at ss_cold, ss_hot and ss_hot_rlow, by up to 0.060 V. The columns M3 and M4 are the margins
+   Vds - Vdsat of the devices at the rest point. M4 keeps 1 mV at ss_cold and 1.62 V and is in triode
+   by up to 0.043 V at 1.5 V at ss_cold, ss_hot and ss_hot_rlow. The edge-form M4 rule (Vsg(M2) +
+   Vdsat(sink) - Vgs(n diode) - Vdsat(M4), the m4 rule column) is negative everywhere, so M4 stays
+   saturated through the Vds of the bias sink, which rodnic's rest-point rule now credits. The bias
+   source is out of saturation at ss_hot and ss_hot_rlow by 0.031 V at 1.62 V and 0.058 V at 1.5 V.
+
+=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
+corner         vdd (V)  Y      X      Y window        X window        overlap  M3 rule  M4 rule  source  sink    M3      M4
+=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
+tt             1.80     0.893  0.886  0.507 to 1.023  0.755 to 1.256  +0.268   +0.129   -0.319   +0.131  +0.385  +0.370  +0.131
+tt             1.50     0.751  0.740  0.505 to 0.748  0.732 to 0.997  +0.016   +0.146   -0.298   -0.003  +0.246  +0.257  +0.008
+ss_cold        1.62     0.764  0.761  0.699 to 0.807  0.760 to 0.952  +0.047   +0.071   -0.118   +0.043  +0.066  +0.191  +0.001
+ss_cold        1.50     0.694  0.699  0.690 to 0.699  0.742 to 0.865  -0.042   +0.092   -0.109   +0.006  +0.004  +0.166  -0.043
+ss_hot         1.62     0.856  0.841  0.490 to 0.825  0.794 to 1.093  +0.031   +0.130   -0.400   -0.031  +0.366  +0.252  +0.048
+ss_hot         1.50     0.780  0.764  0.489 to 0.721  0.781 to 0.998  -0.059   +0.139   -0.388   -0.058  +0.291  +0.233  -0.016
+ff_cold        1.98     0.878  0.884  0.488 to 1.237  0.728 to 1.451  +0.510   +0.130   -0.294   +0.359  +0.390  +0.567  +0.156
+ff_cold        1.50     0.722  0.713  0.485 to 0.783  0.692 to 1.025  +0.091   +0.161   -0.261   +0.061  +0.237  +0.312  +0.021
+ff_hot         1.98     0.952  0.959  0.291 to 1.240  0.783 to 1.558  +0.457   +0.168   -0.584   +0.288  +0.661  +0.599  +0.176
+ff_hot         1.50     0.799  0.785  0.289 to 0.792  0.742 to 1.137  +0.050   +0.197   -0.545   -0.007  +0.510  +0.352  +0.043
+ff_hot_low     1.62     0.842  0.834  0.290 to 0.901  0.755 to 1.239  +0.146   +0.190   -0.557   +0.058  +0.552  +0.405  +0.079
+ss_hot_rlow    1.62     0.854  0.840  0.490 to 0.825  0.794 to 1.093  +0.031   +0.130   -0.400   -0.029  +0.364  +0.253  +0.046
+ss_hot_rlow    1.50     0.778  0.764  0.489 to 0.721  0.781 to 0.997  -0.060   +0.139   -0.388   -0.057  +0.290  +0.234  -0.017
+ff_cold_rhigh  1.98     0.876  0.882  0.488 to 1.237  0.728 to 1.451  +0.509   +0.130   -0.294   +0.362  +0.387  +0.569  +0.154
+ff_cold_rhigh  1.50     0.722  0.712  0.485 to 0.783  0.692 to 1.025  +0.091   +0.161   -0.261   +0.061  +0.236  +0.313  +0.020
+ff_hot_rhigh   1.98     0.951  0.958  0.291 to 1.240  0.784 to 1.558  +0.457   +0.168   -0.584   +0.289  +0.660  +0.600  +0.175
+ff_hot_rhigh   1.50     0.800  0.786  0.289 to 0.792  0.742 to 1.137  +0.050   +0.197   -0.545   -0.008  +0.511  +0.352  +0.044
+=============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
+
+Margin
+   ``make margin_lvt`` (run of 2026-12-25, with 2 jobs) runs the extracted variant with 0, 10, 20, 40
+   and 80 fF added on each of y, g1 and g2. Each entry is the largest added capacitance at which the
+   cell still runs, with the rate at 0 fF in parentheses. The last column is start-up at 1.5 V, the
+   largest capacitance within 20 cycles and the cycles at each step (662 is a rest through the
+   window).
+
+   =============  ==============  ==============  ==============  ==============  =====================
+   corner         5 uA            15 uA           50 uA           15 uA, 1.5 V    start-up, 1.5 V
+   =============  ==============  ==============  ==============  ==============  =====================
+   tt             80 fF (39.2)    80 fF (71.8)    40 fF (160.3)   80 fF (69.0)    80 fF (1 1 1 1 2)
+   ss_cold        80 fF (31.9)    80 fF (65.1)    none            20 fF (68.2)    20 fF (1 2 4 662 662)
+   ss_hot         80 fF (31.0)    80 fF (56.9)    0 fF (167.4)    80 fF (57.1)    80 fF (1 1 1 1 1)
+   ff_cold        80 fF (49.6)    80 fF (95.6)    80 fF (198.6)   80 fF (82.9)    80 fF (0 0 0 1 5)
+   ff_hot         80 fF (54.7)    80 fF (94.9)    40 fF (197.3)   20 fF (89.3)    40 fF (1 1 1 2 662)
+   ff_hot_low     80 fF (50.4)    40 fF (89.6)    0 fF (250.8)    20 fF (89.3)    40 fF (1 1 1 2 662)
+   ss_hot_rlow    80 fF (38.6)    40 fF (70.6)    none            40 fF (73.5)    40 fF (1 1 1 1 662)
+   ff_cold_rhigh  80 fF (42.2)    80 fF (81.1)    80 fF (168.7)   80 fF (67.1)    80 fF (0 0 0 0 0)
+   ff_hot_rhigh   80 fF (47.6)    80 fF (81.1)    80 fF (163.1)   80 fF (72.1)    80 fF (0 0 0 1 1)
+   =============  ==============  ==============  ==============  ==============  =====================
+
+   The aim of 40 fF holds at 5 and 15 uA at every corner. At 50 uA the variant is dead at ss_cold and
+   ss_hot_rlow and holds no added capacitance at ss_hot and ff_hot_low. At 1.5 V it holds 20 fF at
+   ss_cold, for both the rate and start-up, and 20 fF for the rate at ff_hot and ff_hot_low. The
+   table judges oscillation, not the rate row: with 40 fF the cell runs at 47.8 MHz at ss_hot (design
+   review, row 87).
+
+Monte Carlo
+   Start-up with mismatch, 30 samples with signoff's own seeds at each corner, on the extracted layout
+   (sign-off run of 2026-12-25):
+
+   ===========  =======  ================  ===============================
+   corner       samples  start-up cycles   row
+   ===========  =======  ================  ===============================
+   tt           30       0 in every one    startup_mc
+   ss_cold      30       0 to 2            startup_mc_corners
+   ss_hot       30       0 to 1            startup_mc_corners
+   ff_cold      30       0 in every one    startup_mc_corners
+   ff_hot       30       0 in every one    startup_mc_corners
+   ===========  =======  ================  ===============================
+
+   The supply current over 30 samples at ff_hot is 220.7 uA to 247.2 uA (idd_mc_hot) and the rate
+   sigma/mean at tt is 0.0364. A draw with seed 1226 rests in one sample of 30 at ss_cold and 1.62 V
+   and in 15 of 30 at ss_cold and 1.5 V, and runs 51.3 MHz to 61.3 MHz at ss_hot (design review, row
+   84), so start-up under mismatch at ss_cold holds with signoff's seeds but not with every seed.
 
 Results
-   ``signoff run signoff/nic_osc_lvt_sky130.toml`` on the extracted layout (2026-12-25) gives DRC, LVS,
-   extraction and both layout faults passing, and these rows:
+   ``signoff run signoff/nic_osc_lvt_sky130.toml`` on the extracted layout (run of 2026-12-25) gives
+   SIGNOFF PASS: DRC, LVS, extraction, the rebuilt views, both layout faults and the mirror fault pass,
+   and these rows:
 
    .. list-table::
       :header-rows: 1
@@ -761,72 +792,71 @@ Results
         - at
         - verdict
       * - rate
-        - 47.1 MHz; 52.3 MHz at ss_cold
+        - 56.6 MHz
         - ss_hot
-        - pending
+        - met
       * - idd
-        - 185.1 uA
+        - 231.0 uA
         - ff_hot
         - met
       * - timing_cap
-        - 258.7 fF
+        - 213.6 fF
         - ff_cold
         - met
       * - startup
         - 1 cycle
-        - tt, ss_cold, ss_hot and others
+        - ss_cold, ss_hot_rlow
         - met
       * - startup_mc
-        - 1 cycle
+        - 0 cycles
         - tt
         - met
       * - startup_low_vdd
-        - void at ss_cold and ss_hot_rlow; 2 cycles at ff_hot
-        - 1.5 V
-        - pending
+        - 1 cycle
+        - tt, ss_cold, ss_hot and others
+        - met
       * - area
-        - 4824.4 um^2
+        - 4769.9 um^2
         - layout
         - met
       * - model_rate
-        - 4.88 % (``rodnic check`` at 15 uA predicts 57.94 MHz, clean-clone run at 5b7b56c)
+        - 7.75 % (66.01 MHz predicted, 71.55 MHz simulated)
         - tt
         - met
       * - model_idd
-        - 1.20 % (119.0 uA predicted, same run)
+        - 2.72 % (146.3 uA predicted, 142.4 uA simulated)
         - tt
         - met
-      * - rate_span (stretch)
-        - void at ss_cold, ss_hot, ss_hot_rlow and ff_hot_low; 3.40 least of the others
-        - ff_hot
-        - pending
-      * - rate_sigma (stretch)
-        - 0.0514
-        - tt, 30 samples
-        - pending
-      * - startup_mc_hot (stretch)
+      * - startup_mc_corners (project)
         - 2 cycles
-        - ss_hot
+        - ss_cold
         - met
+      * - rate_span (stretch)
+        - void at ss_cold and ss_hot_rlow; 3.43 least of the others
+        - ff_hot_rhigh
+        - not measured
+      * - rate_sigma (stretch)
+        - 0.0364
+        - tt, 30 samples
+        - missed
       * - idd_mc_hot (stretch)
-        - 194.3 uA
+        - 247.2 uA
         - ff_hot
         - met
 
-   The model rows were first measured in the clean-clone CI run at 85ad501, with every other figure
-   as above. The variant meets rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), where the
-   pfet_01v8 cell does not run, and loses the rate at ss_hot. The rates are 55.2 MHz at tt, 71.4 MHz
-   at ff_cold, 73.6 MHz at ff_hot, 73.1 MHz at ff_hot_low, 62.7 MHz at ss_hot_rlow, 59.4 MHz at
-   ff_cold_rhigh and 61.2 MHz at ff_hot_rhigh. The whole sign-off run took 59 s with 8 cores.
+   The rates are 71.6 MHz at tt, 64.8 MHz at ss_cold, 95.2 MHz at ff_cold, 94.5 MHz at ff_hot,
+   89.3 MHz at ff_hot_low, 70.3 MHz at ss_hot_rlow, 80.8 MHz at ff_cold_rhigh and 80.9 MHz at
+   ff_hot_rhigh. The variant meets every binding row at every corner, where the pfet_01v8 cell does not
+   run at ss_cold. The mirror fault (``tests/faults/mirror_ratio_lvt.patch``, the n Z diode at 32 units)
+   rests at every corner and spec:startup catches it.
 
 Review
-   A reviewer with no part in the variant worked its sizing against the specification (design
-   review, rows 41 to 46). Its main finding is that the n devices now set both edges of the headroom
-   overlap, so the overlap is closed at the ss corners at 1.62 V and everywhere at 1.5 V, the M4
-   inequality is negative at every corner, and at ss_cold and 1.5 V the rest point is stable
-   (+3.67 kOhm at X). It proposes nfet_01v8_lvt for the n pair and the n Z mirror with M1's body on
-   its source, and a larger n Z mirror for the rate sigma. These change the n devices of the
-   architecture and are left for a later revision, so the rows they limit stay on ``signoff/pending``.
+   A reviewer with no part in the change worked the sizing on its extracted netlist (design review,
+   rows 82 to 88). Start-up at ss_cold and 1.5 V has less than 20 mV of supply margin and holds 20 fF,
+   the output stack Vsg(mzp0) + Vds(M3) + Vsd(M4) + Vgs(mzn0) fills the supply there with M4 in triode,
+   and rodnic's M4 rule, which places Y at vdd/2, reads +10.5 mV where the simulation gives -41.8 mV.
+   Mismatch at ss_cold with another seed rests in one sample of 30. Leakage of pfet_01v8_lvt at ff_hot
+   costs current and rate span but no row. These stay on ``signoff/pending`` with their figures.
 
 Sign-off results
 ----------------
@@ -835,7 +865,11 @@ The figures below are from ``signoff run signoff/nic_osc_sky130.toml`` on the ce
 rodnic (clean-clone CI run at 85ad501), on the extracted layout, at the five
 corners of the specification and the four crossing corners. Its verdict was SIGNOFF OPEN: DRC, LVS,
 extraction, the rebuilt views and the layout faults pass, and every row and fault that misses stands
-on ``signoff/pending``.
+on ``signoff/pending``. The start-up figure at ss_cold and the startup_mc_corners row are from the run of
+2026-12-25 on the same cell. Since that run the startup bench counts a cell whose ``out`` never passes
+10 % and 90 % of vdd after the ramp as resting for the predicted cycles of its window (at least the 32
+of its first window, 661 at the cap of 16 first windows), so a cell that does not start is a measured
+miss of the row and no longer a void run.
 
 .. list-table::
    :header-rows: 1
@@ -862,7 +896,7 @@ on ``signoff/pending``.
      - met
    * - startup
      - at most 20 cycles
-     - void; 1 cycle greatest of the other corners
+     - rests through the window (661 predicted cycles); 1 cycle greatest of the other corners
      - ss_cold; tt and others
      - pending
    * - startup_mc
@@ -902,10 +936,10 @@ on ``signoff/pending``.
      - 0.0333 (seed 1)
      - tt, 30 samples
      - pending
-   * - startup_mc_hot (project, stretch)
+   * - startup_mc_corners (project)
      - at most 20 cycles, 30 samples
      - 1 cycle
-     - ss_hot
+     - ss_hot (ff_cold and ff_hot too; ss_cold left out)
      - met
    * - idd_mc_hot (project, stretch)
      - at most 300 uA, 30 samples
@@ -932,9 +966,9 @@ rate_span is 6.29 at tt, 4.60 at ff_cold, 4.57 at ff_hot, 5.81 at ff_hot_low, 4.
 and 4.46 at ff_hot_rhigh. Against the first cell, whose figures were 70.5 MHz and 112.8 uA at tt,
 58.5 MHz at ss_hot and 201.4 uA at ff_hot, every row keeps its verdict, and model_rate and model_idd,
 not measured before, are met. The mirror fault (rodnic, Mirror
-fault) stops the cell at every corner, but spec:startup already fails at ss_cold without it, so its
-[[fault]] entry stands pending and the entry mirror_ratio_tt, which runs start-up at tt
-(``make startup_tt``), catches it. ``make low_input`` runs osc at a third of the design input current
+fault) stops the cell at every corner, but spec:startup already fails at ss_cold without it, so the
+entry mirror_ratio_tt, which runs start-up at tt (``make startup_tt``), catches it here, and the
+entry with fails = "spec:startup" is the variant's. ``make low_input`` runs osc at a third of the design input current
 at ss_hot on the extracted cell, 26.5 MHz (design review, row 13).
 
 Run times

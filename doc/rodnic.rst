@@ -419,11 +419,20 @@ barrier lowering that the sizing document describes.
      - overlap of the Y window (Vsg(M2) + Vdsat(sink) to vdd - Vgs(M1) - Vdsat(source)) and the X window
        (Vgs(n Z diode) + Vdsat(M4) to vdd - Vsg(p Z diode) - Vdsat(M3)), at least 0 V
      - every corner and the start-up supply
-   * - saturation_m3, saturation_m4
-     - Vgs(M1) + Vdsat(source) - Vsg(p Z diode) - Vdsat(M3) = x_high - y_high and
-       Vsg(M2) + Vdsat(sink) - Vgs(n Z diode) - Vdsat(M4) = y_low - x_low, at least 0 V, so that M3 and
-       M4 stay saturated while the source and the sink do
+   * - saturation_m3
+     - Vgs(M1) + Vdsat(source) - Vsg(p Z diode) - Vdsat(M3) = x_high - y_high, at least 0 V, so that M3
+       stays saturated while the source does
      - every corner and the start-up supply
+   * - saturation_m4
+     - Vsd(M4) - Vdsat(M4) at the rest point, with Vsd(M4) = Vsg(M2) + Vds(sink) - Vgs(n Z diode) and
+       Vds(sink) = vdd / 2 - Vsg(M2), at least 0 V. The sink's Vds makes up what Vsg(M2) lacks, which the
+       edge form y_low - x_low did not credit, so cells that start were judged short (design review,
+       rows 39 and 83)
+     - every corner and the start-up supply
+   * - rest
+     - a corner whose DC characteristic has no two turning points, or whose rest point is stable, is
+       taken to rest and listed
+     - every corner at its own supply
    * - gm_r
      - k_eff R_load (gm3 + gm4) at the rest current of ib / 3, at least 2. R_load is R_eff in parallel
        with the output conductance of the Z outputs into Y at Vds = vdd / 2, and k_eff is k times their
@@ -927,77 +936,84 @@ the study's misses stand on signoff/pending.
 Results for the default targets
 -------------------------------
 
-``rodnic/rodnic size --kit KIT --best`` (as ``make sizing``) of this change, run of 2026-12-25. Times
-are of one run each, on a core of its own, whole process.
+``rodnic/rodnic size --kit KIT --best`` (as ``make sizing``) with the rest-point M4 rule, run of
+2026-12-25. Times are of one run each, whole process, on a core shared with a margin run.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - sky130
-     - sky130, --pfet lvt
+     - sky130, --pfet lvt --nfet lvt
      - sg13g2 (bodies on the gates)
    * - topology (A, k, unit W, divider segments a side)
      - standard (2, 3, 5 um, 4)
-     - standard; no alternative meets tt
-     - third alternative (1, 2, 2 um, 8)
+     - first alternative (1, 2, 5 um, 8); the standard one is short on the current (168.7 uA)
+     - second alternative (1, 2, 3 um, 8)
    * - C side, C at low / typical corner
      - 10.9 um, 213.3 / 244.8 fF
      - 10.9 um, 213.3 / 244.8 fF
      - 12.5 um, 212.9 / 236.4 fF
    * - R segment, R_eff
      - 9.3 um, 40.0 kOhm
-     - 9.3 um, 40.0 kOhm
+     - 9.3 um, 60.0 kOhm
      - 19.4 um, 60.0 kOhm
    * - ib, bias units
      - 15.13 uA, 4
-     - 19.47 uA, 6
-     - 19.77 uA, 5
+     - 14.63 uA, 4
+     - 21.56 uA, 6
    * - Z diodes p / n (units)
      - 2 / 1
-     - 2 / 4
-     - 1 / 3
+     - 1 / 1
+     - 1 / 1
    * - predicted rate, idd at tt (extracted, then schematic)
      - 75.0 MHz, 106.6 uA; 100.6 MHz, 105.6 uA
-     - 75.0 MHz, 160.5 uA; 95.4 MHz, 157.7 uA
-     - 150.0 MHz, 133.0 uA; 205.7 MHz, 132.3 uA
+     - 75.0 MHz, 92.9 uA; 102.8 MHz, 92.45 uA
+     - 150.0 MHz, 145.9 uA; 198.5 MHz, 145.6 uA
    * - predicted rate sigma/mean
      - 0.045
-     - 0.031
-     - 0.049
+     - 0.042
+     - 0.048
    * - shortfall at the tt target
      - none (exit 0)
-     - saturation_m4 -0.25 V, idd -10.5 uA (exit 1)
+     - none (exit 0)
      - none (exit 0)
    * - least headroom overlap
      - -0.48 V at ss_cold, 1.5 V
-     - -0.22 V at ss_hot, 1.5 V
-     - -0.28 V at ss_cold, 1.0 V
+     - -0.056 V at ss_cold, 1.5 V
+     - -0.25 V at ss_cold, 1.0 V
    * - gm R at tt, nominal supply, and where it is not credited
      - 9.8; ss_cold
-     - 18.1; credited everywhere, least 11.7 at ff_hot, 1.5 V
-     - 15.1; ss_cold, ss_hot and 1.0 V at tt
+     - 11.9; credited everywhere, least 8.2 at ff_cold, 1.5 V
+     - 17.0; tt at 1.0 V, ss_cold, ss_hot at 1.0 V
    * - shortfalls in shortfall.txt
-     - 17 and the stretch rate sigma
+     - 14 and the stretch rate sigma
+     - 3 and the stretch rate sigma
      - 19 and the stretch rate sigma
-     - 15 and the stretch rate sigma
    * - time of ``rodnic size``
-     - 17.6 s
-     - 52.6 s (four topologies)
-     - 31.6 s (four topologies)
+     - 28.5 s
+     - 74.5 s (four topologies)
+     - 36.9 s (four topologies)
 
 On sky130 every check holds at tt and 1.8 V. The windows close at ss_cold, at ss_hot and at 1.5 V, the
-M4 rule fails at ss_hot and ff_hot, and at ss_cold M3 is in triode at the rest point, so gm R is not
-credited. The low-threshold variant fails the M4 rule at tt in every topology, because the n Z diode
-is taller than the low-threshold M2 (design review, row 41).
+M4 rule fails at ss_hot and 1.5 V, and at ss_cold M3 is in triode at the rest point, so gm R is not
+credited and the cell is taken to rest. The low-threshold variant with the low-threshold nfet on the
+pair and the n Z mirror meets every tt check in the first alternative, and falls short only on the
+headroom at ss_cold and ss_hot at 1.5 V. Its model takes ff_hot at 1.98 V to rest (no two turning
+points), where the extracted cell runs (design review, row 88). The pfet-lvt variant alone (``--pfet
+lvt``) meets tt too under the rest-point M4 rule, and the rule falls short at 1.5 V at tt, ss_cold,
+ss_hot and ff_hot.
 
-On sg13g2 the standard topology meets neither the current target (388 uA for 150 MHz) nor the M4 rule
+On sg13g2 the standard topology meets neither the current target (381 uA for 150 MHz) nor the M4 rule
 at tt, and with the bodies on their sources no topology opens the headroom window at tt (-0.06 V to
--0.12 V), which is why ``--body gate`` is sg13g2's default. The third alternative meets every tt check,
-with 4.7 mV of least voltage margin, and its schematic runs at 129.99 MHz and 131.06 uA at tt (Accuracy
-study), with g1 and g2 clipped at the rails in every cycle, so the rate is predicted 58 % high (design
-review, row 70). Its corners fall short on the headroom at ss_cold, ss_hot and 1.0 V, and on the M4 rule
-at ff_cold and ff_hot. The three recorded attempts of the bodies on their sources (Z diodes of up to 32
+-0.12 V), which is why ``--body gate`` is sg13g2's default. With the rest-point M4 rule the second
+alternative (3 um units) has the most voltage margin at tt (10.3 mV) and is taken. Its corners fall
+short on the headroom at ss_cold, ss_hot and 1.0 V, on the M4 rule at 1.0 V at every corner and at
+ss_cold and ss_hot at 1.08 V, and the model takes ss_cold at 1.08 V to rest. Under the earlier M4 rule
+the third alternative (2 um units) was taken, and the accuracy figures of the default sg13g2 sizing
+(its schematic at 129.99 MHz and 131.06 uA at tt against 198.5 MHz predicted, g1 and g2 clipped at
+the rails in every cycle, design review, row 70) were measured on that sizing and not rerun on the
+second alternative. The three recorded attempts of the bodies on their sources (Z diodes of up to 32
 units, the pair ratio 1 with M2 of one unit, a search over pair, Z and bias units) met both rules only
 with the window closed by 0.064 V or more.
 
@@ -1273,8 +1289,11 @@ runs the nic_dc bench at the nine corners of the configuration, failing when any
 slope through zero current or gives no figure, and then on the cell itself at tt, failing unless it
 finds one there. In the clean-clone CI run at 85ad501 every corner of the faulted copy read
 negative_at_zero = 0, with the first turn at 6.0 uA at ff_cold, 6.9 uA at ff_cold_rhigh, 11.8 uA at tt
-and 19.7 to 28.9 uA at the hot corners. The same entry is a [[fault]] of ``signoff/nic_osc_sky130.toml``
-that must fail spec:startup on the extracted faulted cell.
+and 19.7 to 28.9 uA at the hot corners. On the named cell the entry mirror_ratio_tt of ``signoff/nic_osc_sky130.toml``
+runs start-up at tt on the extracted faulted cell (``make startup_tt``), because spec:startup already
+fails at ss_cold without the fault. The variant carries the entry with fails = "spec:startup":
+``tests/faults/mirror_ratio_lvt.patch`` puts its n Z diode at 32 units too, and its schematic rests
+at every corner at the nominal supply and at 1.5 V.
 
 Tests
 -----
@@ -1305,13 +1324,13 @@ summary.
        capbd + cbd; the sky130 n-well against the junction formula of its diode card; the MIM area
        coefficient at the low corner against each kit's model file
    * - size.test
-     - every check just inside its limit and each one just past it; rate and current checked at tt only;
-       start-up supply results; worst and least choice with unequal values in both orders; what stops
+     - every check just inside its limit and each one just past it; a corner taken to rest; rate and
+       current checked at tt only; start-up supply results; worst and least choice with unequal values in both orders; what stops
        the sizing; capacitor side and resistor segment on a hand-written table
    * - cli.test
      - every refusal (exit 2, one message, nothing written); the smallest capacitor unit, the supply
-       range and 210 fF just inside; 209 fF, the current target and the variant's M4 rule just past
-       (exit 1, one line, nothing written); ``--best`` writing shortfall.txt; the start-up supply equal
+       range and 210 fF just inside; 209 fF and the current target just past
+       (exit 1, one line, nothing written); the pfet-lvt variant meeting tt with the M4 rule short at 1.5 V; ``--best`` writing shortfall.txt; the start-up supply equal
        to the nominal one; the log order, prediction fields and sizing dict keys against the layout dict;
        the operating point against the prediction; ``dc`` from the command line
    * - views.test

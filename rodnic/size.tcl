@@ -236,7 +236,7 @@ proc size::window {kit sizing process temp vdd ib} {
         y_low $y_low y_high $y_high x_low $x_low x_high $x_high \
         overlap [expr {min($y_high, $x_high) - max($y_low, $x_low)}] \
         m3_rule [expr {$x_high - $y_high}] \
-        m4_rule [expr {$y_low - $x_low}] \
+        m4_rule [expr {$vsd4 - [dict get $m4 vdsat]}] \
         span [expr {$x_high - $x_low}] cg1 $cg1 cg2 $cg2 wells $wells junction_g1 $junction_g1 junction_g2 $junction_g2 \
         flip [expr {max($cg1, $cg2) * $vdd / 2.0 / $ib}] vdd $vdd]
 }
@@ -926,7 +926,7 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
         eq x_high $x_high V "vdd - vsg_pz - Vdsat(M3)"
         eq overlap $overlap V "min(y_high, x_high) - max(y_low, x_low)"
         eq m3_rule $m3_rule V "vgs_m1 + Vdsat(source) - vsg_pz - Vdsat(M3) = x_high - y_high, M3 saturated while the source is"
-        eq m4_rule $m4_rule V "vsg_m2 + Vdsat(sink) - vgs_nz - Vdsat(M4) = y_low - x_low, M4 saturated while the sink is"
+        eq m4_rule $m4_rule V "vsg_m2 + Vds(sink) - vgs_nz - Vdsat(M4) = vsd_m4 - Vdsat(M4), with Vds(sink) = vdd / 2 - vsg_m2 at the rest point"
         if {[body_gate $sizing]} {
             note "bodies on the gates: Vgs and Vsg above with Vsb = -Vgs; the forward source junctions carry no current in the model"
             dict for {node well} $wells {
@@ -1118,6 +1118,10 @@ proc size::margins {kit sizing figures} {
             [list saturation_m4 $name $vdd [dict get $result m4_rule] V] \
             [list gm_r $name $vdd [expr {[dict get $result gm_r] - $gm_r_margin}] ""]
         if {[dict exists $result rate]} {
+            # a corner whose rest point the model takes as stable or without two turns has no rate to judge
+            if {[dict get $result rate] <= 0} {
+                lappend entries [list rest $name $vdd -1 ""]
+            }
             if {$name eq "tt"} {
                 lappend entries [list rate $name $vdd [expr {([dict get $result rate] - [dict get $sizing target]) * 1e-6}] MHz] \
                     [list idd $name $vdd [expr {[dict get $rows target_idd_ua] - [dict get $result idd] * 1e6}] uA]

@@ -487,9 +487,27 @@ class StartupTest(Folder):
                 self.assertEqual(self.figures(startup)["cycles"], 0)
 
     def test_dead(self):
+        # 32 predicted cycles from 25 ns to 420 ns, and the run stops at 499 ns: 474 * 32 / 395 = 38.4, so 38
         time = [index * 1e-9 for index in range(500)]
         write_run(self.folder, "startup", time, [0.0] * len(time), first=420e-9, extra=" ramp 2.5e-08")
-        self.assertVoid(startup, "never passes both 10 % and 90 %")
+        self.assertEqual(self.figures(startup), {"cycles": 38})
+
+    def test_dead_at_first_window(self):
+        # a run that stops exactly at its first window holds the 32 predicted cycles
+        time = [index * 1e-9 for index in range(421)]
+        write_run(self.folder, "startup", time, [0.0] * len(time), first=420e-9, extra=" ramp 2.5e-08")
+        self.assertEqual(self.figures(startup), {"cycles": 32})
+
+    def test_dead_before_first_window(self):
+        time = [index * 1e-9 for index in range(420)]
+        write_run(self.folder, "startup", time, [0.0] * len(time), first=420e-9, extra=" ramp 2.5e-08")
+        self.assertVoid(startup, "stops before its first window ends")
+
+    def test_small_swing_rests(self):
+        # 0.5 V to 1.3 V never passes 10 % and 90 % of 1.8 V; (361 - 8) * 32 / 192 = 58.8, so 58
+        time, out = pulses(train(36, low=0.5, high=1.3))
+        write_run(self.folder, "startup", time, out, first=200e-9, extra=" ramp 8e-09")
+        self.assertEqual(self.figures(startup), {"cycles": 58})
 
     def test_no_ramp_in_window(self):
         time, out = pulses(train(36))

@@ -95,6 +95,21 @@ class Windows(unittest.TestCase):
             headroom.pfet = headroom.PFET["std"]
         self.assertIn("msky130_fd_pr__pfet_01v8[vdsat]", headroom.probe("m2", "vdsat"))
 
+    def test_lvt_nfet_probes_the_pair_and_the_n_diode(self):
+        headroom.nfet = headroom.NFET["lvt"]
+        try:
+            for device in ("m1", "m3", "mzn0"):
+                self.assertIn("msky130_fd_pr__nfet_01v8_lvt[id]", headroom.probe(device, "id"))
+            self.assertIn("msky130_fd_pr__nfet_01v8[id]", headroom.probe("mb1", "id"))
+            self.assertIn("msky130_fd_pr__pfet_01v8[id]", headroom.probe("m4", "id"))
+        finally:
+            headroom.nfet = headroom.NFET["std"]
+        self.assertIn("msky130_fd_pr__nfet_01v8[id]", headroom.probe("m3", "id"))
+
+    def test_unknown_nfet_fails(self):
+        with self.assertRaises(SystemExit):
+            headroom.main(["tests/cases/headroom/none.spice", "--nfet", "nokit"])
+
     def test_unknown_pfet_fails(self):
         with self.assertRaises(SystemExit):
             headroom.main(["tests/cases/headroom/none.spice", "--pfet", "nokit"])

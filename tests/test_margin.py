@@ -95,6 +95,57 @@ class Table(unittest.TestCase):
         self.assertIn("ss_hot 5u none", text.splitlines()[-1])
 
 
+def startup_fixture():
+    with open(os.path.join(CASES, "startup_tt_ss_hot.txt")) as handle:
+        return handle.read()
+
+
+class Startup(unittest.TestCase):
+    def test_cycles_and_void(self):
+        self.assertEqual(margin.parse_startup(startup_fixture(), NAMES), {"tt": 2, "ss_hot": None})
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(margin.MarginError):
+            margin.parse_startup(startup_fixture(), NAMES + ["ff_hot"])
+
+    def test_garbled_cycles_fail(self):
+        with self.assertRaises(margin.MarginError):
+            margin.parse_startup(startup_fixture().replace("cycles=2,", "cycles=2x,"), NAMES)
+
+    def test_other_supply_fails(self):
+        with self.assertRaises(margin.MarginError):
+            margin.parse_startup(startup_fixture().replace("tt vdd=1.5:", "tt vdd=1.8:"), NAMES)
+
+    def test_repeated_line_fails(self):
+        with self.assertRaises(margin.MarginError):
+            margin.parse_startup(startup_fixture() + startup_fixture().splitlines()[0] + "\n", NAMES)
+
+    def test_empty_output_fails(self):
+        with self.assertRaises(margin.MarginError):
+            margin.parse_startup("", NAMES)
+
+    def test_row_limit_and_just_past_it(self):
+        ladder = [0, 10, 20, 40]
+        starts = {0: {"tt": 1, "ss_hot": 3}, 10: {"tt": 20, "ss_hot": 3}, 20: {"tt": 21, "ss_hot": 3},
+                  40: {"tt": 2, "ss_hot": None}}
+        text = margin.startup_table(starts, NAMES, ladder)
+        rows = {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
+        self.assertEqual(rows["tt"][1], "10")
+        self.assertEqual(rows["ss_hot"][1], "20")
+        self.assertIn("tt 10", text.splitlines()[-1])
+        self.assertIn("ss_hot 20", text.splitlines()[-1])
+
+    def test_whole_ladder_is_not_below_aim(self):
+        starts = {added: {"tt": 1, "ss_hot": 1} for added in (0, 10, 20, 40)}
+        self.assertTrue(margin.startup_table(starts, NAMES, [40, 0, 20, 10]).endswith("below 40 fF: 0"))
+
+    def test_dead_at_zero_reads_none(self):
+        starts = {0: {"tt": None, "ss_hot": 1}, 10: {"tt": 1, "ss_hot": 1}}
+        text = margin.startup_table(starts, NAMES, [0, 10], aim=10)
+        self.assertIn("tt none", text.splitlines()[-1])
+        self.assertNotIn("ss_hot", text.splitlines()[-1])
+
+
 class Netlist(unittest.TestCase):
     EXTRACTED = ".subckt nic_osc vdd vss iin x out\nX0 a b c d model\nC1 y vss 1f\n.ends\n"
 

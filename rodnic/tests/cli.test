@@ -104,10 +104,11 @@ test alternative-idd {a target past 150 uA in the standard topology is sized in 
     list $status $count $exists [regexp -line {^\s+2, 3, 5, 4 .* short at tt: idd$} $log] [string match "*taken: 1, 2,*" $log]
 } -result {0 0 1 1 1}
 
-test past-lvt {the low-threshold variant stops on the M4 rule at tt} -body {
-    lassign [run lvt size --pfet lvt --out OUT] status count exists errors
-    list $status $count $exists [string match "*saturation_m4 at tt 1.8 V -*" [lindex $errors 0]]
-} -result {1 1 0 1}
+test lvt-m4-rest {under the rest-point M4 rule the pfet-lvt variant meets tt and falls short on the rule at 1.5 V} -body {
+    lassign [run lvt size --pfet lvt --out OUT] status count exists
+    set text [file_text [file join $folder lvt shortfall.txt]]
+    list $status $count $exists [regexp -line {^saturation_m4\s+tt\s+1.5\s+-} $text] [regexp -line {^saturation_m4\s+tt\s+1.8\s} $text]
+} -result {0 0 1 1 0}
 
 # --best writes the sizing where plain sizing stops
 test best-idd {--best writes shortfall.txt with the current at tt} -body {
@@ -115,12 +116,6 @@ test best-idd {--best writes shortfall.txt with the current at tt} -body {
     set text [file_text [file join $folder idd-best shortfall.txt]]
     list $status $exists [regexp -line {^idd\s+tt\s+1.8\s+-} $text] [file exists [file join $folder idd-best sizing.tcl]]
 } -result {0 1 1 1}
-
-test best-lvt {--best writes the variant with its M4 shortfall at tt} -body {
-    lassign [run lvt-best size --pfet lvt --best --out OUT] status
-    set text [file_text [file join $folder lvt-best shortfall.txt]]
-    list $status [regexp -line {^saturation_m4\s+tt\s+1.8\s+-} $text]
-} -result {0 1}
 
 test best-corner {corner shortfalls of a sizing that meets tt are written without --best} -body {
     lassign [run corners size --out OUT] status

@@ -63,8 +63,7 @@ test headroom-bench {rodnic's windows and rules at tt within 30 mV of the headro
     set mine [section tt 1.8]
     set result {}
     dict set row m3_edge [expr {[dict get $row x_high] - [dict get $row y_high]}]
-    dict set row m4_edge [expr {[dict get $row y_low] - [dict get $row x_low]}]
-    foreach name {y_low y_high x_low x_high overlap m3_rule m4_rule} bench {y_low y_high x_low x_high overlap m3_edge m4_edge} {
+    foreach name {y_low y_high x_low x_high overlap m3_rule m4_rule} bench {y_low y_high x_low x_high overlap m3_edge m4} {
         lappend result [within [dict get $mine $name] [dict get $row $bench] 0.03]
     }
     set result
@@ -83,9 +82,9 @@ test sigma-monte-carlo {the predicted rate sigma within a factor 1.5 of 0.0332 o
     within [expr {log([prediction rate_sigma] / 0.0332)}] 0.0 [expr {log(1.5)}]
 } -result 1
 
-test sigma-monte-carlo-lvt {the variant's predicted rate sigma within a factor 1.5 of its 0.0514 over 30 samples with seed 1} -body {
+test sigma-monte-carlo-lvt {the earlier pfet-lvt variant's predicted rate sigma within a factor 1.5 of its 0.0514 over 30 samples with seed 1} -body {
     set lvt [file join $folder check_lvt]
-    exec tclsh rodnic/rodnic check --sizing layout/sky130_lvt/sizing.tcl --iin 15e-6 --out $lvt
+    exec tclsh rodnic/rodnic check --sizing tests/cases/rodnic/pfet_lvt_variant.tcl --iin 15e-6 --out $lvt
     regexp -line {^rate_sigma = (\S+)$} [file_text [file join $lvt nic_osc.pred]] -> sigma
     within [expr {log($sigma / 0.0514)}] 0.0 [expr {log(1.5)}]
 } -result 1

@@ -58,6 +58,10 @@ test rate-tt-only {the rate and current targets are checked at tt alone} -body {
     rows [short $kit $sizing [list [dict replace [inside ss_hot 1.62] rate 1e6 idd 290e-6]]]
 } -result {}
 
+test rest-corner {a corner that the model takes to rest is a shortfall} -body {
+    rows [short $kit $sizing [list [inside] [dict replace [inside ff_hot 1.98] rate 0]]]
+} -result {{rest ff_hot}}
+
 test startup-supply {a start-up supply result carries the headroom checks only} -body {
     set startup [dict create corner tt vdd 1.5 overlap -0.1 m3_rule 0.01 m4_rule 0.01 gm_r 3]
     rows [short $kit $sizing [list [inside] $startup]]

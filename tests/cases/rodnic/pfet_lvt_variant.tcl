@@ -1,4 +1,4 @@
-# low-threshold variant of the sky130 cell: every pfet is pfet_01v8_lvt at no less than its
+# the earlier low-threshold variant of the sky130 cell (before rodnic sized it, written by hand): every pfet is pfet_01v8_lvt at no less than its
 # 0.35 um minimum length (the p pair, the p Z mirror, both inverters; the bias pfets keep 0.5 um).
 # Units, nfets, R, the reference and C are those of the first cell (tests/cases/rodnic/first_cell_sky130.tcl), and the n pair
 # stays on vss without isolated p-wells.

@@ -6,9 +6,10 @@ oscillator of CMOS Implementation of Low-power Oscillators Based on the Modified
 Current Conveyor: a translinear conveyor with simple Z mirrors, a passive R that sets the negative
 slope at the timing node, and a grounded timing capacitor there. The first cell is on sky130
 (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po, 1.8 V). Its design and sizing are in
-doc/nic_osc.rst, and its design review in doc/design_review.rst. A low-threshold variant, with every
-pfet changed to pfet_01v8_lvt, is built beside it in build/sky130_lvt/ as the rival for the slow
-corners (doc/nic_osc.rst, Low-threshold variant).
+doc/nic_osc.rst, and its design review in doc/design_review.rst. A low-threshold variant, sized by
+rodnic with pfet_01v8_lvt for every pfet and nfet_01v8_lvt for the translinear pair and the n Z
+mirror, is built beside it in build/sky130_lvt/ as the rival for the slow corners, with its schematic
+and symbol in views/sky130_lvt (doc/nic_osc.rst, Low-threshold variant).
 
 rodnic, the Tcl sizing program (`rodnic/rodnic size`), sizes the cell on sky130 and on sg13g2
 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, 1.2 V) from kit tables swept with ngspice, checks it at
@@ -38,13 +39,14 @@ run outside CI and feed the sizing document:
 |---|---|
 | `make kits` | the kit table sweep, rewriting rodnic/kits/sky130.tcl and sg13g2.tcl |
 | `make sizing` | `rodnic size --best` with the default targets for sky130, the variant and sg13g2 into build/rodnic/ |
-| `make views` | copies the built schematic and symbol into views/sky130 |
+| `make views` | copies the built schematics and symbols into views/sky130 and views/sky130_lvt |
 | `make startup_tt`, `make low_input` | start-up at tt, and osc at a third of iin at ss_hot, on the extracted cell (in `make test`) |
 | `make mirror_fault` | the nic_dc bench on the mirror fault's copy at every corner (in `make test`) |
 | `make headroom`, `make headroom_lvt` | headroom table at every corner and at 1.5 V |
 | `make ss_cold`, `make attempts` | schematic runs at ss_cold, with the attempts typed from the sizing dict |
 | `make margin`, `make margin_lvt` | extracted cell with capacitance added on y, g1 and g2, over the decade and at 1.5 V |
-| `make lvt_isolation`, `make lvt_attempts` | the variant's n pair on vss against isolated p-wells, and its attempts at the ss_hot rate |
+| `make lvt_candidates` | the variant's candidate rodnic targets, drawn, extracted and run with 0 to 40 fF and start-up at 1.5 V |
+| `make lvt_isolation`, `make lvt_attempts` | the earlier pfet-lvt variant's n pair on vss against isolated p-wells, and its attempts at the ss_hot rate |
 | `make candidates` | candidate sizings of the crossing repair, drawn, extracted and run with 0 and 40 fF |
 | `make low_vdd` | the drawn attempts at 1.5 V |
 | `make crossing` | crossing study with slow ramps, and the extraction with wire resistance |
@@ -80,7 +82,7 @@ views and the layout faults passing and every miss on signoff/pending.
 | rate | at least 50 MHz | void; 58.2 MHz elsewhere | ss_cold; ss_hot |
 | idd | at most 300 uA | void; 200.7 uA elsewhere | ss_cold; ff_hot |
 | timing_cap | at least 200 fF | 258.7 fF | ff_cold |
-| startup | at most 20 cycles | void; 1 cycle elsewhere | ss_cold; tt |
+| startup | at most 20 cycles | rests (661 predicted cycles, run of 2026-12-25); 1 cycle elsewhere | ss_cold; tt |
 | startup_mc | at most 20 cycles, 30 samples | 1 cycle | tt |
 | startup_low_vdd | at most 20 cycles at 1.5 V | void at six corners; 2 cycles | ff_hot |
 | area | at most 10000 um^2 | 4662.1 um^2 | |
@@ -92,9 +94,14 @@ views and the layout faults passing and every miss on signoff/pending.
 The cell runs at 70.17 MHz and 112.18 uA at tt, where rodnic predicts 69.98 MHz and 104.4 uA. It does
 not oscillate at ss_cold (1.62 V, -40 C) with pfet_01v8, which four recorded attempts did not change.
 
-The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, same date, verdict SIGNOFF OPEN) meets
-rate, idd and startup at ss_cold (52.3 MHz, 83.6 uA, 1 cycle), and misses rate at ss_hot (47.1 MHz),
-and startup_low_vdd at ss_cold and ss_hot_rlow. rodnic check of its dict predicts 57.94 MHz against its 55.24 MHz extracted (4.9 %, clean-clone run at 5b7b56c). Its other figures are in doc/nic_osc.rst.
+The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, run of 2026-12-25) is signed off:
+SIGNOFF PASS. Its least rate is 56.6 MHz at ss_hot, its greatest current 231.0 uA at ff_hot, and it
+starts within 1 cycle at every corner and at 1.5 V, and within 2 cycles in every Monte Carlo sample at
+ss_cold, ss_hot, ff_cold and ff_hot. rodnic predicts 66.01 MHz and 146.3 uA against 71.55 MHz and
+142.4 uA extracted at tt (7.7 % and 2.7 %). Its stretch rows rate_span and rate_sigma are missed, and
+its weaknesses (start-up at ss_cold and 1.5 V holds 20 fF of added capacitance, and another Monte
+Carlo seed rests in one sample of 30 at ss_cold) stand on signoff/pending. Its other figures are in
+doc/nic_osc.rst.
 
 ## rodnic benchmark
 
@@ -104,13 +111,14 @@ pinned core with other runs on the machine.
 | command | time |
 |---|---|
 | `rodnic/rodnic size --kit sky130` | 16.1 s |
-| `rodnic/rodnic size --kit sky130 --pfet lvt --best` (four topologies) | 49.6 s (two runs; the third passed farm-bench's 100 s bound) |
+| `rodnic/rodnic size --kit sky130 --pfet lvt --nfet lvt --best` (four topologies) | 74.5 s (one run of 2026-12-25 by `make sizing` on a shared core, not a farm-bench median) |
 | `rodnic/rodnic size --kit sg13g2 --best` (four topologies) | 28.2 s |
 | `tclsh rodnic/kits/sweep.tcl sky130 2` (four devices, 36 device decks, 4 mismatch decks, 9 well decks, 9 passive decks) | 236 s |
 | `tclsh rodnic/kits/sweep.tcl sg13g2 2` (two devices) | 40.7 s |
 
 The predicted figures of the default targets, from `make sizing`: 75.0 MHz and 106.6 uA at tt on sky130
-(15.13 uA input, no shortfall at tt), 75.0 MHz and 160.5 uA for the low-threshold variant (stops at tt
-on the M4 rule and the current target), and 150.0 MHz and 133.0 uA on sg13g2 with the bodies on the
-gates (19.77 uA input, no shortfall at tt; its schematic runs at 130.0 MHz and 131.1 uA at tt). Every shortfall is in the build's
+(15.13 uA input, no shortfall at tt), 75.0 MHz and 92.9 uA for the low-threshold variant in the first
+alternative topology (14.63 uA input, no shortfall at tt), and 150.0 MHz and 145.9 uA on sg13g2 with
+the bodies on the gates in the second alternative (21.56 uA input, no shortfall at tt; the schematic
+run of 130.0 MHz and 131.1 uA at tt was of the third alternative, taken under the earlier M4 rule). Every shortfall is in the build's
 shortfall.txt and on signoff/pending.
