@@ -709,7 +709,8 @@ Headroom
    by up to 0.043 V at 1.5 V at ss_cold, ss_hot and ss_hot_rlow. The edge-form M4 rule (Vsg(M2) +
    Vdsat(sink) - Vgs(n diode) - Vdsat(M4), the m4 rule column) is negative everywhere, so M4 stays
    saturated through the Vds of the bias sink, which rodnic's rest-point rule now credits. The bias
-   source is out of saturation at ss_hot and ss_hot_rlow by 0.031 V at 1.62 V and 0.058 V at 1.5 V.
+   source is out of saturation at ss_hot and ss_hot_rlow, by up to 0.031 V at 1.62 V and 0.058 V at
+   1.5 V, and by less than 0.01 V at tt, ff_hot and ff_hot_rhigh at 1.5 V.
 
 =============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
 corner         vdd (V)  Y      X      Y window        X window        overlap  M3 rule  M4 rule  source  sink    M3      M4
@@ -780,8 +781,8 @@ Monte Carlo
    84), so start-up under mismatch at ss_cold holds with signoff's seeds but not with every seed.
 
 Results
-   ``signoff run signoff/nic_osc_lvt_sky130.toml`` on the extracted layout (run of 2026-12-25) gives
-   SIGNOFF PASS: DRC, LVS, extraction, the rebuilt views, both layout faults and the mirror fault pass,
+   ``signoff run signoff/nic_osc_lvt_sky130.toml`` on the extracted layout (run of 2026-12-25, and the
+   clean-clone CI run at f99e5e4 with the same stretch figures) gives SIGNOFF PASS: DRC, LVS, extraction, the rebuilt views, both layout faults and the mirror fault pass,
    and these rows:
 
    .. list-table::
@@ -995,7 +996,10 @@ the budget of 10 s for osc and 15 s for startup:
 
 The longest run is a void start-up, 6.0 s at ss_hot and 1.5 V. The whole sign-off run took 1 min 6 s
 on this machine with 8 cores. ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores, took
-19 min 34 s at commit 85ad501, against 60 minutes for CI. That run holds both configurations, the
+35 min 56 s at commit f99e5e4, against 60 minutes for CI. There the sky130 configuration took 295 s in
+its spec stage and 33 s in its faults, and the variant 257 s in its spec stage (start-up with mismatch
+at four corners) and 227 s in its faults (the mirror fault rests through the window at nine corners).
+The earlier figures follow. A clone at 85ad501 took 19 min 34 s. That run holds both configurations, the
 rodnic tests, the kit table check, the three rodnic sizings and the cell's own, start-up at tt, osc at
 iin/3 at ss_hot and the mirror fault test. The sky130 configuration took 362 s in its spec stage and
 328 s in its faults, of which the two mirror fault entries take the most, and the variant 286 s in its
