@@ -11,7 +11,7 @@ CONFIGS := signoff/nic_osc_sky130.toml signoff/nic_osc_lvt_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all views netlist layout startup_tt low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts lvt_candidates test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing accuracy
+.PHONY: all views netlist layout datasheet rings startup_tt nic_dc_tt vdd_sweep low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts lvt_candidates test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing accuracy
 
 all: sizing netlist layout netlist_lvt layout_lvt
 
@@ -127,7 +127,7 @@ lvt_candidates: $(foreach name,$(LVT_CANDIDATES),$(CANDIDATE_DIR)/$(name)/nic_os
 	    echo "== $$name: $$(cat $$folder/rodnic.txt)"; cat $$folder/margin.txt; \
 	done
 
-test: unit kits_check sizing signoff startup_tt low_input mirror_fault
+test: unit kits_check sizing rings signoff startup_tt low_input mirror_fault nic_dc_tt vdd_sweep
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
@@ -137,6 +137,67 @@ unit:
 signoff: netlist layout netlist_lvt layout_lvt
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	python3 checks/spec_rows.py signoff/nic_osc_sky130.toml
+
+# guard rings of both sky130 layouts
+rings: layout layout_lvt
+	python3 checks/rings.py --kit sky130 $(SKY)/nic_osc.gds nic_osc
+	python3 checks/rings.py --kit sky130 $(LVT)/nic_osc.gds nic_osc
+
+# the DC characteristic at x on the extracted cell at tt, where it must cross zero current on a negative slope,
+# its slope against two operating points and its first turning point against a transient with a slow current ramp
+NIC_DC_TT := $(BUILD)/nic_dc_tt
+
+nic_dc_tt: netlist layout
+	rm -rf $(NIC_DC_TT)
+	signoff sim benches/dc_sky130.toml nic_dc --corner tt --samples 0 --out $(NIC_DC_TT) > $(NIC_DC_TT).txt 2>&1 || true
+	python3 benches/figure.py negative_at_zero $(NIC_DC_TT)/spec/nic_dc/tt --min 1
+	python3 benches/figure.py r_neg_kohm $(NIC_DC_TT)/spec/nic_dc/tt --max 0
+	signoff sim benches/sweep_sky130.toml nic_dc_points --corner tt --samples 0 --out $(NIC_DC_TT)/points \
+	    > $(NIC_DC_TT)/points.txt 2>&1 || true
+	python3 benches/agree.py r_neg_kohm $(NIC_DC_TT)/spec/nic_dc/tt slope_points_kohm $(NIC_DC_TT)/points/spec/nic_dc_points/tt \
+	    --reference-log run.log --within 10
+	signoff sim benches/sweep_sky130.toml nic_dc_ramp --corner tt --samples 0 --out $(NIC_DC_TT)/ramp \
+	    > $(NIC_DC_TT)/ramp.txt 2>&1 || true
+	python3 benches/agree.py i_turn_ramp_ua $(NIC_DC_TT)/ramp/spec/nic_dc_ramp/tt i_turn_ua $(NIC_DC_TT)/spec/nic_dc/tt \
+	    --occurrence 1 --within 10
+	python3 benches/agree.py v_turn_ramp_v $(NIC_DC_TT)/ramp/spec/nic_dc_ramp/tt v_turn_v $(NIC_DC_TT)/spec/nic_dc/tt \
+	    --occurrence 1 --within 2
+
+# rate against supply on the extracted variant at tt, where the named cell rests at 1.5 V, and its lowest
+# point against the osc bench run at 1.5 V
+VDD_SWEEP := $(BUILD)/vdd_sweep
+VARIANT_DEFINES := -D netlist=$(LVT)/nic_osc.spice -D layout=$(LVT)/nic_osc.gds -D operating=$(LVT)/operating.spice
+
+vdd_sweep: netlist_lvt layout_lvt
+	rm -rf $(VDD_SWEEP) && mkdir -p $(VDD_SWEEP)
+	signoff sim benches/sweep_sky130.toml vdd_sweep --corner tt --samples 0 $(VARIANT_DEFINES) \
+	    --out $(VDD_SWEEP)/sweep > $(VDD_SWEEP)/sweep.txt 2>&1 || true
+	signoff sim signoff/nic_osc_lvt_sky130.toml osc --corner tt --samples 0 --at vdd=1.5 \
+	    --out $(VDD_SWEEP)/osc > $(VDD_SWEEP)/osc.txt 2>&1 || true
+	python3 benches/figure.py slope_pct_per_v $(VDD_SWEEP)/sweep/spec/vdd_sweep/tt
+	python3 benches/agree.py rate_low_mhz $(VDD_SWEEP)/sweep/spec/vdd_sweep/tt rate_mhz $(VDD_SWEEP)/osc/spec/osc/tt_vdd_1.5 \
+	    --within 2
+
+# datasheets of both sky130 cells from their extracted layouts at every corner, with plots
+DATASHEET := $(BUILD)/datasheet
+DATASHEET_JOBS ?= 4
+DATASHEET_RUN = make datasheet of $(shell date +%F) at $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
+
+define sheet
+	rm -rf $(DATASHEET)/$(1) && mkdir -p $(DATASHEET)/$(1)
+	signoff sim $(2) osc startup cap iin_sweep --samples 0 -j $(DATASHEET_JOBS) $(3) \
+	    --out $(DATASHEET)/$(1)/cell > $(DATASHEET)/$(1)/cell.txt 2>&1 || true
+	signoff sim benches/dc_sky130.toml nic_dc --samples 0 -j $(DATASHEET_JOBS) $(3) \
+	    --out $(DATASHEET)/$(1)/dc > $(DATASHEET)/$(1)/dc.txt 2>&1 || true
+	signoff sim benches/sweep_sky130.toml vdd_sweep --samples 0 -j $(DATASHEET_JOBS) $(3) \
+	    --out $(DATASHEET)/$(1)/sweep > $(DATASHEET)/$(1)/sweep.txt 2>&1 || true
+	python3 benches/datasheet.py --config $(2) --cell $(DATASHEET)/$(1)/cell --dc $(DATASHEET)/$(1)/dc \
+	    --sweep $(DATASHEET)/$(1)/sweep --title "$(4)" --run "$(DATASHEET_RUN)" --out doc/$(1).rst --plots doc/plots
+endef
+
+datasheet: netlist layout netlist_lvt layout_lvt
+	$(call sheet,nic_osc_sky130,signoff/nic_osc_sky130.toml,,nic_osc on sky130: datasheet)
+	$(call sheet,nic_osc_lvt_sky130,signoff/nic_osc_lvt_sky130.toml,$(VARIANT_DEFINES),nic_osc on sky130 with low-threshold devices: datasheet)
 
 # osc at a third of the design input current at ss_hot on the extracted cell
 LOW_INPUT := $(BUILD)/low_input

@@ -11,13 +11,20 @@ class Missing(Exception):
     pass
 
 
-def read(folder, name):
-    path = os.path.join(folder, "post.log")
+def read(folder, name, log="post.log"):
+    found = read_all(folder, name, log)
+    if len(found) != 1:
+        raise Missing(f"{os.path.join(folder, log)} gives {name} {len(found)} times, not once")
+    return found[0]
+
+
+def read_all(folder, name, log="post.log"):
+    path = os.path.join(folder, log)
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
-        raise Missing(f"no post log: {error}")
+        raise Missing(f"no {log}: {error}")
     for line in lines:
         if line.startswith("void:"):
             raise Missing(f"the run is void ({line[5:].strip()})")
@@ -32,9 +39,7 @@ def read(folder, name):
             if not math.isfinite(value):
                 raise Missing(f"{name} is not finite in {path}")
             found.append(value)
-    if len(found) != 1:
-        raise Missing(f"{path} gives {name} {len(found)} times, not once")
-    return found[0]
+    return found
 
 
 def main(arguments=None):

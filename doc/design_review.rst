@@ -756,3 +756,15 @@ not run. Where the covering test is not built yet, the row says so and
      - low
      - A corner that the model takes to rest is now a shortfall of its own (row ``rest``).
      - ``size.test`` rest-corner.
+   * - 89
+     - nic_dc. The named cell's slope through zero current at tt is -15.3 kOhm on the extracted layout,
+       where -k R_eff gives -120 kOhm (k = 3, R_eff = 40 kOhm). Two operating points at +-0.5 uA on the
+       typed netlist show why: Y moves 21.8 mV and X 15.2 mV per uA, and Y is loaded by the Z outputs
+       (93 uS), by the bias source through M1 (33 uS, mb4 at Vsd 86 mV, in triode) and by R (25 uS), so
+       R' = 6.4 kOhm, k_eff R' = 22 kOhm and 1/G = 6.6 kOhm give -15.2 kOhm by hand. R sets the slope only
+       as one load in four.
+     - medium
+     - None in this change. The slope is not R's, so the rate follows the Z mirrors' length and the
+       bias source's headroom as much as R.
+     - ``make nic_dc_tt`` (slope against two operating points, turning point against a slow ramp);
+       ``rodnic:nic_dc`` on ``signoff/pending``.

@@ -280,6 +280,17 @@ tracks next to their blocks with an empty track on either side, which keeps thei
 capacitance at 34.0 fF on y, 23.2 fF on g1 and 21.9 fF on g2. Every port is labelled on metal in the
 top cell. The cell measures 73.5 um by 63.2 um (4647.4 um^2).
 
+``checks/rings.py`` (``make rings``, KLayout Python) reads the GDS and checks the rings. Each n-well
+that holds p+ device diffusion must be enclosed by a closed, contacted n-tap ring, each group of n+
+device diffusion outside the wells by a closed p-tap ring, and all device diffusion by a p ring inside
+an n ring. A ring is closed when its taps leave no gap wider than the kit's tap or active spacing,
+0.27 um on sky130 (difftap.3) and 0.21 um on sg13g2 (Act.b). Both sky130 layouts pass with 14 rings
+(seven n-wells, five n groups and the two core rings). The resistor block's p ring, which holds no
+device diffusion, is not judged, nor the contact density of a ring. The [[fault]] ring_missing of
+``signoff/nic_osc_sky130.toml`` leaves the core n ring out of the generator (``tests/faults/ring_missing.patch``)
+and the check then reports ``missing: core n ring``. The test cases of both kits' layers are written
+at test time by ``tests/cases/rings/make_cases.py``.
+
 Headroom windows
 ----------------
 
@@ -851,6 +862,13 @@ Results
    run at ss_cold. The mirror fault (``tests/faults/mirror_ratio_lvt.patch``, the n Z diode at 32 units)
    rests at every corner and spec:startup catches it.
 
+Supply
+   ``make vdd_sweep`` (run of 2026-12-25) runs the extracted variant at tt at 1.5, 1.62, 1.74, 1.86 and
+   1.98 V with the benches/sweep_sky130.toml deck. The rate is 69.06 MHz at 1.5 V and 74.75 MHz at
+   1.98 V, a least-squares slope of 17.1 % of the mean rate per volt. The osc bench at 1.5 V gives
+   69.05 MHz, within 0.014 % of the sweep's lowest point. The named cell rests at 1.5 V at tt, so its
+   sweep is void.
+
 Review
    A reviewer with no part in the change worked the sizing on its extracted netlist (design review,
    rows 82 to 88). Start-up at ss_cold and 1.5 V has less than 20 mV of supply margin and holds 20 fF,
@@ -969,8 +987,17 @@ and 4.46 at ff_hot_rhigh. Against the first cell, whose figures were 70.5 MHz an
 not measured before, are met. The mirror fault (rodnic, Mirror
 fault) stops the cell at every corner, but spec:startup already fails at ss_cold without it, so the
 entry mirror_ratio_tt, which runs start-up at tt (``make startup_tt``), catches it here, and the
-entry with fails = "spec:startup" is the variant's. ``make low_input`` runs osc at a third of the design input current
+entry with fails = "spec:startup" is the variant's. ``make nic_dc_tt`` runs the nic_dc bench on the extracted cell at tt: -15.3 kOhm through zero current
+and turning points at -9.37 uA (0.988 V) and +8.43 uA (0.754 V). Two operating points at +-0.5 uA
+(``benches/sky130/nic_dc_points.sp``) give the slope within 0.05 %, and a transient with a slow current
+ramp (``benches/sky130/nic_dc_ramp.sp``, 400 predicted periods each way) turns at -9.06 uA and 0.989 V.
+-k R_eff gives -120 kOhm, because Y is loaded by the Z outputs and the bias source in triode as well
+as by R (design review, row 89, ``rodnic:nic_dc``). ``make low_input`` runs osc at a third of the design input current
 at ss_hot on the extracted cell, 26.5 MHz (design review, row 13).
+
+The datasheets ``doc/nic_osc_sky130.rst`` and ``doc/nic_osc_lvt_sky130.rst`` (``make datasheet``) hold
+every figure of osc, startup, cap, iin_sweep, nic_dc and vdd_sweep at every corner, with plots of the DC
+characteristic, the rate against supply and input current, and the start-up at tt.
 
 Run times
 ---------

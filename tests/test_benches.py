@@ -13,6 +13,7 @@ import cap  # noqa: E402
 import iin_sweep  # noqa: E402
 import osc  # noqa: E402
 import startup  # noqa: E402
+import vdd_sweep  # noqa: E402
 import waveform  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "benches")
@@ -592,6 +593,78 @@ class SweepTest(Folder):
         self.point("low", 30e-9)
         self.point("high", 4e-9)
         self.assertVoid(iin_sweep, "no window record for mid")
+
+
+class SupplySweepTest(Folder):
+    SUPPLIES = (1.5, 1.62, 1.74, 1.86, 1.98)
+
+    def point(self, name, supply, rate_mhz, count=32):
+        period = 1e-6 / rate_mhz
+        time, out = pulses(train(count, period=period))
+        with open(os.path.join(self.folder, "window.txt"), "a") as handle:
+            handle.write(f"{name} vdd {supply} first {32 * period:.6e} stop {time[-1]:.6e}\n")
+        with open(os.path.join(self.folder, f"{name}.txt"), "w") as handle:
+            handle.write(" time v(out) i(vsup)\n")
+            handle.write("\n".join(f" {moment:.10e}  {value:.10e}  {SUPPLY:.10e}" for moment, value in zip(time, out)) + "\n")
+
+    def sweep(self, supplies, rates):
+        for name, supply, rate in zip(vdd_sweep.POINTS, supplies, rates):
+            self.point(name, supply, rate)
+
+    def test_rising_rate(self):
+        # 5 MHz per 0.12 V is 41.67 MHz/V, over the mean of 60 MHz 69.44 %/V
+        self.sweep(self.SUPPLIES, (50, 55, 60, 65, 70))
+        values = self.figures(vdd_sweep)
+        self.assertAlmostEqual(values["rate_low_mhz"], 50.0, places=3)
+        self.assertAlmostEqual(values["rate_high_mhz"], 70.0, places=3)
+        self.assertAlmostEqual(values["slope_pct_per_v"], 69.44, places=1)
+        self.assertAlmostEqual(values["rate_s3_mhz"], 60.0, places=3)
+        self.assertAlmostEqual(values["vdd_s3_v"], 1.74)
+
+    def test_points_in_falling_supply_order(self):
+        self.sweep(self.SUPPLIES[::-1], (70, 65, 60, 55, 50))
+        values = self.figures(vdd_sweep)
+        self.assertAlmostEqual(values["rate_low_mhz"], 50.0, places=3)
+        self.assertAlmostEqual(values["rate_high_mhz"], 70.0, places=3)
+        self.assertAlmostEqual(values["slope_pct_per_v"], 69.44, places=1)
+
+    def test_falling_rate_reads_negative(self):
+        self.sweep(self.SUPPLIES, (70, 65, 60, 55, 50))
+        values = self.figures(vdd_sweep)
+        self.assertAlmostEqual(values["rate_low_mhz"], 70.0, places=3)
+        self.assertAlmostEqual(values["slope_pct_per_v"], -69.44, places=1)
+
+    def test_settled_cycles_just_enough_and_one_short(self):
+        for count, void in ((31, False), (30, True)):
+            with self.subTest(count=count):
+                self.fresh()
+                self.sweep(self.SUPPLIES[:4], (50, 55, 60, 65))
+                self.point("s5", 1.98, 70, count=count)
+                if void:
+                    self.assertVoid(vdd_sweep, "s5: 29 full cycles, 30 needed")
+                else:
+                    self.assertAlmostEqual(self.figures(vdd_sweep)["rate_high_mhz"], 70.0, places=3)
+
+    def test_missing_point(self):
+        for name, supply, rate in zip(("s1", "s2", "s4", "s5"), (1.5, 1.62, 1.86, 1.98), (50, 55, 65, 70)):
+            self.point(name, supply, rate)
+        self.assertVoid(vdd_sweep, "lacks s3")
+
+    def test_repeated_supply(self):
+        self.sweep((1.5, 1.62, 1.62, 1.86, 1.98), (50, 55, 60, 65, 70))
+        self.assertVoid(vdd_sweep, "repeat a supply")
+
+    def test_garbled_window(self):
+        self.sweep(self.SUPPLIES, (50, 55, 60, 65, 70))
+        with open(os.path.join(self.folder, "window.txt"), "a") as handle:
+            handle.write("s6 vdd\n")
+        self.assertVoid(vdd_sweep, "garbled window record")
+
+    def test_deck_points_match_the_post(self):
+        with open(os.path.join(ROOT, "benches", "sky130", "vdd_sweep.sp")) as handle:
+            text = handle.read()
+        self.assertIn("foreach point " + " ".join(vdd_sweep.POINTS), text)
+        self.assertIn("let supply = 1.5 + 0.12*index", text)
 
 
 def header(corner):

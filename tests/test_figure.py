@@ -76,7 +76,7 @@ class FigureTest(unittest.TestCase):
     def test_missing_log(self):
         code, output, message = self.run_main("rate_mhz")
         self.assertEqual((code, output), (1, ""))
-        self.assertIn("no post log", message)
+        self.assertIn("no post.log", message)
 
     def test_absent_name(self):
         self.log("idd_ua = 54.499\n")

@@ -42,6 +42,9 @@ run outside CI and feed the sizing document:
 | `make views` | copies the built schematics and symbols into views/sky130 and views/sky130_lvt |
 | `make startup_tt`, `make low_input` | start-up at tt, and osc at a third of iin at ss_hot, on the extracted cell (in `make test`) |
 | `make mirror_fault` | the nic_dc bench on the mirror fault's copy at every corner (in `make test`) |
+| `make rings` | the guard-ring check (checks/rings.py) on both sky130 layouts (in `make test`) |
+| `make datasheet` | doc/nic_osc_sky130.rst and doc/nic_osc_lvt_sky130.rst with every figure at every corner and plots in doc/plots |
+| `make nic_dc_tt`, `make vdd_sweep` | nic_dc on the extracted cell at tt against two operating points and a slow-ramp transient, and the rate at five supplies on the extracted variant at tt with its lowest point against the osc bench at 1.5 V (in `make test`) |
 | `make headroom`, `make headroom_lvt` | headroom table at every corner and at 1.5 V |
 | `make ss_cold`, `make attempts` | schematic runs at ss_cold, with the attempts typed from the sizing dict |
 | `make margin`, `make margin_lvt` | extracted cell with capacitance added on y, g1 and g2, over the decade and at 1.5 V |
@@ -57,8 +60,8 @@ Built files go to build/.
 
 ## Tools
 
-ngspice, xschem, magic, netgen, klayout, tclsh (Tcl 8.6 with tcltest and tcllib), python3, make and
-patch, with the sky130A and ihp-sg13g2 kits under $PDK_ROOT. The project's sign-off is the `signoff` command, run on
+ngspice, xschem, magic, netgen, klayout (with its Python module for the ring check), tclsh (Tcl 8.6
+with tcltest and tcllib), python3 with matplotlib (for the datasheet plots), make and patch, with the sky130A and ihp-sg13g2 kits under $PDK_ROOT. The project's sign-off is the `signoff` command, run on
 signoff/nic_osc_sky130.toml and signoff/nic_osc_lvt_sky130.toml. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on signoff/pending, which lists every row, cell, view and
 fault of the specification that is not built or not met, with its reason and best figure.
