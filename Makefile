@@ -11,7 +11,7 @@ CONFIGS := signoff/nic_osc_sky130.toml signoff/nic_osc_lvt_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all views netlist layout datasheet rings startup_tt nic_dc_tt vdd_sweep low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts lvt_candidates test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing accuracy
+.PHONY: all views netlist layout datasheet rings sg13g2_ss_cold startup_tt nic_dc_tt vdd_sweep low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts lvt_candidates test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing accuracy
 
 all: sizing netlist layout netlist_lvt layout_lvt
 
@@ -177,6 +177,24 @@ vdd_sweep: netlist_lvt layout_lvt
 	python3 benches/figure.py slope_pct_per_v $(VDD_SWEEP)/sweep/spec/vdd_sweep/tt
 	python3 benches/agree.py rate_low_mhz $(VDD_SWEEP)/sweep/spec/vdd_sweep/tt rate_mhz $(VDD_SWEEP)/osc/spec/osc/tt_vdd_1.5 \
 	    --within 2
+
+# the default sg13g2 sizing before layout: its schematic, with rodnic's well junctions added in the cell,
+# at ss_cold with osc at the corner's 1.08 V and start-up at 1.0 V
+SG13G2_SCHEMATIC := $(BUILD)/sg13g2_schematic
+SG13G2_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+sg13g2_ss_cold: $(DEFAULTS)/sg13g2/nic_osc.pred
+	rm -rf $(SG13G2_SCHEMATIC) && mkdir -p $(SG13G2_SCHEMATIC)/home/.xschem
+	cp $(DEFAULTS)/sg13g2/nic_osc.sch $(DEFAULTS)/sg13g2/nic_osc.sym $(DEFAULTS)/sg13g2/junctions.spice $(SG13G2_SCHEMATIC)/
+	HOME=$(abspath $(SG13G2_SCHEMATIC)/home) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --rcfile $(SG13G2_XSCHEMRC) -o $(SG13G2_SCHEMATIC) --netlist_filename nic_osc.spice \
+	    $(SG13G2_SCHEMATIC)/nic_osc.sch > $(SG13G2_SCHEMATIC)/xschem.txt 2>&1
+	python3 -c 'import sys; sys.path.insert(0, "benches"); import accuracy; \
+	    print(accuracy.add_junctions(sys.argv[1], sys.argv[2])[0])' $(SG13G2_SCHEMATIC) $(SG13G2_SCHEMATIC)/nic_osc.spice
+	signoff sim benches/schematic_sg13g2.toml osc --schematic --samples 0 --corner ss_cold \
+	    --out $(SG13G2_SCHEMATIC)/osc 2>&1 | tee $(SG13G2_SCHEMATIC)/osc.txt
+	signoff sim benches/schematic_sg13g2.toml startup --schematic --samples 0 --corner ss_cold --at vdd=1.0 \
+	    --out $(SG13G2_SCHEMATIC)/startup 2>&1 | tee $(SG13G2_SCHEMATIC)/startup.txt
 
 # datasheets of both sky130 cells from their extracted layouts at every corner, with plots
 DATASHEET := $(BUILD)/datasheet

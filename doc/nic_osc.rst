@@ -877,6 +877,31 @@ Review
    Mismatch at ss_cold with another seed rests in one sample of 30. Leakage of pfet_01v8_lvt at ff_hot
    costs current and rate span but no row. These stay on ``signoff/pending`` with their figures.
 
+sg13g2 schematic before layout
+------------------------------
+
+The sg13g2 cell is not drawn yet. ``make sg13g2_ss_cold`` netlists rodnic's default sg13g2 sizing
+(``rodnic size --kit sg13g2 --best``, second alternative topology, 21.56 uA, bodies on the gates) with
+the kit's xschemrc, adds rodnic's well junctions inside the cell (13.2 fF on g2 and 11.1 fF on nd3) and
+runs ``benches/schematic_sg13g2.toml``, which shares the sky130 osc and startup decks. Runs of
+2026-12-25 on that schematic, with ``signoff sim benches/schematic_sg13g2.toml osc startup --schematic
+--samples 0``:
+
+=========  ==========  ========  =============  ===================
+corner     rate (MHz)  idd (uA)  start-up       start-up at 1.0 V
+=========  ==========  ========  =============  ===================
+tt         141.41      137.71    1 cycle        void (1 full cycle)
+ss_cold    void        void      rests          rests
+ss_hot     void        void      void           rests
+ff_cold    153.45      156.56    1 cycle        rests
+ff_hot     152.03      182.73    0 cycles       0 cycles
+=========  ==========  ========  =============  ===================
+
+The cell meets the rate row of 100 MHz at tt and the ff corners, where rodnic predicts 150 MHz for the
+extracted cell, and does not oscillate at ss_cold (1.08 V) or ss_hot. rodnic's own shortfall list
+takes ss_cold at 1.08 V to rest, with the headroom overlap and the M4 rule short there. The attempts
+that the sg13g2 rows ask for, and the layout, are not built (``nic_osc_sg13g2:cell``).
+
 Sign-off results
 ----------------
 

@@ -43,6 +43,7 @@ run outside CI and feed the sizing document:
 | `make startup_tt`, `make low_input` | start-up at tt, and osc at a third of iin at ss_hot, on the extracted cell (in `make test`) |
 | `make mirror_fault` | the nic_dc bench on the mirror fault's copy at every corner (in `make test`) |
 | `make rings` | the guard-ring check (checks/rings.py) on both sky130 layouts (in `make test`) |
+| `make sg13g2_ss_cold` | rodnic's default sg13g2 schematic at ss_cold, osc at 1.08 V and start-up at 1.0 V |
 | `make datasheet` | doc/nic_osc_sky130.rst and doc/nic_osc_lvt_sky130.rst with every figure at every corner and plots in doc/plots |
 | `make nic_dc_tt`, `make vdd_sweep` | nic_dc on the extracted cell at tt against two operating points and a slow-ramp transient, and the rate at five supplies on the extracted variant at tt with its lowest point against the osc bench at 1.5 V (in `make test`) |
 | `make headroom`, `make headroom_lvt` | headroom table at every corner and at 1.5 V |
