@@ -884,7 +884,7 @@ The sg13g2 cell is not drawn yet. ``make sg13g2_ss_cold`` netlists rodnic's defa
 (``rodnic size --kit sg13g2 --best``, second alternative topology, 21.56 uA, bodies on the gates) with
 the kit's xschemrc, adds rodnic's well junctions inside the cell (13.2 fF on g2 and 11.1 fF on nd3) and
 runs ``benches/schematic_sg13g2.toml``, which shares the sky130 osc and startup decks. Runs of
-2026-12-25 on that schematic, with ``signoff sim benches/schematic_sg13g2.toml osc startup --schematic
+2026-12-26 on that schematic, with ``signoff sim benches/schematic_sg13g2.toml osc startup --schematic
 --samples 0``:
 
 =========  ==========  ========  =============  ===================
