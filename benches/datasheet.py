@@ -1,12 +1,10 @@
 import argparse
-import math
 import os
-import re
 import sys
 
 import config
+import figure as run_logs
 
-LINE = re.compile(r"^(\w+) = (\S+)$")
 LOW_SUPPLY = 1.5
 PLOT_SIZE = (5.0, 3.2)
 PLOT_DPI = 80
@@ -23,26 +21,14 @@ class Void:
 
 def read_log(path):
     """Figures printed in a run's log by name, in order, or Void where the run gave none."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no run log: {path}")
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"no run log: {error}")
-    for line in lines:
-        if line.startswith("void:"):
-            return Void(line[5:].strip())
-    figures = {}
-    for line in lines:
-        match = LINE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise DatasheetError(f"unreadable {match.group(1)} in {path}: {match.group(2)}")
-        if not math.isfinite(value):
-            raise DatasheetError(f"{match.group(1)} is not finite in {path}")
-        figures.setdefault(match.group(1), []).append(value)
+        void, figures = run_logs.read_figures(path)
+    except run_logs.Missing as error:
+        raise DatasheetError(str(error))
+    if void is not None:
+        return Void(void)
     if not figures:
         raise DatasheetError(f"{path} prints no figure and no void reason")
     return figures

@@ -19,27 +19,36 @@ def read(folder, name, log="post.log"):
 
 
 def read_all(folder, name, log="post.log"):
-    path = os.path.join(folder, log)
+    void, figures = read_figures(os.path.join(folder, log))
+    if void is not None:
+        raise Missing(f"the run is void ({void})")
+    return figures.get(name, [])
+
+
+def read_figures(path):
+    """The void reason of a run's log, or None, and every figure it prints by name, in order."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
-        raise Missing(f"no {log}: {error}")
+        raise Missing(f"no {os.path.basename(path)}: {error}")
     for line in lines:
         if line.startswith("void:"):
-            raise Missing(f"the run is void ({line[5:].strip()})")
-    found = []
+            return line[5:].strip(), {}
+    figures = {}
     for line in lines:
         match = LINE.match(line.strip())
-        if match and match.group(1) == name:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise Missing(f"unreadable {name} in {path}: {match.group(2)}")
-            if not math.isfinite(value):
-                raise Missing(f"{name} is not finite in {path}")
-            found.append(value)
-    return found
+        if not match:
+            continue
+        name = match.group(1)
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise Missing(f"unreadable {name} in {path}: {match.group(2)}")
+        if not math.isfinite(value):
+            raise Missing(f"{name} is not finite in {path}")
+        figures.setdefault(name, []).append(value)
+    return None, figures
 
 
 def main(arguments=None):

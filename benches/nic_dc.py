@@ -14,19 +14,25 @@ class Sweep:
         self.voltage = voltage
 
 
-def read_record(folder):
-    path = os.path.join(folder, "sweep.txt")
+def read_fields(path, tag, noun, keys):
+    """The key value pairs of a one-line record that a deck echoes after its tag, each of keys present."""
     try:
         with open(path) as handle:
             words = handle.read().split()
     except OSError as error:
-        raise waveform.Void(f"no sweep record: {error}")
-    if len(words) % 2 != 1 or words[0] != "nic_dc":
-        raise waveform.Void(f"garbled sweep record: {' '.join(words)}")
+        raise waveform.Void(f"no {noun}: {error}")
+    if len(words) % 2 != 1 or words[0] != tag:
+        raise waveform.Void(f"garbled {noun}: {' '.join(words)}")
     fields = {key: waveform.number(value, path) for key, value in zip(words[1::2], words[2::2])}
-    for key in ("vdd", "iin_nom", "steps", "points"):
+    for key in keys:
         if key not in fields:
-            raise waveform.Void(f"sweep record lacks {key}")
+            raise waveform.Void(f"{noun} lacks {key}")
+    return fields
+
+
+def read_record(folder):
+    keys = ("vdd", "iin_nom", "steps", "points")
+    fields = read_fields(os.path.join(folder, "sweep.txt"), "nic_dc", "sweep record", keys)
     if not fields["vdd"] > 0 or not fields["iin_nom"] > 0:
         raise waveform.Void("sweep record is not positive")
     steps = fields["steps"]

@@ -8,18 +8,9 @@ COLUMNS = ["time", "v(x)"]
 
 
 def read_record(folder):
-    path = os.path.join(folder, "ramp_record.txt")
-    try:
-        with open(path) as handle:
-            words = handle.read().split()
-    except OSError as error:
-        raise waveform.Void(f"no ramp record: {error}")
-    if len(words) % 2 != 1 or words[0] != "nic_dc_ramp":
-        raise waveform.Void(f"garbled ramp record: {' '.join(words)}")
-    fields = {key: waveform.number(value, path) for key, value in zip(words[1::2], words[2::2])}
-    for key in ("vdd", "iin_nom", "half"):
-        if key not in fields:
-            raise waveform.Void(f"ramp record lacks {key}")
+    keys = ("vdd", "iin_nom", "half")
+    fields = nic_dc.read_fields(os.path.join(folder, "ramp_record.txt"), "nic_dc_ramp", "ramp record", keys)
+    for key in keys:
         if not fields[key] > 0:
             raise waveform.Void(f"ramp record gives {key} = {fields[key]:g}")
     return fields
