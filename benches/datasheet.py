@@ -4,6 +4,7 @@ import sys
 
 import config
 import figure as run_logs
+import startup
 
 LOW_SUPPLY = 1.5
 PLOT_SIZE = (5.0, 3.2)
@@ -19,8 +20,13 @@ class Void:
         self.reason = reason
 
 
+class Rest:
+    def __init__(self, cycles):
+        self.cycles = cycles
+
+
 def read_log(path):
-    """Figures printed in a run's log by name, in order, or Void where the run gave none."""
+    """Figures printed in a run's log by name, in order, Void where the run gave none, or Rest."""
     if not os.path.isfile(path):
         raise DatasheetError(f"no run log: {path}")
     try:
@@ -31,7 +37,22 @@ def read_log(path):
         return Void(void)
     if not figures:
         raise DatasheetError(f"{path} prints no figure and no void reason")
-    return figures
+    return read_rest(path, figures) or figures
+
+
+def read_rest(path, figures):
+    """Rest where the startup post marks a cell that never swings fully through its window, else None."""
+    # the post's stderr line decides, not the count, because a cell that starts late can print the
+    # same count as one that rests through the whole window
+    with open(path) as handle:
+        marks = [line.strip() for line in handle if line.startswith("rest:")]
+    if not marks:
+        return None
+    counts = figures.get("cycles", [])
+    expected = [f"rest: {startup.Rest(int(count))}" for count in counts if count.is_integer()]
+    if len(counts) != 1 or marks != expected:
+        raise DatasheetError(f"{path} marks a rest that does not match its cycles")
+    return Rest(int(counts[0]))
 
 
 def run_log(folder, bench, corner, log="post.log"):
@@ -39,9 +60,11 @@ def run_log(folder, bench, corner, log="post.log"):
 
 
 def pick(figures, name, index=0):
-    """One figure as text, 'void' for a void run; a figure missing from a run that gave others fails."""
+    """One figure as text, 'void' or 'rests' for such a run; a figure missing from a run that gave others fails."""
     if isinstance(figures, Void):
         return "void"
+    if isinstance(figures, Rest):
+        return "rests"
     values = figures.get(name, [])
     if len(values) <= max(index, -index - 1):
         raise DatasheetError(f"the run prints {name} {len(values)} times, {max(index + 1, -index)} needed")
@@ -185,7 +208,9 @@ def document(title, run, names, performance, characteristic, plot_paths, out):
         "=" * len(title),
         "",
         "Figures of the extracted cell at every corner of its configuration. A void entry is a run that",
-        "gave no figure, because the cell does not oscillate or does not swing fully there.",
+        "gave no figure, because the cell does not oscillate or does not swing fully there. A start-up entry",
+        "reads rests for a run in which the cell never starts within its window, which holds at least",
+        f"{startup.FIRST_CYCLES} predicted cycles after the supply ramp.",
         "",
         f"Run: {run}.",
         "",

@@ -9,11 +9,26 @@ set build_dir build/$kitname
 if {[info exists ::env(NIC_BUILD)]} {set build_dir $::env(NIC_BUILD)}
 source layout/$kitname.tcl
 
+# a sizing has either pair_n or the split pair, and the groups it lacks are
+# left out of the rows
 set floorplan {
     {left {bias_n} right {bias_p}}
-    {left {zmirror_n pair_n} right {pair_p4a pair_p2 pair_p4b}}
+    {left {zmirror_n pair_n pair_n3 pair_n1} right {pair_p4a pair_p2 pair_p4b}}
     {left {capacitor buffer_p inverter_p inverter_n buffer_n} right {zmirror_p resistors}}
 }
+set rows {}
+foreach row $floorplan {
+    set kept {}
+    dict for {side names} $row {
+        set present {}
+        foreach name $names {
+            if {$name in {resistors capacitor} || [dict exists $sizing groups $name]} {lappend present $name}
+        }
+        dict set kept $side $present
+    }
+    lappend rows $kept
+}
+set floorplan $rows
 
 # nets whose parasitics set the rest point's margin, most sensitive first
 set quiet {y g1 g2 nd3 nd4}
@@ -78,9 +93,14 @@ proc fet_block {name group x0 y0 draw} {
     dict with geometry {}
     set tap [r tap_half]
     set space [r ring_space]
+    set isolated [expr {[dict exists $group isolated] && [dict get $group isolated]}]
     if {$kind eq "p"} {
         set outer [expr {$tap + [r well_margin]}]
         set ring_kind n
+    } elseif {$isolated} {
+        set outer [r iso_margin]
+        set ring_kind p
+        set kind i
     } else {
         set outer [expr {$tap + [r implant_margin]}]
         set ring_kind p
@@ -104,9 +124,16 @@ proc fet_block {name group x0 y0 draw} {
     set height [expr {$ring_top + $outer - $y0}]
 
     set flip [expr {$name in $mirrored}]
-    set body [expr {$kind eq "p" ? [dict get $group well] : "vss"}]
+    set body [expr {[dict exists $group well] ? [dict get $group well] : "vss"}]
     set tie_x [expr {$flip ? $ring_right : $ring_left}]
     set pins [list [list $body bottom $tie_x $ring_bottom]]
+
+    # n-tap ring of the isolation to vdd
+    if {$isolated} {
+        set edge [r iso_tap]
+        set guard_x [expr {$flip ? $x0 + $width - $edge : $x0 + $edge}]
+        lappend pins [list vdd bottom $guard_x [expr {$y0 + $edge}]]
+    }
 
     if {$draw} {
         set cell [kit::fet_cell $model $w $l]
@@ -114,6 +141,10 @@ proc fet_block {name group x0 y0 draw} {
         kit::mcon $tie_x $ring_bottom
         if {$kind eq "p"} {
             kit::well $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]
+        }
+        if {$isolated} {
+            kit::isolation $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]
+            kit::mcon $guard_x [expr {$y0 + $edge}]
         }
     }
 
@@ -323,10 +354,20 @@ dict for {net slot} $slots {
 }
 set channel_x1 [expr {$channel_x0 + 2 * [r block_gap] + [r spine_width] + ($count - 1) * [r spine_pitch]}]
 
+# Isolated blocks side by side share the n-tap ring on their common deep
+# n-well edge. Only neighbours in a row are spaced here, so an n-well in the
+# next row closer than 4.5 um to a deep n-well is left to DRC (nwell.7).
 proc gap_between {a b} {
     global blocks
     if {$a eq "" || $b eq ""} {return [r block_gap]}
-    if {"p" in [list [dict get $blocks $a kind] [dict get $blocks $b kind]]} {
+    set kinds [list [dict get $blocks $a kind] [dict get $blocks $b kind]]
+    if {$kinds eq {i i}} {
+        return [expr {-2 * [r iso_tap]}]
+    }
+    if {"i" in $kinds && "p" in $kinds} {
+        return [r iso_space]
+    }
+    if {"p" in $kinds || "i" in $kinds} {
         return [r well_gap]
     }
     return [r block_gap]

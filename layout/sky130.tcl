@@ -22,12 +22,16 @@ namespace eval kit {
         cap_margin 0.3 \
         cap_stub 1.9 \
         spine_length 1.2 \
+        iso_tap 0.4 \
+        iso_well 1.43 \
+        iso_margin 1.65 \
+        iso_space 4.1 \
     ]
 
     variable layers [dict create \
         li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4 \
         mcon viali via1 via1 via2 via2 via3 via3 \
-        nwell nwell ptap psd ptap_contact psc ntap nsd ntap_contact nsc]
+        nwell nwell dnwell dnwell ptap psd ptap_contact psc ntap nsd ntap_contact nsc]
 
     variable cells [dict create]
 }
@@ -106,6 +110,23 @@ proc kit::ring {kind x0 y0 x1 y1} {
 
 proc kit::well {x0 y0 x1 y1} {
     paint nwell $x0 $y0 $x1 $y1
+}
+
+# isolated p-well: a deep n-well under an n-well ring that reaches 0.4 um
+# outside its edge and 1.03 um inside (nwell.5, nwell.6), with the n-tap ring
+# on the edge. iso_margin leaves the p-tap ring 0.13 um from the n-well
+# (difftap.11), and iso_space keeps other n-wells 4.5 um from the deep n-well
+# (nwell.7).
+
+proc kit::isolation {x0 y0 x1 y1} {
+    set band [rule iso_well]
+    set edge [rule iso_tap]
+    paint nwell $x0 $y0 $x1 [expr {$y0 + $band}]
+    paint nwell $x0 [expr {$y1 - $band}] $x1 $y1
+    paint nwell $x0 $y0 [expr {$x0 + $band}] $y1
+    paint nwell [expr {$x1 - $band}] $y0 $x1 $y1
+    paint dnwell [expr {$x0 + $edge}] [expr {$y0 + $edge}] [expr {$x1 - $edge}] [expr {$y1 - $edge}]
+    ring n [expr {$x0 + $edge}] [expr {$y0 + $edge}] [expr {$x1 - $edge}] [expr {$y1 - $edge}]
 }
 
 # device generators: one unit cell per W/L, placed by its origin

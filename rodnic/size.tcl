@@ -136,12 +136,17 @@ proc size::loop_device {sizing side} {
     return $device
 }
 
-# Vsb of a loop n device whose body is on vss with its source at v, or 0 with its body on its gate
+# Vsb of a loop n device whose body is on vss with its source at v, or 0 with its body on its gate or on
+# its source in an isolated p-well
 proc size::n_vsb {sizing v} {
-    if {[dict exists $sizing body] && [dict get $sizing body] eq "gate"} {
+    if {[dict exists $sizing body] && [dict get $sizing body] in {gate isolated}} {
         return 0
     }
     return $v
+}
+
+proc size::body_isolated {sizing} {
+    return [expr {[dict exists $sizing body] && [dict get $sizing body] eq "isolated"}]
 }
 
 # area (um2) and perimeter (um) of the well under a row of units of width w and length l
@@ -913,7 +918,7 @@ proc size::corner {kit sizing name vdd full {logged 0}} {
         note "corner $name at [format %.3g $vdd] V ($process, $temp C, [dict get $corner rc] R and C)"
         eq ib [expr {$ib * 1e6}] uA "bias current at the corner"
         eq i_source [expr {$i_source * 1e6}] uA "mb2's current at its own drain voltage, which mb3 and the source mb4 copy"
-        eq vgs_m1 [dict get $m1 vgs] V "Vgs of M1 at i_source / W1, [expr {[body_gate $sizing] ? {body on g1} : {Vsb = vdd / 2}}]" j_ua_um [expr {[dict get $m1 j] * 1e6}]
+        eq vgs_m1 [dict get $m1 vgs] V "Vgs of M1 at i_source / W1, [expr {[body_gate $sizing] ? {body on g1} : [body_isolated $sizing] ? {body on y} : {Vsb = vdd / 2}}]" j_ua_um [expr {[dict get $m1 j] * 1e6}]
         eq vsg_m2 [dict get $m2 vgs] V "Vsg of M2 at ib / W2, well on [expr {[body_gate $sizing] ? {g2} : {its source}}]" j_ua_um [expr {[dict get $m2 j] * 1e6}]
         eq i_rest [expr {$i_rest * 1e6}] uA "I3 = I4 with vgs_m1 + vsg_m2 = Vgs3(I3, Vds3) + Vsg4(I4, Vsd4), X = Y"
         eq vsg_pz [dict get $pz vgs] V "Vsg of the p Z diode at i_rest / (zp W)" j_ua_um [expr {[dict get $pz j] * 1e6}]
@@ -1278,11 +1283,15 @@ proc size::attempt {options topology} {
     note "devices $n_pair for the pair and the n Z mirror, $n for the other nfets (L = $l_n um) and $p (L = $l_p um), kit table [dict get $kit name]"
 
     # topology
+    set p_units $m2_units
+    if {$body eq "isolated"} {
+        set p_units [eq m2_units [expr {2 * $m2_units}] units "2 u2, since without body effect on M1 the p side of the loop is the taller" u2 $m2_units]
+    }
     set sizing [dict create kit $kit_name n $n p $p l_n $l_n l_p $l_p unit_w $unit_w pair_ratio $pair_ratio z_gain $z_gain \
-        m1_units $m1_units m2_units $m2_units bias $bias bias_l $bias_l bias_n_w $bias_n_w bias_p_w $bias_p_w \
+        m1_units $m1_units m2_units $p_units bias $bias bias_l $bias_l bias_n_w $bias_n_w bias_p_w $bias_p_w \
         r_string $r_string r_divider $r_divider target $rate vdd $vdd body $body n_pair $n_pair]
     dict set sizing m3_units [eq m3_units [expr {$pair_ratio * $m1_units}] units "A u1" A $pair_ratio u1 $m1_units]
-    dict set sizing m4_units [eq m4_units [expr {$pair_ratio * $m2_units}] units "A u2" u2 $m2_units]
+    dict set sizing m4_units [eq m4_units [expr {$pair_ratio * $p_units}] units "A u2" u2 $p_units]
     dict set sizing zp_units [dict get $sizing m3_units]
     dict set sizing zn_units $m1_units
     dict set sizing zp_out [expr {$z_gain * [dict get $sizing zp_units]}]
@@ -1425,6 +1434,11 @@ proc size::from_dict {layout ib vdd target} {
         }
     }
     set kit [dict get $layout kit]
+    set body source
+    if {![dict exists $groups pair_n] && [dict exists $groups pair_n1]} {
+        dict set groups pair_n [dict get $groups pair_n1]
+        set body isolated
+    }
     set n [dict get $groups pair_n model]
     set p [dict get $groups pair_p2 model]
     set zp [dict get $units mzp0]
@@ -1440,7 +1454,7 @@ proc size::from_dict {layout ib vdd target} {
         bias iin bias_l [dict get $groups bias_n l] bias_n_w [dict get $groups bias_n w] bias_p_w [dict get $groups bias_p w] \
         bias_units [dict get $units mb0] r_l [dict get $layout resistors l] \
         r_string [dict get $layout resistors strings r units] r_divider [dict get $layout resistors strings rtop units] \
-        cap_w [dict get $layout capacitor w] ib $ib vdd $vdd target $target buffer $buffer]
+        cap_w [dict get $layout capacitor w] ib $ib vdd $vdd target $target buffer $buffer body $body]
     if {[dict get $groups pair_n w] != [dict get $groups pair_p2 w] || [dict get $layout capacitor w] != [dict get $layout capacitor l]} {
         error "the sizing dict is not of rodnic's form (equal pair units and a square capacitor)"
     }

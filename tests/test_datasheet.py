@@ -4,11 +4,14 @@ import os
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import datasheet  # noqa: E402
+import startup  # noqa: E402
+import waveform  # noqa: E402
 
 CORNERS = ("tt", "ss_hot")
 
@@ -55,6 +58,23 @@ class Runs(unittest.TestCase):
     def log(self, run, bench, corner, text, name="post.log"):
         self.write(run, bench, corner, name, text)
 
+    def flat_startup(self, corner, stop_ns):
+        """A startup run whose out stays at 0 V until stop_ns, logged by the real post as signoff logs it."""
+        folder = os.path.join(self.root, "cell", "spec", "startup", corner)
+        rows = "".join(f" {index * 1e-9:.6e} 0 -8.5e-05\n" for index in range(stop_ns + 1))
+        self.write("cell", "startup", corner, "startup.txt", " time v(out) i(vsup)\n" + rows)
+        self.write("cell", "startup", corner, "window.txt",
+                   f"startup vdd 1.8 first 4.2e-07 stop {stop_ns * 1e-9:.6e} ramp 2.5e-08\n")
+        log = io.StringIO()
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), \
+                contextlib.redirect_stdout(log), contextlib.redirect_stderr(log):
+            waveform.main(startup.measure)
+        self.log("cell", "startup", corner, log.getvalue())
+
+    def startup_columns(self, text, corner="ss_hot"):
+        row = next(line.split() for line in text.splitlines() if line.startswith(corner) and "71.55" in line)
+        return row[5:7]
+
     def run_main(self):
         out = os.path.join(self.root, "doc", "sheet.rst")
         os.makedirs(os.path.dirname(out), exist_ok=True)
@@ -93,6 +113,58 @@ class Runs(unittest.TestCase):
         self.assertEqual(rows[0][1:5], ["void"] * 4)
         self.assertEqual(rows[1][-3:], ["void"] * 3)
         self.assertIn("Runs are void at ss_hot, and each plot leaves out", text)
+
+    def test_resting_run_reads_rests(self):
+        # as the startup post logs a cell that rests through 16 first windows
+        self.log("cell", "startup", "ss_hot", "rest: out rests for 661 predicted cycles after the ramp\ncycles = 661\n")
+        self.log("cell", "startup", "tt_vdd_1.5",
+                 "rest: out rests for 662 predicted cycles after the ramp\ncycles = 662\n")
+        code, text, message = self.run_main()
+        self.assertEqual(code, 0, message)
+        self.assertEqual(self.startup_columns(text), ["rests", "2"])
+        self.assertEqual(self.startup_columns(text, "tt"), ["1", "rests"])
+        self.assertIn("A start-up entry\nreads rests for a run in which the cell never starts within its window, "
+                      "which holds at least\n32 predicted cycles after the supply ramp.", text)
+        self.assertNotIn("Runs are void", text)
+
+    def test_late_start_reads_count(self):
+        self.log("cell", "startup", "ss_hot_vdd_1.5", "cycles = 20\ndelay_ns = 310\nperiod_ns = 15.4\n")
+        code, text, message = self.run_main()
+        self.assertEqual(code, 0, message)
+        self.assertEqual(self.startup_columns(text), ["1", "20"])
+
+    def test_count_of_a_whole_window_without_mark_reads_count(self):
+        self.log("cell", "startup", "ss_hot", "cycles = 661\ndelay_ns = 9400\nperiod_ns = 14.2\n")
+        code, text, message = self.run_main()
+        self.assertEqual(code, 0, message)
+        self.assertEqual(self.startup_columns(text), ["661", "2"])
+
+    def test_rest_at_first_window_and_void_before(self):
+        # a flat out that stops at its first window holds 32 predicted cycles and rests, 1 ns earlier it is void
+        self.flat_startup("ss_hot", 420)
+        self.flat_startup("ss_hot_vdd_1.5", 419)
+        code, text, message = self.run_main()
+        self.assertEqual(code, 0, message)
+        self.assertEqual(self.startup_columns(text), ["rests", "void"])
+        self.assertIn("Runs are void at ss_hot,", text)
+
+    def test_rest_mark_against_other_count_fails(self):
+        self.log("cell", "startup", "ss_hot", "rest: out rests for 661 predicted cycles after the ramp\ncycles = 662\n")
+        code, _, message = self.run_main()
+        self.assertEqual(code, 1)
+        self.assertIn("marks a rest that does not match its cycles", message)
+
+    def test_rest_mark_without_count_fails(self):
+        self.log("cell", "startup", "ss_hot", "rest: out rests for 661 predicted cycles after the ramp\n")
+        code, _, message = self.run_main()
+        self.assertEqual(code, 1)
+        self.assertIn("prints no figure", message)
+
+    def test_garbled_startup_run_fails(self):
+        self.log("cell", "startup", "tt", "rest: out rests for 661 predicted cycles after the ramp\ncycles = many\n")
+        code, _, message = self.run_main()
+        self.assertEqual(code, 1)
+        self.assertIn("unreadable cycles", message)
 
     def test_missing_run_fails(self):
         os.remove(os.path.join(self.root, "cell", "spec", "startup", "ss_hot_vdd_1.5", "post.log"))

@@ -225,6 +225,19 @@ test body-source-sg13g2 {sg13g2 with the bodies on their sources stops on the he
     list $status $count $exists [string match "*headroom at tt 1.2 V -*" [lindex $errors 0]]
 } -result {1 1 0 1}
 
+test body-isolated-sg13g2 {--body isolated is refused on sg13g2, which has no deep n-well} -body {
+    lrange [run isolated-sg13g2 size --kit sg13g2 --body isolated --out OUT] 0 2
+} -result {2 1 0}
+
+test body-isolated-check {check on the isolated sky130 cell finds the bodies on y and x and repeats its size prediction} -body {
+    set out [file join $folder isolated-check]
+    file delete -force $out
+    exec tclsh $rodnic check --sizing tests/cases/rodnic/isolated_sky130.tcl --iin 14.99e-6 --out $out
+    set log [file_text [file join $out nic_osc.log]]
+    regexp -line {^rate_mhz = (\S+)$} [file_text [file join $out nic_osc.pred]] -> rate
+    list [regexp {Vgs of M1 at i_source / W1, body on y} $log] [expr {abs($rate - 54.65) < 0.1}]
+} -result {1 1}
+
 # low-threshold n devices for the pair and the n Z mirror
 test nfet-sg13g2 {--nfet lvt is refused on sg13g2} -body {
     lrange [run nfet-sg13g2 size --kit sg13g2 --nfet lvt --out OUT] 0 2

@@ -1,7 +1,0 @@
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| oscillation rate | at least 50 | 70 | MHz | tt | 70 | 80 | met |
-| area | at most 10000 | 4662.1 | um^2 | box | met |
-| predicted rate \| simulated rate | at most 25 | 17.8 | % | tt | 17.8 | 17.8 | met |
-| rate_sigma | at most 0.03 | 0.033 |  | tt | 0.033 | 0.033 | missed (stretch) |
-| start-up at the hot corners | at most 20 | 2 | cycles | ff_hot | 0 | 2 | met (stretch) |
