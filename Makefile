@@ -4,6 +4,8 @@ BUILD := build
 SKY := $(BUILD)/sky130
 LVT := $(BUILD)/sky130_lvt
 PFET_LVT := tests/cases/rodnic/pfet_lvt_variant.tcl
+# the studies of the previous cell (n pair on vss) start from its dict as rodnic wrote it
+PREVIOUS := tests/cases/rodnic/cell_sky130.tcl
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOLHOME := $(abspath $(BUILD)/home)
@@ -11,7 +13,7 @@ CONFIGS := signoff/nic_osc_sky130.toml signoff/nic_osc_lvt_sky130.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all views netlist layout datasheet rings sg13g2_ss_cold startup_tt nic_dc_tt vdd_sweep low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts lvt_candidates test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing accuracy
+.PHONY: repair_attempts all views netlist layout datasheet rings sg13g2_ss_cold startup_tt nic_dc_tt vdd_sweep low_input mirror_fault netlist_lvt layout_lvt headroom_lvt margin_lvt lvt_isolation lvt_attempts lvt_candidates test unit signoff headroom ss_cold attempts margin candidates low_vdd crossing pending clean kits kits_check sizing accuracy
 
 all: sizing netlist layout netlist_lvt layout_lvt
 
@@ -273,10 +275,10 @@ ss_cold: netlist
 
 ATTEMPTS := baseline isolated reference density tenth lvt
 
-attempts: $(SKY)/sizing.tcl
+attempts: $(PREVIOUS)
 	@for attempt in $(ATTEMPTS); do \
 	    folder=$(BUILD)/attempts/$$attempt; mkdir -p $$folder; \
-	    tclsh schematic/sky130/attempts/netlist.tcl $(SKY)/sizing.tcl schematic/sky130/attempts/$$attempt.tcl > $$folder/nic_osc.spice || exit 1; \
+	    tclsh schematic/sky130/attempts/netlist.tcl $(PREVIOUS) schematic/sky130/attempts/$$attempt.tcl > $$folder/nic_osc.spice || exit 1; \
 	    signoff sim signoff/nic_osc_sky130.toml osc --corner ss_cold --schematic --samples 0 -D netlist=$$folder/nic_osc.spice \
 	        --out $$folder/osc > $$folder/osc.txt 2>&1; \
 	    signoff sim signoff/nic_osc_sky130.toml startup --corner ss_cold --schematic --samples 0 --at vdd=1.5 -D netlist=$$folder/nic_osc.spice \
@@ -347,8 +349,25 @@ define draw
 	    --out $(dir $@)extract --to $(dir $@)
 endef
 
-$(BUILD)/drawn/%/nic_osc.spice: $(SKY)/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
+$(BUILD)/drawn/%/nic_osc.spice: $(PREVIOUS) $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
+	$(call draw,$(PREVIOUS),signoff/nic_osc_sky130.toml)
+
+# attempts at the misses of the repaired cell, drawn from its own dict
+REPAIR_ATTEMPTS := iso_cap12 iso_double_n iso_double_nz iso_quarter iso_wide_n iso_bias
+REPAIR_CORNERS := ss_hot,tt,ff_hot,tt_cold,ff_cold_low,ss_cold_nom,ss_room_low
+
+$(BUILD)/repair/%/nic_osc.spice: $(SKY)/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
 	$(call draw,$(SKY)/sizing.tcl,signoff/nic_osc_sky130.toml)
+
+repair_attempts: $(foreach name,$(REPAIR_ATTEMPTS),$(BUILD)/repair/$(name)/nic_osc.spice)
+	@for name in $(REPAIR_ATTEMPTS); do \
+	    folder=$(BUILD)/repair/$$name; \
+	    signoff sim signoff/nic_osc_sky130.toml osc startup --corner $(REPAIR_CORNERS) --schematic --samples 0 \
+	        -D netlist=$$folder/nic_osc.spice -j $(MARGIN_JOBS) --out $$folder/run > $$folder/run.txt 2>&1; \
+	    signoff sim signoff/nic_osc_sky130.toml osc --corner ss_room --at iin_nom=50e-6 --schematic --samples 0 \
+	        -D netlist=$$folder/nic_osc.spice --out $$folder/top > $$folder/top.txt 2>&1; \
+	    echo "== $$name"; grep -h "^osc\|^startup" $$folder/run.txt $$folder/top.txt | sed 's/; see .*//'; \
+	done
 
 $(BUILD)/drawn/%_isolated/nic_osc.spice: $(BUILD)/drawn/%/nic_osc.spice
 	mkdir -p $(dir $@)

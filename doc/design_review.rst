@@ -29,7 +29,8 @@ calculations, without a simulation. Rows 82 to 88 come from a review of the vari
 n devices, rodnic's sizing at 66 MHz, by a reviewer who had no part in it and ran its extracted netlist
 with ngspice decks of its own (rest points, swing ends, single devices) and with ``signoff sim`` (start-up
 with 0 to 40 fF added, Monte Carlo with seeds 1226 and 1, osc at every corner). Its fixes were reasoned,
-not run. Where the covering test is not built yet, the row says so and
+not run. Row 90 records a fault found in the extracted cell at crossings of the ranges, and its
+repair was not reviewed. Where the covering test is not built yet, the row says so and
 ``signoff/pending`` holds it.
 
 .. list-table::
@@ -768,3 +769,9 @@ not run. Where the covering test is not built yet, the row says so and
        bias source's headroom as much as R.
      - ``make nic_dc_tt`` (slope against two operating points, turning point against a slow ramp);
        ``rodnic:nic_dc`` on ``signoff/pending``.
+   * - 90
+     - Bias stack: the extracted cell rested at tt, -40 C, at slow corners and at 50 uA, Vgs(M1) with
+       body effect filling the supply.
+     - high
+     - Isolated n pair, p loop at half density. Some points stay open.
+     - Crossing corners; ``signoff/pending``.

@@ -10,15 +10,18 @@ sink drains g2, both mirrored from the ``iin`` diode, so X follows Y. The drain 
 copied to Y by a simple pfet and a simple nfet mirror, and R runs from Y to the reference node ``ref``.
 X therefore sees a negative resistance, and with the grounded timing capacitor C it relaxes between the
 two turning points of its characteristic. A second output of both Z mirrors drives its own node
-``z2``, which feeds the two-inverter buffer at ``out``.
+``z2``, which feeds the two-inverter buffer at ``out``. M1 and M3 sit in isolated p-wells of a deep
+n-well, each body on its own source, so the n pair carries no body effect.
 
-The cell is rodnic's sizing, ``rodnic/rodnic size --kit sky130 --rate 70.23e6 --cap 258e-15`` (rodnic, The
-sky130 cell from rodnic), which writes the sizing dict ``build/sky130/sizing.tcl`` and the schematic
-``build/sky130/nic_osc.sch``. xschem netlists the schematic in ``make netlist``, and ``layout/nic_osc.tcl``
-with the sky130 adapter ``layout/sky130.tcl`` draws the same dict in ``make layout``. The first cell, on
-which the studies of this document ran, was drawn from a hand-typed dict, kept as
-``tests/cases/rodnic/first_cell_sky130.tcl``, and had a hand-drawn schematic. rodnic's sizing differs
-from it in the resistor segment (9.3 um against 9.1 um) and the bias current (14.99 uA against 15 uA).
+The cell is rodnic's sizing, ``rodnic/rodnic size --kit sky130 --rate 54.65e6 --cap 237e-15 --body
+isolated`` (rodnic, The sky130 cell from rodnic), which writes the sizing dict ``build/sky130/sizing.tcl``
+and the schematic ``build/sky130/nic_osc.sch``. xschem netlists the schematic in ``make netlist``, and
+``layout/nic_osc.tcl`` with the sky130 adapter ``layout/sky130.tcl`` draws the same dict in ``make
+layout``. The rate target is rodnic's figure for the cell at 14.99 uA. The studies from Margin against
+parasitics to Wire resistance ran on the previous cell, whose n pair sat on vss with the p pair at 2
+units, the p Z mirror at 2, 6 and 2 units and C 12 um (commit 6bbb3a6 and earlier), and were not rerun
+on the repaired one. Some of them ran on the first cell, drawn from a hand-typed dict kept as
+``tests/cases/rodnic/first_cell_sky130.tcl``.
 
 Ports
 -----
@@ -31,14 +34,17 @@ Ports
      - function
    * - vdd
      - supply
-     - 1.8 V nominal, 1.62 V to 1.98 V at the corners, start-up down to 1.5 V
+     - 1.8 V nominal, 1.62 V to 1.98 V at the fast corners; at ss the cell rests at 1.8 V at -40 C, at
+       1.7 V at 0 C and below and at 1.62 V at 27 C and below, and at tt at 1.62 V at -20 C and below and
+       at 1.7 V at -40 C (Repair of the bias stack); it starts at 1.5 V only at the hot corners
    * - vss
      - ground
      - ground and substrate
    * - iin
      - input
-     - control current into the bias diode, 14.99 uA nominal (15 uA in the first cell), 5 uA to 50 uA
-       over the decade
+     - control current into the bias diode, 14.99 uA nominal, 5 uA to 50 uA over the decade at tt at
+       27 C and at every ff corner but 1.62 V, -40 C; at 50 uA the cell rests at every ss corner, at tt at -40 C and
+       at ff at 1.62 V and -40 C (Sign-off results)
    * - x
      - analog
      - timing node, top plate of C
@@ -74,28 +80,28 @@ and the body on the group's well or on vss.
      - mb3 4, mb4 4
      - p bias diode, g1 source
      - well on vdd
-   * - pair_n
+   * - pair_n1, pair_n3
      - nfet_01v8
      - 5 / 0.15
      - m1 1, m3 2
-     - translinear n pair
-     - vss
+     - translinear n pair, each in its own isolated p-well of one deep n-well
+     - own p-wells on y (M1) and x (M3)
    * - pair_p2
      - pfet_01v8
      - 5 / 0.15
-     - m2 2
+     - m2 4
      - translinear p diode
      - own well on y
    * - pair_p4a, pair_p4b
      - pfet_01v8
      - 5 / 0.15
-     - m4 2 in each
+     - m4 4 in each
      - translinear p output, in two wells of M2's size on either side of M2's well
      - own wells on x
    * - zmirror_p
      - pfet_01v8
      - 5 / 0.15
-     - mzp0 2, mzp1 6, mzp2 2
+     - mzp0 4, mzp1 12, mzp2 4
      - diode on M3's drain, outputs to y and z2
      - well on vdd
    * - zmirror_n
@@ -118,13 +124,13 @@ and the body on the group's well or on vss.
      - vdd, vss
    * - R, reference
      - res_high_po
-     - 0.35 / 9.3 (9.1 in the first cell)
+     - 0.35 / 9.3
      - r 2, rtop 4, rbot 4
      - y to ref, vdd to ref, ref to vss
      - vss
    * - C
      - cap_mim_m3_1
-     - 12 / 12
+     - 11.5 / 11.5
      - 1
      - top plate x, bottom vss
      - none
@@ -133,17 +139,17 @@ Sizing
 ------
 
 The sizes follow from the equations below, worked with the kit's models in ngspice. The rate and
-current figures are the simulated ones of the results section. rodnic applies its own equations to
-this sizing in rodnic (Comparison with the first sky130 cell), where ``rodnic check`` predicts
-62.1 MHz and 105.8 uA at tt against 70.5 MHz and 112.8 uA after extraction, and explains where its
-default sizing differs from this one.
+current figures are the simulated ones of the results section. rodnic predicts 54.65 MHz and 117.5 uA
+at tt for this sizing against 70.24 MHz and 133.0 uA after extraction (22.2 % and 11.7 %).
 
 Timing capacitor
    The kit models the MIM capacitance as C = Ca (W + dW)(L + dW), with Ca = 1.78 fF/um^2 and dW = 0.055 um
    at the low capacitance corner, 2.00 fF/um^2 and 0.15 um typical, and 2.23 fF/um^2 and 0.245 um at the
-   high corner. C must hold 1.05 x 200 fF = 210 fF at the low corner. A 12 um square gives 258.7 fF
-   there, 295.2 fF typical and 334.4 fF at the high corner. The square is one size above the 11 um that
+   high corner. C must hold 1.05 x 200 fF = 210 fF at the low corner. An 11.5 um square gives 237.7 fF
+   there and 307.6 fF at the high corner (cap bench). The square is half a micron above the 11 um that
    the floor needs, because a larger C slows the tracking of X against the latch at Y (Loop gain at Y).
+   With 11 um a typed netlist with extracted parasitics rests at ss, 1.62 V, 27 C, and with 12 um
+   (iso_cap12, Repair of the bias stack) the rate at ss_hot falls to 50.2 MHz.
 
 Bias
    The iin diode mb0 and the two bias paths are 1:1 mirrors of equal units, so the translinear bias
@@ -153,13 +159,13 @@ Bias
    drains load g1 and g2.
 
 Translinear cell
-   M3 is twice M1 (2 against 1 unit of 5/0.15) and M4 twice M2 (4 against 2 units), with the p
-   devices twice as wide as the n devices for the lower hole mobility. With X at Y the loop
+   M3 is twice M1 (2 against 1 unit of 5/0.15) and M4 twice M2 (8 against 4 units), with the p
+   devices four times as wide as the n devices, for the lower hole mobility and for headroom (Repair of
+   the bias stack). With X at Y the loop
    Vgs(M1) + Vsg(M2) = Vgs(M3) + Vsg(M4) would give I3 = I4 = 2 Ib at equal drain voltages. The drains
    of M3 and M4 sit one Z diode from the rails, far below the Vds of the diodes M1 and M2, so
    drain-induced barrier lowering at L = 0.15 um takes part of that current. M1 carries
-   12.5 uA of the 15 uA bias at tt (headroom table run), the pair runs at twice the current density of the
-   first sizing.
+   13.5 uA of the 15 uA bias at tt (headroom table run).
 
 Loop gain at Y
    During a jump g1 and g2 are held by their own capacitance, so Y is loaded by the sources of the
@@ -174,14 +180,14 @@ Loop gain at Y
    at a rate of about G / C, with G the transconductance of M3 and M4, while Y regenerates at a rate
    set by the gain above and the capacitance of y, g1 and g2. At ff with 1.62 V and 125 C and at ss
    with 125 C and low R and C, the extracted cell of 11005eb stayed at its DC operating point while
-   its schematic ran. The repair halves the translinear pair (M1 1, M3 2, M2 2, M4 2 + 2 units) and
+   its schematic ran. The next cell halved the translinear pair (M1 1, M3 2, M2 2, M4 2 + 2 units) and
    both Z mirrors (mzp 2, 6, 2 and mzn 1, 3, 1), keeping A = 2 and k = 3, so the gate load on g1 and
-   g2 and the junctions on y, nd3 and nd4 halve while the currents stay. C grows from 11 to 12 um,
-   which slows X. The extracted wiring and junction capacitance is now 34.0 fF on y, 23.2 fF on g1
-   and 21.9 fF on g2 (sum of the extracted capacitors on each net), and each pair unit adds 3.1 fF
-   (n) or 4.0 fF (p) of gate capacitance at the tt rest point (ngspice cgg).
+   g2 and the junctions on y, nd3 and nd4 halved while the currents stayed, and C grew from 11 to 12
+   um, which slows X. Each pair unit adds 3.1 fF (n) or 4.0 fF (p) of gate capacitance at the tt rest
+   point (ngspice cgg). The repair of the bias stack doubled the p units again for headroom, and C
+   went to 11.5 um to keep the rate at ss_hot.
 
-   The candidates were drawn by the generator, extracted and run at every corner with 0 and 40 fF
+   On the previous cell the candidates were drawn by the generator, extracted and run at every corner with 0 and 40 fF
    added on each of y, g1 and g2 (``make candidates``, run of 2026-12-25, 12 min 10 s with 4 jobs, and repair_nz alone with
    ``make candidates CANDIDATES=repair_nz``). Each is a file of
    ``schematic/sky130/attempts`` applied to the sizing dict.
@@ -275,16 +281,20 @@ Each block holds the units of one group, interdigitated in common-centroid order
 end and neighbours facing drain to drain. Every p group sits in its own n-well with an n-contact ring,
 and every n group has a p-contact ring. M2's well on y lies between the two wells of M4 on x, all
 three of one outline, so the pair is mirror-symmetric. A double n and p ring surrounds the core, and
-the MIM capacitor sits beside it with its top plate on x. The nets y, g1, g2, nd3 and nd4 take the
-tracks next to their blocks with an empty track on either side, which keeps their extracted
-capacitance at 34.0 fF on y, 23.2 fF on g1 and 21.9 fF on g2. Every port is labelled on metal in the
-top cell. The cell measures 73.5 um by 63.2 um (4647.4 um^2).
+the MIM capacitor sits beside it with its top plate on x. M1 and M3 each sit in a p-tap ring tied
+to their own source (y and x) inside one deep n-well, whose n-well ring on its edge is tied to vdd. The
+deep n-well keeps 4.5 um from every other n-well (nwell.7). The nets y, g1, g2, nd3 and nd4 take the
+tracks next to their blocks with an empty track on either side. Their extracted capacitance is 53.4 fF
+on y, 24.6 fF on g1, 29.2 fF on g2, 37.1 fF on nd3 and 29.1 fF on nd4, of which about 5.5 fF on y and
+7 fF on x is the isolated p-wells' junction to the deep n-well, which Magic extracts as a fixed
+capacitance to vdd (120 aF/um^2). Every port is labelled on metal in the top cell. The cell measures
+83.5 um by 66.7 um (5565.7 um^2).
 
 ``checks/rings.py`` (``make rings``, KLayout Python) reads the GDS and checks the rings. Each n-well
 that holds p+ device diffusion must be enclosed by a closed, contacted n-tap ring, each group of n+
 device diffusion outside the wells by a closed p-tap ring, and all device diffusion by a p ring inside
 an n ring. A ring is closed when its taps leave no gap wider than the kit's tap or active spacing,
-0.27 um on sky130 (difftap.3) and 0.21 um on sg13g2 (Act.b). Both sky130 layouts pass with 14 rings
+0.27 um on sky130 (difftap.3) and 0.21 um on sg13g2 (Act.b). The named cell passes with 15 rings and the variant with 14
 (seven n-wells, five n groups and the two core rings). The resistor block's p ring, which holds no
 device diffusion, is not judged, nor the contact density of a ring. The [[fault]] ring_missing of
 ``signoff/nic_osc_sky130.toml`` leaves the core n ring out of the generator (``tests/faults/ring_missing.patch``)
@@ -299,46 +309,137 @@ branch needs X between Vgs(n diode) + Vdsat(M4) and vdd - Vsg(p diode) - Vdsat(M
 windows at the rest point, with every body effect as drawn, at each corner of the specification and at
 the start-up supply of 1.5 V, and their overlap, which is the range that X and Y can share. The margins are Vds - Vdsat of the bias source, the bias sink, M3 and M4,
 and the two saturation inequalities; a negative figure is a device out of saturation. Made by
-``make headroom`` (``benches/headroom.py`` on the netlist typed from the sizing dict), run of 2026-12-25 on
-the sizing of this repair. A corner that differs from another in its supply alone has no second 1.5 V row.
+``make headroom`` (``benches/headroom.py`` on the netlist typed from the sizing dict), run of 2026-12-26 on
+the repaired cell at ee5801a. A corner that differs from another in its supply alone has no second 1.5 V row.
 
 All voltages are in volts, at the design input current of 15 uA.
 
 =============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
 corner         vdd (V)  Y      X      Y window        X window        overlap  M3 rule  M4 rule  source  sink    M3      M4
 =============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
-tt             1.80     0.918  0.913  0.816 to 0.920  0.743 to 1.014  +0.104   +0.001   +0.002   +0.003  +0.102  +0.101  +0.170
-tt             1.50     0.735  0.730  0.776 to 0.672  0.685 to 0.774  -0.104   +0.010   +0.021   -0.062  -0.042  +0.044  +0.045
-ss_cold        1.62     0.829  0.818  0.884 to 0.754  0.655 to 0.789  -0.130   -0.045   +0.172   -0.075  -0.055  -0.029  +0.163
-ss_cold        1.50     0.758  0.754  0.815 to 0.681  0.613 to 0.729  -0.134   -0.031   +0.145   -0.078  -0.056  -0.025  +0.141
-ss_hot         1.62     0.810  0.796  0.712 to 0.747  0.770 to 0.933  -0.023   +0.073   -0.154   -0.063  +0.098  +0.137  +0.027
-ss_hot         1.50     0.721  0.714  0.706 to 0.649  0.748 to 0.841  -0.100   +0.079   -0.138   -0.073  +0.015  +0.127  -0.035
-ff_cold        1.98     1.034  1.029  0.857 to 1.133  0.704 to 1.165  +0.276   -0.045   +0.099   +0.099  +0.177  +0.137  +0.325
-ff_cold        1.50     0.760  0.756  0.801 to 0.708  0.633 to 0.766  -0.093   -0.017   +0.114   -0.052  -0.041  +0.009  +0.123
-ff_hot         1.98     1.138  1.114  0.568 to 1.167  0.744 to 1.386  +0.423   +0.110   -0.268   +0.029  +0.570  +0.272  +0.371
-ff_hot         1.50     0.805  0.780  0.563 to 0.745  0.686 to 0.963  +0.059   +0.110   -0.215   -0.060  +0.242  +0.183  +0.094
-ff_hot_low     1.62     0.892  0.868  0.564 to 0.846  0.702 to 1.066  +0.144   +0.112   -0.230   -0.045  +0.327  +0.199  +0.166
-ss_hot_rlow    1.62     0.810  0.796  0.712 to 0.747  0.770 to 0.933  -0.023   +0.073   -0.154   -0.063  +0.098  +0.137  +0.027
-ss_hot_rlow    1.50     0.722  0.714  0.706 to 0.649  0.748 to 0.841  -0.099   +0.079   -0.138   -0.073  +0.016  +0.127  -0.034
-ff_cold_rhigh  1.98     1.036  1.030  0.857 to 1.133  0.704 to 1.165  +0.276   -0.045   +0.099   +0.097  +0.179  +0.135  +0.326
-ff_cold_rhigh  1.50     0.761  0.756  0.801 to 0.708  0.633 to 0.766  -0.093   -0.017   +0.114   -0.052  -0.041  +0.009  +0.123
-ff_hot_rhigh   1.98     1.141  1.117  0.568 to 1.167  0.744 to 1.386  +0.423   +0.110   -0.268   +0.026  +0.573  +0.269  +0.374
-ff_hot_rhigh   1.50     0.806  0.780  0.563 to 0.746  0.686 to 0.963  +0.060   +0.110   -0.215   -0.061  +0.244  +0.183  +0.095
+tt             1.80     0.951  0.952  0.775 to 1.023  0.745 to 1.044  +0.248   -0.072   -0.041   +0.073  +0.176  +0.093  +0.207
+tt             1.50     0.758  0.761  0.763 to 0.737  0.713 to 0.777  -0.026   -0.051   -0.020   -0.021  -0.005  +0.017  +0.048
+ss_cold        1.62     0.875  0.826  0.922 to 0.818  0.678 to 0.779  -0.143   -0.119   +0.187   -0.057  -0.047  -0.048  +0.149
+ss_cold        1.50     0.804  0.761  0.859 to 0.733  0.638 to 0.722  -0.136   -0.090   +0.164   -0.070  -0.055  -0.039  +0.124
+ss_hot         1.62     0.876  0.869  0.661 to 0.844  0.774 to 0.968  +0.070   +0.012   -0.209   -0.032  +0.215  +0.099  +0.095
+ss_hot         1.50     0.784  0.777  0.659 to 0.734  0.759 to 0.864  -0.025   +0.017   -0.196   -0.050  +0.125  +0.087  +0.018
+ff_cold        1.98     1.059  1.060  0.824 to 1.229  0.709 to 1.186  +0.362   -0.120   +0.060   +0.170  +0.235  +0.126  +0.351
+ff_cold        1.50     0.774  0.775  0.798 to 0.763  0.657 to 0.764  -0.035   -0.074   +0.087   -0.011  -0.023  -0.011  +0.118
+ff_hot         1.98     1.200  1.177  0.512 to 1.277  0.740 to 1.432  +0.537   +0.045   -0.319   +0.077  +0.688  +0.255  +0.437
+ff_hot         1.50     0.860  0.840  0.508 to 0.820  0.690 to 1.000  +0.130   +0.073   -0.274   -0.040  +0.352  +0.161  +0.150
+ff_hot_low     1.62     0.948  0.928  0.509 to 0.930  0.704 to 1.105  +0.226   +0.067   -0.287   -0.018  +0.439  +0.177  +0.224
+ss_hot_rlow    1.62     0.874  0.868  0.661 to 0.843  0.774 to 0.968  +0.069   +0.012   -0.209   -0.030  +0.213  +0.101  +0.093
+ss_hot_rlow    1.50     0.783  0.777  0.659 to 0.734  0.760 to 0.864  -0.026   +0.018   -0.196   -0.049  +0.124  +0.087  +0.017
+ff_cold_rhigh  1.98     1.061  1.062  0.824 to 1.229  0.709 to 1.186  +0.362   -0.120   +0.060   +0.168  +0.238  +0.124  +0.353
+ff_cold_rhigh  1.50     0.775  0.775  0.798 to 0.763  0.657 to 0.764  -0.035   -0.074   +0.087   -0.012  -0.023  -0.012  +0.118
+ff_hot_rhigh   1.98     1.204  1.180  0.513 to 1.277  0.740 to 1.431  +0.537   +0.045   -0.319   +0.073  +0.692  +0.251  +0.440
+ff_hot_rhigh   1.50     0.863  0.841  0.508 to 0.821  0.689 to 1.001  +0.132   +0.072   -0.273   -0.042  +0.355  +0.160  +0.152
+tt_cold        1.80     0.908  0.917  0.899 to 1.004  0.733 to 0.941  +0.042   -0.142   +0.111   +0.096  +0.009  +0.024  +0.184
+tt_cold        1.50     0.797  0.769  0.842 to 0.743  0.653 to 0.732  -0.110   -0.087   +0.134   -0.054  -0.045  -0.037  +0.117
+ss_cold_nom    1.80     0.943  0.927  0.966 to 0.961  0.742 to 0.885  -0.081   -0.157   +0.167   +0.018  -0.023  -0.042  +0.185
+ss_cold_nom    1.50     0.802  0.761  0.857 to 0.732  0.638 to 0.722  -0.135   -0.089   +0.163   -0.070  -0.055  -0.039  +0.124
+ss_room_low    1.62     0.821  0.825  0.838 to 0.808  0.758 to 0.813  -0.030   -0.089   +0.007   -0.013  -0.017  -0.011  +0.067
+ss_room_low    1.50     0.764  0.761  0.810 to 0.710  0.720 to 0.732  -0.100   -0.072   +0.018   -0.054  -0.046  -0.028  +0.041
+ff_cold_low    1.62     0.823  0.830  0.814 to 0.875  0.678 to 0.859  +0.045   -0.091   +0.082   +0.052  +0.009  +0.030  +0.152
+ff_cold_low    1.50     0.775  0.775  0.798 to 0.763  0.657 to 0.764  -0.035   -0.074   +0.087   -0.012  -0.023  -0.012  +0.118
+ss_zero        1.80     0.909  0.917  0.900 to 0.971  0.778 to 0.927  +0.028   -0.133   +0.055   +0.062  +0.009  +0.011  +0.138
+ss_zero        1.50     0.782  0.762  0.837 to 0.718  0.687 to 0.722  -0.119   -0.084   +0.084   -0.064  -0.054  -0.041  +0.076
+ss_room        1.80     0.921  0.926  0.851 to 0.979  0.784 to 0.969  +0.118   -0.105   -0.006   +0.058  +0.070  +0.043  +0.142
 =============  =======  =====  =====  ==============  ==============  =======  =======  =======  ======  ======  ======  ======
 
-At tt and 1.8 V every margin is positive, the two inequalities by 1 mV and 2 mV. The Y window is
-closed at 1.5 V at tt, ss_cold, ss_hot, ss_hot_rlow and ff_cold, and at ss_cold 1.62 V. The overlap
-is closed at those points too and at ss_hot and ss_hot_rlow at 1.62 V, by 0.023 V, and it is open at
-1.5 V only at the ff corners at 125 C. At ss_cold the p source-gate voltages at -40 C push the lower Y
-edge 0.13 V above the upper one at 1.62 V, the bias source and sink leave saturation and M3 falls into triode, which is the
-latch of the architecture's quick runs. At the hot corners Y rests above its window, so the bias source
-is out of saturation, and the M4 inequality is negative, so M4 stays saturated only through the Vds of
-the bias sink. At 1.5 V the bias source is out of saturation at every corner, and at ss_hot M4 is in
-triode too.
+At tt and 1.8 V the bias source, the sink, M3 and M4 keep 73 mV or more. The M3 rule reads negative
+at every corner because M1 has no body effect, and M3 stays saturated through the Vds of the bias
+source. At ss_cold_nom the Y window is closed (0.966 to 0.961 V), the sink and M3 leave saturation and
+the cell rests. At ss_room_low the overlap is closed by 0.030 V, with the source, sink and M3 between
+11 and 17 mV out of saturation, and the extracted cell rests there, though a typed netlist with the previous cell's parasitics runs. At
+1.5 V every margin holds only at the hot corners.
+
+Repair of the bias stack
+------------------------
+
+The previous cell, with the n pair on vss, rested after extraction at tt, 1.8 V, -40 C, at ss below
+27 C or at 1.62 V, at ff, 1.62 V, -40 C, and at the top of the input decade at the slow corners. The
+bias stack Vdsat(source) + Vgs(M1) + Vsg(M2) + Vdsat(sink) filled the supply there, and M1, with its
+source at y and its body on vss, carried about 0.1 V of body effect. The repair puts M1 and M3 in
+isolated p-wells, each body on its own source, which lowers Vgs(M1) and with it the M3 rule, so the p
+pair and the p Z diode move to half their former density to keep M3 and the sink saturated. Typed
+netlists with the previous cell's extracted capacitance picked the change: the isolated pair alone left ss_room_low and ff_cold_low resting,
+half the p density without isolation did the same, and C 11 um instead of 11.5 um made ss_room_low
+rest.
+
+The misses that remain were attempted as below (``make repair_attempts``, run of 2026-12-26), each a
+file of ``schematic/sky130/attempts`` applied to the repaired sizing, drawn by the generator,
+extracted, and run with osc and startup at ss_hot, tt, ff_hot, tt_cold, ff_cold_low, ss_cold_nom and
+ss_room_low and with osc at 50 uA at ss_room. ss_cold_nom rests in every attempt, and so does start-up
+at 1.5 V at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - rate at ss_hot
+     - ss_room_low
+     - ss_room, 50 uA
+     - rows lost
+   * - the cell
+     - none
+     - 53.2 MHz
+     - rests, start-up stops after 2 cycles
+     - rests
+     - none
+   * - iso_cap12
+     - C 12 um
+     - 50.2 MHz
+     - 75.0 MHz, start-up 1 cycle
+     - rests
+     - none, but ss_hot keeps 0.2 MHz and ff_cold_low 1.0 MHz above the rate row
+   * - iso_double_n
+     - n pair at 2 and 4 units
+     - 51.3 MHz
+     - 69.7 MHz, start-up 1 cycle
+     - rests
+     - none, but ff_cold_low keeps 0.07 MHz above the rate row
+   * - iso_double_nz
+     - as iso_double_n with the n Z mirror at 2, 6 and 2 units
+     - 52.7 MHz
+     - rests
+     - rests
+     - ff_cold_low rests
+   * - iso_quarter
+     - p pair and p Z mirror at 8, 8 + 8 and 8, 24, 8 units
+     - 47.6 MHz
+     - 57.8 MHz, start-up 2 cycles
+     - rests
+     - rate at ss_hot, idd at ff_hot (318.5 uA), ff_cold_low and start-up at 1.5 V at ff_hot rest
+   * - iso_wide_n
+     - n pair at 2 and 4 units, p pair and p Z mirror at 6, 6 + 6 and 6, 18, 6
+     - 48.3 MHz
+     - 60.4 MHz, start-up 1 cycle
+     - 170.4 MHz
+     - rate at ss_hot and at ff_cold_low (44.1 MHz), start-up at 1.5 V at ff_hot
+   * - iso_bias
+     - every bias device at twice its units
+     - 49.8 MHz
+     - rests
+     - rests
+     - rate at ss_hot, ff_cold_low and start-up at 1.5 V at ff_hot rest
+
+iso_cap12 and iso_double_n mend ss_room_low but hold the rate row by 0.2 MHz and 0.07 MHz. The same
+12 um capacitor written into the cell's extracted netlist, rather than drawn, rests at ss_room_low,
+so that point turns on differences smaller than those between two extractions of one change.
+Every attempt that opens ss_room_low or the top of the decade at ss_room takes the rate at ss_hot or at
+ff_cold_low to the row or under it, through more device width or a larger C. The cell is therefore
+kept, and its misses stand on ``signoff/pending``. On the extracted cell the osc bench
+also rests at ss, 0 C, at 1.62 V and 1.7 V, at ss, 1.7 V, -20 C and -40 C, at tt, 1.62 V, -20 C and
+-40 C and at tt, 1.7 V, -40 C, and runs at ff from -40 C to 85 C at 1.62 V and 1.7 V (``signoff sim
+signoff/nic_osc_sky130.toml osc --corner tt,ss_room,ff_cold_low --at vdd=1.62,1.7 --at
+temp=-40,-20,0,85``).
 
 Margin against parasitics
 -------------------------
 
+This section is of the previous cell (n pair on vss, commit 6bbb3a6 and earlier).
 ``make margin`` extracts the layout, adds the same capacitance from each of y, g1 and g2 to vss inside the
 cell and runs the osc bench, which starts from the DC operating point, at every corner of the
 configuration. It steps through 0, 10, 20, 40, 80 and 160 fF at 5, 15 and 50 uA at the corner's supply
@@ -370,6 +471,7 @@ and holds 20 fF at ff_hot and 40 fF at ff_hot_rhigh. The 0 fF rates equal those 
 Runs at ss_cold
 ---------------
 
+This section is of the previous cell (n pair on vss, commit 6bbb3a6 and earlier).
 The schematic was run at ss_cold, the osc bench at 1.62 V and the startup bench at 1.5 V, with
 ``make ss_cold`` (schematic netlist) and ``make attempts`` (netlists typed from the sizing dict with one
 stated change each by ``schematic/sky130/attempts/netlist.tcl``). The typed baseline gives the same
@@ -418,6 +520,7 @@ built as a rival in a later issue.
 Start-up at 1.5 V
 -----------------
 
+This section is of the previous cell (n pair on vss, commit 6bbb3a6 and earlier).
 At 1.5 V the cell rests at tt, ss_cold and ff_cold (and ss_hot_rlow and ff_cold_rhigh), and starts at
 ff_hot within 2 cycles. At ss_hot the ramp starts it, but it stops at its rest point 6 cycles after the
 ramp, so the bench voids the run. The first sizing started there in 1 cycle. Three attempts were drawn by the generator and extracted
@@ -469,6 +572,7 @@ capacitance stops the cell.
 Crossing study
 --------------
 
+This section is of the previous cell (n pair on vss, commit 6bbb3a6 and earlier).
 The crossing study runs the startup bench on the extracted layout at the corners of the specification,
 the four crossing corners of the configuration, and two more crossings of the specification's ranges,
 ss_cold_rlow (ss, 1.62 V, -40 C, low R and C) and ff_cold_low (ff, 1.62 V, -40 C, low R and C). Each
@@ -578,6 +682,7 @@ its cause. The settled period at the corner supplies moves by less than 0.01 ns 
 Wire resistance
 ---------------
 
+This section is of the previous cell (n pair on vss, commit 6bbb3a6 and earlier).
 ``signoff extract`` with ``parasitics = "rc"`` adds 5451 resistors and 342 capacitors to the same 75
 devices. The table compares it with the capacitance-only extraction at tt and at the slow and fast hot
 corners of least margin (``make crossing``, same run). Start-up is with the bench's ramp.
@@ -905,15 +1010,13 @@ that the sg13g2 rows ask for, and the layout, are not built (``nic_osc_sg13g2:ce
 Sign-off results
 ----------------
 
-The figures below are from ``signoff run signoff/nic_osc_sky130.toml`` on the cell regenerated from
-rodnic (clean-clone CI run at 85ad501), on the extracted layout, at the five
-corners of the specification and the four crossing corners. Its verdict was SIGNOFF OPEN: DRC, LVS,
-extraction, the rebuilt views and the layout faults pass, and every row and fault that misses stands
-on ``signoff/pending``. The start-up figure at ss_cold and the startup_mc_corners row are from the run of
-2026-12-25 on the same cell. Since that run the startup bench counts a cell whose ``out`` never passes
-10 % and 90 % of vdd after the ramp as resting for the predicted cycles of its window (at least the 32
-of its first window, 661 at the cap of 16 first windows), so a cell that does not start is a measured
-miss of the row and no longer a void run.
+The figures below are from ``signoff run signoff/nic_osc_sky130.toml`` on the extracted layout of the
+repaired cell (run of 2026-12-26 at ee5801a on this machine), at the five corners of the
+specification, the four crossing corners and the six crossings where the previous cell rested:
+tt_cold (tt, 1.8 V, -40 C), ss_cold_nom (ss, 1.8 V, -40 C), ss_room_low (ss, 1.62 V, 27 C),
+ff_cold_low (ff, 1.62 V, -40 C), ss_zero (ss, 1.8 V, 0 C) and ss_room (ss, 1.8 V, 27 C), typical R and
+C at each. The verdict is SIGNOFF OPEN: DRC, LVS, extraction, the rebuilt views, the lock and the four
+faults pass, and every miss stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -922,107 +1025,101 @@ miss of the row and no longer a void run.
      - limit
      - worst figure
      - at
-     - verdict
    * - rate
      - at least 50 MHz
-     - void (no oscillation); 58.2 MHz least of the other corners
-     - ss_cold; ss_hot
-     - pending
+     - rests; 52.6 MHz least of the others
+     - ss_cold, ss_cold_nom, ss_room_low; ff_cold_low
    * - idd
      - at most 300 uA
-     - void; 200.7 uA greatest of the other corners
-     - ss_cold; ff_hot
-     - pending
+     - void where the cell rests; 254.8 uA greatest of the others
+     - ff_hot
    * - timing_cap
      - at least 200 fF
-     - 258.7 fF
+     - 237.7 fF
      - ff_cold (low capacitance)
-     - met
    * - startup
      - at most 20 cycles
-     - rests through the window (661 predicted cycles); 1 cycle greatest of the other corners
-     - ss_cold; tt and others
-     - pending
+     - rests at ss_cold and ss_cold_nom, and runs 2 cycles at ss_room_low before it stops (void); 2
+       cycles greatest of the others
+     - ff_hot_low
    * - startup_mc
      - at most 20 cycles, 30 samples
      - 1 cycle
      - tt
-     - met
    * - startup_low_vdd
      - at most 20 cycles at 1.5 V
-     - void at tt, ss_cold, ss_hot, ff_cold, ss_hot_rlow and ff_cold_rhigh; 2 cycles at ff_hot
-     - 1.5 V
-     - pending
+     - rests at ten corners; 5 cycles greatest of the others
+     - ff_hot, ff_hot_low
    * - area
      - at most 10000 um^2
-     - 4662.1 um^2
+     - 5565.7 um^2
      - layout
-     - met
    * - model_rate
      - at most 25 %
-     - 0.11 % (70.24 MHz predicted for the extracted cell, measured in the clean-clone run at 5b7b56c;
-       rodnic, The sky130 cell from rodnic)
+     - 22.2 % (54.65 MHz predicted)
      - tt
-     - met
    * - model_idd
      - at most 25 %
-     - 6.59 % (104.8 uA predicted, same run)
+     - 11.7 % (117.5 uA predicted)
      - tt
-     - met
-   * - rate_span (stretch)
-     - at least 3
-     - void at ss_cold, ss_hot and ss_hot_rlow (the cell stops at 10 iin/3 at the hot ones); 4.46 least
-       of the others
-     - ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh
-     - pending
-   * - rate_sigma (stretch)
-     - at most 0.03
-     - 0.0333 (seed 1)
-     - tt, 30 samples
-     - pending
    * - startup_mc_corners (project)
      - at most 20 cycles, 30 samples
-     - 1 cycle
-     - ss_hot (ff_cold and ff_hot too; ss_cold left out)
-     - met
+     - 2 cycles
+     - ff_cold (ss_hot and ff_hot too; ss_cold left out)
+   * - startup_mc_ss_zero (project)
+     - at most 20 cycles, 30 samples
+     - rests in sample 14, the other 29 within 1 cycle
+     - ss_zero
+   * - iin_follows_ss_room (project)
+     - rate ratio at least 1 over the decade
+     - void, rests at 50 uA
+     - ss_room
    * - idd_mc_hot (project, stretch)
      - at most 300 uA, 30 samples
-     - 209.6 uA
+     - 280.5 uA
      - ff_hot
-     - met
+   * - rate_span (stretch)
+     - at least 3
+     - void at nine corners; 4.34 least of the others
+     - ff_cold
+   * - rate_sigma (stretch)
+     - at most 0.03
+     - 0.0288 (seed 1)
+     - tt, 30 samples
 
-Rate and current at each corner where the cell runs, and start-up at the corner supply:
+Rate and current from the osc bench, start-up at the corner supply and at 1.5 V, and the rate ratio
+over the decade at each corner. "rests" is a run in which the cell never oscillates, and "void" at
+ss_room_low a start-up that runs 2 cycles after the ramp and stops at its rest point.
 
-===============  ==========  =========  ==========
-corner           rate (MHz)  idd (uA)   start-up
-===============  ==========  =========  ==========
-tt               70.17       112.18     1
-ss_hot           58.16       101.78     1
-ff_cold          89.38       138.83     1
-ff_hot           89.76       200.71     0
-ff_hot_low       83.62       144.16     1
-ss_hot_rlow      74.38       115.50     1
-ff_cold_rhigh    75.78       128.99     1
-ff_hot_rhigh     76.67       188.11     0
-===============  ==========  =========  ==========
+===============  ==========  =========  ==========  ============  ==========
+corner           rate (MHz)  idd (uA)   start-up    at 1.5 V      rate_span
+===============  ==========  =========  ==========  ============  ==========
+tt               70.24       133.04     1           rests         5.25
+ss_cold          rests       void       rests       rests         void
+ss_hot           53.17       118.13     1           1             void
+ff_cold          92.65       163.69     0           rests         4.34
+ff_hot           101.43      254.84     1           5             4.55
+ff_hot_low       90.94       179.42     2           5             5.34
+ss_hot_rlow      66.70       134.49     1           2             void
+ff_cold_rhigh    81.23       154.44     0           rests         4.40
+ff_hot_rhigh     86.80       239.34     0           2             4.53
+tt_cold          60.02       100.57     1           rests         void
+ss_cold_nom      rests       void       rests       rests         void
+ss_room_low      rests       void       void        rests         void
+ff_cold_low      52.59       92.07      1           rests         void
+ss_zero          65.50       110.41     1           rests         void
+ss_room          64.53       119.07     1           rests         void
+===============  ==========  =========  ==========  ============  ==========
 
-rate_span is 6.29 at tt, 4.60 at ff_cold, 4.57 at ff_hot, 5.81 at ff_hot_low, 4.61 at ff_cold_rhigh
-and 4.46 at ff_hot_rhigh. Against the first cell, whose figures were 70.5 MHz and 112.8 uA at tt,
-58.5 MHz at ss_hot and 201.4 uA at ff_hot, every row keeps its verdict, and model_rate and model_idd,
-not measured before, are met. The mirror fault (rodnic, Mirror
-fault) stops the cell at every corner, but spec:startup already fails at ss_cold without it, so the
-entry mirror_ratio_tt, which runs start-up at tt (``make startup_tt``), catches it here, and the
-entry with fails = "spec:startup" is the variant's. ``make nic_dc_tt`` runs the nic_dc bench on the extracted cell at tt: -15.3 kOhm through zero current
-and turning points at -9.37 uA (0.988 V) and +8.43 uA (0.754 V). Two operating points at +-0.5 uA
-(``benches/sky130/nic_dc_points.sp``) give the slope within 0.05 %, and a transient with a slow current
-ramp (``benches/sky130/nic_dc_ramp.sp``, 400 predicted periods each way) turns at -9.06 uA and 0.989 V.
--k R_eff gives -120 kOhm, because Y is loaded by the Z outputs and the bias source in triode as well
-as by R (design review, row 89, ``rodnic:nic_dc``). ``make low_input`` runs osc at a third of the design input current
-at ss_hot on the extracted cell, 26.5 MHz (design review, row 13).
-
-The datasheets ``doc/nic_osc_sky130.rst`` and ``doc/nic_osc_lvt_sky130.rst`` (``make datasheet``) hold
-every figure of osc, startup, cap, iin_sweep, nic_dc and vdd_sweep at every corner, with plots of the DC
-characteristic, the rate against supply and input current, and the start-up at tt.
+rate_span is void where the cell rests at 10 iin/3 (50 uA) or at iin. Against the previous cell
+(70.17 MHz and 112.18 uA at tt, 58.2 MHz at ss_hot, 200.7 uA at ff_hot), the repaired cell runs at
+tt_cold, ff_cold_low, ss_zero and ss_room, where the previous one rested, starts at 1.5 V at ss_hot and
+ss_hot_rlow as well, and meets rate_sigma. It loses 5 MHz at ss_hot, takes 54 uA more at ff_hot and
+20 % more area, and rodnic's rate prediction moves from 0.1 % to 22.2 % off, because rodnic's rate
+model overstates the cost of the wider p devices. The mirror fault entry mirror_ratio_tt is still
+caught (``make startup_tt``), and ``make nic_dc_tt`` gives -17.35 kOhm through zero current at tt,
+with two operating points at +-0.5 uA within 0.03 %. ``make low_input`` runs osc at a third of the
+design input current at ss_hot.
 
 Run times
 ---------

@@ -11,7 +11,7 @@ program, ``rodnic/rodnic``, run from the project's root.
 ::
 
     rodnic/rodnic size [--kit sky130|sg13g2] [--rate HZ] [--cap F] [--vdd V] [--bias iin|rbias]
-                       [--pfet std|lvt] [--nfet std|lvt] [--body source|gate] [--best] [--out DIR]
+                       [--pfet std|lvt] [--nfet std|lvt] [--body source|gate|isolated] [--best] [--out DIR]
     rodnic/rodnic check --sizing FILE --iin A [--vdd V] --out DIR
     rodnic/rodnic views --sizing FILE --out DIR
     rodnic/rodnic dc --sizing FILE --iin A [--vdd V] [--corner NAME|all] --out DIR
@@ -56,7 +56,8 @@ Options
      - std
    * - --body
      - source, or gate for the dynamic-threshold connection of the translinear pair and both Z mirrors
-       (Bodies on the gates)
+       (Bodies on the gates), or isolated (sky130) for M1 and M3 in isolated p-wells of a deep n-well,
+       each body on its own source, with the p pair at twice its units (u2 = 4)
      - source on sky130, gate on sg13g2
    * - --best
      - write the sizing even when the tt target falls short
@@ -403,7 +404,7 @@ Rest point and checks
 
 At each corner and at the start-up supply rodnic puts X and Y at vdd / 2, where the equal divider holds
 ref, M1 and the source at mb2's current (Bias current) and M2 at ib. M1's body is on vss, so its Vsb is
-vdd / 2; M2, M4 and the Z diodes have their bodies on their sources (on their gates with ``--body gate``). The rest current of M3 and M4 solves the translinear loop
+vdd / 2 (0 with ``--body isolated`` or ``--body gate``); M2, M4 and the Z diodes have their bodies on their sources (on their gates with ``--body gate``). The rest current of M3 and M4 solves the translinear loop
 Vgs(M1) + Vsg(M2) = Vgs(M3) + Vsg(M4) with the drain voltages that the Z diodes leave them,
 Vds(M3) = vdd - Vsg(p Z diode) - vdd / 2 and Vsd(M4) = vdd / 2 - Vgs(n Z diode). At the sky130 tt rest
 point this gives 11.6 uA in M3 against 2 ib = 30 uA for equal drain voltages, the loss to drain-induced
@@ -1087,47 +1088,40 @@ candidate of the repair rested with 40 fF added. Its resistor segment is 9.3 um 
 The sky130 cell from rodnic
 ---------------------------
 
-The sky130 cell of ``signoff/nic_osc_sky130.toml`` is rodnic's sizing, written by
-``rodnic/rodnic size --kit sky130 --rate 70.23e6 --cap 258e-15`` into build/sky130 without ``--best``, so a
-shortfall at tt stops the build. The two targets are the rate that rodnic predicts for the extracted cell
-at 14.99 uA and the cell's capacitance at the low corner, so the bias stays at 14.99 uA and C at 12 um for
-the latch margin that rodnic does not check. Each change of the model moves the rate target with it, so
-that the sizing, and the drawn cell, stay the same. The sizing equals the first cell's dict except for
-the resistor segment, 9.3 um against 9.1 um, and the bias current, 14.99 uA against 15 uA. It meets tt
-and lists 16 corner shortfalls and the stretch rate sigma in build/sky130/shortfall.txt. The bias chain
-at its own drain voltages (Sizing) moved the target from 69.97e6 to 70.23e6.
-
-The benches read the operating point from build/sky130/operating.spice and the osc post script
-compares the settled figures at tt with nic_osc.pred. The extracted figures are those of ``signoff run``
-in the clean-clone CI run at 5b7b56c, where the model rows were measured; the cell has not changed since
-the run at 2e490cd.
+The sky130 cell of ``signoff/nic_osc_sky130.toml`` is rodnic's sizing, written by ``rodnic/rodnic size
+--kit sky130 --rate 54.65e6 --cap 237e-15 --body isolated`` into build/sky130 without ``--best``, so a
+shortfall at tt stops the build. The rate target is rodnic's prediction for the extracted cell at
+14.99 uA, and the capacitance target keeps C at 11.5 um (237.7 fF at the low corner), which rodnic does
+not choose for the latch margin (nic_osc on sky130, Timing capacitor). With the n pair isolated and the p
+pair at 4 units, rodnic's Z-diode rule takes the p Z diode at 4 units and the n Z diode at 1, in the
+standard topology (A 2, k 3). It meets tt and lists 13 corner shortfalls and the stretch rate sigma in
+build/sky130/shortfall.txt. The benches read the operating point from build/sky130/operating.spice and
+the osc post script compares the settled figures at tt with nic_osc.pred (``signoff run`` of 2026-12-26
+at ee5801a).
 
 .. list-table::
    :header-rows: 1
 
    * - figure at tt
-     - rodnic at 2e490cd (X ramps across its window)
      - rodnic, schematic
      - rodnic, extracted
      - extracted cell
      - model row
    * - rate
-     - 57.66 MHz
-     - 92.46 MHz
+     - 67.23 MHz
+     - 54.65 MHz
      - 70.24 MHz
-     - 70.16 MHz
-     - model_rate 0.11 %, at most 25 %
+     - model_rate 22.2 %, at most 25 %
    * - supply current
-     - 105.4 uA
-     - 103.5 uA
-     - 104.8 uA
-     - 112.19 uA
-     - model_idd 6.59 %, at most 25 %
+     - 116.9 uA
+     - 117.5 uA
+     - 133.0 uA
+     - model_idd 11.7 %, at most 25 %
 
-Before the AC capacitances of the kit tables (Kit tables) the prediction was 62.01 MHz and 105.3 uA. The
-schematic of the cell runs at 87.40 MHz and 107.53 uA, so the schematic prediction is 5.8 % high on rate
-and 3.7 % low on current, and the extraction slows the cell by 20 %, which the routing estimate takes
-from the same cell (Prediction).
+The prediction of the previous cell (n pair on vss, p pair at 2 units, C 12 um) was 70.24 MHz and
+104.8 uA against 70.16 MHz and 112.19 uA extracted (0.11 % and 6.59 %). rodnic's routing estimate takes
+19 % off its schematic rate (67.23 to 54.65 MHz), while the extracted cell runs 4.5 % above rodnic's
+schematic figure, so the estimate overstates the cost of the wiring on the wider p groups.
 
 For the low-threshold variant, whose dict is not rodnic's, ``rodnic check`` at 15 uA predicts 57.94 MHz
 and 119.0 uA for the extracted cell (73.65 MHz and 116.1 uA for its schematic) against 55.24 MHz and

@@ -5,8 +5,9 @@ current-controlled relaxation oscillator whose rate follows its input current. I
 oscillator of CMOS Implementation of Low-power Oscillators Based on the Modified Fabre-Normand
 Current Conveyor: a translinear conveyor with simple Z mirrors, a passive R that sets the negative
 slope at the timing node, and a grounded timing capacitor there. The first cell is on sky130
-(nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po, 1.8 V). Its design and sizing are in
-doc/nic_osc.rst, and its design review in doc/design_review.rst. A low-threshold variant, sized by
+(nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po, 1.8 V), with the translinear n pair in isolated
+p-wells of a deep n-well, each body on its own source. Its design and sizing are in doc/nic_osc.rst,
+and its design review in doc/design_review.rst. A low-threshold variant, sized by
 rodnic with pfet_01v8_lvt for every pfet and nfet_01v8_lvt for the translinear pair and the n Z
 mirror, is built beside it in build/sky130_lvt/ as the rival for the slow corners, with its schematic
 and symbol in views/sky130_lvt (doc/nic_osc.rst, Low-threshold variant).
@@ -20,9 +21,9 @@ views/sky130 holds the committed schematic and symbol.
 
 | port | function |
 |---|---|
-| vdd | supply, 1.8 V |
+| vdd | supply, 1.8 V nominal, 1.62 V to 1.98 V at the fast corners; at ss the cell rests at 1.8 V at -40 C, at 1.7 V at 0 C and below and at 1.62 V at 27 C and below, and at tt at 1.62 V at -20 C and below and at 1.7 V at -40 C; it starts at 1.5 V only at the hot corners |
 | vss | ground and substrate |
-| iin | control current, 14.99 uA nominal (rodnic's bias for 69.97 MHz predicted), 5 uA to 50 uA |
+| iin | control current, 14.99 uA nominal; 5 uA to 50 uA at tt at 27 C and at every ff corner but 1.62 V, -40 C, while at 50 uA the cell rests at every ss corner, at tt at -40 C and at ff at 1.62 V and -40 C |
 | x | timing node |
 | out | full-swing rate output |
 
@@ -47,12 +48,13 @@ run outside CI and feed the sizing document:
 | `make datasheet` | doc/nic_osc_sky130.rst and doc/nic_osc_lvt_sky130.rst with every figure at every corner and plots in doc/plots |
 | `make nic_dc_tt`, `make vdd_sweep` | nic_dc on the extracted cell at tt against two operating points and a slow-ramp transient, and the rate at five supplies on the extracted variant at tt with its lowest point against the osc bench at 1.5 V (in `make test`) |
 | `make headroom`, `make headroom_lvt` | headroom table at every corner and at 1.5 V |
-| `make ss_cold`, `make attempts` | schematic runs at ss_cold, with the attempts typed from the sizing dict |
+| `make ss_cold`, `make attempts` | schematic runs at ss_cold, the attempts typed from the previous cell's dict (n pair on vss, tests/cases/rodnic/cell_sky130.tcl) |
+| `make repair_attempts` | the attempts at the repaired cell's misses, drawn from its dict, extracted and run at the crossings and at 50 uA |
 | `make margin`, `make margin_lvt` | extracted cell with capacitance added on y, g1 and g2, over the decade and at 1.5 V |
 | `make lvt_candidates` | the variant's candidate rodnic targets, drawn, extracted and run with 0 to 40 fF and start-up at 1.5 V |
 | `make lvt_isolation`, `make lvt_attempts` | the earlier pfet-lvt variant's n pair on vss against isolated p-wells, and its attempts at the ss_hot rate |
-| `make candidates` | candidate sizings of the crossing repair, drawn, extracted and run with 0 and 40 fF |
-| `make low_vdd` | the drawn attempts at 1.5 V |
+| `make candidates` | candidate sizings of the earlier crossing repair, drawn from the previous cell's dict, extracted and run with 0 and 40 fF |
+| `make low_vdd` | the drawn attempts at 1.5 V on the previous cell's dict |
 | `make crossing` | crossing study with slow ramps, and the extraction with wire resistance |
 | `make accuracy` | rodnic's accuracy study: the target grid of benches/accuracy_grid.toml sized, netlisted and run with osc at tt, three sky130 targets drawn and extracted |
 | `make pending` | prints signoff/pending |
@@ -67,36 +69,35 @@ signoff/nic_osc_sky130.toml and signoff/nic_osc_lvt_sky130.toml. Its last line d
 means that everything that failed stands on signoff/pending, which lists every row, cell, view and
 fault of the specification that is not built or not met, with its reason and best figure.
 
-The locked limits of nic_osc_sky130 give the out_of_reach records of four rows as sentences, which
-signoff reads as file paths; on the longest it stops with an OSError and leaves area, model_rate,
-model_idd and the stretch rows unjudged. That item stands on signoff/pending as a 'tool:' row, and
-`checks/spec_rows.py` (in `make signoff`) holds every binding row of the configuration to the status
-in signoff's own table, build/signoff/nic_osc_sky130/spec/table.md, failing a row that is neither met
-nor pending.
-
 ## Results
 
-Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout of the cell regenerated
-from rodnic (clean-clone CI runs at 85ad501 and a3bebdc, same figures), at the five corners of the
-specification and four crossing corners. Verdict: SIGNOFF OPEN, with DRC, LVS, extraction, the rebuilt
-views and the layout faults passing and every miss on signoff/pending.
+Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout of the cell (run of
+2026-12-26 at ee5801a on this machine), at the five corners of the specification, four crossing
+corners and six crossings where the previous cell rested (tt_cold, ss_cold_nom, ss_room_low,
+ff_cold_low, ss_zero, ss_room; doc/nic_osc.rst, Sign-off results). Verdict: SIGNOFF OPEN, with DRC,
+LVS, extraction, the rebuilt views and the faults passing and every miss on signoff/pending.
 
 | row | limit | worst figure | corner |
 |---|---|---|---|
-| rate | at least 50 MHz | void; 58.2 MHz elsewhere | ss_cold; ss_hot |
-| idd | at most 300 uA | void; 200.7 uA elsewhere | ss_cold; ff_hot |
-| timing_cap | at least 200 fF | 258.7 fF | ff_cold |
-| startup | at most 20 cycles | rests (661 predicted cycles, run of 2026-12-25); 1 cycle elsewhere | ss_cold; tt |
+| rate | at least 50 MHz | rests; 52.6 MHz elsewhere | ss_cold, ss_cold_nom, ss_room_low; ff_cold_low |
+| idd | at most 300 uA | void where it rests; 254.8 uA elsewhere | ff_hot |
+| timing_cap | at least 200 fF | 237.7 fF | ff_cold |
+| startup | at most 20 cycles | rests; stops after 2 cycles; 2 cycles elsewhere | ss_cold, ss_cold_nom; ss_room_low; ff_hot_low |
 | startup_mc | at most 20 cycles, 30 samples | 1 cycle | tt |
-| startup_low_vdd | at most 20 cycles at 1.5 V | void at six corners; 2 cycles | ff_hot |
-| area | at most 10000 um^2 | 4662.1 um^2 | |
-| model_rate | at most 25 % | 0.25 % (run at a6da407) | tt |
-| model_idd | at most 25 % | 6.94 % (run at a6da407) | tt |
-| rate_span (stretch) | at least 3 | void; 4.46 elsewhere | ss_cold, ss_hot, ss_hot_rlow; ff_hot_rhigh |
-| rate_sigma (stretch) | at most 0.03 | 0.0333 | tt |
+| startup_low_vdd | at most 20 cycles at 1.5 V | rests at ten corners; 5 cycles | ff_hot, ff_hot_low |
+| area | at most 10000 um^2 | 5565.7 um^2 | |
+| model_rate | at most 25 % | 22.2 % | tt |
+| model_idd | at most 25 % | 11.7 % | tt |
+| startup_mc_corners (project) | at most 20 cycles, 30 samples | 2 cycles | ff_cold |
+| startup_mc_ss_zero (project) | at most 20 cycles, 30 samples | rests in 1 sample of 30 | ss_zero |
+| iin_follows_ss_room (project) | ratio at least 1 | void, rests at 50 uA | ss_room |
+| rate_span (stretch) | at least 3 | void at nine corners; 4.35 elsewhere | ff_cold |
+| rate_sigma (stretch) | at most 0.03 | 0.0288 | tt |
 
-The cell runs at 70.17 MHz and 112.18 uA at tt, where rodnic predicts 69.98 MHz and 104.4 uA. It does
-not oscillate at ss_cold (1.62 V, -40 C) with pfet_01v8, which four recorded attempts did not change.
+The cell runs at 70.24 MHz and 133.0 uA at tt, where rodnic predicts 54.65 MHz and 117.5 uA. With
+pfet_01v8 it rests at ss and -40 C (1.62 V and 1.8 V) and at ss, 1.62 V, 27 C, and at 50 uA at the
+slow corners and at tt and ff below 0 C. Where it rests stands in the port table above and on
+signoff/pending with the recorded attempts.
 
 The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, run of 2026-12-25) is signed off:
 SIGNOFF PASS. Its least rate is 56.6 MHz at ss_hot, its greatest current 231.0 uA at ff_hot, and it
