@@ -430,11 +430,22 @@ iso_cap12 and iso_double_n mend ss_room_low but hold the rate row by 0.2 MHz and
 so that point turns on differences smaller than those between two extractions of one change.
 Every attempt that opens ss_room_low or the top of the decade at ss_room takes the rate at ss_hot or at
 ff_cold_low to the row or under it, through more device width or a larger C. The cell is therefore
-kept, and its misses stand on ``signoff/pending``. On the extracted cell the osc bench
-also rests at ss, 0 C, at 1.62 V and 1.7 V, at ss, 1.7 V, -20 C and -40 C, at tt, 1.62 V, -20 C and
--40 C and at tt, 1.7 V, -40 C, and runs at ff from -40 C to 85 C at 1.62 V and 1.7 V (``signoff sim
-signoff/nic_osc_sky130.toml osc --corner tt,ss_room,ff_cold_low --at vdd=1.62,1.7 --at
-temp=-40,-20,0,85``).
+kept, and its misses stand on ``signoff/pending``. Between the corners, the osc bench on the
+extracted cell (``signoff sim signoff/nic_osc_sky130.toml osc --corner tt,ss_room,ff_cold_low`` at
+1.62 V and 1.7 V and -40, -20, 0 and 85 C, and at ss at 1.62, 1.7 and 1.8 V and -20, 27 and 50 C,
+typical R and C) gives these limits of operation:
+
+=======  ====================================  ==================================
+process  runs                                  rests
+=======  ====================================  ==================================
+ss       1.8 V at -20 C and above, 1.7 V at    1.8 V at -40 C, 1.7 V at 0 C and
+         27 C and above, 1.62 V at 50 C and    below, 1.62 V at 27 C and below
+         above
+tt       1.7 V at -20 C and above, 1.62 V at   1.7 V at -40 C, 1.62 V at -20 C
+         0 C and above                         and below
+ff       1.62 V and 1.7 V from -40 C to 85 C   none of these points
+=======  ====================================  ==================================
+
 
 Margin against parasitics
 -------------------------
@@ -1145,10 +1156,11 @@ the budget of 10 s for osc and 15 s for startup:
 
 The longest run is a void start-up, 6.0 s at ss_hot and 1.5 V. The whole sign-off run took 1 min 6 s
 on this machine with 8 cores. ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores, took
-35 min 56 s at commit f99e5e4, against 60 minutes for CI. There the sky130 configuration took 295 s in
-its spec stage and 33 s in its faults, and the variant 257 s in its spec stage (start-up with mismatch
-at four corners) and 227 s in its faults (the mirror fault rests through the window at nine corners).
-The earlier figures follow. A clone at 85ad501 took 19 min 34 s. That run holds both configurations, the
+50 min 21 s at commit 16c4f86, against 60 minutes for CI and the plan's aim of 45. There the sky130
+configuration took 700 s in its spec stage (15 corners, with resting runs at 1.5 V and at 50 uA that
+fill their windows, and start-up with mismatch at ss_zero) and 50 s in its faults, and the variant
+311 s in its spec stage and 299 s in its faults. A clone at f99e5e4 took 35 min 56 s, with 295 s and
+33 s for the sky130 configuration, 257 s and 227 s for the variant. The earlier figures follow. A clone at 85ad501 took 19 min 34 s. That run holds both configurations, the
 rodnic tests, the kit table check, the three rodnic sizings and the cell's own, start-up at tt, osc at
 iin/3 at ss_hot and the mirror fault test. The sky130 configuration took 362 s in its spec stage and
 328 s in its faults, of which the two mirror fault entries take the most, and the variant 286 s in its
