@@ -340,12 +340,13 @@ class BenchTest(unittest.TestCase):
         self.assertIn("set num_threads=1", lines)
 
     def test_crossing_corners(self):
-        study = {corner["name"]: corner for corner in config.corners(os.path.join(ROOT, "benches", "dc_sky130.toml"))}
         signoff = config.corners(os.path.join(ROOT, "signoff", "nic_osc_sky130.toml"))
-        for corner in signoff:
-            with self.subTest(corner=corner["name"]):
-                self.assertEqual(study.get(corner["name"]), corner)
-        self.assertEqual(len(study), len(signoff))
+        for name in ("dc_sky130.toml", "sweep_sky130.toml"):
+            study = {corner["name"]: corner for corner in config.corners(os.path.join(ROOT, "benches", name))}
+            for corner in signoff:
+                with self.subTest(study=name, corner=corner["name"]):
+                    self.assertEqual(study.get(corner["name"]), corner)
+            self.assertEqual(len(study), len(signoff), name)
 
 
 if __name__ == "__main__":
