@@ -225,7 +225,7 @@ low_input: netlist layout
 	signoff sim signoff/nic_osc_sky130.toml osc --corner ss_hot --samples 0 \
 	    --at iin_nom=$$(awk '$$1 == "iin_ua" {printf "%.4ge-6", $$3 / 3}' $(SKY)/nic_osc.pred) \
 	    --out $(LOW_INPUT) > $(LOW_INPUT).txt 2>&1 || true
-	python3 benches/figure.py rate_mhz $(LOW_INPUT)/spec/osc/ss_hot_iin_nom_*
+	python3 benches/figure.py rate_mhz $$(ls -d $(LOW_INPUT)/spec/osc/ss_hot_iin_nom_* | grep -v _vdd_)
 
 # start-up at tt on the extracted cell
 STARTUP_TT := $(BUILD)/startup_tt
@@ -353,7 +353,7 @@ $(BUILD)/drawn/%/nic_osc.spice: $(PREVIOUS) $(ATTEMPT_DIR)/%.tcl layout/nic_osc.
 	$(call draw,$(PREVIOUS),signoff/nic_osc_sky130.toml)
 
 # attempts at the misses of the repaired cell, drawn from its own dict
-REPAIR_ATTEMPTS := iso_cap12 iso_double_n iso_double_nz iso_quarter iso_wide_n iso_bias
+REPAIR_ATTEMPTS := iso_cap12 iso_double_n iso_double_nz iso_quarter iso_wide_n iso_bias iso_bias_n iso_r3 iso_bias_short iso_ref iso_k4
 REPAIR_CORNERS := ss_hot,tt,ff_hot,tt_cold,ff_cold_low,ss_cold_nom,ss_room_low
 
 $(BUILD)/repair/%/nic_osc.spice: $(SKY)/sizing.tcl $(ATTEMPT_DIR)/%.tcl layout/nic_osc.tcl layout/sky130.tcl
@@ -366,7 +366,9 @@ repair_attempts: $(foreach name,$(REPAIR_ATTEMPTS),$(BUILD)/repair/$(name)/nic_o
 	        -D netlist=$$folder/nic_osc.spice -j $(MARGIN_JOBS) --out $$folder/run > $$folder/run.txt 2>&1; \
 	    signoff sim signoff/nic_osc_sky130.toml osc --corner ss_room --at iin_nom=50e-6 --schematic --samples 0 \
 	        -D netlist=$$folder/nic_osc.spice --out $$folder/top > $$folder/top.txt 2>&1; \
-	    echo "== $$name"; grep -h "^osc\|^startup" $$folder/run.txt $$folder/top.txt | sed 's/; see .*//'; \
+	    signoff sim signoff/nic_osc_sky130.toml osc startup --corner ff_cold,ff_cold_rhigh --at vdd=1.62 --schematic \
+	        --samples 0 -D netlist=$$folder/nic_osc.spice -j $(MARGIN_JOBS) --out $$folder/cold_low > $$folder/cold_low.txt 2>&1; \
+	    echo "== $$name"; grep -h "^osc\|^startup" $$folder/run.txt $$folder/top.txt $$folder/cold_low.txt | sed 's/; see .*//'; \
 	done
 
 $(BUILD)/drawn/%_isolated/nic_osc.spice: $(BUILD)/drawn/%/nic_osc.spice

@@ -775,3 +775,9 @@ repair was not reviewed. Where the covering test is not built yet, the row says 
      - high
      - Isolated n pair, p loop at half density. Some points stay open.
      - Crossing corners; ``signoff/pending``.
+   * - 91
+     - Bias stack at ff, 1.62 V, -40 C: the sink sits at 62 mV, in triode. With low R and C the
+       extracted cell rests, with high R and C it runs 49.7 MHz.
+     - high
+     - None found in ten drawn attempts; both points listed.
+     - rate_ff_cold_low, startup_ff_cold_low; ``signoff/pending``.

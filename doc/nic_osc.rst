@@ -36,7 +36,8 @@ Ports
      - supply
      - 1.8 V nominal, 1.62 V to 1.98 V at the fast corners; at ss the cell rests at 1.8 V at -40 C, at
        1.7 V at 0 C and below and at 1.62 V at 27 C and below, and at tt at 1.62 V at -20 C and below and
-       at 1.7 V at -40 C (Repair of the bias stack); it starts at 1.5 V only at the hot corners
+       at 1.7 V at -40 C; at ff it rests at 1.62 V and -40 C with low R and C, and runs under 50 MHz there
+       (49.7 MHz) with high R and C (Repair of the bias stack); it starts at 1.5 V only at the hot corners
    * - vss
      - ground
      - ground and substrate
@@ -367,11 +368,12 @@ netlists with the previous cell's extracted capacitance picked the change: the i
 half the p density without isolation did the same, and C 11 um instead of 11.5 um made ss_room_low
 rest.
 
-The misses that remain were attempted as below (``make repair_attempts``, run of 2026-12-26), each a
+The misses that remain were attempted as below (``make repair_attempts``, runs of 2026-12-26), each a
 file of ``schematic/sky130/attempts`` applied to the repaired sizing, drawn by the generator,
 extracted, and run with osc and startup at ss_hot, tt, ff_hot, tt_cold, ff_cold_low, ss_cold_nom and
-ss_room_low and with osc at 50 uA at ss_room. ss_cold_nom rests in every attempt, and so does start-up
-at 1.5 V at tt.
+ss_room_low, with osc at 50 uA at ss_room, and with osc and startup at ff, 1.62 V, -40 C with low and
+with high R and C (ff_cold and ff_cold_rhigh at 1.62 V). ss_cold_nom rests in every attempt. "stops"
+means that start-up runs the given cycles after the ramp and settles at the rest point.
 
 .. list-table::
    :header-rows: 1
@@ -381,29 +383,39 @@ at 1.5 V at tt.
      - rate at ss_hot
      - ss_room_low
      - ss_room, 50 uA
+     - ff, 1.62 V, -40 C, low R and C
+     - same, high R and C
      - rows lost
    * - the cell
      - none
      - 53.2 MHz
      - rests, start-up stops after 2 cycles
      - rests
+     - rests, start-up stops after 1 cycle
+     - 49.7 MHz
      - none
    * - iso_cap12
      - C 12 um
      - 50.2 MHz
      - 75.0 MHz, start-up 1 cycle
      - rests
+     - rests, start-up stops after 2 cycles
+     - 48.1 MHz
      - none, but ss_hot keeps 0.2 MHz and ff_cold_low 1.0 MHz above the rate row
    * - iso_double_n
      - n pair at 2 and 4 units
      - 51.3 MHz
      - 69.7 MHz, start-up 1 cycle
      - rests
+     - rests, start-up stops after 1 cycle
+     - 47.0 MHz
      - none, but ff_cold_low keeps 0.07 MHz above the rate row
    * - iso_double_nz
      - as iso_double_n with the n Z mirror at 2, 6 and 2 units
      - 52.7 MHz
      - rests
+     - rests
+     - rests, start-up stops after 1 cycle
      - rests
      - ff_cold_low rests
    * - iso_quarter
@@ -411,26 +423,76 @@ at 1.5 V at tt.
      - 47.6 MHz
      - 57.8 MHz, start-up 2 cycles
      - rests
+     - rests, start-up rests
+     - rests
      - rate at ss_hot, idd at ff_hot (318.5 uA), ff_cold_low and start-up at 1.5 V at ff_hot rest
    * - iso_wide_n
      - n pair at 2 and 4 units, p pair and p Z mirror at 6, 6 + 6 and 6, 18, 6
      - 48.3 MHz
      - 60.4 MHz, start-up 1 cycle
      - 170.4 MHz
+     - rests, start-up rests
+     - 42.3 MHz
      - rate at ss_hot and at ff_cold_low (44.1 MHz), start-up at 1.5 V at ff_hot
    * - iso_bias
      - every bias device at twice its units
      - 49.8 MHz
      - rests
      - rests
+     - rests, start-up stops after 1 cycle
+     - 45.0 MHz
      - rate at ss_hot, ff_cold_low and start-up at 1.5 V at ff_hot rest
+   * - iso_bias_n
+     - n bias devices at 8 units (sink Vdsat)
+     - 51.5 MHz
+     - rests
+     - rests
+     - rests, start-up stops after 1 cycle
+     - 47.6 MHz
+     - start-up at 1.5 V at ff_hot rests
+   * - iso_r3
+     - NIC resistor at 3 units
+     - 51.0 MHz
+     - rests
+     - rests
+     - rests, start-up stops after 1 cycle
+     - 49.1 MHz
+     - none
+   * - iso_bias_short
+     - bias devices at L = 0.25 um
+     - 53.0 MHz
+     - 65.6 MHz, start-up 1 cycle
+     - 180.8 MHz
+     - rests, start-up rests
+     - 42.6 MHz
+     - rate at ff_cold_low (45.4 MHz); it starts at 1.5 V at tt (1 cycle)
+   * - iso_ref
+     - reference divider at 6 over 7 units (ref 7/13 of vdd)
+     - 50.4 MHz
+     - rests
+     - rests
+     - rests, start-up stops after 2 cycles
+     - 47.8 MHz
+     - none
+   * - iso_k4
+     - Z mirrors into y at 4:1 (mzp1 16, mzn1 4 units)
+     - 46.4 MHz
+     - 68.7 MHz, start-up 1 cycle
+     - 181.8 MHz
+     - rests from its DC point, start-up 0 cycles
+     - 46.9 MHz
+     - rate at ss_hot and at ff_cold_low (49.96 MHz)
 
 iso_cap12 and iso_double_n mend ss_room_low but hold the rate row by 0.2 MHz and 0.07 MHz. The same
 12 um capacitor written into the cell's extracted netlist, rather than drawn, rests at ss_room_low,
 so that point turns on differences smaller than those between two extractions of one change.
 Every attempt that opens ss_room_low or the top of the decade at ss_room takes the rate at ss_hot or at
-ff_cold_low to the row or under it, through more device width or a larger C. The cell is therefore
-kept, and its misses stand on ``signoff/pending``. Between the corners, the osc bench on the
+ff_cold_low to the row or under it, through more device width, a larger C, shorter bias devices or more
+Z gain. At ff, 1.62 V, -40 C the rest point of the extracted cell has the sink at 62 mV and M3 at
+68 mV from drain to source, both in triode, and x swings about 50 mV when the cell runs; with low R and
+C the rest point is stable, and with high R and C the cell runs at 49.7 MHz. No attempt runs there with
+low R and C or reaches 50 MHz with high R and C. The cell is therefore kept, and its misses stand on
+``signoff/pending``. Between the corners, the osc bench on the
 extracted cell (``signoff sim signoff/nic_osc_sky130.toml osc --corner tt,ss_room,ff_cold_low`` at
 1.62 V and 1.7 V and -40, -20, 0 and 85 C, and at ss at 1.62, 1.7 and 1.8 V and -20, 27 and 50 C,
 typical R and C) gives these limits of operation:
@@ -445,6 +507,10 @@ tt       1.7 V at -20 C and above, 1.62 V at   1.7 V at -40 C, 1.62 V at -20 C
          0 C and above                         and below
 ff       1.62 V and 1.7 V from -40 C to 85 C   none of these points
 =======  ====================================  ==================================
+
+With low R and C, ff rests at 1.62 V and -40 C and runs at 1.62 V and -20 C (64.0 MHz) and at 1.7 V
+and -40 C (60.7 MHz); with high R and C it runs at 1.62 V and -40 C under the rate row (49.7 MHz) and
+at 1.62 V and -20 C at 57.4 MHz (osc bench on the extracted cell, runs of 2026-12-26).
 
 
 Margin against parasitics
@@ -1026,8 +1092,10 @@ repaired cell (run of 2026-12-26 at ee5801a on this machine), at the five corner
 specification, the four crossing corners and the six crossings where the previous cell rested:
 tt_cold (tt, 1.8 V, -40 C), ss_cold_nom (ss, 1.8 V, -40 C), ss_room_low (ss, 1.62 V, 27 C),
 ff_cold_low (ff, 1.62 V, -40 C), ss_zero (ss, 1.8 V, 0 C) and ss_room (ss, 1.8 V, 27 C), typical R and
-C at each. The verdict is SIGNOFF OPEN: DRC, LVS, extraction, the rebuilt views, the lock and the four
-faults pass, and every miss stands on ``signoff/pending``.
+C at each. The project rows rate_ff_cold_low and startup_ff_cold_low, at ff, 1.62 V, -40 C with low
+and with high R and C, are from the signoff run of 2026-12-26 on the same cell that added them. The
+verdict is SIGNOFF OPEN: DRC, LVS, extraction, the rebuilt views, the lock and the four faults pass, and
+every miss stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -1085,6 +1153,14 @@ faults pass, and every miss stands on ``signoff/pending``.
      - rate ratio at least 1 over the decade
      - void, rests at 50 uA
      - ss_room
+   * - rate_ff_cold_low (project)
+     - at least 50 MHz
+     - rests with low R and C; 49.72 MHz with high R and C
+     - ff_cold and ff_cold_rhigh at 1.62 V
+   * - startup_ff_cold_low (project)
+     - at most 20 cycles
+     - runs 1 cycle after the ramp and stops with low R and C (void); 1 cycle with high R and C
+     - ff_cold and ff_cold_rhigh at 1.62 V
    * - idd_mc_hot (project, stretch)
      - at most 300 uA, 30 samples
      - 280.5 uA

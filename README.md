@@ -21,7 +21,7 @@ views/sky130 holds the committed schematic and symbol.
 
 | port | function |
 |---|---|
-| vdd | supply, 1.8 V nominal, 1.62 V to 1.98 V at the fast corners; at ss the cell rests at 1.8 V at -40 C, at 1.7 V at 0 C and below and at 1.62 V at 27 C and below, and at tt at 1.62 V at -20 C and below and at 1.7 V at -40 C; it starts at 1.5 V only at the hot corners |
+| vdd | supply, 1.8 V nominal, 1.62 V to 1.98 V at the fast corners; at ss the cell rests at 1.8 V at -40 C, at 1.7 V at 0 C and below and at 1.62 V at 27 C and below, and at tt at 1.62 V at -20 C and below and at 1.7 V at -40 C; at ff it rests at 1.62 V and -40 C with low R and C, and runs under 50 MHz there (49.7 MHz) with high R and C; it starts at 1.5 V only at the hot corners |
 | vss | ground and substrate |
 | iin | control current, 14.99 uA nominal; 5 uA to 50 uA at tt at 27 C and at every ff corner but 1.62 V, -40 C, while at 50 uA the cell rests at every ss corner, at tt at -40 C and at ff at 1.62 V and -40 C |
 | x | timing node |
@@ -49,7 +49,7 @@ run outside CI and feed the sizing document:
 | `make nic_dc_tt`, `make vdd_sweep` | nic_dc on the extracted cell at tt against two operating points and a slow-ramp transient, and the rate at five supplies on the extracted variant at tt with its lowest point against the osc bench at 1.5 V (in `make test`) |
 | `make headroom`, `make headroom_lvt` | headroom table at every corner and at 1.5 V |
 | `make ss_cold`, `make attempts` | schematic runs at ss_cold, the attempts typed from the previous cell's dict (n pair on vss, tests/cases/rodnic/cell_sky130.tcl) |
-| `make repair_attempts` | the attempts at the repaired cell's misses, drawn from its dict, extracted and run at the crossings and at 50 uA |
+| `make repair_attempts` | the attempts at the repaired cell's misses, drawn from its dict, extracted and run at the crossings, at 50 uA and at ff, 1.62 V, -40 C with low and high R and C |
 | `make margin`, `make margin_lvt` | extracted cell with capacitance added on y, g1 and g2, over the decade and at 1.5 V |
 | `make lvt_candidates` | the variant's candidate rodnic targets, drawn, extracted and run with 0 to 40 fF and start-up at 1.5 V |
 | `make lvt_isolation`, `make lvt_attempts` | the earlier pfet-lvt variant's n pair on vss against isolated p-wells, and its attempts at the ss_hot rate |
@@ -74,8 +74,10 @@ fault of the specification that is not built or not met, with its reason and bes
 Figures of `signoff run signoff/nic_osc_sky130.toml` on the extracted layout of the cell (run of
 2026-12-26 at ee5801a on this machine), at the five corners of the specification, four crossing
 corners and six crossings where the previous cell rested (tt_cold, ss_cold_nom, ss_room_low,
-ff_cold_low, ss_zero, ss_room; doc/nic_osc.rst, Sign-off results). Verdict: SIGNOFF OPEN, with DRC,
-LVS, extraction, the rebuilt views and the faults passing and every miss on signoff/pending.
+ff_cold_low, ss_zero, ss_room; doc/nic_osc.rst, Sign-off results). The project rows at ff, 1.62 V,
+-40 C with low and with high R and C are from the signoff run of 2026-12-26 on the same cell that added
+them. Verdict: SIGNOFF OPEN, with DRC, LVS, extraction, the rebuilt views and the faults passing and
+every miss on signoff/pending.
 
 | row | limit | worst figure | corner |
 |---|---|---|---|
@@ -91,12 +93,14 @@ LVS, extraction, the rebuilt views and the faults passing and every miss on sign
 | startup_mc_corners (project) | at most 20 cycles, 30 samples | 2 cycles | ff_cold |
 | startup_mc_ss_zero (project) | at most 20 cycles, 30 samples | rests in 1 sample of 30 | ss_zero |
 | iin_follows_ss_room (project) | ratio at least 1 | void, rests at 50 uA | ss_room |
+| rate_ff_cold_low (project) | at least 50 MHz | rests with low R and C; 49.72 MHz with high R and C | ff_cold and ff_cold_rhigh at 1.62 V |
+| startup_ff_cold_low (project) | at most 20 cycles | stops after 1 cycle with low R and C; 1 cycle with high R and C | ff_cold and ff_cold_rhigh at 1.62 V |
 | rate_span (stretch) | at least 3 | void at nine corners; 4.35 elsewhere | ff_cold |
 | rate_sigma (stretch) | at most 0.03 | 0.0288 | tt |
 
 The cell runs at 70.24 MHz and 133.0 uA at tt, where rodnic predicts 54.65 MHz and 117.5 uA. With
-pfet_01v8 it rests at ss and -40 C (1.62 V and 1.8 V) and at ss, 1.62 V, 27 C, and at 50 uA at the
-slow corners and at tt and ff below 0 C. Where it rests stands in the port table above and on
+pfet_01v8 it rests at ss and -40 C (1.62 V and 1.8 V), at ss, 1.62 V, 27 C and at ff, 1.62 V, -40 C
+with low R and C, and at 50 uA at the slow corners and at tt and ff below 0 C. Where it rests stands in the port table above and on
 signoff/pending with the recorded attempts.
 
 The low-threshold variant (signoff/nic_osc_lvt_sky130.toml, run of 2026-12-25) is signed off:
