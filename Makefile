@@ -131,7 +131,7 @@ lvt_candidates: $(foreach name,$(LVT_CANDIDATES),$(CANDIDATE_DIR)/$(name)/nic_os
 
 test: unit kits_check sizing rings signoff startup_tt low_input mirror_fault nic_dc_tt vdd_sweep
 
-unit:
+unit: netlist
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	tclsh rodnic/tests/all.tcl
 

@@ -781,3 +781,9 @@ repair was not reviewed. Where the covering test is not built yet, the row says 
      - high
      - None found in ten drawn attempts; both points listed.
      - rate_ff_cold_low, startup_ff_cold_low; ``signoff/pending``.
+   * - 92
+     - rodnic's schematic rate for the named cell, 67.23 MHz, is 26.7 % under its simulated schematic
+       (91.75 MHz at tt).
+     - medium
+     - None; the cell is not changed for the model.
+     - ``model.test``; ``rodnic:model_schematic``.

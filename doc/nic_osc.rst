@@ -1202,8 +1202,9 @@ rate_span is void where the cell rests at 10 iin/3 (50 uA) or at iin. Against th
 (70.17 MHz and 112.18 uA at tt, 58.2 MHz at ss_hot, 200.7 uA at ff_hot), the repaired cell runs at
 tt_cold, ff_cold_low, ss_zero and ss_room, where the previous one rested, starts at 1.5 V at ss_hot and
 ss_hot_rlow as well, and meets rate_sigma. It loses 5 MHz at ss_hot, takes 54 uA more at ff_hot and
-20 % more area, and rodnic's rate prediction moves from 0.1 % to 22.2 % off, because rodnic's rate
-model overstates the cost of the wider p devices. The mirror fault entry mirror_ratio_tt is still
+20 % more area, and rodnic's rate prediction moves from 0.1 % to 22.2 % off, because rodnic's schematic
+rate model puts the repaired cell's schematic 26.7 % under its simulated rate (rodnic, The sky130 cell
+from rodnic). The mirror fault entry mirror_ratio_tt is still
 caught (``make startup_tt``), and ``make nic_dc_tt`` gives -17.35 kOhm through zero current at tt,
 with two operating points at +-0.5 uA within 0.03 %. ``make low_input`` runs osc at a third of the
 design input current at ss_hot.

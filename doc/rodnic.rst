@@ -1104,24 +1104,31 @@ at ee5801a).
 
    * - figure at tt
      - rodnic, schematic
+     - schematic, osc bench
      - rodnic, extracted
      - extracted cell
-     - model row
+     - rows, at most 25 %
    * - rate
      - 67.23 MHz
+     - 91.75 MHz
      - 54.65 MHz
      - 70.24 MHz
-     - model_rate 22.2 %, at most 25 %
+     - model_rate 22.2 %, model-schematic-rate -26.7 % (listed miss)
    * - supply current
      - 116.9 uA
+     - 127.9 uA
      - 117.5 uA
      - 133.0 uA
-     - model_idd 11.7 %, at most 25 %
+     - model_idd 11.7 %, model-schematic-current -8.6 %
 
-The prediction of the previous cell (n pair on vss, p pair at 2 units, C 12 um) was 70.24 MHz and
-104.8 uA against 70.16 MHz and 112.19 uA extracted (0.11 % and 6.59 %). rodnic's routing estimate takes
-19 % off its schematic rate (67.23 to 54.65 MHz), while the extracted cell runs 4.5 % above rodnic's
-schematic figure, so the estimate overstates the cost of the wiring on the wider p groups.
+The schematic column is rodnic's test model.test, which runs the osc bench on the named cell's xschem
+netlist at tt (run of 2026-12-26 on the cell of ee5801a). rodnic's schematic rate is 26.7 % under it,
+past the specification's 25 %, and stands as a listed miss and on ``signoff/pending``
+(rodnic:model_schematic); the schematic current is within 8.6 %. The layout takes 23.4 % of the
+schematic's rate (91.75 to 70.24 MHz) and rodnic's routing estimate 18.7 % (67.23 to 54.65 MHz), so
+the extracted row holds while the schematic model is off. The prediction of the previous cell (n pair
+on vss, p pair at 2 units, C 12 um) was 92.46 MHz for its schematic against 87.15 MHz simulated, and
+70.24 MHz and 104.8 uA for the extracted cell against 70.16 MHz and 112.19 uA (0.11 % and 6.59 %).
 
 For the low-threshold variant, whose dict is not rodnic's, ``rodnic check`` at 15 uA predicts 57.94 MHz
 and 119.0 uA for the extracted cell (73.65 MHz and 116.1 uA for its schematic) against 55.24 MHz and
@@ -1292,8 +1299,9 @@ at every corner at the nominal supply and at 1.5 V.
 Tests
 -----
 
-``tclsh rodnic/tests/all.tcl`` (in ``make unit``) runs every file of ``rodnic/tests`` in its own tclsh,
-names each failure and each listed miss (``rodnic/tests/misses``), and closes with a line
+``tclsh rodnic/tests/all.tcl`` (in ``make unit``, after ``make netlist``) runs every file of
+``rodnic/tests`` in its own tclsh, RODNIC_TEST_JOBS at a time (2 by default), prints each file's output
+in name order, names each failure and each listed miss (``rodnic/tests/misses``), and closes with a line
 ``N passed, N failed``. It exits 1 on a failure that is not listed and on a file that stops before its
 summary.
 
@@ -1326,7 +1334,14 @@ summary.
        range and 210 fF just inside; 209 fF and the current target just past
        (exit 1, one line, nothing written); the pfet-lvt variant meeting tt with the M4 rule short at 1.5 V; ``--best`` writing shortfall.txt; the start-up supply equal
        to the nominal one; the log order, prediction fields and sizing dict keys against the layout dict;
-       the operating point against the prediction; ``dc`` from the command line
+       the operating point against the prediction
+   * - cli_more.test
+     - ``dc`` from the command line; sg13g2 and its devices; the R_bias string; the body connections;
+       the low-threshold n devices
+   * - model.test
+     - the named cell's schematic on the osc bench at tt against nic_osc.pred's schematic rate and current
+       (25 %); the comparison on hand figures, in both senses and just past 25 %; garbled, short and empty
+       predictions and void, missing and short osc lines
    * - views.test
      - the first lines of the schematic and symbol; the xschem netlist of the schematic against the
        netlist typed from the same dict; every unit its own instance; the symbol's pins; a changed unit
@@ -1342,7 +1357,8 @@ summary.
    * - compare.test
      - the comparison table above
    * - runner.test
-     - the runner itself on passing, failing, listed, crashing and empty cases
+     - the runner itself on passing, failing, listed, crashing and empty cases, with one job and two, and
+       a count of jobs that is not a positive whole number
 
 The idd limit is bracketed at 105 MHz (148.1 uA) and 106 MHz (152.6 uA). The case just past each limit
 by a small margin is in size.test.

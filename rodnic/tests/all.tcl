@@ -1,5 +1,6 @@
 # usage: tclsh rodnic/tests/all.tcl [FOLDER]
-# Runs every test file of the folder (rodnic/tests by default) in its own tclsh and closes with "N passed, N failed".
+# Runs every test file of the folder (rodnic/tests by default) in its own tclsh, RODNIC_TEST_JOBS (2) at a time,
+# prints each file's output in name order and closes with "N passed, N failed".
 # A failure named in the folder's misses file is reported as a listed miss and does not fail the run.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -25,8 +26,42 @@ if {[llength $files] == 0} {
     puts "no test files in $here"
     exit 1
 }
+set jobs 2
+if {[info exists env(RODNIC_TEST_JOBS)]} {
+    set jobs $env(RODNIC_TEST_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts "RODNIC_TEST_JOBS is not a positive count: $jobs"
+        exit 1
+    }
+}
+
+# each file's output, read as it comes; a file is done at the end of its output
+proc take {file channel} {
+    global outputs running
+    append outputs($file) [read $channel]
+    if {[eof $channel]} {
+        catch {close $channel}
+        incr running -1
+    }
+}
+
+set waiting $files
+set running 0
+while {[llength $waiting] > 0 || $running > 0} {
+    while {$running < $jobs && [llength $waiting] > 0} {
+        set file [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+        set outputs($file) ""
+        set channel [open |[list tclsh $file 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list take $file $channel]
+        incr running
+    }
+    vwait running
+}
+
 foreach file $files {
-    set status [catch {exec tclsh $file 2>@1} output]
+    set output [string trimright $outputs($file) \n]
     puts $output
     if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         lappend broken [file tail $file]

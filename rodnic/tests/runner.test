@@ -37,6 +37,23 @@ test crash {a file that stops before its summary exits 1} -body {
     runner {pass crash} ""
 } -result {1 {1 passed, 1 failed}}
 
+test jobs-one {one file at a time gives the same lines and code as two} -body {
+    set ::env(RODNIC_TEST_JOBS) 1
+    set result [runner {pass fail} "listed  on purpose\nunlisted  on purpose"]
+    unset ::env(RODNIC_TEST_JOBS)
+    set result
+} -result {0 {1 passed, 2 failed}}
+
+test jobs-garbled {a count of jobs that is not a positive whole number exits 1} -body {
+    set codes {}
+    foreach jobs {0 two} {
+        set ::env(RODNIC_TEST_JOBS) $jobs
+        lappend codes [lindex [runner pass ""] 0]
+    }
+    unset ::env(RODNIC_TEST_JOBS)
+    set codes
+} -result {1 1}
+
 test empty {a folder with no test files exits 1} -body {
     lindex [runner {} ""] 0
 } -result 1
