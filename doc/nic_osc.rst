@@ -44,8 +44,8 @@ Ports
    * - iin
      - input
      - control current into the bias diode, 14.99 uA nominal, 5 uA to 50 uA over the decade at tt at
-       27 C and at every ff corner but 1.62 V, -40 C; at 50 uA the cell rests at every ss corner, at tt at -40 C and
-       at ff at 1.62 V and -40 C (Sign-off results)
+       27 C and at every ff corner but 1.62 V, -40 C; away from these only the nominal 14.99 uA is
+       assured, and the cell can rest below 50 uA (Sign-off results)
    * - x
      - analog
      - timing node, top plate of C

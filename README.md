@@ -23,7 +23,7 @@ views/sky130 holds the committed schematic and symbol.
 |---|---|
 | vdd | supply, 1.8 V nominal, 1.62 V to 1.98 V at the fast corners; at ss the cell rests at 1.8 V at -40 C, at 1.7 V at 0 C and below and at 1.62 V at 27 C and below, and at tt at 1.62 V at -20 C and below and at 1.7 V at -40 C; at ff it rests at 1.62 V and -40 C with low R and C, and runs under 50 MHz there (49.7 MHz) with high R and C; it starts at 1.5 V only at the hot corners |
 | vss | ground and substrate |
-| iin | control current, 14.99 uA nominal; 5 uA to 50 uA at tt at 27 C and at every ff corner but 1.62 V, -40 C, while at 50 uA the cell rests at every ss corner, at tt at -40 C and at ff at 1.62 V and -40 C |
+| iin | control current, 14.99 uA nominal; 5 uA to 50 uA at tt at 27 C and at every ff corner but 1.62 V, -40 C; away from these only the nominal 14.99 uA is assured, and the cell can rest below 50 uA |
 | x | timing node |
 | out | full-swing rate output |
 
