@@ -489,8 +489,9 @@ so that point turns on differences smaller than those between two extractions of
 Every attempt that opens ss_room_low or the top of the decade at ss_room takes the rate at ss_hot or at
 ff_cold_low to the row or under it, through more device width, a larger C, shorter bias devices or more
 Z gain. At ff, 1.62 V, -40 C the rest point of the extracted cell has the sink at 62 mV and M3 at
-68 mV from drain to source, both in triode, and x swings about 50 mV when the cell runs; with low R and
-C the rest point is stable, and with high R and C the cell runs at 49.7 MHz. No attempt runs there with
+68 mV from drain to source, both in triode, and with typical R and C x swings 46 mV (the osc deck with
+y, x, g1, g2, nd3 and nd4 written out, runs of 2026-12-26); with low R and C the rest point is stable,
+and with high R and C the cell runs at 49.7 MHz. No attempt runs there with
 low R and C or reaches 50 MHz with high R and C. The cell is therefore kept, and its misses stand on
 ``signoff/pending``. Between the corners, the osc bench on the
 extracted cell (``signoff sim signoff/nic_osc_sky130.toml osc --corner tt,ss_room,ff_cold_low`` at
